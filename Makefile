@@ -1,0 +1,34 @@
+# Bodlyn build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all gmid test signoff ci top trim records level-check dead-core clean
+
+all: gmid
+
+# gm/ID tables of the kit's low-voltage MOS
+gmid:
+	$(PYTHON) -m bodlyn.gmid --process tt --temp 27 --out build/gmid
+
+# unit tests of the measurements, the raw reader and the trim picker
+test:
+	$(PYTHON) -m pytest -v tests
+
+# every configuration, whole
+signoff:
+	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config; done
+
+ci: gmid test signoff
+
+# the main job: the whole macro converting at one corner
+top:
+	$(SIGNOFF) sim signoff/bodlyn.toml top --corner $(CORNER)
+
+trim:
+	$(SIGNOFF) sim signoff/bodlyn.toml trim --corner $(CORNER)
+
+clean:
+	rm -rf build

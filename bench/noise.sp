@@ -1,0 +1,66 @@
+Bodlyn LNA noise figure at 1575.42 MHz, tank as output with both mixers as load
+
+.include ../ip/bodlyn.spice
+.include network.spice
+
+* KLU gives wrong noise, so keep the sparse solver
+.option sparse
+
+* supplies
+vlna vdd_lna 0 {vdd}
+vmix vdd_mix 0 {vdd}
+vbias vdd_bias 0 {vdd}
+
+* RF port, 50 ohm
+* The source resistor is noiseless and its 290 K share is added in nf_db. A resistor given
+* temp=16.85 makes noise at 317 K in this ngspice, not at 290 K.
+vrf src 0 dc 0 ac 1
+rsrc src rf_in 50 noisy=0
+xnet rf_in rf_p rf_n network
+
+* LO held, I and Q switches static
+vloip lo_ip_s 0 {vdd}
+vloin lo_in_s 0 0
+vloqp lo_qp_s 0 {vdd}
+vloqn lo_qn_s 0 0
+rloip lo_ip_s lo_ip 50
+rloin lo_in_s lo_in 50
+rloqp lo_qp_s lo_qp 50
+rloqn lo_qn_s lo_qn 50
+
+* trim code 13
+vt4 t4 0 0
+vt3 t3 0 {vdd}
+vt2 t2 0 {vdd}
+vt1 t1 0 0
+vt0 t0 0 {vdd}
+
+* IF loads
+cifip if_ip 0 2p
+cifin if_in 0 2p
+cifqp if_qp 0 2p
+cifqn if_qn 0 2p
+
+xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0 vdd_lna
++ vdd_lna vdd_mix vdd_bias 0 bodlyn
+
+* start the bias core near its running state
+.nodeset v(xdut.xbias.vn)=0.31 v(xdut.xbias.vp)=0.73 v(xdut.vcas)=0.89 v(xdut.ib)=0.57
+
+.control
+op
+let i_lna_ma = -1e3 * i(vlna)
+let i_mix_ma = -1e3 * i(vmix)
+let i_bias_ma = -1e3 * i(vbias)
+print i_lna_ma i_mix_ma i_bias_ma
+
+* Check against half the typical currents so that a dead core prints no figure.
+if i_lna_ma < 1.55 | i_mix_ma < 1.15 | i_bias_ma < 0.12
+  echo "operating point below half the typical currents: no figure"
+else
+  noise v(xdut.lna_p, xdut.lna_n) vrf lin 1 1575.42e6 1575.42e6
+  let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+  print nf_db
+end
+.endc
+.end

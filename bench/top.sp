@@ -1,0 +1,56 @@
+Bodlyn top transient: RF at 1575.42 MHz, LO running, I and Q at 4.092 MHz
+
+.include ../ip/bodlyn.spice
+.include network.spice
+
+.param prf_dbm=-65
+.param vsrc_peak={sqrt(8*50*1e-3*pow(10, prf_dbm/10))}
+.param frf=1575.42e6
+.param tlo={1/1571.328e6}
+.param tedge=60p
+
+* supplies
+vlna vdd_lna 0 {vdd}
+vmix vdd_mix 0 {vdd}
+vbias vdd_bias 0 {vdd}
+
+* RF from 50 ohm at prf_dbm available, through the off-chip network
+vrf src 0 sin(0 {vsrc_peak} {frf})
+rsrc src rf_in 50
+xnet rf_in rf_p rf_n network
+
+* LO, rail to rail through 50 ohm, Q lagging I by 90 degrees
+vloip lo_ip_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloin lo_in_s 0 pulse(0 {vdd} {tlo/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloqp lo_qp_s 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloqn lo_qn_s 0 pulse(0 {vdd} {3*tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+rloip lo_ip_s lo_ip 50
+rloin lo_in_s lo_in 50
+rloqp lo_qp_s lo_qp 50
+rloqn lo_qn_s lo_qn 50
+
+* trim code 13
+vt4 t4 0 0
+vt3 t3 0 {vdd}
+vt2 t2 0 {vdd}
+vt1 t1 0 0
+vt0 t0 0 {vdd}
+
+* IF loads
+cifip if_ip 0 2p
+cifin if_in 0 2p
+cifqp if_qp 0 2p
+cifqn if_qn 0 2p
+
+xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0 vdd_lna
++ vdd_lna vdd_mix vdd_bias 0 bodlyn
+
+* start the operating point near the running core
+.nodeset v(xdut.xbias.vn)=0.31 v(xdut.xbias.vp)=0.73 v(xdut.vcas)=0.97 v(xdut.ib)=0.57
+
+.control
+save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
+tran 16p 1u 0.5u 16p
+write top.raw v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
+.endc
+.end

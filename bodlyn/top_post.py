@@ -1,0 +1,74 @@
+"""Conversion gain of the top transient: DFT over whole IF periods after the loops have settled."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import raw, tone, typical
+
+PERIODS = 2
+SETTLE = 0.45e-6
+RF_POINTS = 32
+IF_POINTS = 385 * 16
+
+
+def differential(plot, positive, negative):
+    return plot[f"v({positive})"] - plot[f"v({negative})"]
+
+
+def measure(path, periods=PERIODS):
+    """Gains and switch Vgd headroom over the last `periods` IF periods of a top raw file."""
+    plot = raw.last_plot(path, "transient")
+    time = plot["time"].real
+    start = time[-1] - periods * tone.T_IF
+    if start < SETTLE:
+        raise tone.ToneError(f"the run ends at {time[-1] * 1e6:.3f} us, too short to settle and hold {periods} IF periods")
+    rf, _ = tone.amplitude(time, differential(plot, "rf_p", "rf_n").real, tone.F_RF, start, periods * 385, RF_POINTS)
+    figures = {}
+    for branch in ("i", "q"):
+        out, _ = tone.amplitude(time, differential(plot, f"if_{branch}p", f"if_{branch}n").real, tone.F_IF, start, periods, IF_POINTS)
+        figures[f"gain_{branch}_db"] = tone.gain_db(out, rf)
+    figures["gain_min_db"] = min(figures["gain_i_db"], figures["gain_q_db"])
+    figures["rf_pin_mv"] = rf * 1e3
+    inside = time >= start
+    worst = max(
+        (plot[f"v(lo_{branch}{lo})"].real[inside] - plot[f"v(if_{branch}{out})"].real[inside]).max()
+        for branch in ("i", "q") for lo in ("p", "n") for out in ("p", "n"))
+    figures["sw_vgd_max_v"] = worst
+    return figures
+
+
+SUPPLIES = {"i_lna_ma": "vlna", "i_mix_ma": "vmix", "i_bias_ma": "vbias"}
+
+
+def supply(path, periods=PERIODS):
+    """Mean current drawn from each supply pin (mA) and the total power (mW) over the DFT window."""
+    plot = raw.last_plot(path, "transient")
+    time = plot["time"].real
+    inside = time >= time[-1] - periods * tone.T_IF
+    volts = plot["v(vdd_lna)"].real[inside].mean()
+    currents = {}
+    for name, source in SUPPLIES.items():
+        current = -plot[f"i({source})"].real
+        currents[name] = float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3)
+    return currents, sum(currents.values()) * volts
+
+
+def main():
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "top.raw"
+    currents, power = supply(path)
+    for name, value in currents.items():
+        print(f"{name} = {value:.5g}")
+    if low := typical.dead(currents):
+        print(f"top post: {', '.join(low)} under half of typical, so the core is taken as dead and no figure is given")
+        return 0
+    print(f"power_mw = {power:.5g}")
+    for name, value in measure(path).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+"""Bias trim: ib = I_u (33 + code), picked from the itest current at the nominal code."""
+
+from pathlib import Path
+
+FIXED_UNITS = 33
+NOMINAL_CODE = 13
+CODES = range(32)
+BITS = ("t4", "t3", "t2", "t1", "t0")
+
+
+class TrimRangeError(ValueError):
+    pass
+
+
+def units(code):
+    return FIXED_UNITS + code
+
+
+def ideal_code(measured, target, code=NOMINAL_CODE):
+    """The code, as a real number, that scales the current measured at `code` onto the target."""
+    if not (measured > 0 and target > 0):
+        raise TrimRangeError(f"the trim needs positive currents, not {measured!r} measured and {target!r} target")
+    return target / measured * units(code) - FIXED_UNITS
+
+
+def pick(measured, target, code=NOMINAL_CODE):
+    """The code whose current lies nearest the target; a target the range can't reach is refused."""
+    wanted = ideal_code(measured, target, code)
+    chosen = round(wanted)
+    if chosen not in CODES:
+        low = measured * units(CODES[0]) / units(code)
+        high = measured * units(CODES[-1]) / units(code)
+        raise TrimRangeError(f"target {target:.4g} needs code {wanted:.2f}; codes 0 to 31 reach only {low:.4g} to {high:.4g}")
+    return chosen
+
+
+def bits(code):
+    if code not in CODES:
+        raise TrimRangeError(f"code {code} is outside 0 to 31")
+    return {name: (code >> (len(BITS) - 1 - index)) & 1 for index, name in enumerate(BITS)}
+
+
+def write_fuse_map(path, code, measured, target):
+    lines = [
+        "# Bodlyn trim fuse map, written by bodlyn.trim",
+        f"code {code}",
+        *(f"{name} {value}" for name, value in bits(code).items()),
+        f"itest_at_code_{NOMINAL_CODE}_a {measured:.6g}",
+        f"itest_target_a {target:.6g}",
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")

@@ -1,0 +1,122 @@
+import math
+
+import numpy as np
+import pytest
+
+from bodlyn import tone, top_post
+from rawfile import write
+
+
+def uneven_time(stop, count, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    time = np.concatenate([[0], np.cumsum(steps)])
+    return time * stop / time[-1]
+
+
+def test_known_amplitude_is_peak():
+    time = uneven_time(2 * tone.T_IF, 40000)
+    signal = 0.3 * np.sin(2 * math.pi * tone.F_IF * time + 0.4) + 0.9
+    amplitude, _ = tone.amplitude(time, signal, tone.F_IF, 0, 2, 385 * 16)
+    assert amplitude == pytest.approx(0.3, rel=2e-3)
+
+
+def test_feedthrough_is_rejected():
+    time = uneven_time(2 * tone.T_IF, 400000)
+    signal = 0.02 * np.cos(2 * math.pi * tone.F_IF * time) + 0.5 * np.sin(2 * math.pi * tone.F_RF * time) \
+        + 0.3 * np.sin(2 * math.pi * tone.F_LO * time)
+    amplitude, _ = tone.amplitude(time, signal, tone.F_IF, 0, 2, 385 * 16)
+    assert amplitude == pytest.approx(0.02, rel=5e-3)
+
+
+def test_rf_tone_over_the_same_window():
+    time = uneven_time(tone.T_IF, 400000)
+    signal = 1e-3 * np.sin(2 * math.pi * tone.F_RF * time)
+    amplitude, _ = tone.amplitude(time, signal, tone.F_RF, 0, 385, 32)
+    assert amplitude == pytest.approx(1e-3, rel=5e-3)
+
+
+def test_gain_sign_and_scale():
+    assert tone.gain_db(0.03, 1e-3) == pytest.approx(29.542, abs=1e-3)
+    assert tone.gain_db(1e-3, 0.03) == pytest.approx(-29.542, abs=1e-3)
+    assert tone.gain_db(2, 1) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_bad_inputs_fail():
+    time = np.linspace(0, tone.T_IF, 100)
+    with pytest.raises(tone.ToneError):
+        tone.amplitude(time, np.zeros(100), tone.F_IF, 0, 2)
+    with pytest.raises(tone.ToneError):
+        tone.amplitude(time, np.zeros(99), tone.F_IF, 0, 1)
+    with pytest.raises(tone.ToneError):
+        tone.gain_db(0.0, 1.0)
+
+
+def top_raw(path, i_amplitude, q_amplitude, stop=1.0e-6, rf_amplitude=1e-3, currents=(3e-3, 2.5e-3, 0.3e-3)):
+    time = np.linspace(0, stop, 400001)
+    rf = rf_amplitude * np.sin(2 * math.pi * tone.F_RF * time) / 2
+    if_i = i_amplitude * np.sin(2 * math.pi * tone.F_IF * time) / 2
+    if_q = q_amplitude * np.cos(2 * math.pi * tone.F_IF * time) / 2
+    lo = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * tone.F_LO * time))
+    names = ["time", "v(rf_p)", "v(rf_n)", "v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)",
+             "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vlna)", "i(vmix)", "i(vbias)", "v(vdd_lna)"]
+    columns = [time, 0.5 + rf, 0.5 - rf, 0.9 + if_i, 0.9 - if_i, 0.9 + if_q, 0.9 - if_q, lo, 1.2 - lo, lo, 1.2 - lo,
+               -currents[0] + 0 * time, -currents[1] + 1e-4 * np.sin(2 * math.pi * tone.F_LO * time), -currents[2] + 0 * time,
+               1.2 + 0 * time]
+    write(path, names, columns)
+
+
+@pytest.mark.parametrize("i_amplitude, q_amplitude", [(0.03, 0.02), (0.02, 0.03)])
+def test_top_gain_picks_the_lesser(tmp_path, i_amplitude, q_amplitude):
+    path = tmp_path / "top.raw"
+    top_raw(path, i_amplitude, q_amplitude)
+    figures = top_post.measure(path)
+    assert figures["gain_i_db"] == pytest.approx(tone.gain_db(i_amplitude, 1e-3), abs=0.02)
+    assert figures["gain_q_db"] == pytest.approx(tone.gain_db(q_amplitude, 1e-3), abs=0.02)
+    assert figures["gain_min_db"] == pytest.approx(tone.gain_db(0.02, 1e-3), abs=0.02)
+    assert figures["rf_pin_mv"] == pytest.approx(1.0, rel=5e-3)
+    assert figures["sw_vgd_max_v"] == pytest.approx(1.2 - (0.9 - 0.015), abs=0.01)
+
+
+def test_top_too_short_fails(tmp_path):
+    path = tmp_path / "top.raw"
+    top_raw(path, 0.03, 0.02, stop=0.6e-6)
+    with pytest.raises(tone.ToneError, match="too short"):
+        top_post.measure(path)
+
+
+def test_top_missing_node_fails(tmp_path):
+    path = tmp_path / "top.raw"
+    time = np.linspace(0, 1e-6, 1000)
+    write(path, ["time", "v(rf_p)"], [time, time])
+    with pytest.raises(KeyError):
+        top_post.measure(path)
+
+
+def test_supply_currents_and_power(tmp_path):
+    path = tmp_path / "top.raw"
+    top_raw(path, 0.03, 0.02, currents=(3e-3, 2.4e-3, 0.4e-3))
+    currents, power = top_post.supply(path)
+    assert currents["i_lna_ma"] == pytest.approx(3.0, rel=1e-3)
+    assert currents["i_mix_ma"] == pytest.approx(2.4, rel=1e-3)
+    assert currents["i_bias_ma"] == pytest.approx(0.4, rel=1e-3)
+    assert power == pytest.approx(5.8 * 1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("currents, dead", [((3e-3, 2.5e-3, 0.3e-3), []), ((3e-3, 2.5e-3, 1e-9), ["i_bias_ma"]),
+                                            ((1e-9, 2.5e-3, 0.3e-3), ["i_lna_ma"])])
+def test_dead_core_gives_no_gain(tmp_path, monkeypatch, capsys, currents, dead):
+    top_raw(tmp_path / "top.raw", 0.03, 0.02, currents=currents)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert top_post.main() == 0
+    printed = capsys.readouterr().out
+    assert ("gain_min_db =" in printed) == (not dead)
+    assert ("power_mw =" in printed) == (not dead)
+    assert "i_bias_ma =" in printed
+    for name in dead:
+        assert name in printed.split("top post:")[-1]
+
+
+def test_missing_raw_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(Exception, match="no such raw file"):
+        top_post.main()
