@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid test signoff ci top trim records level-check dead-core clean
+.PHONY: all gmid test signoff ci top trim level-check dead-core plots clean
 
 all: gmid
 
@@ -32,3 +32,14 @@ trim:
 
 clean:
 	rm -rf build
+
+# recorded runs outside CI, failures too
+level-check:
+	$(PYTHON) -m bodlyn.records level_check
+
+dead-core:
+	$(PYTHON) -m bodlyn.records dead_core
+
+# datasheet plots from schematic runs; the waveform plot reads the last `make top`
+plots:
+	$(PYTHON) -m bodlyn.plots --top-raw build/signoff/bodlyn.sim.top/spec/top/tt/top.raw

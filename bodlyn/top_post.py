@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import raw, tone, typical
+from . import figures, raw, tone, typical
 
 PERIODS = 2
 SETTLE = 0.45e-6
@@ -40,6 +40,8 @@ def measure(path, periods=PERIODS):
     return figures
 
 
+SWITCHES = ("vth_i1", "vth_i4", "vth_q2", "vth_q3")
+HEADROOM_V = 0.15
 SUPPLIES = {"i_lna_ma": "vlna", "i_mix_ma": "vmix", "i_bias_ma": "vbias"}
 
 
@@ -56,6 +58,15 @@ def supply(path, periods=PERIODS):
     return currents, sum(currents.values()) * volts
 
 
+def switch_threshold(log):
+    """The lowest threshold among the switches held on at the operating point."""
+    printed = figures.figures(Path(log).read_text(errors="replace"))
+    missing = [name for name in SWITCHES if name not in printed]
+    if missing:
+        raise KeyError(f"{log} prints no {', '.join(missing)}")
+    return min(printed[name] for name in SWITCHES)
+
+
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "top.raw"
     currents, power = supply(path)
@@ -65,8 +76,13 @@ def main():
         print(f"top post: {', '.join(low)} under half of typical, so the core is taken as dead and no figure is given")
         return 0
     print(f"power_mw = {power:.5g}")
-    for name, value in measure(path).items():
+    found = measure(path)
+    found["sw_vth_v"] = switch_threshold(path.parent / "run.log")
+    found["sw_margin_v"] = found["sw_vth_v"] - found["sw_vgd_max_v"]
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    if found["sw_margin_v"] < HEADROOM_V:
+        print(f"top post: switch Vgd margin {found['sw_margin_v']:.3f} V is under the {HEADROOM_V} V headroom line")
     return 0
 
 

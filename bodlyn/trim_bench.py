@@ -47,18 +47,19 @@ def circuit(code, vsup):
     return "\n".join(lines)
 
 
-def header_and_netlist():
+def header_and_netlist(corner=None):
+    """The sign-off tool's header and cells where it runs this bench; else the kit at `corner` and the ip files."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
+    if header and netlist and corner is None:
         return [f'.include "{header}"', f'.include "{netlist}"']
-    corner = os.environ.get("BODLYN_PROCESS", "tt")
-    return [kit.header(corner, temp=27).rstrip()] + [f'.include "{ROOT}/ip/{cell}.spice"' for cell in LEAF_CELLS]
+    process, res, cap = corner or ("tt", "typ", "typ")
+    return [kit.header(process, res, cap, temp=27).rstrip()] + [f'.include "{ROOT}/ip/{cell}.spice"' for cell in LEAF_CELLS]
 
 
-def simulate(code, vsup, folder):
+def simulate(code, vsup, folder, corner=None):
     name = f"code{code:02d}_{vsup:.2f}v".replace(".", "v", 1)
-    deck = "\n".join([f"* trim run, code {code}, {vsup} V", *header_and_netlist(),
+    deck = "\n".join([f"* trim run, code {code}, {vsup} V", *header_and_netlist(corner),
                       f'.include "{ROOT}/ip/inductors.spice"', f'.include "{ROOT}/ip/lna.spice"', circuit(code, vsup)])
     log = kit.run(deck, folder, name)
     found = figures.figures(log)
@@ -88,8 +89,11 @@ def main():
     code = trim.pick(at_trim["i_test_run"], TARGET_ITEST_A)
     trim.write_fuse_map(folder / "fuse_map.txt", code, at_trim["i_test_run"], TARGET_ITEST_A)
     print(f"trim_code = {code}")
-    judged = simulate(code, vdd, folder)
+    fused = {vsup: simulate(code, vsup, folder) for vsup in SUPPLIES}
+    judged = fused.get(vdd) or simulate(code, vdd, folder)
     untrimmed = nominal.get(vdd) or simulate(trim.NOMINAL_CODE, vdd, folder)
+    spread = max(abs(run["i_lna_run"] / fused[TRIM_VDD]["i_lna_run"] - 1) for run in fused.values())
+    print(f"supply_pct = {spread * 100:.4g}")
     print(f"i_lna_trimmed_ma = {judged['i_lna_run'] * 1e3:.5g}")
     print(f"error_pct = {abs(judged['i_lna_run'] / TARGET_LNA_A - 1) * 100:.4g}")
     print(f"untrimmed_pct = {abs(untrimmed['i_lna_run'] / TARGET_LNA_A - 1) * 100:.4g}")

@@ -106,6 +106,7 @@ def test_supply_currents_and_power(tmp_path):
                                             ((1e-9, 2.5e-3, 0.3e-3), ["i_lna_ma"])])
 def test_dead_core_gives_no_gain(tmp_path, monkeypatch, capsys, currents, dead):
     top_raw(tmp_path / "top.raw", 0.03, 0.02, currents=currents)
+    (tmp_path / "run.log").write_text("vth_i1 = 4.5e-01\nvth_i4 = 4.4e-01\nvth_q2 = 4.6e-01\nvth_q3 = 4.7e-01\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert top_post.main() == 0
     printed = capsys.readouterr().out
@@ -114,6 +115,20 @@ def test_dead_core_gives_no_gain(tmp_path, monkeypatch, capsys, currents, dead):
     assert "i_bias_ma =" in printed
     for name in dead:
         assert name in printed.split("top post:")[-1]
+    if not dead:
+        assert "sw_vth_v = 0.44" in printed
+        assert "sw_margin_v = 0.125" in printed
+
+
+def test_switch_threshold_is_the_lowest(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vth_i1 = 0.47\nvth_i4 = 0.45\nvth_q2 = 0.43\nvth_q3 = 0.46\n")
+    assert top_post.switch_threshold(log) == pytest.approx(0.43)
+    log.write_text("vth_i1 = 0.43\nvth_i4 = 0.45\nvth_q2 = 0.47\nvth_q3 = 0.46\n")
+    assert top_post.switch_threshold(log) == pytest.approx(0.43)
+    log.write_text("vth_i1 = 0.43\nvth_i4 = 0.45\nvth_q2 = 0.47\n")
+    with pytest.raises(KeyError, match="vth_q3"):
+        top_post.switch_threshold(log)
 
 
 def test_missing_raw_fails(tmp_path, monkeypatch):

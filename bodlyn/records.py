@@ -1,0 +1,99 @@
+"""Recorded runs outside CI: the top bench's drive level and the dead-core benches."""
+
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import figures
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORDS = ROOT / "doc" / "records"
+LEVELS_DBM = (-65, -71)
+LEVEL_TOLERANCE_DB = 0.1
+
+
+def run(argv, cwd=ROOT):
+    print("running:", " ".join(argv), flush=True)
+    done = subprocess.run(argv, cwd=cwd, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def printed(path):
+    return figures.figures(path.read_text(errors="replace")) if path.is_file() else {}
+
+
+def level_check(out):
+    """Top at -65 and -71 dBm at tt: the gain must agree within 0.1 dB, so -65 dBm is small-signal."""
+    levels = ",".join(str(level) for level in LEVELS_DBM)
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "top", "--corner", "tt", "--at", f"prf_dbm={levels}",
+            "--out", str(out.relative_to(ROOT)), "-j", "2"]
+    code, text = run(argv)
+    gains = {}
+    for level in LEVELS_DBM:
+        found = [printed(path) for path in (out / "spec" / "top").glob(f"*prf_dbm*{level}*/post.log")]
+        if len(found) != 1 or not {"gain_i_db", "gain_q_db"} <= found[0].keys():
+            raise RuntimeError(f"no gain at {level} dBm; signoff sim exited {code}:\n{text}")
+        gains[level] = found[0]
+    lines = [f"Top bench drive level check at tt (schematic), run by `make level-check`: {' '.join(argv)}", ""]
+    worst = 0.0
+    for branch in ("i", "q"):
+        values = [gains[level][f"gain_{branch}_db"] for level in LEVELS_DBM]
+        worst = max(worst, abs(values[0] - values[1]))
+        lines.append(f"gain_{branch}_db: " + ", ".join(f"{value:.4f} dB at {level} dBm" for value, level in zip(values, LEVELS_DBM))
+                     + f"; difference {abs(values[0] - values[1]):.4f} dB")
+    passed = worst <= LEVEL_TOLERANCE_DB
+    lines += ["", f"{'PASS' if passed else 'FAIL'}: largest difference {worst:.4f} dB against {LEVEL_TOLERANCE_DB} dB"]
+    return passed, lines
+
+
+def dead_core(out):
+    """iq and cmfb in a copy whose bias core is held off: neither may print its figure."""
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    for name in listed:
+        (out / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, out / name)
+    for patch in ("tests/cases/core_held_off.patch",):
+        code, text = run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=out)
+        if code:
+            raise RuntimeError(f"{patch} does not apply:\n{text}")
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "iq", "cmfb", "--corner", "tt", "--samples", "0",
+            "--out", "sim", "-j", "2"]
+    code, text = run(argv, cwd=out)
+    lines = [f"Dead-core check at tt (schematic), run by `make dead-core`: tests/cases/core_held_off.patch "
+             f"applied to a copy, then {' '.join(argv)}", ""]
+    passed = True
+    for bench, figure in (("iq", "imbalance_db"), ("cmfb", "phase_margin_deg")):
+        logs = sorted((out / "sim" / "spec" / bench).glob("*/run.log"))
+        if not logs:
+            raise RuntimeError(f"bench {bench} left no run log; signoff sim exited {code}:\n{text}")
+        for log in logs:
+            values = printed(log)
+            currents = {name: value for name, value in values.items() if name.startswith("i_")}
+            gave = figure in values
+            passed &= not gave and bool(currents)
+            lines.append(f"{bench} {log.parent.name}: currents " + ", ".join(f"{name} {value:.4g}" for name, value in currents.items())
+                         + f"; {figure} {'PRINTED ' + format(values[figure], '.4g') if gave else 'not printed'}")
+    lines += ["", f"{'PASS' if passed else 'FAIL'}: " + ("no figure from a dead core" if passed else "a dead core gave a figure")]
+    return passed, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", choices=("level_check", "dead_core"))
+    args = parser.parse_args(argv)
+    out = ROOT / "build" / args.record
+    passed, lines = {"level_check": level_check, "dead_core": dead_core}[args.record](out)
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    path = RECORDS / f"{args.record}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"recorded in {path.relative_to(ROOT)}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+# Bodlyn
+
+Bodlyn is a GPS L1 receive front-end macro for IHP SG13G2. A differential
+inductively degenerated cascode LNA with parallel gate capacitors for
+power-constrained simultaneous noise and input matching (PCSNIM) feeds two
+double-balanced Gilbert mixers with PMOS current bleeding. They convert
+1575.42 MHz to a 4.092 MHz low IF with a 1571.328 MHz LO. A resistor-sensed
+common-mode loop holds each mixer's IF output at 0.75 vdd, a constant-gm bias
+core with start-up sets every current, and a 5-bit trim mirror sets the LNA
+bias in production. It runs from 1.08 to 1.32 V over -40 to 85 C. Every block
+is hand-written SPICE on the kit's sg13_lv MOS, rppd, rsil and cap_cmim
+devices, sized from gm/ID tables swept on the kit.
+
+```
+ rf_p/rf_n --> lna_core -- lna (cascode, Ls, Ld, tank) --+-- Cc --> mixer I --> if_ip/if_in
+ (off-chip Lg,    ^ ib  ^ vcas   +--> itest (replica)     |              ^ vbp -- cmfb I
+  balun, match)   |     |                                 +-- Cc --> mixer Q --> if_qp/if_qn
+           trim_mirror <-- t4..t0                                        ^ vbp -- cmfb Q
+                  ^ iref
+              bias_core --> vcas, reference currents to both mixers and both cmfb
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the machine's EDA tools: ngspice 45 with the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, GNU make, Python 3.11, and `signoff`, the sign-off
+command that judges every row (`signoff help`). Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+that failed is on the open list in `signoff/pending`.
+
+Run the whole macro converting at the typical corner and print its figures:
+
+```
+python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "pytest>=7" && make top
+```
+
+Run the tests, which build everything from source, run the unit tests and then
+`signoff run` on each configuration in `signoff/` (this is what CI runs):
+
+```
+python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "pytest>=7" && make ci
+```
+
+CI_TIME
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rf_p, rf_n | in | differential RF input, after the off-chip gate inductors |
+| lo_ip, lo_in, lo_qp, lo_qn | in | rail-to-rail LO, 1571.328 MHz, Q lagging I by 90 degrees |
+| if_ip, if_in, if_qp, if_qn | out | I and Q outputs at 4.092 MHz, common mode 0.75 vdd, 2 pF load each |
+| t4 .. t0 | in | trim code, held at vdd for 1 or at vss for 0; code 13 is nominal |
+| itest | out | test current, 1/15.2 of one LNA half; the tester holds it at vdd |
+| vdd_lna, vdd_mix, vdd_bias | supply | LNA, mixers with their loops, bias core with the trim mirror |
+| vss | supply | ground |
+
+## Repository
+
+| folder | contents |
+|---|---|
+| ip/ | one block a file: lna_core, lna, inductors, mixer, cmfb, bias_core, trim_mirror and the top bodlyn |
+| bench/ | ngspice testbenches, one for each locked row, and the off-chip input network |
+| bodlyn/ | Python: gm/ID sweep, raw reader, tone measurement, trim procedure, recorded runs |
+| signoff/ | the configuration, the locked limits and the open list |
+| tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
+| doc/ | datasheet, design review, design notes and recorded runs |
+
+## Trim
+
+The tester holds itest at vdd, reads its current at code 13 with the part at
+1.2 V and 27 C, and picks the code that brings the LNA current to 3.0 mA:
+ib = I_u (33 + code), so code = 46 I_target / I_measured - 33, rounded. The
+code is fused once and kept at every supply. `bodlyn/trim.py` holds the picker
+and writes the fuse map; `bodlyn/trim_bench.py` runs the procedure on the
+transistors.

@@ -1,0 +1,73 @@
+# Design notes
+
+Each note is a design failure met while building the blocks: what failed, its
+cause and the fix. Figures are from schematic runs at the corner named.
+
+## LNA
+
+- **Real part at the pins too low.** It came out at 131 ohm differential with
+  Ls = 1.9 nH and a larger PCSNIM capacitor. Ls was raised to 2.4 nH and Cex
+  cut to 134 fF, which centres the match near 100 ohm a side.
+- **Gain lost at the corners.** A 4 nH tank with a loaded Q of 8.3 lost
+  2.7 dB at ss_hot, because the MIM at wcs detunes it by 4 %. An 8 nH tank
+  with 0.5 pF and a Q of 4.6 brought the worst corner to 13.7 dB.
+- **Source resistor noise temperature.** In ngspice 45, `temp=16.85` on a
+  resistor still makes noise at 317 K whatever the circuit temperature. The
+  noise bench makes the source resistor noiseless and adds the 290 K source
+  term to the input-referred noise.
+- **Input Q from the reactance slope.** The input reactance is nearly flat with
+  frequency because the tank couples back through Cgd, so the slope read a Q
+  of 0.7. The series-loop Q, omega (Lg + Ls) over the loop resistance, is 1.53.
+- **MB and M1 Vds differ by 37 mV.** DIBL in the cascode leaves a small
+  difference, which the MB:M1 ratio of 1:16.4 absorbs.
+
+## Mixer and common-mode loop
+
+- **Gate-bias replica mismatch.** A plain 1:30 replica would be about
+  0.2 um2, about 9 mV of sigma(Vgs) and 0.4 dB of I/Q imbalance. The replica is
+  two strings of six series units at the transconductor's L (5.6 um2).
+- **Tank load too high (87 fF).** A 20 um transconductor and the lumped
+  substrate capacitance of R_b on the gate were the cause. The transconductor is
+  16 um wide and R_b is split in four, giving 63 fF.
+- **Error amplifier out of headroom.** With the sense node at the full 0.9 V
+  common mode, the output-side input device had about 0.04 V of Vds. The sense
+  divider now takes 0.8 of the common mode and the reference 0.6 vdd, from the
+  same rppd units.
+- **Compensation too large.** An undegenerated input pair needed about 20 pF
+  for a 5 MHz unity gain. Split tails with 100 kohm between the sources allow
+  4.1 pF.
+- **Common-mode error of 12 to 14 mV.** The mirror's balance point was far from
+  the vbp that the bleed needs. PMOS loads sized to the bleed's Vsg leave 2 to
+  3 mV.
+- **I/Q imbalance 0.41 dB worst of 30.** The loop's offset moved the common
+  mode, and the 0.3 V load drop makes the gain depend on it. Longer tails,
+  larger loads and input pair, halved degeneration and a doubled capacitor gave
+  0.21 dB.
+- **Conversion gain 13.4 dB at ff_hot with R_L of 3.6 kohm.** R_L is 4.0 kohm,
+  giving 14.2 dB.
+- **Bench: operating-point vector lost after the AC run.** The current plot
+  changes after `ac`, so the deck reads `op1.alive`.
+- **Switch headroom at ff_hot, not fixed.** The switch threshold with body
+  effect is 0.44 V there, against the 0.51 V that the plan assumed, so the Vgd
+  margin is about 0.11 V against the 0.15 V line. An output common mode of
+  0.777 vdd would meet it; that moves the architecture's 0.75 vdd and is listed
+  in signoff/pending.
+
+## Bias core and trim mirror
+
+- **Core current moved with supply.** A plain cascode on the K device let the
+  core move 1.6 to 1.8 % from 1.08 to 1.32 V. A regulated cascode brought it to
+  1.1 to 1.3 %.
+- **First R_s too large.** Sized from the weak-inversion formula it gave a
+  3.5 uA core; it was resized in simulation for 10 uA.
+- **vcas too low at ss_cold.** At 0.87 V the input pair sat at 0.23 to 0.25 V
+  at ss_cold, because the constant-gm current falls by a third there. The
+  resistor now drops 0.37 V, so vcas is 0.97 V at tt and 0.92 V at ss_cold.
+- **Slow start-up.** It took 1.55 us at ss_cold: 15 pF of PMOS gate on vp, and
+  a core that reaches its operating point only near 0.95 V of supply. 10 uA a
+  branch, L 3 um PMOS and a stronger injector give 0 to 0.07 us.
+- **Trim ratio moved with supply.** 2 % from 1.08 to 1.32 V with L 0.5 um
+  cascodes; L 2 um cascodes and L 4 um PMOS give 1.2 %.
+- **Bench: start-up load miswired.** The MB stand-in in a scratch bench had its
+  gate on its own drain under the cascode and took 1.3 uA; its gate belongs on
+  ib, as in lna_core.
