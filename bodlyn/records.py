@@ -36,8 +36,13 @@ def level_check(out):
         if len(found) != 1 or not {"gain_i_db", "gain_q_db"} <= found[0].keys():
             raise RuntimeError(f"no gain at {level} dBm; signoff sim exited {code}:\n{text}")
         gains[level] = found[0]
-    lines = [f"Top bench drive level check at tt (schematic), run by `make level-check`: {' '.join(argv)}", ""]
-    worst = 0.0
+    passed, lines = compare_levels(gains)
+    return passed, [f"Top bench drive level check at tt (schematic), run by `make level-check`: {' '.join(argv)}", "", *lines]
+
+
+def compare_levels(gains):
+    """(passed, lines): the I and Q gains at the two drive levels agree within the tolerance."""
+    lines, worst = [], 0.0
     for branch in ("i", "q"):
         values = [gains[level][f"gain_{branch}_db"] for level in LEVELS_DBM]
         worst = max(worst, abs(values[0] - values[1]))
@@ -71,14 +76,20 @@ def dead_core(out):
         if not logs:
             raise RuntimeError(f"bench {bench} left no run log; signoff sim exited {code}:\n{text}")
         for log in logs:
-            values = printed(log)
-            currents = {name: value for name, value in values.items() if name.startswith("i_")}
-            gave = figure in values
-            passed &= not gave and bool(currents)
-            lines.append(f"{bench} {log.parent.name}: currents " + ", ".join(f"{name} {value:.4g}" for name, value in currents.items())
-                         + f"; {figure} {'PRINTED ' + format(values[figure], '.4g') if gave else 'not printed'}")
+            silent, line = judge_dead(printed(log), figure)
+            passed &= silent
+            lines.append(f"{bench} {log.parent.name}: {line}")
     lines += ["", f"{'PASS' if passed else 'FAIL'}: " + ("no figure from a dead core" if passed else "a dead core gave a figure")]
     return passed, lines
+
+
+def judge_dead(values, figure):
+    """(passed, line): a dead-core run printed its currents and not its figure."""
+    currents = {name: value for name, value in values.items() if name.startswith("i_")}
+    gave = figure in values
+    line = ("currents " + ", ".join(f"{name} {value:.4g}" for name, value in currents.items()) if currents else "no currents printed") \
+        + f"; {figure} " + (f"PRINTED {values[figure]:.4g}" if gave else "not printed")
+    return bool(currents) and not gave, line
 
 
 def main(argv=None):

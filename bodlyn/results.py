@@ -1,0 +1,56 @@
+"""Writes the README's results section from a sign-off run's table."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+START = "<!-- results: written by python3 -m bodlyn.results -->"
+END = "<!-- end of results -->"
+
+
+def section(folder, run_name, wall_seconds):
+    table = (folder / "spec" / "table.md").read_text().strip()
+    report = json.loads((folder / "report.json").read_text())
+    verdict = report.get("verdict", "")
+    if not verdict:
+        raise ValueError(f"{folder}/report.json has no verdict")
+    lines = [
+        START,
+        f"Every figure below comes from `{run_name}`, which ended in {verdict}. Each is a schematic",
+        "figure: the blocks are simulated from their SPICE netlists with estimated wire loads, since no",
+        "block is drawn yet, and the model rows have no value until the model is built. Rows that are",
+        "not met, and parts not built yet, are listed in `signoff/pending`.",
+        "",
+        table,
+        "",
+        f"That CI run took {wall_seconds} s of wall time on 8 cores.",
+        END,
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the run's output folder, such as build/signoff/bodlyn")
+    parser.add_argument("--run", required=True, help="the run's name, as the README should give it")
+    parser.add_argument("--wall", required=True, help="the CI run's wall time in seconds")
+    args = parser.parse_args(argv)
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    new = section(Path(args.folder), args.run, args.wall)
+    if START in text:
+        text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda match: new, text, flags=re.S)
+    elif "RESULTS_TABLE" in text:
+        text = text.replace("RESULTS_TABLE", new)
+    else:
+        raise ValueError("README.md has no results section to fill")
+    readme.write_text(text)
+    print(f"wrote the results section of README.md from {args.folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -45,7 +45,19 @@ Run the tests, which build everything from source, run the unit tests and then
 python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "pytest>=7" && make ci
 ```
 
-CI_TIME
+
+## Other runs
+
+| command | what it does | record |
+|---|---|---|
+| `make gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos into gm/ID tables under build/gmid | |
+| `make trim` | the trim procedure on the transistors at one corner, with its fuse map | |
+| `make level-check` | the top bench at -65 and -71 dBm at tt; the gains must agree within 0.1 dB | doc/records/level_check.txt |
+| `make dead-core` | the iq and cmfb benches in a copy whose bias core is held off; neither may print its figure | doc/records/dead_core.txt |
+| `make plots` | the datasheet's plots from schematic runs at tt | doc/plots/ |
+
+The datasheet is doc/datasheet.md, the design review doc/design_review.rst and
+the design notes doc/design_notes.md.
 
 ## Pins
 

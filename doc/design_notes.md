@@ -71,3 +71,14 @@ cause and the fix. Figures are from schematic runs at the corner named.
 - **Bench: start-up load miswired.** The MB stand-in in a scratch bench had its
   gate on its own drain under the cascode and took 1.3 uA; its gate belongs on
   ib, as in lna_core.
+
+## Benches
+
+- **Dead core not held off by .nodeset.** A first dead-core run started the iq
+  and cmfb operating points at the core's zero-current voltages, with the
+  start-up fault applied, and ngspice still converged to the running core, so
+  both benches printed figures. The recorded run holds the core's supply at 0 V
+  in a copy instead (tests/cases/core_held_off.patch).
+- **A parameter hidden from the sign-off tool.** `--at prf_dbm=...` was refused
+  because the tool did not find prf_dbm in `pow(10, prf_dbm/10)`; written
+  without the space, `pow(10,prf_dbm/10)`, it is found.
