@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from . import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by python3 -m bodlyn.results -->"
 END = "<!-- end of results -->"
@@ -19,17 +21,40 @@ def section(folder, run_name, wall_seconds):
         raise ValueError(f"{folder}/report.json has no verdict")
     lines = [
         START,
-        f"Every figure below comes from `{run_name}`, which ended in {verdict}. Each is a schematic",
-        "figure: the blocks are simulated from their SPICE netlists with estimated wire loads, since no",
-        "block is drawn yet, and the model rows have no value until the model is built. Rows that are",
-        "not met, and parts not built yet, are listed in `signoff/pending`.",
+        f"Run: `{run_name}`.",
+        "",
+        f"The run ended in SIGNOFF {verdict}. Every figure is a schematic figure: the blocks are",
+        "simulated from their SPICE netlists with estimated wire loads, since no block is drawn yet,",
+        "and the model rows have no value until the model is built. Rows that are not met, and parts",
+        "not built yet, are listed in `signoff/pending`.",
         "",
         table,
+        "",
+        "The top bench at each corner, from the same run (switch margin is Vth - Vgd of a held switch;",
+        "the architecture's headroom line is 0.15 V):",
+        "",
+        *top_table(folder),
         "",
         f"That CI run took {wall_seconds} s of wall time on 8 cores.",
         END,
     ]
     return "\n".join(lines)
+
+
+TOP_COLUMNS = (("gain_i_db", "I gain (dB)"), ("gain_q_db", "Q gain (dB)"), ("power_mw", "power (mW)"),
+               ("i_lna_ma", "LNA (mA)"), ("i_mix_ma", "mixers (mA)"), ("i_bias_ma", "bias (mA)"),
+               ("sw_margin_v", "switch margin (V)"))
+
+
+def top_table(folder):
+    logs = sorted((folder / "spec" / "top").glob("*/post.log"))
+    if not logs:
+        raise ValueError(f"{folder} holds no top bench run")
+    lines = ["| corner | " + " | ".join(title for _, title in TOP_COLUMNS) + " |", "|---" * (len(TOP_COLUMNS) + 1) + "|"]
+    for log in logs:
+        found = figures.figures(log.read_text())
+        lines.append(f"| {log.parent.name} | " + " | ".join(f"{found[name]:.4g}" if name in found else "none" for name, _ in TOP_COLUMNS) + " |")
+    return lines
 
 
 def main(argv=None):

@@ -22,7 +22,43 @@ devices, sized from gm/ID tables swept on the kit.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by python3 -m bodlyn.results -->
+Run: `bash .ci/run on a clean clone of commit 2526ce4 (make ci, then signoff run signoff/bodlyn.toml)`.
+
+The run ended in SIGNOFF OPEN. Every figure is a schematic figure: the blocks are
+simulated from their SPICE netlists with estimated wire loads, since no block is drawn yet,
+and the model rows have no value until the model is built. Rows that are not met, and parts
+not built yet, are listed in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 30.177 | dB | tt | 30.177 | 30.177 | met on the schematic |
+| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.338 | dB | ss_cold | 28.338 | 30.392 | met on the schematic |
+| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.338 | dB | ss_cold | 28.338 | 30.393 | met on the schematic |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.6906 | dB | ss_hot | 1.2655 | 1.6906 | met on the schematic |
+| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -19.845 | dB | ff_hot | -33.825 | -19.845 | met on the schematic |
+| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.21303 | dB | tt sample 20 | 0.00014331 | 0.21303 | met on the schematic |
+| LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors) | at most 5 | 3.479 | % | ff_hot temp=27 vdd=1.32 | 0.03157 | 3.479 | met on the schematic |
+| LNA bias current before trim at 27 C, distance from target: reported, not a limit (transistors) | no limit | 0.9714 | % | tt temp=27 vdd=1.08 | 0.9499 | 17.76 | measured on the schematic (stretch) |
+| Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0.0725 | us | ss_hot | 0 | 0.0725 | met on the schematic |
+| Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.9818 | mW | tt | 6.9818 | 6.9818 | met on the schematic |
+| Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 70.245 | deg | ff_hot | 70.245 | 73.867 | met on the schematic |
+| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 |  | dB |  |  |  | not measured |
+| Input 1 dB compression point (model) | at least -25 |  | dBm |  |  |  | not measured (stretch) |
+| LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 1.949 | % | ss_cold temp=27 | 1.872 | 1.949 | met on the schematic |
+
+The top bench at each corner, from the same run (switch margin is Vth - Vgd of a held switch;
+the architecture's headroom line is 0.15 V):
+
+| corner | I gain (dB) | Q gain (dB) | power (mW) | LNA (mA) | mixers (mA) | bias (mA) | switch margin (V) |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 30.39 | 30.39 | 11.28 | 4.625 | 3.558 | 0.3618 | 0.0942 |
+| ss_cold | 28.34 | 28.34 | 4.067 | 2.041 | 1.56 | 0.1652 | 0.2711 |
+| ss_hot | 28.41 | 28.42 | 6.562 | 3.341 | 2.465 | 0.2694 | 0.2341 |
+| tt | 30.18 | 30.18 | 6.982 | 3.128 | 2.439 | 0.2507 | 0.187 |
+
+That CI run took 341 s of wall time on 8 cores.
+<!-- end of results -->
 
 ## Getting started
 

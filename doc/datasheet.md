@@ -41,7 +41,7 @@ BENCH --corner tt` for each bench named.
 | IF common mode | 0.897 V (0.7475 vdd) | cmfb |
 | bias core running after a 10 us supply ramp | at the ramp's end | startup |
 | LNA current at code 13, 1.08 / 1.2 / 1.32 V | 2.971 / 3.029 / 3.077 mA | trim |
-| total power with the LO running | 6.8 mW | top |
+| total power with the LO running | 7.0 mW (6.98) | top (CI run) |
 
 The mixer's noise is not given yet. ngspice has no periodic noise analysis, so
 it will be an estimate from .noise with the switches held, and will be marked
@@ -53,7 +53,8 @@ as such.
 
 The plots are made by `make plots` (bodlyn/plots.py) from schematic runs at
 tt: the match and noise benches swept from 1.40 to 1.75 GHz, the trim bench at
-eight codes and three process corners, and the top transient of `make top`.
+eight codes and three process corners, and the top transient at tt of the CI
+run named in the README.
 
 ## Budgets against the schematic
 
@@ -69,7 +70,7 @@ eight codes and three process corners, and the top transient of `make top`.
 | | replica | 1 % | itest ratio 1:15.2, taken into the target |
 | | supply, fused code, 1.08 and 1.32 V against 1.2 V | 2.5 % | 1.95 % (row trim_supply) |
 | start-up | | 0.5 us | 0.07 us ss_hot |
-| power at tt | LNA 3.0, mixers 2.4, loops 0.15, bias, trim and itest 0.3 mA | 7.0 mW | 6.8 mW |
+| power at tt | LNA 3.0, mixers 2.4, loops 0.15, bias, trim and itest 0.3 mA | 7.0 mW | 6.98 mW |
 | common-mode loop | unity gain 3 to 10 MHz | 60 deg tt | 70.9 deg tt, 70.2 deg ff_hot |
 | headroom, ss_cold 1.08 V | input pair Vds | 0.3 V | 0.30 V |
 | | transconductor Vds, LO high | 0.3 V | 0.47 V |
