@@ -1,1 +1,1 @@
-"""Bodlyn GPS L1 receive front end: simulation helpers, measurements, trim and model."""
+"""Bodlyn GPS L1 receive front end: simulation helpers, measurements and trim."""

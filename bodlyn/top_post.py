@@ -12,6 +12,9 @@ PERIODS = 2
 SETTLE = 0.45e-6
 RF_POINTS = 32
 IF_POINTS = 385 * 16
+SWITCHES = ("vth_i1", "vth_i4", "vth_q2", "vth_q3")
+HEADROOM_V = 0.15
+SUPPLIES = {"i_lna_ma": "vlna", "i_mix_ma": "vmix", "i_bias_ma": "vbias"}
 
 
 def differential(plot, positive, negative):
@@ -26,23 +29,18 @@ def measure(path, periods=PERIODS):
     if start < SETTLE:
         raise tone.ToneError(f"the run ends at {time[-1] * 1e6:.3f} us, too short to settle and hold {periods} IF periods")
     rf, _ = tone.amplitude(time, differential(plot, "rf_p", "rf_n").real, tone.F_RF, start, periods * 385, RF_POINTS)
-    figures = {}
+    found = {}
     for branch in ("i", "q"):
         out, _ = tone.amplitude(time, differential(plot, f"if_{branch}p", f"if_{branch}n").real, tone.F_IF, start, periods, IF_POINTS)
-        figures[f"gain_{branch}_db"] = tone.gain_db(out, rf)
-    figures["gain_min_db"] = min(figures["gain_i_db"], figures["gain_q_db"])
-    figures["rf_pin_mv"] = rf * 1e3
+        found[f"gain_{branch}_db"] = tone.gain_db(out, rf)
+    found["gain_min_db"] = min(found["gain_i_db"], found["gain_q_db"])
+    found["rf_pin_mv"] = rf * 1e3
     inside = time >= start
     worst = max(
         (plot[f"v(lo_{branch}{lo})"].real[inside] - plot[f"v(if_{branch}{out})"].real[inside]).max()
         for branch in ("i", "q") for lo in ("p", "n") for out in ("p", "n"))
-    figures["sw_vgd_max_v"] = worst
-    return figures
-
-
-SWITCHES = ("vth_i1", "vth_i4", "vth_q2", "vth_q3")
-HEADROOM_V = 0.15
-SUPPLIES = {"i_lna_ma": "vlna", "i_mix_ma": "vmix", "i_bias_ma": "vbias"}
+    found["sw_vgd_max_v"] = worst
+    return found
 
 
 def supply(path, periods=PERIODS):

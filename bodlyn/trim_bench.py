@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import kit, figures, trim
+from . import figures, kit, trim, typical
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_LNA_A = 3.0e-3
@@ -82,14 +82,20 @@ def main():
     at_trim = nominal[TRIM_VDD]
     print(f"i_bias_ma = {at_trim['i_bias_run'] * 1e3:.5g}")
     print(f"itest13_ua = {at_trim['i_test_run'] * 1e6:.5g}")
-    if at_trim["i_bias_run"] < 0.5 * 0.3e-3 or at_trim["i_lna_run"] < 0.5 * TARGET_LNA_A:
+    if at_trim["i_bias_run"] < 0.5e-3 * typical.CURRENTS_MA["i_bias_ma"] or at_trim["i_lna_run"] < 0.5 * TARGET_LNA_A:
         print("trim bench: the bias core or the LNA is under half its typical current, so no figure is given")
         return 0
 
+    # pick, check the picked code at the tester's supply, then fuse it
     code = trim.pick(at_trim["i_test_run"], TARGET_ITEST_A)
-    trim.write_fuse_map(folder / "fuse_map.txt", code, at_trim["i_test_run"], TARGET_ITEST_A)
     print(f"trim_code = {code}")
     fused = {vsup: simulate(code, vsup, folder) for vsup in SUPPLIES}
+    checked = fused[TRIM_VDD]["i_test_run"]
+    print(f"itest_trimmed_ua = {checked * 1e6:.5g}")
+    if abs(checked / TARGET_ITEST_A - 1) > 1 / trim.units(trim.NOMINAL_CODE):
+        print(f"trim bench: itest at code {code} is more than one step from its target, so the part is rejected")
+        return 0
+    trim.write_fuse_map(folder / "fuse_map.txt", code, at_trim["i_test_run"], TARGET_ITEST_A)
     judged = fused.get(vdd) or simulate(code, vdd, folder)
     untrimmed = nominal.get(vdd) or simulate(trim.NOMINAL_CODE, vdd, folder)
     spread = max(abs(run["i_lna_run"] / fused[TRIM_VDD]["i_lna_run"] - 1) for run in fused.values())

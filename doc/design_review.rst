@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the
-requirements and the plan. Each row is a failing case they worked by hand, the
-fix taken into the architecture, and the test or run that now covers it. A
-second round on the plan added row 11.
+Before design work, failing cases were worked through the plan by hand, with
+no simulation. Each row is one such case, the fix taken into the architecture,
+and the test or run that now covers it. Row 11 came from a second reading of
+the plan.
 
 .. list-table::
    :header-rows: 1
