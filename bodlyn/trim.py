@@ -34,6 +34,13 @@ def pick(measured, target, code=NOMINAL_CODE):
     return chosen
 
 
+def accepted(measured, target):
+    """Whether the current read back at the picked code lies within one step of the target."""
+    if not (measured > 0 and target > 0):
+        return False
+    return abs(measured / target - 1) <= 1 / units(NOMINAL_CODE)
+
+
 def bits(code):
     if code not in CODES:
         raise TrimRangeError(f"code {code} is outside 0 to 31")

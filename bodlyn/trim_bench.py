@@ -92,7 +92,7 @@ def main():
     fused = {vsup: simulate(code, vsup, folder) for vsup in SUPPLIES}
     checked = fused[TRIM_VDD]["i_test_run"]
     print(f"itest_trimmed_ua = {checked * 1e6:.5g}")
-    if abs(checked / TARGET_ITEST_A - 1) > 1 / trim.units(trim.NOMINAL_CODE):
+    if not trim.accepted(checked, TARGET_ITEST_A):
         print(f"trim bench: itest at code {code} is more than one step from its target, so the part is rejected")
         return 0
     trim.write_fuse_map(folder / "fuse_map.txt", code, at_trim["i_test_run"], TARGET_ITEST_A)

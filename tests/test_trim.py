@@ -57,3 +57,15 @@ def test_fuse_map(tmp_path):
     trim.write_fuse_map(path, 14, 90e-6, 92e-6)
     text = path.read_text()
     assert "code 14" in text and "t4 0" in text and "t0 0" in text and "t1 1" in text
+
+
+def test_check_accepts_within_one_step_either_side():
+    assert trim.accepted(92e-6 * 1.02, 92e-6)
+    assert trim.accepted(92e-6 * 0.98, 92e-6)
+
+
+def test_check_rejects_beyond_one_step_either_side():
+    assert not trim.accepted(92e-6 * 1.03, 92e-6)
+    assert not trim.accepted(92e-6 * 0.97, 92e-6)
+    assert not trim.accepted(92e-6 * 2, 92e-6)
+    assert not trim.accepted(0.0, 92e-6)
