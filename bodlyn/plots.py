@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import kit, raw, tone, trim, trim_bench  # noqa: E402
+from . import kit, raw, tone, trim_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "plots"
@@ -79,7 +79,7 @@ def trim_curve():
     axis.axhline(trim_bench.TARGET_LNA_A * 1e3, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("trim code")
     axis.set_ylabel("LNA current (mA)")
-    axis.set_title(f"LNA current against trim code, 1.2 V 27 C (schematic)")
+    axis.set_title("LNA current against trim code, 1.2 V 27 C (schematic)")
     axis.legend()
     axis.grid(alpha=0.3)
     save(figure, "trim_curve.png")

@@ -61,10 +61,10 @@ def dead_core(out):
     for name in listed:
         (out / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, out / name)
-    for patch in ("tests/cases/core_held_off.patch",):
-        code, text = run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=out)
-        if code:
-            raise RuntimeError(f"{patch} does not apply:\n{text}")
+    patch = "tests/cases/core_held_off.patch"
+    code, text = run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=out)
+    if code:
+        raise RuntimeError(f"{patch} does not apply:\n{text}")
     argv = ["signoff", "sim", "signoff/bodlyn.toml", "iq", "cmfb", "--corner", "tt", "--samples", "0",
             "--out", "sim", "-j", "2"]
     code, text = run(argv, cwd=out)

@@ -66,12 +66,9 @@ def main(argv=None):
     readme = ROOT / "README.md"
     text = readme.read_text()
     new = section(Path(args.folder), args.run, args.wall)
-    if START in text:
-        text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda match: new, text, flags=re.S)
-    elif "RESULTS_TABLE" in text:
-        text = text.replace("RESULTS_TABLE", new)
-    else:
+    if START not in text:
         raise ValueError("README.md has no results section to fill")
+    text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda match: new, text, flags=re.S)
     readme.write_text(text)
     print(f"wrote the results section of README.md from {args.folder}")
     return 0

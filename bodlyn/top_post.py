@@ -21,9 +21,8 @@ def differential(plot, positive, negative):
     return plot[f"v({positive})"] - plot[f"v({negative})"]
 
 
-def measure(path, periods=PERIODS):
-    """Gains and switch Vgd headroom over the last `periods` IF periods of a top raw file."""
-    plot = raw.last_plot(path, "transient")
+def measure(plot, periods=PERIODS):
+    """Gains and switch Vgd headroom over the last `periods` IF periods of the top transient."""
     time = plot["time"].real
     start = time[-1] - periods * tone.T_IF
     if start < SETTLE:
@@ -43,9 +42,8 @@ def measure(path, periods=PERIODS):
     return found
 
 
-def supply(path, periods=PERIODS):
+def supply(plot, periods=PERIODS):
     """Mean current drawn from each supply pin (mA) and the total power (mW) over the DFT window."""
-    plot = raw.last_plot(path, "transient")
     time = plot["time"].real
     inside = time >= time[-1] - periods * tone.T_IF
     volts = plot["v(vdd_lna)"].real[inside].mean()
@@ -67,14 +65,15 @@ def switch_threshold(log):
 
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "top.raw"
-    currents, power = supply(path)
+    plot = raw.last_plot(path, "transient")
+    currents, power = supply(plot)
     for name, value in currents.items():
         print(f"{name} = {value:.5g}")
     if low := typical.dead(currents):
         print(f"top post: {', '.join(low)} under half of typical, so the core is taken as dead and no figure is given")
         return 0
     print(f"power_mw = {power:.5g}")
-    found = measure(path)
+    found = measure(plot)
     found["sw_vth_v"] = switch_threshold(path.parent / "run.log")
     found["sw_margin_v"] = found["sw_vth_v"] - found["sw_vgd_max_v"]
     for name, value in found.items():

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bodlyn import tone, top_post
+from bodlyn import raw, tone, top_post
 from rawfile import write
 
 
@@ -69,7 +69,7 @@ def top_raw(path, i_amplitude, q_amplitude, stop=1.0e-6, rf_amplitude=1e-3, curr
 def test_top_gain_picks_the_lesser(tmp_path, i_amplitude, q_amplitude):
     path = tmp_path / "top.raw"
     top_raw(path, i_amplitude, q_amplitude)
-    figures = top_post.measure(path)
+    figures = top_post.measure(raw.last_plot(path, "transient"))
     assert figures["gain_i_db"] == pytest.approx(tone.gain_db(i_amplitude, 1e-3), abs=0.02)
     assert figures["gain_q_db"] == pytest.approx(tone.gain_db(q_amplitude, 1e-3), abs=0.02)
     assert figures["gain_min_db"] == pytest.approx(tone.gain_db(0.02, 1e-3), abs=0.02)
@@ -81,7 +81,7 @@ def test_top_too_short_fails(tmp_path):
     path = tmp_path / "top.raw"
     top_raw(path, 0.03, 0.02, stop=0.6e-6)
     with pytest.raises(tone.ToneError, match="too short"):
-        top_post.measure(path)
+        top_post.measure(raw.last_plot(path, "transient"))
 
 
 def test_top_missing_node_fails(tmp_path):
@@ -89,13 +89,13 @@ def test_top_missing_node_fails(tmp_path):
     time = np.linspace(0, 1e-6, 1000)
     write(path, ["time", "v(rf_p)"], [time, time])
     with pytest.raises(KeyError):
-        top_post.measure(path)
+        top_post.measure(raw.last_plot(path, "transient"))
 
 
 def test_supply_currents_and_power(tmp_path):
     path = tmp_path / "top.raw"
     top_raw(path, 0.03, 0.02, currents=(3e-3, 2.4e-3, 0.4e-3))
-    currents, power = top_post.supply(path)
+    currents, power = top_post.supply(raw.last_plot(path, "transient"))
     assert currents["i_lna_ma"] == pytest.approx(3.0, rel=1e-3)
     assert currents["i_mix_ma"] == pytest.approx(2.4, rel=1e-3)
     assert currents["i_bias_ma"] == pytest.approx(0.4, rel=1e-3)
