@@ -23,7 +23,7 @@ devices, sized from gm/ID tables swept on the kit.
 ## Results
 
 <!-- results: written by python3 -m bodlyn.results -->
-Run: `bash .ci/run on a clean clone of commit 2c94483 (make ci, then signoff run signoff/bodlyn.toml)`.
+Run: `bash .ci/run on a clean clone of commit f6aa4e3 (make ci, then signoff run signoff/bodlyn.toml)`.
 
 The run ended in SIGNOFF OPEN. Every figure is a schematic figure: the blocks are
 simulated from their SPICE netlists with estimated wire loads, since no block is drawn yet,
@@ -57,7 +57,7 @@ the architecture's headroom line is 0.15 V):
 | ss_hot | 28.41 | 28.42 | 6.562 | 3.341 | 2.465 | 0.2694 | 0.2341 |
 | tt | 30.18 | 30.18 | 6.982 | 3.128 | 2.439 | 0.2507 | 0.187 |
 
-That CI run took 349 s of wall time on 8 cores.
+That CI run took 350 s of wall time on 8 cores.
 <!-- end of results -->
 
 ## Getting started
