@@ -36,7 +36,7 @@ cifin if_in 0 2p
 cifqp if_qp 0 2p
 cifqn if_qn 0 2p
 
-xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0 vdd_lna
+xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 + vdd_lna vdd_mix vdd_bias 0 bodlyn
 
 * start the bias core near its running state

@@ -31,7 +31,7 @@ def circuit(code, vsup):
         "vicmq icm_q 0 0.6",
         "xbias iref imix_i imix_q icm_i icm_q vcas vdd_bias 0 bias_core",
         "xtrim iref ib t4 t3 t2 t1 t0 vdd_bias 0 trim_mirror",
-        "xlna g_p g_n out_p out_n ib vcas itest vdd_lna 0 lna",
+        "xlna g_p g_n out_p out_n ib vcas vdd_lna 0 lna",
         ".control",
         f"tran 20n {STOP} 0 20n",
         f"meas tran lna_avg avg i(vlna) from={STOP - 1e-6} to={STOP}",

@@ -8,11 +8,11 @@
 .include bias_core.spice
 .include trim_mirror.spice
 
-.subckt bodlyn rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0 itest
+.subckt bodlyn rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 + vdd_lna vdd_mix vdd_bias vss
 
 * LNA and tank
-xlna rf_p rf_n lna_p lna_n ib vcas itest vdd_lna vss lna
+xlna rf_p rf_n lna_p lna_n ib vcas vdd_lna vss lna
 
 * I and Q mixers on the tank
 xmix_i lna_p lna_n lo_ip lo_in if_ip if_in vbp_i imix_i vdd_mix vss mixer

@@ -1,8 +1,8 @@
 * Cascode LNA with tank
 
-.subckt lna g_p g_n out_p out_n ib vcas itest vdd vss
+.subckt lna g_p g_n out_p out_n ib vcas vdd vss
 
-Xcore g_p g_n s_p s_n d_p d_n ib vcas itest vss lna_core
+Xcore g_p g_n s_p s_n d_p d_n ib vcas vss lna_core
 
 * cascodes
 * 9.4 uA/um (gm/ID 13) keeps Vgs of M3 under the vcas diode's, so M1 keeps about 0.33 V

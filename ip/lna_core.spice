@@ -1,6 +1,6 @@
 * LNA core
 
-.subckt lna_core g_p g_n s_p s_n d_p d_n ib vcas itest vss
+.subckt lna_core g_p g_n s_p s_n d_p d_n ib vcas vss
 
 * input pair, four units a side for a common-centroid layout
 * 128 um at 1.5 mA: gm/ID 12.5, fT 17 GHz, gm 18.5 mS, 2 um fingers
@@ -28,11 +28,6 @@ XMBC ib vcas mb_d vss sg13_lv_nmos w=9.8u l=0.13u ng=5
 * 48 kohm keeps the bias-feed noise near 0.1 dB
 XRb1 ib g_p vss rppd w=0.5u l=92u b=0
 XRb2 ib g_n vss rppd w=0.5u l=92u b=0
-
-* test replica of one half
-* MR is 1:16 of M1 and MRC 1:16 of M3
-XMR mr_d ib vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMRC itest vcas mr_d vss sg13_lv_nmos w=10u l=0.13u ng=5
 
 * wire loads
 XWg1 g_p vss cparasitic c=20f
