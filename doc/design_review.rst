@@ -4,7 +4,9 @@ Design review
 Before design work, failing cases were worked through the plan by hand, with
 no simulation. Each row is one such case, the fix taken into the architecture,
 and the test or run that now covers it. Row 11 came from a second reading of
-the plan.
+the plan. Rows 12 to 16 came from a review of the first transistor cut, in
+which short benches were run in a copy of the project at the crossings and
+over 30 mismatch seeds.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +24,8 @@ the plan.
        a trim on a copy of ib cannot see it.
      - serious
      - Cascode gates on vcas from the bias core; the diode MB under a replica
-       cascode on vcas; itest from a replica half whose drain the tester holds
-       at vdd; the trim figure from the vdd_lna current only.
+       cascode on vcas; the trim figure from the vdd_lna current only (the
+       test replica of the first cut is gone, see row 12).
      - Row trim at every process corner and at 1.08, 1.2 and 1.32 V; the trim
        bench prints the LNA current at code 13 at the three supplies
        (i_lna13_1v08_ma, i_lna13_1v20_ma, i_lna13_1v32_ma).
@@ -106,3 +108,52 @@ the plan.
        a supply line is added to the trim budget.
      - bodlyn/trim_bench.py (trim_code printed beside each error_pct); row
        trim.
+   * - 12
+     - The trim did not trim under mismatch. Over 30 fixed-seed samples at tt
+       the trimmed LNA current was up to 14.5 % off target, 10 of 30 outside
+       5 %, because the 8 um x 0.13 um test replica mismatched the 128 um
+       input pair by about 5 % sigma.
+     - serious
+     - The trim reads the LNA's own current at the vdd_lna pin, which feeds
+       the LNA alone. The replica and the itest pin are removed.
+     - Project row trim_mismatch: trim.error_pct over 30 samples at tt,
+       27 C, 1.08, 1.2 and 1.32 V.
+   * - 13
+     - The rows judged a part that is never shipped. Every bench ran at code
+       13, while a slow part fuses code 19 to 20, which leaves M1 with 0.290
+       to 0.291 V of Vds at ss_cold against the 0.3 V line.
+     - serious
+     - Every bench that holds the LNA trims the part first, in its own deck,
+       and prints the code it fused. vcas is raised about 15 mV.
+     - Project row lna_headroom (match.m1_vds_v at every corner); the code
+       printed by the top, match and noise benches.
+   * - 14
+     - The switches left the 0.15 V headroom line at ff_hot (0.094 V at an
+       IF common mode of 0.75 vdd), and 0.79 vdd still left about 0.13 V once
+       the IF swing and 3 sigma of the loop's common-mode error were counted.
+       The error amplifier's input device also left saturation at ss_hot.
+     - serious
+     - IF common mode at 0.805 vdd, sensing 0.745 of it against the 0.6 vdd
+       reference; R_L raised to about 4.4 kOhm to keep the mixer gain.
+     - Project rows switch_headroom (top.sw_margin_v at every corner) and
+       cm_error (the loop's common-mode error over 30 samples at tt).
+   * - 15
+     - An in-deck trim can run at the wrong temperature or keep the wrong
+       code, because ngspice's `option temp=` rewrites $temp and `reset`
+       restores the deck's .temp and undoes every `alter`.
+     - serious
+     - The corner's temperature is kept in a variable first; the trim bits
+       and supplies are parameters; alterparam and reset come before
+       `option temp=27`; the deck prints the code and both temperatures and
+       gives no figure when the code is outside 0 to 31 or the run is not
+       back at its corner.
+     - The code and temperatures printed by each bench; the in-deck trim's
+       pytest case; the refusing case in doc/records/crossings.txt.
+   * - 16
+     - The linear trim rule is about 2 % off near the ends of the code range,
+       so an ff part 3 sigma high fused code 2 and was rejected at read-back.
+     - minor
+     - After the read-back, the procedure steps one code toward the target
+       when the current is more than half a step off.
+     - tests/test_trim.py on a nonlinear code curve from both sides; row
+       trim_mismatch.

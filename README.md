@@ -5,7 +5,7 @@ inductively degenerated cascode LNA with parallel gate capacitors for
 power-constrained simultaneous noise and input matching (PCSNIM) feeds two
 double-balanced Gilbert mixers with PMOS current bleeding. They convert
 1575.42 MHz to a 4.092 MHz low IF with a 1571.328 MHz LO. A resistor-sensed
-common-mode loop holds each mixer's IF output at 0.75 vdd, a constant-gm bias
+common-mode loop holds each mixer's IF output at 0.805 vdd, a constant-gm bias
 core with start-up sets every current, and a 5-bit trim mirror sets the LNA
 bias in production. It runs from 1.08 to 1.32 V over -40 to 85 C. Every block
 is hand-written SPICE on the kit's sg13_lv MOS, rppd, rsil and cap_cmim
@@ -13,7 +13,7 @@ devices, sized from gm/ID tables swept on the kit.
 
 ```
  rf_p/rf_n --> lna_core -- lna (cascode, Ls, Ld, tank) --+-- Cc --> mixer I --> if_ip/if_in
- (off-chip Lg,    ^ ib  ^ vcas   +--> itest (replica)     |              ^ vbp -- cmfb I
+ (off-chip Lg,    ^ ib  ^ vcas                            |              ^ vbp -- cmfb I
   balun, match)   |     |                                 +-- Cc --> mixer Q --> if_qp/if_qn
            trim_mirror <-- t4..t0                                        ^ vbp -- cmfb Q
                   ^ iref
@@ -101,10 +101,9 @@ the design notes doc/design_notes.md.
 |---|---|---|
 | rf_p, rf_n | in | differential RF input, after the off-chip gate inductors |
 | lo_ip, lo_in, lo_qp, lo_qn | in | rail-to-rail LO, 1571.328 MHz, Q lagging I by 90 degrees |
-| if_ip, if_in, if_qp, if_qn | out | I and Q outputs at 4.092 MHz, common mode 0.75 vdd, 2 pF load each |
+| if_ip, if_in, if_qp, if_qn | out | I and Q outputs at 4.092 MHz, common mode 0.805 vdd, 2 pF load each |
 | t4 .. t0 | in | trim code, held at vdd for 1 or at vss for 0; code 13 is nominal |
-| itest | out | test current, 1/15.2 of one LNA half; the tester holds it at vdd |
-| vdd_lna, vdd_mix, vdd_bias | supply | LNA, mixers with their loops, bias core with the trim mirror |
+| vdd_lna, vdd_mix, vdd_bias | supply | LNA alone (also the trim's test pin), mixers with their loops, bias core with the trim mirror |
 | vss | supply | ground |
 
 ## Repository
@@ -120,9 +119,17 @@ the design notes doc/design_notes.md.
 
 ## Trim
 
-The tester holds itest at vdd, reads its current at code 13 with the part at
-1.2 V and 27 C, and picks the code that brings the LNA current to 3.0 mA:
-ib = I_u (33 + code), so code = 46 I_target / I_measured - 33, rounded. The
-code is fused once and kept at every supply. `bodlyn/trim.py` holds the picker
-and writes the fuse map; `bodlyn/trim_bench.py` runs the procedure on the
-transistors.
+The tester holds RF and LO idle, sets code 13 with the part at 1.2 V and 27 C,
+and reads the current of the vdd_lna pin, which feeds the LNA alone. It picks
+the code that brings that current to 3.0 mA: ib = I_u (33 + code), so
+code = 46 I_target / I_measured - 33, rounded. It then reads the current back
+at that code and steps one code toward the target when the read-back is more
+than half a step off, because the linear rule is about 2 % off near the ends
+of the range. The code is fused once and kept at every supply. `bodlyn/trim.py`
+holds the picker and writes the fuse map, and `bodlyn/trim_bench.py` runs the
+procedure on the transistors. Every bench that holds the LNA runs the same
+procedure inside its own deck before its analysis, so that each row judges the
+part as fused.
+
+There is no on-chip logic. The trim bits are pins, held at vdd or vss, so the
+macro has no logic bench, no digital flow and no logic fault.
