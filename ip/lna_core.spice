@@ -29,11 +29,4 @@ XMBC ib vcas mb_d vss sg13_lv_nmos w=9.8u l=0.13u ng=5
 XRb1 ib g_p vss rppd w=0.5u l=92u b=0
 XRb2 ib g_n vss rppd w=0.5u l=92u b=0
 
-* wire loads
-XWg1 g_p vss cparasitic c=20f
-XWg2 g_n vss cparasitic c=20f
-XWs1 s_p vss cparasitic c=20f
-XWs2 s_n vss cparasitic c=20f
-XWd1 d_p vss cparasitic c=20f
-XWd2 d_n vss cparasitic c=20f
 .ends lna_core
