@@ -36,9 +36,11 @@ DUMMY = {"w": "4u", "l": "0.13u", "ng": 2}
 MB = {"w": "7.8u", "l": "0.13u", "ng": 4}
 MBC = {"w": "9.8u", "l": "0.13u", "ng": 5}
 CEX = {"w": "9.4u", "l": "9.4u"}
-# 92 um gate feed folded into two 46 um segments in series
+# 92 um gate feed folded into two 46 um segments in series. At 1.5 um apart the
+# segments' implants and salicide blocks clear each other (SalBlock space 0.42 um).
+FEED_SPACING = 1.5
 RB = {"w": "0.5u", "l": "46u", "b": 0, "NumberOfSegments": 2,
-      "SegmentConnection": "Serial", "SegmentSpacing": "1u"}
+      "SegmentConnection": "Serial", "SegmentSpacing": f"{FEED_SPACING}u"}
 
 PITCH = 0.51
 STRIP = 0.15
@@ -65,7 +67,10 @@ LANDING_X = 11.21
 DUMMY_X = 12.2
 UNIT_X = DUMMY_X + DUMMY_WIDTH + GAP
 RING_TOP = 4.8
-RING_BOTTOM = -10.6
+RING_BOTTOM = -11.2
+RING_GAP = 0.4
+FEED_Y = -6.3
+BIAS_Y = -9.45
 
 
 def centroid(order, letter):
@@ -270,7 +275,7 @@ def draw_row(order=ORDER):
     right = 2 * axis
     ring_left, ring_right = CAP_X - 1.8, right - CAP_X + 1.8
     specs["ring_h"] = ("ptap1", {"w": f"{snap(ring_right - ring_left):.3f}u", "l": "0.6u"})
-    specs["ring_v"] = ("ptap1", {"w": "0.6u", "l": f"{snap(RING_TOP - RING_BOTTOM - 1.2):.3f}u"})
+    specs["ring_v"] = ("ptap1", {"w": "0.6u", "l": f"{snap(RING_TOP - RING_BOTTOM - 0.6 - 2 * RING_GAP):.3f}u"})
 
     drawing = Drawing("lna_core")
     drawing.devices = kit_cells(specs)
@@ -298,21 +303,21 @@ def draw_bias(drawing, order, axis):
     units = unit_origins(order)
     middle = len(order) // 2
     feed_x = {"p": strip_x(units[middle - 1][0], 14), "n": strip_x(units[middle][0], 2)}
-    feed_y = -5.8
+    feed_y = FEED_Y
 
     # the p feed points left, the n feed is its mirror image
     drawing.place("rb", feed_x["p"] - 0.28, feed_y, rotation=3.141592653589793 / 2)
     drawing.place("rb", feed_x["n"] + 0.28, feed_y, rotation=3.141592653589793 / 2, x_reflection=True)
     for side, x in feed_x.items():
-        drawing.via(VIA1, x, feed_y + 1.25)
-        drawing.rect(METAL2, x - 0.1, feed_y + 1.105, x + 0.1, G_TRACK[side] + 0.145)
+        drawing.via(VIA1, x, feed_y + FEED_SPACING + 0.25)
+        drawing.rect(METAL2, x - 0.1, feed_y + FEED_SPACING + 0.105, x + 0.1, G_TRACK[side] + 0.145)
         drawing.via(VIA2, x, G_TRACK[side])
         drawing.on_track("g_" + side, x)
 
     # MB and MBC side by side, both with 1.95 um fingers
     mb_x = snap(axis - 2.895)
     mbc_x = mb_x + 2.34 + 0.6
-    y = -8.82
+    y = BIAS_Y
     drawing.place("mb", mb_x, y)
     drawing.place("mbc", mbc_x, y)
 
@@ -363,8 +368,8 @@ def draw_ring(drawing, left, right):
     """Substrate ring on vss around the whole core."""
     drawing.place("ring_h", left, RING_TOP)
     drawing.place("ring_h", left, RING_BOTTOM)
-    drawing.place("ring_v", left, RING_BOTTOM + 0.6 + 0.3)
-    drawing.place("ring_v", right - 0.6, RING_BOTTOM + 0.6 + 0.3)
+    drawing.place("ring_v", left, RING_BOTTOM + 0.6 + RING_GAP)
+    drawing.place("ring_v", right - 0.6, RING_BOTTOM + 0.6 + RING_GAP)
     drawing.rect(METAL1, left + 0.1, RING_TOP + 0.1, right - 0.1, RING_TOP + 0.5)
     drawing.rect(METAL1, left + 0.1, RING_BOTTOM + 0.1, right - 0.1, RING_BOTTOM + 0.5)
     drawing.rect(METAL1, left + 0.1, RING_BOTTOM + 0.1, left + 0.5, RING_TOP + 0.5)
