@@ -5,13 +5,20 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid test signoff ci top trim level-check dead-core plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top trim level-check dead-core plots clean
 
 all: gmid
 
 # gm/ID tables of the kit's low-voltage MOS
 gmid:
 	$(PYTHON) -m bodlyn.gmid --process tt --temp 27 --out build/gmid
+
+# drawn LNA core
+layout:
+	$(PYTHON) layout/lna_core.py --out build/gds/lna_core.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
 
 # unit tests of the measurements, the raw reader and the trim picker
 test:
@@ -21,7 +28,7 @@ test:
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config; done
 
-ci: gmid test signoff
+ci: gmid layout test signoff
 
 # the main job: the whole macro converting at one corner
 top:
