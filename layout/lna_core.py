@@ -50,14 +50,16 @@ DUMMY_WIDTH = 1.32
 GAP = 0.34
 UNIT_STEP = UNIT_WIDTH + GAP
 
-# track centres: M3 sources and gates under the row, M2 drains above it
-S_TRACK = {"p": -1.05, "n": -1.85}
-G_TRACK = {"p": -2.55, "n": -3.15}
-D_TRACK = {"p": 3.25, "n": 4.05}
+# Track centres: M3 sources and gates under the row, M2 drains above it. Each
+# side's gate runs beside its own source, and the 1 um gaps between the sides keep
+# the p to n coupling down.
+S_TRACK = {"p": -1.05, "n": -3.09}
+G_TRACK = {"p": -1.67, "n": -3.71}
+D_TRACK = {"p": 3.25, "n": 4.55}
 S_WIDTH = 0.5
-G_WIDTH = 0.3
+G_WIDTH = 0.24
 D_WIDTH = 0.5
-GATE_STUBS = (3, 7, 9, 13)
+GATE_STUBS = (5, 11)
 DRAIN_STUBS = (1.5, 4.23, 6.96)
 
 # left cap, its gate landing and the left dummy
@@ -66,11 +68,11 @@ CAP_Y = -5.5
 LANDING_X = 11.21
 DUMMY_X = 12.2
 UNIT_X = DUMMY_X + DUMMY_WIDTH + GAP
-RING_TOP = 4.8
-RING_BOTTOM = -11.2
+RING_TOP = 5.3
+RING_BOTTOM = -11.9
 RING_GAP = 0.4
-FEED_Y = -6.3
-BIAS_Y = -9.45
+FEED_Y = -7.0
+BIAS_Y = -10.15
 
 
 def centroid(order, letter):
@@ -193,9 +195,9 @@ def draw_unit(drawing, x, side):
     for strip in range(0, 17, 2):
         centre = strip_x(x, strip)
         drawing.rect(METAL1, centre - 0.11, 0, centre + 0.11, 2.0)
-        for via_y in (0.35, 1.0, 1.65):
+        for via_y in (0.25, 0.75):
             drawing.via(VIA1, centre, via_y)
-        drawing.rect(METAL2, centre - 0.1, S_TRACK[side] - 0.145, centre + 0.1, 1.795)
+        drawing.rect(METAL2, centre - 0.1, S_TRACK[side] - 0.145, centre + 0.1, 0.895)
         drawing.via(VIA2, centre, S_TRACK[side])
         drawing.on_track("s_" + side, centre)
 
