@@ -1,6 +1,7 @@
 # LNA core layout
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,7 +9,6 @@ from pathlib import Path
 import gdstk
 
 # layer, datatype
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -239,7 +239,7 @@ def draw_cap(drawing, side, flip):
         topmetal_right = flip - topmetal_right
         landing = flip - landing
         stacks = tuple(flip - x for x in stacks)
-        drawing.place("cex", flip - CAP_X, CAP_Y, x_reflection=True, rotation=3.141592653589793)
+        drawing.place("cex", flip - CAP_X, CAP_Y, x_reflection=True, rotation=math.pi)
     else:
         drawing.place("cex", CAP_X, CAP_Y)
 
@@ -308,8 +308,8 @@ def draw_bias(drawing, order, axis):
     feed_y = FEED_Y
 
     # the p feed points left, the n feed is its mirror image
-    drawing.place("rb", feed_x["p"] - 0.28, feed_y, rotation=3.141592653589793 / 2)
-    drawing.place("rb", feed_x["n"] + 0.28, feed_y, rotation=3.141592653589793 / 2, x_reflection=True)
+    drawing.place("rb", feed_x["p"] - 0.28, feed_y, rotation=math.pi / 2)
+    drawing.place("rb", feed_x["n"] + 0.28, feed_y, rotation=math.pi / 2, x_reflection=True)
     for side, x in feed_x.items():
         drawing.via(VIA1, x, feed_y + FEED_SPACING + 0.25)
         drawing.rect(METAL2, x - 0.1, feed_y + FEED_SPACING + 0.105, x + 0.1, G_TRACK[side] + 0.145)
