@@ -191,7 +191,8 @@ def draw_unit(drawing, x, side):
     drawing.place("unit", x, 0)
     gate_y = gate_bar(drawing, x, 0, 16, 2.0)
 
-    # source strips: Via1 to M2 straps, Via2 onto the side's source track
+    # Source strips: Via1 to M2 straps, Via2 onto the side's source track. The
+    # PCell's 0.16 um strips are too narrow to enclose Via1, so they are widened.
     for strip in range(0, 17, 2):
         centre = strip_x(x, strip)
         drawing.rect(METAL1, centre - 0.11, 0, centre + 0.11, 2.0)
