@@ -1,4 +1,4 @@
-"""Trim bench: pick the code at 1.2 V and 27 C from itest, fuse it, judge the vdd_lna current at each supply."""
+"""Trim bench: pick the code at 1.2 V and 27 C from the vdd_lna current, fuse it, judge it at each supply."""
 
 import os
 import sys
@@ -8,8 +8,6 @@ from . import figures, kit, trim, typical
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_LNA_A = 3.0e-3
-REPLICA_RATIO = 15.2
-TARGET_ITEST_A = TARGET_LNA_A / 2 / REPLICA_RATIO
 TRIM_VDD = 1.2
 SUPPLIES = (1.08, 1.2, 1.32)
 RAMP = 10e-6
@@ -18,13 +16,14 @@ LEAF_CELLS = ("bias_core", "trim_mirror", "lna_core")
 
 
 def circuit(code, vsup):
-    bits = trim.bits(code)
+    # Keep every run's text the same but for this .param line, so that each run of one
+    # mismatch sample draws its devices in the same order and gets the same part.
+    levels = " ".join(f"trim_{name}={value}" for name, value in trim.bits(code).items())
     lines = [
-        f".param vsup={vsup}",
+        f".param vsup={vsup} {levels}",
         f"vlna vdd_lna 0 pwl(0 0 {RAMP} {{vsup}})",
         f"vbias vdd_bias 0 pwl(0 0 {RAMP} {{vsup}})",
-        f"vtest itest 0 pwl(0 0 {RAMP} {{vsup}})",
-        *(f"v{name} {name} 0 pwl(0 0 {RAMP} {{vsup*{value}}})" for name, value in bits.items()),
+        *(f"v{name} {name} 0 pwl(0 0 {RAMP} {{vsup*trim_{name}}})" for name in trim.BITS),
         "vimixi imix_i 0 0.6",
         "vimixq imix_q 0 0.6",
         "vicmi icm_i 0 0.6",
@@ -35,12 +34,10 @@ def circuit(code, vsup):
         ".control",
         f"tran 20n {STOP} 0 20n",
         f"meas tran lna_avg avg i(vlna) from={STOP - 1e-6} to={STOP}",
-        f"meas tran test_avg avg i(vtest) from={STOP - 1e-6} to={STOP}",
         f"meas tran bias_avg avg i(vbias) from={STOP - 1e-6} to={STOP}",
         "let i_lna_run = -lna_avg",
-        "let i_test_run = -test_avg",
         "let i_bias_run = -bias_avg",
-        "print i_lna_run i_test_run i_bias_run",
+        "print i_lna_run i_bias_run",
         ".endc",
         ".end",
     ]
@@ -59,14 +56,18 @@ def header_and_netlist(corner=None):
 
 def simulate(code, vsup, folder, corner=None):
     name = f"code{code:02d}_{vsup:.2f}v".replace(".", "v", 1)
-    deck = "\n".join([f"* trim run, code {code}, {vsup} V", *header_and_netlist(corner),
+    deck = "\n".join(["* trim run", *header_and_netlist(corner),
                       f'.include "{ROOT}/ip/inductors.spice"', f'.include "{ROOT}/ip/lna.spice"', circuit(code, vsup)])
     log = kit.run(deck, folder, name)
     found = figures.figures(log)
     try:
-        return {key: found[key] for key in ("i_lna_run", "i_test_run", "i_bias_run")}
+        return {key: found[key] for key in ("i_lna_run", "i_bias_run")}
     except KeyError as error:
         raise kit.SimulationError(f"{folder}/{name}.log prints no {error}") from None
+
+
+def tag(vsup):
+    return f"{vsup:.2f}".replace(".", "v")
 
 
 def main():
@@ -75,27 +76,37 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", TRIM_VDD))
     print(f"trim bench: code picked at {TRIM_VDD} V, judged at {vdd} V", flush=True)
 
+    # read the part at code 13 at each supply
     nominal = {vsup: simulate(trim.NOMINAL_CODE, vsup, folder) for vsup in SUPPLIES}
     for vsup, run in nominal.items():
-        tag = f"{vsup:.2f}".replace(".", "v")
-        print(f"i_lna13_{tag}_ma = {run['i_lna_run'] * 1e3:.5g}")
+        print(f"i_lna13_{tag(vsup)}_ma = {run['i_lna_run'] * 1e3:.5g}")
     at_trim = nominal[TRIM_VDD]
     print(f"i_bias_ma = {at_trim['i_bias_run'] * 1e3:.5g}")
-    print(f"itest13_ua = {at_trim['i_test_run'] * 1e6:.5g}")
     if at_trim["i_bias_run"] < 0.5e-3 * typical.CURRENTS_MA["i_bias_ma"] or at_trim["i_lna_run"] < 0.5 * TARGET_LNA_A:
         print("trim bench: the bias core or the LNA is under half its typical current, so no figure is given")
         return 0
 
-    # pick, check the picked code at the tester's supply, then fuse it
-    code = trim.pick(at_trim["i_test_run"], TARGET_ITEST_A)
-    print(f"trim_code = {code}")
-    fused = {vsup: simulate(code, vsup, folder) for vsup in SUPPLIES}
-    checked = fused[TRIM_VDD]["i_test_run"]
-    print(f"itest_trimmed_ua = {checked * 1e6:.5g}")
-    if not trim.accepted(checked, TARGET_ITEST_A):
-        print(f"trim bench: itest at code {code} is more than one step from its target, so the part is rejected")
+    # pick, read back and step at the tester's supply
+    reads = {trim.NOMINAL_CODE: at_trim}
+
+    def read(code):
+        if code not in reads:
+            reads[code] = simulate(code, TRIM_VDD, folder)
+        print(f"trim bench: {reads[code]['i_lna_run'] * 1e3:.5g} mA at code {code}", flush=True)
+        return reads[code]["i_lna_run"]
+
+    try:
+        code, fused_current, _ = trim.procedure(read, TARGET_LNA_A)
+    except trim.TrimRangeError as error:
+        print(f"trim bench: the part is rejected, so no figure is given: {error}")
         return 0
-    trim.write_fuse_map(folder / "fuse_map.txt", code, at_trim["i_test_run"], TARGET_ITEST_A)
+    print(f"picked_code = {trim.pick(at_trim['i_lna_run'], TARGET_LNA_A)}")
+    print(f"trim_code = {code}")
+    print(f"i_lna_fused_1v20_ma = {fused_current * 1e3:.5g}")
+    trim.write_fuse_map(folder / "fuse_map.txt", code, at_trim["i_lna_run"], fused_current, TARGET_LNA_A)
+
+    # hold the fused code at every supply
+    fused = {vsup: reads[code] if vsup == TRIM_VDD else simulate(code, vsup, folder) for vsup in SUPPLIES}
     judged = fused.get(vdd) or simulate(code, vdd, folder)
     untrimmed = nominal.get(vdd) or simulate(trim.NOMINAL_CODE, vdd, folder)
     spread = max(abs(run["i_lna_run"] / fused[TRIM_VDD]["i_lna_run"] - 1) for run in fused.values())
