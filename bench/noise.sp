@@ -2,14 +2,15 @@ Bodlyn LNA noise figure at 1575.42 MHz, tank as output with both mixers as load
 
 .include ../ip/bodlyn.spice
 .include network.spice
+.include trim_pins.spice
 
 * KLU gives wrong noise, so keep the sparse solver
 .option sparse
 
 * supplies
-vlna vdd_lna 0 {vdd}
-vmix vdd_mix 0 {vdd}
-vbias vdd_bias 0 {vdd}
+vlna vdd_lna 0 {vsup}
+vmix vdd_mix 0 {vsup}
+vbias vdd_bias 0 {vsup}
 
 * RF port, 50 ohm
 * The source resistor is noiseless and its 290 K share is added in nf_db. A resistor given
@@ -19,21 +20,14 @@ rsrc src rf_in 50 noisy=0
 xnet rf_in rf_p rf_n network
 
 * LO held, I and Q switches static
-vloip lo_ip_s 0 {vdd}
+vloip lo_ip_s 0 {vsup}
 vloin lo_in_s 0 0
-vloqp lo_qp_s 0 {vdd}
+vloqp lo_qp_s 0 {vsup}
 vloqn lo_qn_s 0 0
 rloip lo_ip_s lo_ip 50
 rloin lo_in_s lo_in 50
 rloqp lo_qp_s lo_qp 50
 rloqn lo_qn_s lo_qn 50
-
-* trim code 13
-vt4 t4 0 0
-vt3 t3 0 {vdd}
-vt2 t2 0 {vdd}
-vt1 t1 0 0
-vt0 t0 0 {vdd}
 
 * IF loads
 cifip if_ip 0 2p
@@ -48,19 +42,24 @@ xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 .nodeset v(xdut.xbias.vn)=0.31 v(xdut.xbias.vp)=0.73 v(xdut.vcas)=0.89 v(xdut.ib)=0.57
 
 .control
-op
+.include trim_control.spice
+
 let i_lna_ma = -1e3 * i(vlna)
 let i_mix_ma = -1e3 * i(vmix)
 let i_bias_ma = -1e3 * i(vbias)
 print i_lna_ma i_mix_ma i_bias_ma
 
 * Check against half the typical currents so that a dead core prints no figure.
-if i_lna_ma < 1.55 | i_mix_ma < 1.15 | i_bias_ma < 0.12
-  echo "operating point below half the typical currents: no figure"
+if $trim_ok = 0
+  echo "in-deck trim refused the part: no figure"
 else
-  noise v(xdut.lna_p, xdut.lna_n) vrf lin 1 1575.42e6 1575.42e6
-  let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
-  print nf_db
+  if i_lna_ma < 1.55 | i_mix_ma < 1.15 | i_bias_ma < 0.12
+    echo "operating point below half the typical currents: no figure"
+  else
+    noise v(xdut.lna_p, xdut.lna_n) vrf lin 1 1575.42e6 1575.42e6
+    let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+    print nf_db
+  end
 end
 .endc
 .end

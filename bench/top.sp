@@ -2,6 +2,7 @@ Bodlyn top transient: RF at 1575.42 MHz, LO running, I and Q at 4.092 MHz
 
 .include ../ip/bodlyn.spice
 .include network.spice
+.include trim_pins.spice
 
 .param prf_dbm=-65
 .param vsrc_peak={sqrt(8*50*1e-3*pow(10,prf_dbm/10))}
@@ -10,9 +11,9 @@ Bodlyn top transient: RF at 1575.42 MHz, LO running, I and Q at 4.092 MHz
 .param tedge=60p
 
 * supplies
-vlna vdd_lna 0 {vdd}
-vmix vdd_mix 0 {vdd}
-vbias vdd_bias 0 {vdd}
+vlna vdd_lna 0 {vsup}
+vmix vdd_mix 0 {vsup}
+vbias vdd_bias 0 {vsup}
 
 * RF from 50 ohm at prf_dbm available, through the off-chip network
 vrf src 0 sin(0 {vsrc_peak} {frf})
@@ -21,21 +22,14 @@ xnet rf_in rf_p rf_n network
 
 * LO, rail to rail through 50 ohm, Q lagging I by 90 degrees
 * Each pair starts with one side high, so the operating point holds every mixer's switches
-vloip lo_ip_s 0 pulse({vdd} 0 {tlo/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vloin lo_in_s 0 pulse(0 {vdd} {tlo/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vloqp lo_qp_s 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vloqn lo_qn_s 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloip lo_ip_s 0 pulse({vsup} 0 {tlo/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloin lo_in_s 0 pulse(0 {vsup} {tlo/2} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloqp lo_qp_s 0 pulse(0 {vsup} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vloqn lo_qn_s 0 pulse({vsup} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
 rloip lo_ip_s lo_ip 50
 rloin lo_in_s lo_in 50
 rloqp lo_qp_s lo_qp 50
 rloqn lo_qn_s lo_qn 50
-
-* trim code 13
-vt4 t4 0 0
-vt3 t3 0 {vdd}
-vt2 t2 0 {vdd}
-vt1 t1 0 0
-vt0 t0 0 {vdd}
 
 * IF loads
 cifip if_ip 0 2p
@@ -50,15 +44,22 @@ xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 .nodeset v(xdut.xbias.vn)=0.31 v(xdut.xbias.vp)=0.73 v(xdut.vcas)=0.97 v(xdut.ib)=0.57
 
 .control
-* read the threshold of each switch held on at the operating point
-op
+.include trim_control.spice
+
+* read the threshold of each switch held on at the corner's operating point
 let vth_i1 = @n.xdut.xmix_i.xs1.nsg13_lv_nmos[vth]
 let vth_i4 = @n.xdut.xmix_i.xs4.nsg13_lv_nmos[vth]
 let vth_q2 = @n.xdut.xmix_q.xs2.nsg13_lv_nmos[vth]
 let vth_q3 = @n.xdut.xmix_q.xs3.nsg13_lv_nmos[vth]
 print vth_i1 vth_i4 vth_q2 vth_q3
-save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
-tran 16p 1u 0.5u 16p
-write top.raw v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
+
+* Run no transient for a part that the trim refused, so top.raw is never written.
+if $trim_ok = 0
+  echo "in-deck trim refused the part: no figure"
+else
+  save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
+  tran 16p 1u 0.5u 16p
+  write top.raw v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
+end
 .endc
 .end

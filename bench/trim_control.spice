@@ -96,16 +96,16 @@ end
 alterparam trim_on = 0
 reset
 op
-let trim_probe = v(temp_probe)
-let trim_supply = v(vdd_lna)
-let trim_corner_vdd = v(corner_vdd)
+let run_temp_c = v(temp_probe)
+let run_vdd_v = v(vdd_lna)
+let corner_vdd_v = v(corner_vdd)
 echo "trim_code = $trim_code"
 echo "trim_temp_c = $trim_temp"
 echo "trim_i_lna_ma = $trim_read_ma"
 echo "corner_temp_c = $trim_corner_temp"
-print trim_probe trim_supply trim_corner_vdd
+print run_temp_c run_vdd_v corner_vdd_v
 if $trim_ok = 1
-  if abs(trim_probe - $trim_corner_temp) > 0.01 | abs(trim_supply - trim_corner_vdd) > 1e-6
+  if abs(run_temp_c - $trim_corner_temp) > 0.01 | abs(run_vdd_v - corner_vdd_v) > 1e-6
     echo "in-deck trim: the run is not back at the corner's temperature and supply"
     set trim_ok = 0
   end

@@ -46,8 +46,8 @@ def test_in_deck_trim_fuses_the_procedure_code_and_returns_to_the_corner(tmp_pat
     assert found["standin_code"] == pytest.approx(code, abs=1e-6)
     assert found["trim_temp_c"] == pytest.approx(27, abs=1e-6)
     assert found["corner_temp_c"] == temp
-    assert found["trim_probe"] == pytest.approx(temp, abs=1e-6)
-    assert found["trim_supply"] == pytest.approx(vdd, abs=1e-9)
+    assert found["run_temp_c"] == pytest.approx(temp, abs=1e-6)
+    assert found["run_vdd_v"] == pytest.approx(vdd, abs=1e-9)
     assert found["standin_ma"] == pytest.approx(standin_current(code, scale, temp, vdd) * 1e3, rel=1e-6)
 
 
