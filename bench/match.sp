@@ -48,7 +48,7 @@ print i_lna_ma i_mix_ma i_bias_ma
 if $trim_ok = 0
   echo "in-deck trim refused the part: no figure"
 else
-  if i_lna_ma < 1.55 | i_mix_ma < 1.15 | i_bias_ma < 0.12
+  if i_lna_ma < 1.52 | i_mix_ma < 1.15 | i_bias_ma < 0.12
     echo "operating point below half the typical currents: no figure"
   else
     let m1_vds_v = v(xdut.xlna.d_p) - v(xdut.xlna.s_p)

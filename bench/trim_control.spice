@@ -43,7 +43,12 @@ repeat 3
   set trim_temp = "$&trim_probe"
   echo "in-deck trim: $trim_read_ma mA at code $trim_code, $trim_temp C"
 
-  * refuse a part that draws nothing
+  * refuse a read away from 27 C or a part that draws nothing
+  if abs(trim_probe - 27) > 0.01
+    echo "in-deck trim: the read ran at $trim_temp C, not 27 C"
+    set trim_ok = 0
+    break
+  end
   if trim_now < 1e-6
     echo "in-deck trim: no current to trim"
     set trim_ok = 0

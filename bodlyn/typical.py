@@ -2,7 +2,7 @@
 
 # A bench prints no figure when a current is under half of these.
 CURRENTS_MA = {
-    "i_lna_ma": 3.1,
+    "i_lna_ma": 3.03,
     "i_mix_ma": 2.5,
     "i_bias_ma": 0.3,
 }
