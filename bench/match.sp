@@ -44,7 +44,7 @@ let i_mix_ma = -1e3 * i(vmix)
 let i_bias_ma = -1e3 * i(vbias)
 print i_lna_ma i_mix_ma i_bias_ma
 
-* Check against half the typical currents so that a dead core prints no figure.
+* Print no figure for a part that the trim refused or a core under half its typical currents.
 if $trim_ok = 0
   echo "in-deck trim refused the part: no figure"
 else
