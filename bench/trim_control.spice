@@ -36,6 +36,7 @@ repeat 3
   option temp=27
   op
   let trim_now = -i(vlna)
+  let trim_target_a = v(trim_target) * 1e-3
   let trim_probe = v(temp_probe)
   let trim_now_ma = trim_now * 1e3
   set trim_read = "$&trim_now"
@@ -57,7 +58,7 @@ repeat 3
 
   * pick from the read at code 13
   if $trim_reads = 0
-    let trim_pick = floor(3e-3 / trim_now * 46 - 33 + 0.5)
+    let trim_pick = floor(trim_target_a / trim_now * 46 - 33 + 0.5)
     set trim_code = "$&trim_pick"
     if trim_pick < 0 | trim_pick > 31
       echo "in-deck trim: code $trim_code is outside 0 to 31"
@@ -73,10 +74,10 @@ repeat 3
     set trim_reads = 2
     let trim_half = trim_now / (33 + $trim_code) / 2
     let trim_next = $trim_code
-    if trim_now - 3e-3 > trim_half & $trim_code > 0
+    if trim_now - trim_target_a > trim_half & $trim_code > 0
       let trim_next = $trim_code - 1
     end
-    if 3e-3 - trim_now > trim_half & $trim_code < 31
+    if trim_target_a - trim_now > trim_half & $trim_code < 31
       let trim_next = $trim_code + 1
     end
     if trim_next = $trim_code
@@ -90,9 +91,9 @@ end
 
 * check the fused code within one step of the target
 if $trim_ok = 1
-  let trim_error = abs($trim_read / 3e-3 - 1)
+  let trim_error = abs($trim_read / trim_target_a - 1)
   if trim_error > 1 / 46
-    echo "in-deck trim: $trim_read_ma mA at code $trim_code is more than one step from 3 mA"
+    echo "in-deck trim: $trim_read_ma mA at code $trim_code is more than one step from its target"
     set trim_ok = 0
   end
 end

@@ -12,6 +12,11 @@ vt2 t2 0 {vsup*trim_t2}
 vt1 t1 0 {vsup*trim_t1}
 vt0 t0 0 {vsup*trim_t0}
 
+* trim target, read by the control fragment
+.param trim_target_ma=3
+vtarget trim_target 0 {trim_target_ma}
+rtarget trim_target 0 1meg
+
 * probes of the corner's supply and the circuit's temperature
 vcorner corner_vdd 0 {vdd}
 rcorner corner_vdd 0 1meg
