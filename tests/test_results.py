@@ -1,0 +1,49 @@
+import pytest
+
+from bodlyn import results
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain row | at least 24 | 28 | dB | ss_cold | 28 | 30 | met on the schematic |
+| loop row | at least 45 | 70 | deg | ff_hot | 70 | 73 | met on the schematic |
+"""
+
+
+def project(tmp_path, drawn):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "bench/top.sp").write_text("Top\n.include ../ip/bodlyn.spice\n.end\n")
+    (tmp_path / "bench/cmfb.sp").write_text("Loop\n.include ../ip/mixer.spice\n.include ../ip/cmfb.spice\n.end\n")
+    (tmp_path / "signoff/x.limits.toml").write_text(
+        'kind = "models"\n[[spec]]\nname = "gain"\nfigure = "top.gain_db"\nabout = "gain row"\n'
+        '[[spec]]\nname = "loop"\nfigure = "cmfb.pm_deg"\nabout = "loop row"\n')
+    cell = '[[cell]]\nname = "lna_core"\nlayout = "build/gds/lna_core.gds"\n' if drawn else ""
+    (tmp_path / "signoff/x.toml").write_text(
+        'include = "signoff/x.limits.toml"\n' + cell +
+        '[[bench]]\nname = "top"\ndeck = "bench/top.sp"\n[[bench]]\nname = "cmfb"\ndeck = "bench/cmfb.sp"\n')
+    return results.configuration("signoff/x.toml", tmp_path)
+
+
+def test_rows_with_the_drawn_core_are_marked_apart(tmp_path):
+    kinds = results.netlists(project(tmp_path, drawn=True), tmp_path)
+    assert kinds == {"gain row": "schematic, core extracted", "loop row": "schematic"}
+    lines = results.marked(TABLE, kinds)
+    assert lines[2].endswith("| schematic, core extracted |")
+    assert lines[3].endswith("| met on the schematic | schematic |")
+
+
+def test_no_row_is_extracted_before_the_core_is_drawn(tmp_path):
+    kinds = results.netlists(project(tmp_path, drawn=False), tmp_path)
+    assert set(kinds.values()) == {"schematic"}
+
+
+def test_a_row_the_configuration_does_not_hold_fails(tmp_path):
+    kinds = results.netlists(project(tmp_path, drawn=True), tmp_path)
+    del kinds["loop row"]
+    with pytest.raises(ValueError, match="loop row"):
+        results.marked(TABLE, kinds)
+
+
+def test_a_garbled_table_fails():
+    with pytest.raises(ValueError, match="header"):
+        results.marked("no table here", {})
