@@ -18,8 +18,30 @@ cause and the fix. Figures are from schematic runs at the corner named.
 - **Input Q from the reactance slope.** The input reactance is nearly flat with
   frequency because the tank couples back through Cgd, so the slope read a Q
   of 0.7. The series-loop Q, omega (Lg + Ls) over the loop resistance, is 1.53.
+- **M1 out of headroom at the fused code.** At ss_cold the part fuses code
+  19, which draws more current than code 13 and left M1 with 0.291 V of Vds
+  against the 0.3 V line. The vcas resistor was raised from 38 to 41 kOhm,
+  which gives 0.308 V there (match bench, ss_cold) and leaves M3 with 0.76 V
+  of Vds.
 - **MB and M1 Vds differ by 37 mV.** DIBL in the cascode leaves a small
   difference, which the MB:M1 ratio of 1:16.4 absorbs.
+
+## LNA core layout
+
+- **DRC at the gate feeds (pSD.b, EXTB.b, EXTB.c, Sal.b).** The rppd PCell's
+  1 um segment spacing leaves 0.14 um between the segments' implants. The
+  feeds are drawn with 1.5 um between segments.
+- **DRC pSD.b at the substrate ring's corners.** The ptap strips' pSD came
+  within 0.24 um. The strips now stop 0.4 um short of each other.
+- **p to n coupling in the first drawing.** With the p and n tracks side by
+  side, g_p to g_n was 7.8 fF, s_p to s_n 10.9 fF and d_p to d_n 8.7 fF, and the
+  core carried 173 fF of wiring capacitance. Each side's gate track now runs
+  beside its own source track with 1 um between the sides, which brings every
+  cross-side coupling under 3.8 fF and the total to 164 fF.
+- **S11 moved from -33.8 to -22.7 dB at tt.** The match had been centred with
+  the 20 fF estimates on g, s and d. The extracted core carries 34 to 38 fF on
+  the gates and 43 to 51 fF on the sources, which moves the match but leaves it
+  well inside the -10 dB limit.
 
 ## Mixer and common-mode loop
 
@@ -73,6 +95,12 @@ cause and the fix. Figures are from schematic runs at the corner named.
   ib, as in lna_core.
 
 ## Benches
+
+- **Separate trim runs must see one mismatch draw.** The trim bench makes a
+  separate ngspice run for each code and supply. The kit draws mismatch from
+  `.option seed` and the netlist, so the bench keeps every run's netlist
+  identical apart from one .param line. The delvto of four devices was printed
+  in two runs of one sample and agreed.
 
 - **Dead core not held off by .nodeset.** A first dead-core run started the iq
   and cmfb operating points at the core's zero-current voltages, with the
