@@ -71,14 +71,14 @@ that failed is on the open list in `signoff/pending`.
 Run the whole macro converting at the typical corner and print its figures:
 
 ```
-python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "pytest>=7" && make top
+python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "pytest>=7" && make top
 ```
 
 Run the tests, which build everything from source, run the unit tests and then
 `signoff run` on each configuration in `signoff/` (this is what CI runs):
 
 ```
-python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "pytest>=7" && make ci
+python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "pytest>=7" && make ci
 ```
 
 
