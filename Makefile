@@ -40,6 +40,10 @@ level-check:
 dead-core:
 	$(PYTHON) -m bodlyn.records dead_core
 
+.PHONY: crossings
+crossings:
+	$(PYTHON) -m bodlyn.crossings
+
 # datasheet plots from schematic runs; the waveform plot reads the last `make top`
 plots:
 	$(PYTHON) -m bodlyn.plots --top-raw build/signoff/bodlyn.sim.top/spec/top/tt/top.raw

@@ -46,9 +46,22 @@ op
 let i_mix_ma = -1e3 * i(vmix)
 let i_cmfb_ma = -1e3 * i(vcm)
 let i_bias_ma = -1e3 * i(vbias)
+print i_mix_ma i_cmfb_ma i_bias_ma
+let alive = (i_mix_ma gt 0.6) and (i_cmfb_ma gt 0.016) and (i_bias_ma gt 0.055)
+
+* read the amplifier device that drives vbp
+let amp_vds_v = @n.xcm.xmb.nsg13_lv_nmos[vds]
+let amp_vdsat_v = @n.xcm.xmb.nsg13_lv_nmos[vdss]
+let amp_headroom_v = amp_vds_v - amp_vdsat_v
+print amp_vds_v amp_vdsat_v amp_headroom_v
+
+* measure the IF common mode against 0.805 vdd
 let if_cm_v = (v(if_p) + v(if_n)) / 2
-print i_mix_ma i_cmfb_ma i_bias_ma if_cm_v
-let alive = (i_mix_ma gt 0.6) and (i_cmfb_ma gt 0.006) and (i_bias_ma gt 0.055)
+let cm_target_v = 0.805 * v(vdd_mix)
+let cm_error_mv = 1e3 * abs(if_cm_v - cm_target_v)
+if alive
+  print if_cm_v cm_target_v cm_error_mv
+end
 
 * inject a voltage
 alter vinject acmag=1

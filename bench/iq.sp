@@ -59,7 +59,7 @@ print i_mix_i_ma i_mix_q_ma i_cmfb_i_ma i_cmfb_q_ma i_bias_ma
 
 * require half the typical current in every block
 let alive = (i_mix_i_ma gt 0.6) and (i_mix_q_ma gt 0.6)
-let alive = alive and (i_cmfb_i_ma gt 0.006) and (i_cmfb_q_ma gt 0.006)
+let alive = alive and (i_cmfb_i_ma gt 0.016) and (i_cmfb_q_ma gt 0.016)
 let alive = alive and (i_bias_ma gt 0.055)
 
 * measure both mixers at the IF

@@ -38,17 +38,17 @@ xm_p tail_p gate_p vss vss sg13_lv_nmos w=16u l=0.26u ng=8 ; gm/ID 7 at 600 uA, 
 xm_n tail_n gate_n vss vss sg13_lv_nmos w=16u l=0.26u ng=8
 
 * commutate with the LO
-xs1 if_p lo_p tail_p vss sg13_lv_nmos w=18u l=0.13u ng=6 ; gm/ID 16 at 75 uA, leaves 0.47 V on xm_p at ss_cold
+xs1 if_p lo_p tail_p vss sg13_lv_nmos w=18u l=0.13u ng=6 ; gm/ID 18 at 51 uA, leaves 0.49 V on xm_p at ss_cold
 xs2 if_n lo_n tail_p vss sg13_lv_nmos w=18u l=0.13u ng=6
 xs3 if_p lo_n tail_n vss sg13_lv_nmos w=18u l=0.13u ng=6
 xs4 if_n lo_p tail_n vss sg13_lv_nmos w=18u l=0.13u ng=6
 
 * load to vdd
-xrl_p vdd if_p vss rppd w=2u l=30.6u b=0 ; 4.0 kOhm, 75 uA drops 0.25 vdd
-xrl_n vdd if_n vss rppd w=2u l=30.6u b=0
+xrl_p vdd if_p vss rppd w=2u l=33.7u b=0 ; 4.4 kOhm, 53 uA drops 0.195 vdd, gain as 4.0 kOhm gave at 0.75 vdd
+xrl_n vdd if_n vss rppd w=2u l=33.7u b=0
 
 * bleed the transconductor current
-xb_p tail_p vbp vdd vdd sg13_lv_pmos w=60u l=0.26u ng=12 ; gm/ID 8 at 530 uA, L 0.26 for 10 kOhm against the switches
+xb_p tail_p vbp vdd vdd sg13_lv_pmos w=60u l=0.26u ng=12 ; gm/ID 7.4 at 558 uA, L 0.26 for 10 kOhm against the switches
 xb_n tail_n vbp vdd vdd sg13_lv_pmos w=60u l=0.26u ng=12
 
 * estimate the wiring

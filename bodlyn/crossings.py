@@ -1,0 +1,207 @@
+"""Crossings: each block's shortest bench at the process, supply, temperature and passive crossings."""
+
+import argparse
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from . import figures
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "bodlyn.toml"
+OUT = ROOT / "build" / "crossings"
+RECORD = ROOT / "doc" / "records" / "crossings.txt"
+BENCHES = ("startup", "cmfb", "match", "noise", "iq", "trim")
+
+# name, process, vdd, temp, passives (None follows the kit's typical)
+CROSSINGS = (
+    ("ss_bcs", "ss", 1.2, 27, "bcs"),
+    ("ff_wcs", "ff", 1.2, 27, "wcs"),
+    ("ff_low_hot", "ff", 1.08, 85, "bcs"),
+    ("ss_high_cold", "ss", 1.32, -40, "wcs"),
+    ("ss_low_cold_bcs", "ss", 1.08, -40, "bcs"),
+    ("ff_high_cold", "ff", 1.32, -40, "bcs"),
+    ("sf_low_cold", "sf", 1.08, -40, None),
+    ("fs_high_hot", "fs", 1.32, 85, None),
+    ("sf_cold", "sf", 1.2, -40, None),
+    ("sf_hot", "sf", 1.2, 85, None),
+    ("fs_cold", "fs", 1.2, -40, None),
+    ("fs_hot", "fs", 1.2, 85, None),
+)
+
+
+def value(item):
+    """One TOML value as text."""
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, (int, float)):
+        return repr(item)
+    if isinstance(item, str):
+        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(item, list):
+        return "[" + ", ".join(value(entry) for entry in item) + "]"
+    if isinstance(item, dict):
+        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
+    raise TypeError(f"no TOML form for {item!r}")
+
+
+def table(name, entries, array=False):
+    head = f"[[{name}]]" if array else f"[{name}]"
+    return [head, *(f"{key} = {value(entry)}" for key, entry in entries.items()), ""]
+
+
+def load(path=CONFIG):
+    """The configuration with its included files merged, as signoff reads it."""
+    config = tomllib.loads(path.read_text())
+    included = config.pop("include", None)
+    if included:
+        base = load(ROOT / included)
+        for key, entry in base.items():
+            if isinstance(entry, list) and key in config:
+                config[key] = entry + config[key]
+            else:
+                config.setdefault(key, entry)
+    return config
+
+
+def rows(config, benches=BENCHES):
+    """The rows that judge a figure of one of the benches."""
+    return [row for row in config.get("spec", []) if row["figure"].split(".")[0] in benches]
+
+
+def corners(config):
+    """The crossing corners, each with the parameters of the typical corner."""
+    typical = next((corner for corner in config["corner"] if corner["name"] == "tt"), {})
+    made = []
+    for name, process, vdd, temp, passives in CROSSINGS:
+        corner = {"name": name, "process": process, "vdd": vdd, "temp": temp}
+        if passives:
+            corner |= {"res": passives, "cap": passives, "hbt": passives}
+        if "params" in typical:
+            corner["params"] = typical["params"]
+        made.append(corner)
+    return made
+
+
+def write_config(config, path):
+    """A configuration of the project's benches at the crossings, with the rows that judge them.
+
+    A row keeps its limit and its sweep (`at`), and loses its own corners and samples,
+    because every crossing runs once, without mismatch."""
+    lines = ["# Crossings of the Bodlyn benches: a recorded run, not a sign-off", ""]
+    for key in ("name", "kind", "kit"):
+        if key in config and key != "name":
+            lines.append(f"{key} = {value(config[key])}")
+    lines.insert(2, 'name = "crossings"')
+    lines.append("")
+    for key in ("vars", "models", "library", "spice"):
+        if key in config:
+            lines += table(key, config[key])
+    for corner in corners(config):
+        lines += table("corner", corner, array=True)
+    for bench in config["bench"]:
+        lines += table("bench", bench, array=True)
+    for row in rows(config):
+        kept = {key: entry for key, entry in row.items() if key not in ("corners", "samples", "reason")}
+        lines += table("spec", kept, array=True)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def judge(row, found):
+    """(failed, text) for one row against the figures of one run; a missing figure fails."""
+    name = row["figure"].split(".", 1)[1]
+    limit = " and ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
+                                           f"at most {row['max']:g}" if "max" in row else "") if part)
+    unit = row.get("unit", "")
+    if name not in found:
+        return True, f"{row['name']}: MISSING {name}, no figure printed (limit {limit or 'none'} {unit})"
+    figure = found[name]
+    if not limit:
+        return False, f"{row['name']}: {figure:.5g} {unit} (reported, no limit)"
+    failed = ("min" in row and not figure >= row["min"]) or ("max" in row and not figure <= row["max"])
+    if row.get("stretch"):
+        return False, f"{row['name']}: {figure:.5g} {unit} against {limit} ({'unmet' if failed else 'met'}, stretch)"
+    return failed, f"{row['name']}: {figure:.5g} {unit} against {limit}: {'FAIL' if failed else 'pass'}"
+
+
+def runs(out, bench, corner):
+    """Each run folder of a bench at one crossing, one for each point of a row's sweep (tt_vdd_1.08)."""
+    folder = out / "spec" / bench
+    return sorted(path for path in folder.glob(f"{corner}*") if path.is_dir() and "_sample_" not in path.name
+                  and (path.name == corner or path.name.startswith(corner + "_")))
+
+
+def sweep(corner, row):
+    """The run folder names that a row's sweep (`at`) gives at one corner, in signoff's naming."""
+    names = [corner]
+    for key, points in row.get("at", {}).items():
+        points = points if isinstance(points, list) else [points]
+        names = [f"{name}_{key}_{point:g}" if isinstance(point, (int, float)) else f"{name}_{key}_{point}"
+                 for name in names for point in points]
+    return names
+
+
+def printed(folder):
+    logs = (folder / "run.log", folder / "command.log", folder / "post.log")
+    return figures.figures("\n".join(path.read_text(errors="replace") for path in logs if path.is_file()))
+
+
+def report(config, out, argv, code):
+    """(failures, lines) of the record from the run folders under out."""
+    lines = [f"Crossings of each block's shortest bench (schematic), run by `make crossings`: {' '.join(argv)}",
+             f"signoff sim exited {code}. Each row is judged against the specification's limit at every crossing,",
+             "without the row's own corners and samples. A missing figure or run is a failure.", ""]
+    failures = 0
+    for corner in corners(config):
+        lines.append(f"{corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
+                     f"passives {corner.get('res', 'typical')}")
+        for bench in BENCHES:
+            for folder in runs(out, bench, corner["name"]):
+                found = printed(folder)
+                shown = ", ".join(f"{name} {figure:.5g}" for name, figure in found.items()) or "nothing printed"
+                lines.append(f"  {bench} {folder.name}: {shown}")
+            for row in rows(config, (bench,)):
+                for name in sweep(corner["name"], row):
+                    folder = out / "spec" / bench / name
+                    if folder.is_dir():
+                        failed, text = judge(row, printed(folder))
+                    else:
+                        failed, text = True, f"{row['name']}: MISSING run {name}"
+                    failures += failed
+                    lines.append(f"    {name} {text}")
+        lines.append("")
+    lines.append(f"{'PASS' if not failures else 'FAIL'}: {failures} failure{'s' if failures != 1 else ''} "
+                 f"over {len(CROSSINGS)} crossings and {len(BENCHES)} benches")
+    return failures, lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", "-j", type=int, default=3)
+    parser.add_argument("--out", type=Path, default=OUT)
+    args = parser.parse_args(argv)
+    args.out = args.out.resolve()
+
+    config = load()
+    path = write_config(config, args.out / "crossings.toml")
+    print(f"crossings: wrote {path.relative_to(ROOT)}", flush=True)
+
+    names = ",".join(name for name, *_ in CROSSINGS)
+    command = ["signoff", "sim", str(path.relative_to(ROOT)), *BENCHES, "--corner", names, "--samples", "0",
+               "--out", str((args.out / "sim").relative_to(ROOT)), "-j", str(args.jobs)]
+    print("running:", " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT)
+
+    failures, lines = report(config, args.out / "sim", command, done.returncode)
+    RECORD.parent.mkdir(parents=True, exist_ok=True)
+    RECORD.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"recorded in {RECORD.relative_to(ROOT)}")
+    return 1 if failures or done.returncode else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+import tomllib
+
+import pytest
+
+from bodlyn import crossings
+
+MIN_ROW = {"name": "cmfb_stability", "figure": "cmfb.phase_margin_deg", "min": 45, "unit": "deg"}
+MAX_ROW = {"name": "s11", "figure": "match.s11_db", "max": -10, "unit": "dB"}
+STRETCH_ROW = {"name": "trim_spread", "figure": "trim.untrimmed_pct", "stretch": True, "unit": "%"}
+SWEPT_ROW = {"name": "trim", "figure": "trim.error_pct", "max": 5, "unit": "%", "at": {"temp": 27, "vdd": [1.08, 1.2]}}
+
+
+def test_figures_inside_their_limits_pass():
+    assert not crossings.judge(MIN_ROW, {"phase_margin_deg": 60.0})[0]
+    assert not crossings.judge(MAX_ROW, {"s11_db": -20.0})[0]
+
+
+def test_figures_outside_their_limits_fail():
+    failed, text = crossings.judge(MIN_ROW, {"phase_margin_deg": 30.0})
+    assert failed and "FAIL" in text
+    failed, text = crossings.judge(MAX_ROW, {"s11_db": -5.0})
+    assert failed and "FAIL" in text
+
+
+def test_sign_of_a_negative_limit_is_kept():
+    assert crossings.judge(MAX_ROW, {"s11_db": 20.0})[0]
+    assert not crossings.judge(MAX_ROW, {"s11_db": -10.5})[0]
+
+
+def test_missing_figure_fails():
+    failed, text = crossings.judge(MIN_ROW, {"i_mix_ma": 1.2})
+    assert failed and "MISSING" in text
+
+
+def test_missing_stretch_figure_fails_and_a_printed_one_gates_nothing():
+    assert crossings.judge(STRETCH_ROW, {})[0]
+    assert not crossings.judge(STRETCH_ROW, {"untrimmed_pct": 40.0})[0]
+
+
+def test_sweep_names_follow_the_run_folders():
+    assert crossings.sweep("fs_hot", MIN_ROW) == ["fs_hot"]
+    assert crossings.sweep("fs_hot", SWEPT_ROW) == ["fs_hot_temp_27_vdd_1.08", "fs_hot_temp_27_vdd_1.2"]
+
+
+def test_no_crossing_name_starts_another():
+    names = [name for name, *_ in crossings.CROSSINGS]
+    assert len(set(names)) == len(names)
+    assert not [(a, b) for a in names for b in names if a != b and b.startswith(a + "_")]
+
+
+def config():
+    return {
+        "kind": "models", "kit": "ihp-sg13g2", "models": {"no_liberty": "none"},
+        "library": {"cells": ["cmfb"], "schematic": "ip/{cell}.spice"},
+        "corner": [{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"itarget": 3e-3}}],
+        "bench": [{"name": "cmfb", "deck": "bench/cmfb.sp"}, {"name": "top", "deck": "bench/top.sp"}],
+        "spec": [dict(MIN_ROW, samples=30, corners=["tt"], reason="typical alone"),
+                 {"name": "power", "figure": "top.power_mw", "max": 9}],
+    }
+
+
+def test_written_configuration_holds_the_crossings_and_only_their_rows(tmp_path):
+    path = crossings.write_config(config(), tmp_path / "crossings.toml")
+    written = tomllib.loads(path.read_text())
+    print("configuration:", written["name"], [corner["name"] for corner in written["corner"]])
+    assert [corner["name"] for corner in written["corner"]] == [name for name, *_ in crossings.CROSSINGS]
+    assert all(corner["params"] == {"itarget": 3e-3} for corner in written["corner"])
+    assert [row["name"] for row in written["spec"]] == ["cmfb_stability"]
+    assert "samples" not in written["spec"][0] and "corners" not in written["spec"][0]
+    assert [bench["name"] for bench in written["bench"]] == ["cmfb", "top"]
+
+
+def plant(out, bench, folder, text):
+    path = out / "spec" / bench / folder
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def test_record_passes_only_with_every_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "CROSSINGS", (("fs_hot", "fs", 1.2, 85, None),))
+    monkeypatch.setattr(crossings, "BENCHES", ("cmfb",))
+    plant(tmp_path, "cmfb", "fs_hot", "i_cmfb_ma = 0.03\nphase_margin_deg = 61.5\n")
+    failures, lines = crossings.report(config(), tmp_path, ["signoff", "sim"], 0)
+    print("\n".join(lines))
+    assert failures == 0 and lines[-1].startswith("PASS")
+
+
+@pytest.mark.parametrize("text", ["i_cmfb_ma = 0.01\nno figure: a block runs below half its typical current\n",
+                                  "phase_margin_deg = nan\n", "phase_margin_deg = 6l.5\n"])
+def test_record_fails_on_a_missing_or_garbled_figure(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(crossings, "CROSSINGS", (("fs_hot", "fs", 1.2, 85, None),))
+    monkeypatch.setattr(crossings, "BENCHES", ("cmfb",))
+    plant(tmp_path, "cmfb", "fs_hot", text)
+    failures, lines = crossings.report(config(), tmp_path, ["signoff", "sim"], 0)
+    assert failures == 1 and lines[-1].startswith("FAIL")
+    assert any("MISSING" in line for line in lines)
+
+
+def test_record_fails_on_a_run_that_never_happened(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "CROSSINGS", (("fs_hot", "fs", 1.2, 85, None), ("sf_cold", "sf", 1.2, -40, None)))
+    monkeypatch.setattr(crossings, "BENCHES", ("cmfb",))
+    plant(tmp_path, "cmfb", "fs_hot", "phase_margin_deg = 61.5\n")
+    failures, lines = crossings.report(config(), tmp_path, ["signoff", "sim"], 0)
+    assert failures == 1
+    assert any("MISSING run sf_cold" in line for line in lines)
