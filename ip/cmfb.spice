@@ -87,11 +87,11 @@ xms_2 vbp ib vss vss sg13_lv_nmos w=4u l=2u ng=1
 xms_3 vbp ib vss vss sg13_lv_nmos w=4u l=2u ng=1
 xms_4 vbp ib vss vss sg13_lv_nmos w=4u l=2u ng=1
 xms_5 vbp ib vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmr_1 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmr_2 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmr_3 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmr_4 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmr_5 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmsr_1 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmsr_2 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmsr_3 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmsr_4 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmsr_5 gate ib vss vss sg13_lv_nmos w=4u l=2u ng=1
 
 * compare sense with reference
 xma load sense tail vss sg13_lv_nmos w=2u l=8u ng=1 ; 2 uA at gm/ID 9 for 17 uS, 16 um2 for 1 mV sigma(Vth)
@@ -99,11 +99,13 @@ xmb amp ref tail vss sg13_lv_nmos w=2u l=8u ng=1
 
 * fold the difference onto amp
 * The lv NMOS has gm/gds near 36 even at L = 8 um, so each 36 mV between the
-* pair's drains is 1 mV of offset. xmr copies the follower in the mirror's
+* pair's drains is 1 mV of offset. xmfr copies the follower in the mirror's
 * input leg, so load sits as far above gate as amp sits above vbp.
-xpa load gate vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ; Vsg 0.65 V near the bleed's, 32 um2 for 0.4 mV sigma(Vth)
-xpb amp gate vdd vdd sg13_lv_pmos w=4u l=8u ng=1
-xmr vdd load gate vss sg13_lv_nmos w=20u l=0.5u ng=1 ; same as xmf
+* Keep the mirror's gates small: with 4u/8u devices the loop through xpa and
+* xmfr rang after a common-mode kick and held the IF 0.1 V high at ff_hot.
+xpa load gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ; Vsg 0.65 V near the bleed's, 8 um2 for 0.8 mV sigma(Vth)
+xpb amp gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1
+xmfr vdd load gate vss sg13_lv_nmos w=20u l=0.5u ng=1 ; same as xmf
 
 * shift amp down to the bleed gates
 * The bleed wants vbp near 0.41 V at ss_hot, too low for a pair whose gates sit at
