@@ -36,6 +36,10 @@ xcm_load icm_spare icm_spare 0 0 sg13_lv_nmos w=1u l=0.5u
 cif_p if_p 0 2p
 cif_n if_n 0 2p
 
+* kick both IF outputs with 100 uA for 20 ns in the transient
+ikick_p 0 if_p pulse(0 100u 100n 1n 1n 20n 1)
+ikick_n 0 if_n pulse(0 100u 100n 1n 1n 20n 1)
+
 * start the bias core near its running state
 .nodeset v(xbias.vn)=0.31 v(xbias.vp)=0.73 v(vcas)=0.89
 
@@ -104,6 +108,16 @@ if op1.alive and found
   print dc_gain_db ugf_mhz phase_margin_deg
 else
   echo "no figure: a block runs below half its typical current, or the loop gain never crosses 0 dB"
+end
+
+* check that the common mode comes back after the kick
+* The mirror's input leg is a loop of its own, which the loop gain above does not break.
+tran 0.2n 600n
+let cm_tran = (v(if_p) + v(if_n)) / 2
+meas tran cm_settled avg cm_tran from=500n to=600n
+if op1.alive
+  let kick_error_mv = 1e3 * abs(cm_settled - op1.if_cm_v)
+  print kick_error_mv
 end
 .endc
 .end
