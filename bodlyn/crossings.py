@@ -1,4 +1,4 @@
-"""Crossings: each block's shortest bench at the process, supply, temperature and passive crossings."""
+"""Crossings of each block's shortest bench."""
 
 import argparse
 import subprocess
@@ -85,15 +85,9 @@ def corners(config):
 
 
 def write_config(config, path):
-    """A configuration of the project's benches at the crossings, with the rows that judge them.
-
-    A row keeps its limit and its sweep (`at`), and loses its own corners and samples,
-    because every crossing runs once, without mismatch."""
-    lines = ["# Crossings of the Bodlyn benches: a recorded run, not a sign-off", ""]
-    for key in ("name", "kind", "kit"):
-        if key in config and key != "name":
-            lines.append(f"{key} = {value(config[key])}")
-    lines.insert(2, 'name = "crossings"')
+    """A configuration of the project's benches at the crossings, with the rows that judge them."""
+    lines = ["# Crossings of the Bodlyn benches: a recorded run, not a sign-off", "", 'name = "crossings"']
+    lines += [f"{key} = {value(config[key])}" for key in ("kind", "kit") if key in config]
     lines.append("")
     for key in ("vars", "models", "library", "spice"):
         if key in config:
@@ -102,6 +96,9 @@ def write_config(config, path):
         lines += table("corner", corner, array=True)
     for bench in config["bench"]:
         lines += table("bench", bench, array=True)
+
+    # Keep each row's limit and sweep, and drop its own corners and samples:
+    # every crossing runs once, without mismatch.
     for row in rows(config):
         kept = {key: entry for key, entry in row.items() if key not in ("corners", "samples", "reason")}
         lines += table("spec", kept, array=True)
