@@ -30,6 +30,11 @@ CROSSINGS = (
     ("fs_hot", "fs", 1.2, 85, None),
 )
 
+# The in-deck trim must refuse this part: a 4.5 mA target needs a code past 31.
+REFUSAL = {"name": "tt_refuse", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"trim_target_ma": 4.5}}
+REFUSAL_BENCH = "match"
+REFUSAL_FIGURES = ("s11_db", "m1_vds_v")
+
 
 def value(item):
     """One TOML value as text."""
@@ -84,6 +89,19 @@ def corners(config):
     return made
 
 
+def refused(found):
+    """(failed, text): the in-deck trim printed a code outside 0 to 31 and the bench no figure."""
+    code = found.get("trim_code")
+    if code is None:
+        return True, "refusal: MISSING trim_code, the in-deck trim printed no code"
+    leaked = [name for name in REFUSAL_FIGURES if name in found]
+    if 0 <= code <= 31:
+        return True, f"refusal: FAIL, code {code:g} lies inside 0 to 31"
+    if leaked:
+        return True, f"refusal: FAIL, code {code:g} but {', '.join(leaked)} printed"
+    return False, f"refusal: code {code:g} is outside 0 to 31 and no figure was printed: pass"
+
+
 def write_config(config, path):
     """A configuration of the project's benches at the crossings, with the rows that judge them."""
     lines = ["# Crossings of the Bodlyn benches: a recorded run, not a sign-off", "", 'name = "crossings"']
@@ -94,6 +112,9 @@ def write_config(config, path):
             lines += table(key, config[key])
     for corner in corners(config):
         lines += table("corner", corner, array=True)
+    typical = next((corner for corner in config["corner"] if corner["name"] == "tt"), {})
+    refusal = dict(REFUSAL, params=typical.get("params", {}) | REFUSAL["params"])
+    lines += table("corner", refusal, array=True)
     for bench in config["bench"]:
         lines += table("bench", bench, array=True)
 
@@ -146,8 +167,8 @@ def printed(folder):
     return figures.figures("\n".join(path.read_text(errors="replace") for path in logs if path.is_file()))
 
 
-def report(config, out, argv, code):
-    """(failures, lines) of the record from the run folders under out."""
+def report(config, out, argv, code, refusal_out=None):
+    """(failures, lines) of the record from the run folders under out, and the refusing case's under refusal_out."""
     lines = [f"Crossings of each block's shortest bench (schematic), run by `make crossings`: {' '.join(argv)}",
              f"signoff sim exited {code}. Each row is judged against the specification's limit at every crossing,",
              "without the row's own corners and samples. A missing figure or run is a failure.", ""]
@@ -170,6 +191,16 @@ def report(config, out, argv, code):
                     failures += failed
                     lines.append(f"    {name} {text}")
         lines.append("")
+
+    lines.append(f"{REFUSAL['name']}: {REFUSAL['process']}, {REFUSAL['vdd']} V, {REFUSAL['temp']} C, "
+                 f"trim target {REFUSAL['params']['trim_target_ma']} mA, where the in-deck trim must refuse")
+    folder = (refusal_out or out) / "spec" / REFUSAL_BENCH / REFUSAL["name"]
+    found = printed(folder) if folder.is_dir() else {}
+    shown = ", ".join(f"{name} {figure:.5g}" for name, figure in found.items()) or "nothing printed"
+    lines.append(f"  {REFUSAL_BENCH} {REFUSAL['name']}: {shown}")
+    failed, text = refused(found) if folder.is_dir() else (True, f"refusal: MISSING run {REFUSAL['name']}")
+    failures += failed
+    lines += [f"    {text}", ""]
     lines.append(f"{'PASS' if not failures else 'FAIL'}: {failures} failure{'s' if failures != 1 else ''} "
                  f"over {len(CROSSINGS)} crossings and {len(BENCHES)} benches")
     return failures, lines
@@ -191,8 +222,12 @@ def main(argv=None):
                "--out", str((args.out / "sim").relative_to(ROOT)), "-j", str(args.jobs)]
     print("running:", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT)
+    refusal = ["signoff", "sim", str(path.relative_to(ROOT)), REFUSAL_BENCH, "--corner", REFUSAL["name"],
+               "--samples", "0", "--out", str((args.out / "refusal").relative_to(ROOT)), "-j", "1"]
+    print("running:", " ".join(refusal), flush=True)
+    subprocess.run(refusal, cwd=ROOT)
 
-    failures, lines = report(config, args.out / "sim", command, done.returncode)
+    failures, lines = report(config, args.out / "sim", command + ["and"] + refusal, done.returncode, args.out / "refusal")
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

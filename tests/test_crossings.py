@@ -63,8 +63,9 @@ def test_written_configuration_holds_the_crossings_and_only_their_rows(tmp_path)
     path = crossings.write_config(config(), tmp_path / "crossings.toml")
     written = tomllib.loads(path.read_text())
     print("configuration:", written["name"], [corner["name"] for corner in written["corner"]])
-    assert [corner["name"] for corner in written["corner"]] == [name for name, *_ in crossings.CROSSINGS]
-    assert all(corner["params"] == {"itarget": 3e-3} for corner in written["corner"])
+    assert [corner["name"] for corner in written["corner"]] == [name for name, *_ in crossings.CROSSINGS] + ["tt_refuse"]
+    assert all(corner["params"] == {"itarget": 3e-3} for corner in written["corner"][:-1])
+    assert written["corner"][-1]["params"] == {"itarget": 3e-3, "trim_target_ma": 4.5}
     assert [row["name"] for row in written["spec"]] == ["cmfb_stability"]
     assert "samples" not in written["spec"][0] and "corners" not in written["spec"][0]
     assert [bench["name"] for bench in written["bench"]] == ["cmfb", "top"]
@@ -74,6 +75,8 @@ def plant(out, bench, folder, text):
     path = out / "spec" / bench / folder
     path.mkdir(parents=True)
     (path / "run.log").write_text(text)
+    if bench != "match":
+        plant(out, "match", "tt_refuse", "trim_code = 35\ni_lna_ma = 3.03\n")
 
 
 def test_record_passes_only_with_every_figure(tmp_path, monkeypatch):
@@ -103,3 +106,26 @@ def test_record_fails_on_a_run_that_never_happened(tmp_path, monkeypatch):
     failures, lines = crossings.report(config(), tmp_path, ["signoff", "sim"], 0)
     assert failures == 1
     assert any("MISSING run sf_cold" in line for line in lines)
+
+
+@pytest.mark.parametrize("found, passes", [
+    ({"trim_code": 35, "i_lna_ma": 3.03}, True),
+    ({"trim_code": -2, "i_lna_ma": 3.03}, True),
+    ({"trim_code": 31, "i_lna_ma": 3.03}, False),
+    ({"trim_code": 0, "i_lna_ma": 3.03, "s11_db": -22.0}, False),
+    ({"trim_code": 35, "s11_db": -22.0}, False),
+    ({"trim_code": 35, "m1_vds_v": 0.43}, False),
+    ({"i_lna_ma": 3.03}, False),
+])
+def test_refusing_case_passes_only_with_a_code_out_of_range_and_no_figure(found, passes):
+    failed, text = crossings.refused(found)
+    print(text)
+    assert failed is not passes
+
+
+def test_record_fails_when_the_refusing_case_never_ran(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "CROSSINGS", (("fs_hot", "fs", 1.2, 85, None),))
+    monkeypatch.setattr(crossings, "BENCHES", ("cmfb",))
+    plant(tmp_path, "cmfb", "fs_hot", "phase_margin_deg = 61.5\n")
+    failures, lines = crossings.report(config(), tmp_path, ["signoff", "sim"], 0, tmp_path / "none")
+    assert failures == 1 and any("MISSING run tt_refuse" in line for line in lines)
