@@ -1,10 +1,12 @@
 # Bodlyn datasheet
 
 Bodlyn converts the GPS L1 carrier at 1575.42 MHz to a 4.092 MHz low IF in
-quadrature. Every figure below is from a schematic simulation in ngspice on
-the IHP SG13G2 kit's models, with estimated wire loads; no block is drawn or
-extracted yet, and the Python model is not built yet, so no figure is a model
-or extracted figure. The row figures at every corner are in the README's
+quadrature. Every figure below is from a simulation in ngspice on the IHP
+SG13G2 kit's models. The LNA core (input pair, PCSNIM capacitors, bias mirror
+and gate feeds) is drawn and extracted, and the other blocks are schematics
+with estimated wire loads, so a figure from a bench that holds the LNA is
+marked "schematic, core extracted". The Python model is not built yet, so no
+figure is a model figure. The row figures at every corner are in the README's
 results table, from the sign-off run named there.
 
 ## Operating conditions
@@ -25,9 +27,11 @@ and capacitors wcs), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_hot (ff, 1.32 V,
 
 ## Typical performance
 
-Schematic, tt, 1.2 V, 27 C, code 13, RF at -65 dBm available from 50 ohm
-through the fixed off-chip network. Run: `signoff sim signoff/bodlyn.toml
-BENCH --corner tt` for each bench named.
+Schematic with the core extracted, tt, 1.2 V, 27 C, RF at -65 dBm available
+from 50 ohm through the fixed off-chip network. Each bench that holds the LNA
+first trims the part in its own deck (code 13 at tt). Run: `signoff sim
+signoff/bodlyn.toml BENCH --corner tt` for each bench named, on the tree of the
+README's run.
 
 | figure | value | bench |
 |---|---|---|

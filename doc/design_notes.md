@@ -69,11 +69,32 @@ cause and the fix. Figures are from schematic runs at the corner named.
   giving 14.2 dB.
 - **Bench: operating-point vector lost after the AC run.** The current plot
   changes after `ac`, so the deck reads `op1.alive`.
-- **Switch headroom at ff_hot, not fixed.** The switch threshold with body
-  effect is 0.44 V there, against the 0.51 V that the plan assumed, so the Vgd
-  margin is about 0.11 V against the 0.15 V line. An output common mode of
-  0.777 vdd would meet it; that moves the architecture's 0.75 vdd and is listed
-  in signoff/pending.
+- **Switch headroom at ff_hot.** The switch threshold with body effect is
+  0.44 V there, against the 0.51 V that the plan assumed, so at an IF common
+  mode of 0.75 vdd the Vgd margin of a held switch was 0.094 V against the
+  0.15 V line. The common mode was moved to 0.805 vdd and R_L raised to
+  4.4 kOhm, which gives 0.175 V at ff_hot with the conversion gain kept
+  (30.5 dB there, top bench).
+- **Error amplifier out of saturation at 0.805 vdd.** With the first-cut
+  amplifier resensed to the new level, the input pair had -0.031 V of
+  Vds - Vdsat at ss_hot and -0.044 V at ff 1.08 V 85 C, and the common-mode
+  error reached 20.4 mV worst of 30, because vbp must sit near 0.41 V at
+  ss_hot while the pair's gates sit at 0.6 vdd, and the tail mismatch across
+  the 100 kOhm degeneration became offset. The amplifier now has one shared
+  tail and drives vbp through an NMOS follower, and each divider is built from
+  one 10 kOhm rppd unit.
+- **Systematic common-mode error of 6 to 9 mV.** With a diode-connected
+  mirror the pair's drains sat about 0.23 V apart, and the lv NMOS has a
+  gm/gds near 36. A copy of the follower in the mirror's input leg brings both
+  drains to one level.
+- **Local ringing in the mirror.** With 4u/8u mirror devices the top bench
+  at ff_hot held the IF at 0.895 vdd while the mirror and follower nodes rang
+  1.3 V peak to peak after a kick. The AC loop-gain bench does not break that
+  inner loop. The mirror devices are 2u/4u, and the cmfb bench kicks both
+  outputs with 100 uA for 20 ns and prints how far the common mode settles
+  (kick_error_mv).
+- **Phase margin of 28 deg with a 4u/16u input pair.** The larger pair put a
+  pole at the sense node. The pair is 2u/8u.
 
 ## Bias core and trim mirror
 
