@@ -23,41 +23,52 @@ devices, sized from gm/ID tables swept on the kit.
 ## Results
 
 <!-- results: written by python3 -m bodlyn.results -->
-Run: `bash .ci/run on a clean clone of commit f6aa4e3 (make ci, then signoff run signoff/bodlyn.toml)`.
+Run: `bash .ci/run on a clean clone of commit 5c530b9 (make ci, then signoff run on signoff/bodlyn.toml and signoff/lna_core.toml)`.
 
-The run ended in SIGNOFF OPEN. Every figure is a schematic figure: the blocks are
-simulated from their SPICE netlists with estimated wire loads, since no block is drawn yet,
-and the model rows have no value until the model is built. Rows that are not met, and parts
-not built yet, are listed in `signoff/pending`.
+The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF OPEN, and the drawn LNA
+core's (signoff/lna_core.toml) in SIGNOFF PASS. The core is drawn and extracted; every
+other block is simulated from its SPICE netlist with estimated wire loads, so the macro's rows are
+schematic figures, with the extracted core wherever the bench holds the LNA. Rows that are not met, and
+parts not built yet, are listed in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 30.177 | dB | tt | 30.177 | 30.177 | met on the schematic |
-| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.338 | dB | ss_cold | 28.338 | 30.392 | met on the schematic |
-| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.338 | dB | ss_cold | 28.338 | 30.393 | met on the schematic |
-| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.6906 | dB | ss_hot | 1.2655 | 1.6906 | met on the schematic |
-| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -19.845 | dB | ff_hot | -33.825 | -19.845 | met on the schematic |
-| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.21303 | dB | tt sample 20 | 0.00014331 | 0.21303 | met on the schematic |
-| LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors) | at most 5 | 3.479 | % | ff_hot temp=27 vdd=1.32 | 0.03157 | 3.479 | met on the schematic |
-| LNA bias current before trim at 27 C, distance from target: reported, not a limit (transistors) | no limit | 0.9714 | % | tt temp=27 vdd=1.08 | 0.9499 | 17.76 | measured on the schematic (stretch) |
-| Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0.0725 | us | ss_hot | 0 | 0.0725 | met on the schematic |
-| Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.9818 | mW | tt | 6.9818 | 6.9818 | met on the schematic |
-| Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 70.245 | deg | ff_hot | 70.245 | 73.867 | met on the schematic |
-| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 |  | dB |  |  |  | not measured |
-| Input 1 dB compression point (model) | at least -25 |  | dBm |  |  |  | not measured (stretch) |
-| LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 1.949 | % | ss_cold temp=27 | 1.872 | 1.949 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 30.21 | dB | tt | 30.21 | 30.21 | met on the schematic | schematic, core extracted |
+| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.851 | dB | ss_hot | 28.851 | 30.21 | met on the schematic | schematic, core extracted |
+| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.851 | dB | ss_hot | 28.851 | 30.21 | met on the schematic | schematic, core extracted |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.722 | dB | ss_hot | 1.2864 | 1.722 | met on the schematic | schematic, core extracted |
+| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -18.919 | dB | ss_cold | -29.399 | -18.919 | met on the schematic | schematic, core extracted |
+| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.17758 | dB | tt sample 12 | 0.0042684 | 0.17758 | met on the schematic | schematic |
+| LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors) | at most 5 | 2.663 | % | tt temp=27 vdd=1.32 | 0.1615 | 2.663 | met on the schematic | schematic, core extracted |
+| LNA bias current before trim at 27 C, distance from target: reported, not a limit (transistors) | no limit | 0.9471 | % | tt temp=27 vdd=1.08 | 0.9471 | 18.05 | measured on the schematic (stretch) | schematic, core extracted |
+| Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0.0725 | us | ss_hot | 0 | 0.0725 | met on the schematic | schematic |
+| Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.9395 | mW | tt | 6.9395 | 6.9395 | met on the schematic | schematic, core extracted |
+| Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 58.7 | deg | ff_hot | 58.7 | 66.244 | met on the schematic | schematic |
+| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 |  | dB |  |  |  | not measured | no bench yet |
+| Input 1 dB compression point (model) | at least -25 |  | dBm |  |  |  | not measured (stretch) | no bench yet |
+| LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 2.057 | % | ff_hot temp=27 | 1.948 | 2.057 | met on the schematic | schematic, core extracted |
+| LNA bias current after trim at 27 C, distance from target, over 30 fixed-seed mismatch samples at typical (transistors) | at most 5 | 3.101 | % | tt temp=27 vdd=1.08 sample 16 | 0.01567 | 3.101 | met on the schematic | schematic, core extracted |
+| Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.30834 | V | ss_cold | 0.30834 | 0.57105 | met on the schematic | schematic, core extracted |
+| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17605 | V | ff_hot | 0.17605 | 0.33464 | met on the schematic | schematic, core extracted |
+| IF common mode's distance from 0.805 vdd over 30 fixed-seed mismatch samples at typical (transistors) | at most 24 | 4.9192 | mV | tt sample 16 | 0.15054 | 4.9192 | met on the schematic | schematic |
 
-The top bench at each corner, from the same run (switch margin is Vth - Vgd of a held switch;
-the architecture's headroom line is 0.15 V):
+The drawn core on its own, extracted (1790 um2, 164 fF of wiring capacitance):
 
-| corner | I gain (dB) | Q gain (dB) | power (mW) | LNA (mA) | mixers (mA) | bias (mA) | switch margin (V) |
-|---|---|---|---|---|---|---|---|
-| ff_hot | 30.39 | 30.39 | 11.28 | 4.625 | 3.558 | 0.3618 | 0.0942 |
-| ss_cold | 28.34 | 28.34 | 4.067 | 2.041 | 1.56 | 0.1652 | 0.2711 |
-| ss_hot | 28.41 | 28.42 | 6.562 | 3.341 | 2.465 | 0.2694 | 0.2341 |
-| tt | 30.18 | 30.18 | 6.982 | 3.128 | 2.439 | 0.2507 | 0.187 |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K, drawn core extracted (transistors) | at most 3.8 | 1.722 | dB | ss_hot | 1.2864 | 1.722 | met | extracted core |
 
-That CI run took 350 s of wall time on 8 cores.
+The top bench at each corner, from the same run, after the in-deck trim (switch margin is Vth - Vgd
+of a held switch):
+
+| corner | I gain (dB) | Q gain (dB) | power (mW) | LNA (mA) | mixers (mA) | bias (mA) | fused code | switch margin (V) |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot | 30.01 | 30.01 | 10.44 | 3.929 | 3.645 | 0.3312 | 6 | 0.1761 |
+| ss_cold | 28.96 | 28.96 | 4.32 | 2.221 | 1.602 | 0.1771 | 19 | 0.3346 |
+| ss_hot | 28.85 | 28.85 | 6.963 | 3.631 | 2.528 | 0.2886 | 19 | 0.3012 |
+| tt | 30.21 | 30.21 | 6.939 | 3.031 | 2.502 | 0.2507 | 13 | 0.2596 |
+
+That CI run took 1029 s of wall time on 8 cores.
 <!-- end of results -->
 
 ## Getting started
