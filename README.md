@@ -101,7 +101,10 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "pytest>=7" &&
 | `make trim` | the trim procedure on the transistors at one corner, with its fuse map | |
 | `make level-check` | the top bench at -65 and -71 dBm at tt; the gains must agree within 0.1 dB | doc/records/level_check.txt |
 | `make dead-core` | the iq and cmfb benches in a copy whose bias core is held off; neither may print its figure | doc/records/dead_core.txt |
-| `make plots` | the datasheet's plots from schematic runs at tt | doc/plots/ |
+| `make layout` | draws the LNA core into build/gds/lna_core.gds (make ci runs it before the sign-off) | |
+| `make layout-plot` | the picture of the drawn core | doc/plots/lna_core_layout.png |
+| `make crossings` | each block's shortest bench at twelve crossings of process, supply, temperature and passives, and a part whose in-deck trim must refuse | doc/records/crossings.txt |
+| `make plots` | the datasheet's plots from schematic runs at tt (needs matplotlib, which is not installed by the project yet) | doc/plots/ |
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst and
 the design notes doc/design_notes.md.
@@ -122,7 +125,8 @@ the design notes doc/design_notes.md.
 | folder | contents |
 |---|---|
 | ip/ | one block a file: lna_core, lna, inductors, mixer, cmfb, bias_core, trim_mirror and the top bodlyn |
-| bench/ | ngspice testbenches, one for each locked row, and the off-chip input network |
+| layout/ | the drawing script of lna_core and its picture script; the GDS goes to build/ |
+| bench/ | ngspice testbenches, the off-chip input network and the in-deck trim (trim_pins.spice, trim_control.spice) |
 | bodlyn/ | Python: gm/ID sweep, raw reader, tone measurement, trim procedure, recorded runs |
 | signoff/ | the configuration, the locked limits and the open list |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
