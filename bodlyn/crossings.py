@@ -56,12 +56,12 @@ def table(name, entries, array=False):
     return [head, *(f"{key} = {value(entry)}" for key, entry in entries.items()), ""]
 
 
-def load(path=CONFIG):
+def load(path=CONFIG, root=ROOT):
     """The configuration with its included files merged, as signoff reads it."""
     config = tomllib.loads(path.read_text())
     included = config.pop("include", None)
     if included:
-        base = load(ROOT / included)
+        base = load(root / included, root)
         for key, entry in base.items():
             if isinstance(entry, list) and key in config:
                 config[key] = entry + config[key]

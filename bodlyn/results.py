@@ -4,10 +4,9 @@ import argparse
 import json
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from . import figures
+from . import crossings, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by python3 -m bodlyn.results -->"
@@ -19,18 +18,9 @@ TOP_COLUMNS = (("gain_i_db", "I gain (dB)"), ("gain_q_db", "Q gain (dB)"), ("pow
 
 
 def configuration(path, root=ROOT):
-    """The configuration's specs and benches, with its included files."""
-    path = root / path
-    data = tomllib.loads(path.read_text())
-    merged = {"spec": [], "bench": [], "cell": [], "kind": data.get("kind")}
-    if "include" in data:
-        included = configuration(data["include"], root)
-        merged["kind"] = merged["kind"] or included["kind"]
-        for key in ("spec", "bench", "cell"):
-            merged[key] += included[key]
-    for key in ("spec", "bench", "cell"):
-        merged[key] += data.get(key, [])
-    return merged
+    """The configuration's kind, specs, benches and cells, with its included files."""
+    config = crossings.load(root / path, root)
+    return {"kind": config.get("kind"), **{key: config.get(key, []) for key in ("spec", "bench", "cell")}}
 
 
 def holds_core(bench, root=ROOT):
