@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top trim level-check dead-core plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top trim level-check dead-core plot-runs plots clean
 
 all: gmid
 
@@ -51,6 +51,13 @@ dead-core:
 crossings:
 	$(PYTHON) -m bodlyn.crossings
 
-# datasheet plots from schematic runs; the waveform plot reads the last `make top`
-plots:
-	$(PYTHON) -m bodlyn.plots --top-raw build/signoff/bodlyn.sim.top/spec/top/tt/top.raw
+# datasheet plots from runs at tt, with the core extracted; the runs go to build/plots
+PLOT_RUNS := build/plots
+
+plot-runs: layout
+	$(SIGNOFF) sim signoff/bodlyn.toml match noise --corner tt --out $(PLOT_RUNS)/match_noise
+	$(SIGNOFF) sim signoff/bodlyn.toml trim --corner tt --samples 30 -j 3 --out $(PLOT_RUNS)/trim
+	$(SIGNOFF) sim signoff/bodlyn.toml top --corner tt --out $(PLOT_RUNS)/top
+
+plots: plot-runs layout-plot
+	$(PYTHON) -m bodlyn.plots --runs $(PLOT_RUNS)

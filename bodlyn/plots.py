@@ -1,105 +1,337 @@
-"""Datasheet plots: match and noise against frequency, IF waveforms and the trim curve (schematic runs)."""
+"""Datasheet plots"""
 
 import argparse
+import json
+import re
 import sys
 from pathlib import Path
 
-import matplotlib
+import numpy as np
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-from . import kit, raw, tone, trim_bench  # noqa: E402
+from . import figures, kit, raw, tone, trim, trim_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "plots"
-BUILD = ROOT / "build" / "plots"
+RUNS = ROOT / "build" / "plots"
+CONFIG = "signoff/bodlyn.toml"
 SPOT = "lin 1 1575.42e6 1575.42e6"
-SWEEP = "lin 36 1.40e9 1.75e9"
+SWEEP = "lin 141 1.40e9 1.75e9"
+SPOT_TOLERANCE_DB = 0.3
+TARGET_MA = trim_bench.TARGET_LNA_A * 1e3
+BAND = 0.05
+SIZE = (6, 3.6)
+DPI = 100
+
+# The transistor P1dB record holds lines such as "gain_i_db at -65 dBm: 30.21 dB".
+# Any line that starts like that must parse in full; other lines are prose.
+LEVEL_LINE = re.compile(r"^\s*(?P<name>[a-z_]\w*) at (?P<level>[-+]?\d+(?:\.\d*)?) dBm:\s*"
+                        r"(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?) dB\s*$", re.I)
+LEVEL_START = re.compile(r"^\s*[a-z_]\w* at [-+\d]", re.I)
 
 
-def swept(bench, printed, table, more=()):
-    """The bench deck at tt with its spot frequency swept; the figure vector goes to a table."""
-    text = (ROOT / "bench" / bench).read_text()
-    for old, new in (*more, (SPOT, SWEEP), (f"print {printed}", f"wrdata {table} {printed}"),
-                     ("../ip/", f"{ROOT}/ip/"), (".include network.spice", f".include {ROOT}/bench/network.spice")):
+class PlotError(ValueError):
+    pass
+
+
+def command(*words):
+    return " ".join(["signoff sim", CONFIG, *words])
+
+
+# readers of run outputs
+
+def run_folder(out, bench, corner="tt"):
+    """The folder of one bench's run under a `signoff sim --out` folder; it must hold the deck and its log."""
+    folder = Path(out) / "spec" / bench / corner
+    for name in ("run.sp", "run.log"):
+        if not (folder / name).is_file():
+            raise PlotError(f"{folder} holds no {name}: run {command(bench, '--corner', corner, '--out', str(out))} first")
+    return folder
+
+
+def swept_deck(text, cells, replacements):
+    """A run deck with each (old, new) pair replaced and its cells included from `cells`."""
+    for old, new in ((".include cells.spice", f".include {cells}"), *replacements):
         if old not in text:
-            raise ValueError(f"bench/{bench} no longer holds {old!r}")
+            raise PlotError(f"the run deck no longer holds {old!r}")
         text = text.replace(old, new)
-    title, body = text.split("\n", 1)
-    folder = BUILD / bench.removesuffix(".sp")
-    kit.run(f"{title}\n{kit.header('tt')}.option reltol=1e-4\n{body}", folder, "sweep")
-    data = np.loadtxt(folder / table)
+    return text
+
+
+def read_table(path):
+    """Frequency and value columns of a wrdata table of one real vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such table")
+    if not path.read_text(errors="replace").strip():
+        raise PlotError(f"{path}: empty table")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: not a table of numbers ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise PlotError(f"{path}: expected two columns and two rows or more, found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: frequency does not rise")
     return data[:, 0], data[:, 1]
 
 
-def match_and_noise():
-    frequency, s11 = swept("match.sp", "s11_db", "s11.txt")
+def printed_figure(log, name):
+    found = figures.figures(Path(log).read_text(errors="replace"))
+    if name not in found:
+        raise PlotError(f"{log} prints no {name}")
+    return found[name]
+
+
+def check_spot(frequency, values, spot_value, name):
+    """The swept curve must pass through the figure that the run printed at 1575.42 MHz."""
+    swept = float(np.interp(tone.F_RF, frequency, values))
+    if abs(swept - spot_value) > SPOT_TOLERANCE_DB:
+        raise PlotError(f"{name} swept reads {swept:.3f} dB at 1575.42 MHz, the run printed {spot_value:.3f} dB")
+    print(f"plots: {name} {swept:.3f} dB swept at 1575.42 MHz against {spot_value:.3f} dB printed", flush=True)
+
+
+def trim_samples(spec_folder, vdd="1.2"):
+    """{sample: figures} of every mismatch sample of the trim run judged at `vdd`, in sample order."""
+    found = {}
+    for folder in Path(spec_folder).glob(f"*_vdd_{vdd}_sample_*"):
+        number = folder.name.rsplit("_", 1)[1]
+        if not number.isdigit():
+            raise PlotError(f"{folder}: sample folder without a number")
+        log = folder / "command.log"
+        if not log.is_file():
+            raise PlotError(f"{folder} holds no command.log")
+        printed = figures.figures(log.read_text(errors="replace"))
+        wanted = ("i_lna13_1v20_ma", "trim_code", "i_lna_trimmed_ma")
+        missing = [name for name in wanted if name not in printed]
+        if missing:
+            raise PlotError(f"{log} prints no {', '.join(missing)}")
+        found[int(number)] = {name: printed[name] for name in wanted}
+    if not found:
+        raise PlotError(f"{spec_folder} holds no mismatch sample judged at {vdd} V")
+    return dict(sorted(found.items()))
+
+
+def level_gains(path):
+    """{figure: {level in dBm: gain in dB}} from a record of the transistor P1dB sweep."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such record")
+    gains = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not LEVEL_START.match(line):
+            continue
+        match = LEVEL_LINE.match(line)
+        if not match:
+            raise PlotError(f"{path}:{number}: garbled level line {line.strip()[:60]!r}")
+        gains.setdefault(match["name"].lower(), {})[float(match["level"])] = float(match["value"])
+    if not gains:
+        raise PlotError(f"{path}: holds no line like 'gain_i_db at -65 dBm: 30.21 dB'")
+    return gains
+
+
+def model_parameters(run):
+    """The model's parameters.json, from a model run folder or the file itself."""
+    path = Path(run)
+    if path.is_dir():
+        path = path / "parameters.json"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    try:
+        parameters = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise PlotError(f"{path}: not JSON ({error})") from None
+    if not isinstance(parameters, dict) or not parameters:
+        raise PlotError(f"{path}: holds no parameters")
+    return parameters
+
+
+# plots
+
+def pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
+
+
+def save(plt, figure, name):
+    OUT.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=DPI)
+    plt.close(figure)
+    print(f"plots: wrote doc/plots/{name}, {(OUT / name).stat().st_size // 1024} kB", flush=True)
+
+
+def sweep(folder, name, replacements):
+    """Rerun a bench's own deck with its spot frequency swept; return the figure against frequency."""
+    table = RUNS / "sweep" / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    text = swept_deck((folder / "run.sp").read_text(), (folder / "cells.spice").resolve(),
+                      ((SPOT, SWEEP), (f"print {name}", f"wrdata {table} {name}"), *replacements))
+    print(f"plots: sweeping {name} from {folder}", flush=True)
+    kit.run(text, RUNS / "sweep", name)
+    frequency, values = read_table(table)
+    check_spot(frequency, values, printed_figure(folder / "run.log", name), name)
+    return frequency, values
+
+
+def match_and_noise(out):
+    s11_run, nf_run = run_folder(out, "match"), run_folder(out, "noise")
+    frequency, s11 = sweep(s11_run, "s11_db", ())
+
     # A swept .noise leaves its integrated plot current, so name the spectrum's plot.
-    frequency_nf, nf = swept("noise.sp", "nf_db", "nf.txt", (("  let nf_db", "  setplot noise1\n  let nf_db"),))
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    axis.plot(frequency / 1e9, s11, label="S11 (dB)")
-    axis.plot(frequency_nf / 1e9, nf, label="LNA NF (dB)")
-    axis.axvline(1.57542, color="grey", linestyle=":")
+    frequency_nf, nf = sweep(nf_run, "nf_db", (("let nf_db", "setplot noise1\n    let nf_db"),))
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(frequency / 1e9, s11, label="S11")
+    axis.plot(frequency_nf / 1e9, nf, label="LNA NF")
+    axis.axvline(tone.F_RF / 1e9, color="grey", linestyle=":")
     axis.axhline(-10, color="C0", linestyle="--", linewidth=0.8)
     axis.axhline(3.8, color="C1", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title("S11 and LNA noise figure, tt 1.2 V 27 C (schematic)")
+    axis.set_title("S11 and LNA NF, tt, runs match and noise (core extracted)", fontsize=10)
     axis.legend()
     axis.grid(alpha=0.3)
-    save(figure, "match_noise.png")
+    save(plt, figure, "match_noise.png")
 
 
-def if_waveforms(path):
+def trim_mismatch(out):
+    spec = Path(out) / "spec" / "trim"
+    samples = trim_samples(spec)
+    low, high = trim_samples(spec, "1.08"), trim_samples(spec, "1.32")
+    if not samples.keys() == low.keys() == high.keys():
+        raise PlotError(f"{spec}: the samples at 1.08, 1.2 and 1.32 V differ")
+    numbers = list(samples)
+    untrimmed = [samples[number]["i_lna13_1v20_ma"] for number in numbers]
+    trimmed = [samples[number]["i_lna_trimmed_ma"] for number in numbers]
+    spread = np.array([[low[number]["i_lna_trimmed_ma"], high[number]["i_lna_trimmed_ma"]] for number in numbers])
+    print(f"plots: {len(numbers)} samples, untrimmed {min(untrimmed):.3f} to {max(untrimmed):.3f} mA, "
+          f"trimmed {min(trimmed):.3f} to {max(trimmed):.3f} mA at 1.2 V", flush=True)
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.axhspan(TARGET_MA * (1 - BAND), TARGET_MA * (1 + BAND), color="C2", alpha=0.12, label="target +-5 %")
+    axis.axhline(TARGET_MA, color="C2", linewidth=0.8)
+    axis.vlines(numbers, spread.min(axis=1), spread.max(axis=1), color="C1", linewidth=1, label="trimmed, 1.08 to 1.32 V")
+    axis.plot(numbers, untrimmed, "o", mfc="none", color="C0", label="code 13, 1.2 V")
+    axis.plot(numbers, trimmed, "o", color="C1", markersize=4, label="fused code, 1.2 V")
+    axis.set_xlabel("mismatch sample")
+    axis.set_ylabel("LNA current (mA)")
+    axis.set_title("LNA current before and after trim, 30 samples at tt, 27 C (core extracted)", fontsize=10)
+    axis.legend(fontsize=8, ncol=2, loc="lower right")
+    axis.grid(alpha=0.3)
+    save(plt, figure, "trim_mismatch.png")
+
+
+def code_current(folder, code):
+    """The LNA current (mA) at one code, 1.2 V, on the header and cells that the trim run used."""
+    deck = "\n".join(["* trim code sweep", f'.include "{(folder / "header.spice").resolve()}"',
+                      f'.include "{(folder / "cells.spice").resolve()}"', f'.include "{ROOT}/ip/inductors.spice"',
+                      f'.include "{ROOT}/ip/lna.spice"', trim_bench.circuit(code, trim_bench.TRIM_VDD)])
+    log = kit.run(deck, RUNS / "codes", f"code{code:02d}")
+    printed = figures.figures(log)
+    if "i_lna_run" not in printed:
+        raise PlotError(f"the run at code {code} prints no i_lna_run")
+    return printed["i_lna_run"] * 1e3
+
+
+def trim_curve(out):
+    folder = Path(out) / "spec" / "trim" / "tt_temp_27_vdd_1.2"
+    for name in ("header.spice", "cells.spice"):
+        if not (folder / name).is_file():
+            raise PlotError(f"{folder} holds no {name}: run {command('trim', '--corner', 'tt', '--out', str(out))} first")
+    print(f"plots: LNA current at codes 0 to 31 on {folder}", flush=True)
+    currents = [code_current(folder, code) for code in trim.CODES]
+    linear = [currents[trim.NOMINAL_CODE] * trim.units(code) / trim.units(trim.NOMINAL_CODE) for code in trim.CODES]
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.axhspan(TARGET_MA * (1 - BAND), TARGET_MA * (1 + BAND), color="C2", alpha=0.12, label="target +-5 %")
+    axis.plot(list(trim.CODES), currents, "o-", markersize=3, label="transistors")
+    axis.plot(list(trim.CODES), linear, ":", color="grey", label="linear rule from code 13")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("LNA current (mA)")
+    axis.set_title("LNA current against code, tt, 1.2 V, 27 C, run trim (core extracted)", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(plt, figure, "trim_curve.png")
+
+
+def if_waveforms(out):
+    path = run_folder(out, "top") / "top.raw"
     plot = raw.last_plot(path, "transient")
     time = plot["time"].real
     inside = time >= time[-1] - tone.T_IF
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    for branch, label in (("i", "I"), ("q", "Q")):
-        out = plot[f"v(if_{branch}p)"].real - plot[f"v(if_{branch}n)"].real
-        axis.plot((time[inside] - time[inside][0]) * 1e9, out[inside] * 1e3, label=f"{label} output")
+    if np.count_nonzero(inside) < 100:
+        raise PlotError(f"{path}: fewer than 100 points in the last IF period")
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=SIZE)
+    for branch in ("i", "q"):
+        signal = plot[f"v(if_{branch}p)"].real - plot[f"v(if_{branch}n)"].real
+        axis.plot((time[inside] - time[inside][0]) * 1e9, signal[inside] * 1e3, label=f"{branch.upper()} output")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("differential IF (mV)")
-    axis.set_title("IF outputs over one IF period, -65 dBm, tt (schematic transient)")
-    axis.legend()
+    axis.set_title("IF outputs over the last IF period, -65 dBm, tt, run top (core extracted)", fontsize=10)
+    axis.legend(loc="upper right")
     axis.grid(alpha=0.3)
-    save(figure, "if_waveforms.png")
+    save(plt, figure, "if_waveforms.png")
 
 
-def trim_curve():
-    corners = {"tt": ("tt", "typ", "typ"), "ss, wcs": ("ss", "wcs", "wcs"), "ff, bcs": ("ff", "bcs", "bcs")}
-    codes = (0, 5, 10, 13, 16, 21, 26, 31)
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    for label, corner in corners.items():
-        folder = BUILD / "trim" / corner[0]
-        currents = [trim_bench.simulate(code, trim_bench.TRIM_VDD, folder, corner)["i_lna_run"] * 1e3 for code in codes]
-        axis.plot(codes, currents, marker="o", label=label)
-    axis.axhline(trim_bench.TARGET_LNA_A * 1e3, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("LNA current (mA)")
-    axis.set_title("LNA current against trim code, 1.2 V 27 C (schematic)")
-    axis.legend()
+def gain_against_level(record, model_run):
+    """Model gain against input level beside the transistor points of the P1dB sweep."""
+    from . import model
+
+    gains = level_gains(record)
+    parameters = model_parameters(model_run)
+    levels = sorted({level for points in gains.values() for level in points})
+    sweep_levels = np.linspace(levels[0] - 5, levels[-1] + 5, 61)
+    modelled = [model.gain_at_level_db(parameters, level) for level in sweep_levels]
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(sweep_levels, modelled, label="model")
+    for name, points in gains.items():
+        axis.plot(list(points), list(points.values()), "o", label=f"{name} (transistors)")
+    axis.set_xlabel("RF input level (dBm)")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.set_title("Conversion gain against input level, tt, model and top transients", fontsize=10)
+    axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    save(figure, "trim_curve.png")
-
-
-def save(figure, name):
-    OUT.mkdir(parents=True, exist_ok=True)
-    figure.tight_layout()
-    figure.savefig(OUT / name, dpi=90)
-    plt.close(figure)
-    print(f"wrote doc/plots/{name}", flush=True)
+    save(plt, figure, "gain_level.png")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--top-raw", default="build/signoff/bodlyn.sim.top/spec/top/tt/top.raw")
+    parser = argparse.ArgumentParser(description="Make the datasheet's plots from runs of signoff sim.")
+    parser.add_argument("--runs", default=str(RUNS), help="folder holding the match_noise, trim and top runs")
+    parser.add_argument("--only", nargs="+", choices=("match_noise", "trim", "top", "gain_level"))
+    parser.add_argument("--p1db-record", default=str(ROOT / "doc" / "records" / "p1db.txt"))
+    parser.add_argument("--model-run", help="a model run folder holding parameters.json, for the gain_level plot")
     args = parser.parse_args(argv)
-    match_and_noise()
-    trim_curve()
-    if_waveforms(args.top_raw)
+    runs = Path(args.runs)
+    wanted = args.only or ("match_noise", "trim", "top")
+
+    try:
+        if "match_noise" in wanted:
+            match_and_noise(runs / "match_noise")
+        if "trim" in wanted:
+            trim_mismatch(runs / "trim")
+            trim_curve(runs / "trim")
+        if "top" in wanted:
+            if_waveforms(runs / "top")
+        if "gain_level" in wanted:
+            if not args.model_run:
+                parser.error("the gain_level plot needs --model-run")
+            gain_against_level(args.p1db_record, args.model_run)
+    except (PlotError, raw.RawError, kit.SimulationError) as error:
+        print(f"plots: FAIL: {error}", flush=True)
+        return 1
     return 0
 
 
