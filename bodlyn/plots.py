@@ -163,7 +163,7 @@ def save(plt, figure, name):
     figure.tight_layout()
     figure.savefig(OUT / name, dpi=DPI)
     plt.close(figure)
-    print(f"plots: wrote doc/plots/{name}, {(OUT / name).stat().st_size // 1024} kB", flush=True)
+    print(f"plots: wrote {OUT / name}, {(OUT / name).stat().st_size // 1024} kB", flush=True)
 
 
 def sweep(folder, name, replacements):
@@ -183,21 +183,23 @@ def match_and_noise(out):
     s11_run, nf_run = run_folder(out, "match"), run_folder(out, "noise")
     frequency, s11 = sweep(s11_run, "s11_db", ())
 
-    # A swept .noise leaves its integrated plot current, so name the spectrum's plot.
-    frequency_nf, nf = sweep(nf_run, "nf_db", (("let nf_db", "setplot noise1\n    let nf_db"),))
+    # A swept .noise leaves its integrated plot current, and the spectrum is the plot before it.
+    frequency_nf, nf = sweep(nf_run, "nf_db", (("let nf_db", "setplot previous\n    let nf_db"),))
 
     plt = pyplot()
-    figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot(frequency / 1e9, s11, label="S11")
-    axis.plot(frequency_nf / 1e9, nf, label="LNA NF")
-    axis.axvline(tone.F_RF / 1e9, color="grey", linestyle=":")
-    axis.axhline(-10, color="C0", linestyle="--", linewidth=0.8)
-    axis.axhline(3.8, color="C1", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("dB")
-    axis.set_title("S11 and LNA NF, tt, runs match and noise (core extracted)", fontsize=10)
-    axis.legend()
-    axis.grid(alpha=0.3)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    upper.plot(frequency / 1e9, s11, color="C0")
+    upper.axhline(-10, color="C0", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("S11 (dB)")
+    lower.plot(frequency_nf / 1e9, nf, color="C1")
+    lower.axhline(3.8, color="C1", linestyle="--", linewidth=0.8)
+    lower.set_ylim(0, 4.5)
+    lower.set_ylabel("LNA NF (dB)")
+    lower.set_xlabel("frequency (GHz)")
+    for axis in (upper, lower):
+        axis.axvline(tone.F_RF / 1e9, color="grey", linestyle=":")
+        axis.grid(alpha=0.3)
+    upper.set_title("S11 and LNA NF at tt, runs match and noise (schematic, core extracted)", fontsize=9)
     save(plt, figure, "match_noise.png")
 
 
@@ -223,8 +225,10 @@ def trim_mismatch(out):
     axis.plot(numbers, trimmed, "o", color="C1", markersize=4, label="fused code, 1.2 V")
     axis.set_xlabel("mismatch sample")
     axis.set_ylabel("LNA current (mA)")
-    axis.set_title("LNA current before and after trim, 30 samples at tt, 27 C (core extracted)", fontsize=10)
-    axis.legend(fontsize=8, ncol=2, loc="lower right")
+    axis.set_title("Trim over 30 mismatch samples at tt, 27 C, run trim (schematic, core extracted)", fontsize=9)
+    low_edge = min(min(untrimmed), TARGET_MA * (1 - BAND))
+    axis.set_ylim(low_edge - 0.35, max(max(untrimmed), TARGET_MA * (1 + BAND)) + 0.05)
+    axis.legend(fontsize=7, ncol=4, loc="lower center")
     axis.grid(alpha=0.3)
     save(plt, figure, "trim_mismatch.png")
 
@@ -257,7 +261,7 @@ def trim_curve(out):
     axis.plot(list(trim.CODES), linear, ":", color="grey", label="linear rule from code 13")
     axis.set_xlabel("trim code")
     axis.set_ylabel("LNA current (mA)")
-    axis.set_title("LNA current against code, tt, 1.2 V, 27 C, run trim (core extracted)", fontsize=10)
+    axis.set_title("LNA current against code at tt, 1.2 V, 27 C, run trim (schematic, core extracted)", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     save(plt, figure, "trim_curve.png")
@@ -278,7 +282,7 @@ def if_waveforms(out):
         axis.plot((time[inside] - time[inside][0]) * 1e9, signal[inside] * 1e3, label=f"{branch.upper()} output")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("differential IF (mV)")
-    axis.set_title("IF outputs over the last IF period, -65 dBm, tt, run top (core extracted)", fontsize=10)
+    axis.set_title("IF outputs over one IF period at tt, -65 dBm, run top (schematic, core extracted)", fontsize=9)
     axis.legend(loc="upper right")
     axis.grid(alpha=0.3)
     save(plt, figure, "if_waveforms.png")
@@ -301,7 +305,7 @@ def gain_against_level(record, model_run):
         axis.plot(list(points), list(points.values()), "o", label=f"{name} (transistors)")
     axis.set_xlabel("RF input level (dBm)")
     axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("Conversion gain against input level, tt, model and top transients", fontsize=10)
+    axis.set_title("Gain against input level at tt: model line, top transient points (core extracted)", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     save(plt, figure, "gain_level.png")

@@ -1,117 +1,254 @@
 # Bodlyn datasheet
 
-Bodlyn converts the GPS L1 carrier at 1575.42 MHz to a 4.092 MHz low IF in
-quadrature. Every figure below is from a simulation in ngspice on the IHP
-SG13G2 kit's models. The LNA core (input pair, PCSNIM capacitors, bias mirror
-and gate feeds) is drawn and extracted, and the other blocks are schematics
-with estimated wire loads, so a figure from a bench that holds the LNA is
-marked "schematic, core extracted". The Python model is not built yet, so no
-figure is a model figure. The row figures at every corner are in the README's
-results table, from the sign-off run named there.
+Bodlyn is a GPS L1 receive front end for IHP SG13G2. It takes the 1575.42 MHz
+carrier at a differential RF input and gives you I and Q outputs at a 4.092 MHz
+low IF, converted with a 1571.328 MHz LO that you supply. A differential PCSNIM
+cascode LNA drives two double-balanced Gilbert mixers, each with PMOS bleeding
+and its own common-mode loop. A constant-gm bias core sets every current, and a
+5-bit trim mirror lets you set the LNA bias once in production.
+
+Every figure on this page is from ngspice on the kit's models, and each says
+which netlist it was simulated on:
+
+| netlist | meaning |
+|---|---|
+| schematic, core extracted | the LNA core (input pair, PCSNIM capacitors, bias mirror, gate feeds) drawn and extracted, every other block from its schematic with estimated wire loads |
+| schematic | every block from its schematic with estimated wire loads |
+| model | the Python model, with parameters from block runs at the same corner |
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rf_p, rf_n | in | differential RF input, after the off-chip gate inductors |
+| lo_ip, lo_in, lo_qp, lo_qn | in | rail-to-rail LO at 1571.328 MHz, Q lagging I by 90 degrees |
+| if_ip, if_in, if_qp, if_qn | out | I and Q outputs at 4.092 MHz, common mode 0.805 vdd |
+| t4 .. t0 | in | trim code, t4 the most significant bit, held at vdd for 1 and at vss for 0 |
+| vdd_lna | supply | LNA alone, and the test pin of the trim |
+| vdd_mix | supply | both mixers with their common-mode loops |
+| vdd_bias | supply | bias core and trim mirror |
+| vss | supply | ground |
 
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
-| supply, vdd_lna, vdd_mix, vdd_bias | 1.08 | 1.2 | 1.32 | V |
+| supply, vdd_lna, vdd_mix and vdd_bias at one level | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 85 | C |
 | RF frequency | | 1575.42 | | MHz |
-| LO frequency, rail-to-rail, 50 ohm source, 60 ps edges | | 1571.328 | | MHz |
+| LO frequency | | 1571.328 | | MHz |
 | IF frequency | | 4.092 | | MHz |
 | IF load, each output to vss | | 2 | | pF |
-| trim code (ib = I_u (33 + code)) | 0 | 13 | 31 | |
+| trim code | 0 | 13 | 31 | |
 
-The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors
-and capacitors wcs), ss_hot (ss, 1.08 V, 85 C, wcs) and ff_hot (ff, 1.32 V,
-85 C, bcs).
+The sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C),
+ss_hot (ss, 1.08 V, 85 C) and ff_hot (ff, 1.32 V, 85 C). Resistors and
+capacitors are at wcs in both slow corners and at bcs in ff_hot.
 
-## Typical performance
+## Using the macro
 
-Schematic with the core extracted, tt, 1.2 V, 27 C, RF at -65 dBm available
-from 50 ohm through the fixed off-chip network. Each bench that holds the LNA
-first trims the part in its own deck (code 13 at tt). Run: `signoff sim
-signoff/bodlyn.toml BENCH --corner tt` for each bench named, on the tree of the
-README's run.
+### Supplies
 
-| figure | value | bench |
-|---|---|---|
-| fused trim code | 13 | top, match, noise (in-deck trim) |
-| conversion gain, pins to I and to Q, differential | 30.21 dB | top |
-| S11 at 1575.42 MHz | -22.8 dB | match |
-| LNA noise figure, 50 ohm source at 290 K, tank as output | 1.53 dB | noise |
-| M1 Vds at the fused code | 0.434 V | match |
-| I/Q gain imbalance, worst of 30 mismatch samples | 0.18 dB | iq (schematic) |
-| mixer AC gain at 4.092 MHz, switches held, over 30 mismatch samples | 21.0 to 21.3 dB | iq (schematic) |
-| common-mode loop phase margin, unity gain | 60.3 deg, 3.9 MHz | cmfb (schematic) |
-| IF common mode | 0.967 V (0.806 vdd) | cmfb (schematic) |
-| IF common-mode error, worst of 30 mismatch samples | 4.9 mV | cmfb (schematic) |
-| switch Vth - Vgd of a held switch over the IF swing | 0.260 V | top |
-| bias core running after a 10 us supply ramp | at the ramp's end | startup (schematic) |
-| LNA current at code 13, 1.08 / 1.2 / 1.32 V | 2.972 / 3.031 / 3.080 mA | trim |
-| total power with the LO running | 6.94 mW | top |
+Tie vdd_lna, vdd_mix and vdd_bias to one supply in the application. They are
+separate pins so that a tester can read each block's current, and vdd_lna
+feeds nothing but the LNA, which is what makes the trim possible.
 
-The mixer's noise is not given yet. ngspice has no periodic noise analysis, so
-it will be an estimate from .noise with the switches held, and will be marked
-as such.
+### RF input
+
+The input match is off-chip. You provide the gate inductors, the balun and the
+DC blocks (Q of about 30), with one fixed set of values for every corner. The
+LNA is centred for a loaded input Q of about 1.5, which keeps S11 under -10 dB
+with the MIM and gate capacitance spread. The conversion gain below is referred
+to the differential voltage at rf_p and rf_n.
+
+### LO drive
+
+Drive each LO pin with a rail-to-rail square wave from 0 to vdd with a 50 %
+duty cycle and edges of about 60 ps, through 50 ohm. lo_in and lo_qn are the
+complements of lo_ip and lo_qp, and the Q pair lags the I pair by 90 degrees.
+The LO power comes from your driver, not from the macro.
+
+### IF load
+
+Each IF output is specified into 2 pF to vss and nothing else. The common-mode
+loops hold every output at 0.805 vdd, so a DC-coupled load must not draw
+current from it. The switches keep at least 0.15 V of headroom at that level
+with the IF swing of a -65 dBm input.
+
+### Trim
+
+The trim bits are pins, held at vdd or vss, and there is no on-chip logic, so
+the macro has no logic bench, no logic flow and no logic fault. The LNA bias
+current is ib = I_u (33 + code), so code 13 gives 46 units and the range of
+codes 0 to 31 corrects a part from 28 % low to 39 % high.
+
+A production tester trims each part once at 27 C and 1.2 V, with RF and LO
+idle, as follows:
+
+1. Set code 13 and read the current of the vdd_lna pin.
+2. Pick code = round(46 x 3.0 mA / I13 - 33). Reject the part when the code
+   falls outside 0 to 31.
+3. Set that code and read the vdd_lna current back.
+4. When the read-back is more than half a step (I / (33 + code) / 2) from
+   3.0 mA, step one code toward the target and read again. The linear rule is
+   about 2 % off near the ends of the range, so the read-back decides.
+5. Reject the part when the final current is more than one step (1/46) from
+   3.0 mA. Otherwise fuse the code, which is then held at every supply and
+   temperature.
+
+bodlyn/trim.py holds the picker and the step and writes the fuse map, and
+bodlyn/trim_bench.py runs the same procedure on the transistors (`make trim`).
+Every testbench that holds the LNA runs it inside its own deck before its
+analysis, so each figure below is for a part as fused. A typical part keeps
+code 13, a slow one fuses about code 19 and a fast one about code 6.
+
+## Performance
+
+The figures in this section are from the CI run of commit 5c530b9 (`bash
+.ci/run`, which runs `signoff run` on signoff/bodlyn.toml and
+signoff/lna_core.toml). A row's bench is the one that signoff runs for it, and
+you can repeat one at a corner with `signoff sim signoff/bodlyn.toml BENCH
+--corner CORNER`. RF is driven at -65 dBm available from 50 ohm through the
+fixed off-chip network.
+
+### At typical
+
+tt, 1.2 V, 27 C.
+
+| figure | value | netlist | bench |
+|---|---|---|---|
+| fused trim code | 13 | schematic, core extracted | top, match, noise |
+| conversion gain, pins to I and to Q, differential | 30.21 dB | schematic, core extracted | top |
+| S11 at 1575.42 MHz | -22.8 dB | schematic, core extracted | match |
+| LNA noise figure, 50 ohm source at 290 K, tank as output | 1.53 dB | schematic, core extracted | noise |
+| M1 Vds at the fused code | 0.434 V | schematic, core extracted | match |
+| switch Vth - Vgd of a held switch over the IF swing | 0.260 V | schematic, core extracted | top |
+| total power with the LO running | 6.94 mW | schematic, core extracted | top |
+| supply currents, vdd_lna / vdd_mix / vdd_bias | 3.031 / 2.502 / 0.251 mA | schematic, core extracted | top |
+| LNA current at code 13, 1.08 / 1.2 / 1.32 V | 2.972 / 3.031 / 3.080 mA | schematic, core extracted | trim |
+| I/Q gain imbalance, worst of 30 mismatch samples | 0.18 dB | schematic | iq |
+| mixer AC gain at 4.092 MHz, switches held, 30 mismatch samples | 21.0 to 21.3 dB | schematic | iq |
+| common-mode loop phase margin, unity gain | 60.3 deg, 3.9 MHz | schematic | cmfb |
+| IF common mode | 0.967 V (0.806 vdd) | schematic | cmfb |
+| IF common-mode error, worst of 30 mismatch samples | 4.9 mV | schematic | cmfb |
+| bias core running after a 10 us supply ramp | at the ramp's end | schematic | startup |
+| mixer noise, estimate from .noise with the switches held | not yet run | schematic | |
+| cascaded noise figure of the front end | not yet run | model | model |
+| model against transistors on conversion gain | not yet run | model | model |
+| input 1 dB compression point | not yet run | model | model |
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient. The mixer noise will therefore be an estimate from .noise with the
+switches held, and the row will say so.
+
+### At the worst corner
+
+Each figure is the worst over the sign-off corners, or over 30 fixed-seed
+mismatch samples at tt where the row says so.
+
+| figure | limit | worst | where | netlist | bench |
+|---|---|---|---|---|---|
+| conversion gain, pins to I, differential | at least 24 dB | 28.85 dB | ss_hot | schematic, core extracted | top |
+| lesser of I and Q conversion gain | at least 24 dB | 28.85 dB | ss_hot | schematic, core extracted | top |
+| LNA noise figure at 1575.42 MHz | at most 3.8 dB | 1.72 dB | ss_hot | schematic, core extracted | noise |
+| LNA noise figure, drawn core on its own | at most 3.8 dB | 1.72 dB | ss_hot | schematic, core extracted | noise (lna_core.toml) |
+| S11 at 1575.42 MHz | at most -10 dB | -18.9 dB | ss_cold | schematic, core extracted | match |
+| I/Q gain imbalance, 30 mismatch samples | at most 0.5 dB | 0.18 dB | tt, sample 12 | schematic | iq |
+| LNA current after trim, distance from 3.0 mA | at most 5 % | 2.66 % | tt, 1.32 V | schematic, core extracted | trim |
+| LNA current after trim, 30 mismatch samples | at most 5 % | 3.10 % | tt, 1.08 V, sample 16 | schematic, core extracted | trim |
+| LNA current before trim, code 13 (reported) | no limit | 18.1 % | over the corners | schematic, core extracted | trim |
+| fused code held at 1.08 and 1.32 V against 1.2 V | at most 2.5 % | 2.06 % | ff_hot | schematic, core extracted | trim |
+| bias core running after a 10 us supply ramp | at most 2 us | 0.07 us | ss_hot | schematic | startup |
+| total power, at typical | at most 9 mW | 6.94 mW | tt | schematic, core extracted | top |
+| common-mode loop phase margin | at least 45 deg | 58.7 deg | ff_hot | schematic | cmfb |
+| M1 Vds at the fused code | at least 0.3 V | 0.308 V | ss_cold | schematic, core extracted | match |
+| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.176 V | ff_hot | schematic, core extracted | top |
+| IF common-mode error, 30 mismatch samples | at most 24 mV | 4.9 mV | tt, sample 16 | schematic | cmfb |
+| model against transistors on conversion gain | at most 1 dB | not yet run | | model | model |
+| input 1 dB compression point (stretch) | at least -25 dBm | not yet run | | model | model |
+
+The top bench at each corner, after the in-deck trim:
+
+| corner | I gain (dB) | Q gain (dB) | power (mW) | vdd_lna (mA) | vdd_mix (mA) | vdd_bias (mA) | fused code | switch margin (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 30.21 | 30.21 | 6.94 | 3.031 | 2.502 | 0.251 | 13 | 0.260 |
+| ss_cold | 28.96 | 28.96 | 4.32 | 2.221 | 1.602 | 0.177 | 19 | 0.335 |
+| ss_hot | 28.85 | 28.85 | 6.96 | 3.631 | 2.528 | 0.289 | 19 | 0.301 |
+| ff_hot | 30.01 | 30.01 | 10.44 | 3.929 | 3.645 | 0.331 | 6 | 0.176 |
+
+The power limit applies at typical. At ff_hot the supply is 1.32 V and the
+constant-gm currents rise with temperature, which is why that corner draws
+10.4 mW.
+
+## Plots
+
+Each plot is made by `make plots` (bodlyn/plots.py) from the runs named in
+its caption. Those runs go to build/plots and are made on the current tree.
 
 ![S11 and noise figure](plots/match_noise.png)
 
+S11 and LNA noise figure against frequency at tt, schematic with the core
+extracted. The runs are `signoff sim signoff/bodlyn.toml match noise --corner
+tt --out build/plots/match_noise`, and each bench's own deck from that run is
+then rerun in ngspice with its spot frequency swept from 1.40 to 1.75 GHz. The
+script fails when a swept curve misses the run's printed figure at 1575.42 MHz
+by more than 0.3 dB. The dashed lines are the limits.
+
+![Trim over mismatch](plots/trim_mismatch.png)
+
+LNA current before trim (code 13) and after trim (fused code) for 30
+fixed-seed mismatch samples at tt and 27 C, schematic with the core extracted,
+against 3.0 mA and its 5 % band. The bars show the trimmed current from 1.08
+to 1.32 V. The run is `signoff sim signoff/bodlyn.toml trim --corner tt
+--samples 30 -j 3 --out build/plots/trim`.
+
+![Trim curve](plots/trim_curve.png)
+
+LNA current against trim code at tt, 1.2 V and 27 C, schematic with the core
+extracted, on the kit header and cells of the same trim run at tt, beside the
+linear rule that the picker applies from code 13.
+
 ![IF outputs](plots/if_waveforms.png)
 
-These two plots and the trim curve below are from the first cut, before the
-core was drawn and the IF common mode moved. They were made by `make plots`
-(bodlyn/plots.py) from schematic runs at tt: the match and noise benches swept
-from 1.40 to 1.75 GHz, the trim bench at eight codes and three process
-corners, and the top transient at tt. They are not remade yet, which
-signoff/pending lists.
-
-![LNA core layout](plots/lna_core_layout.png)
-
-The drawn LNA core is 100.2 um x 17.9 um (1790 um2) and carries 164 fF of
-extracted wiring capacitance. The input pair is one row in the order ABBA BAAB
-with a dummy at each end, so both sides share one centroid. The PCSNIM
-capacitors sit at the two ends, the gate feeds under the row, and MB with its
-cascode under the row's centre, inside a ptap ring on vss. The picture is made
-by `make layout-plot` from the GDS that `make layout` draws.
+Differential I and Q outputs over one IF period at the end of the top
+transient at tt, -65 dBm, schematic with the core extracted. The run is
+`signoff sim signoff/bodlyn.toml top --corner tt --out build/plots/top`.
 
 ## Budgets against the simulation
 
-The last column is the worst corner of the CI run named in the README
-(schematic, with the core extracted where the bench holds the LNA), or the
-bench named.
+The last column is the worst corner of the CI run, or the bench named.
 
-| figure | line | budget | worst corner |
+| figure | line | budget | simulated |
 |---|---|---|---|
 | conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.85 dB ss_hot, 30.21 dB tt |
 | LNA NF | cascade | 2.7 dB at ss_hot | 1.72 dB ss_hot |
 | S11 | | -20 dB tt, -12 dB worst | -22.8 dB tt, -18.9 dB ss_cold |
 | I/Q imbalance | | sigma 0.15 dB | sigma 0.051 dB, worst of 30 0.18 dB |
 | trim | half step at nominal | 1.1 % (1.3 % at +20 % untrimmed) | step 1/46 |
-| | fused code held from 1.08 to 1.32 V | 2.5 % | 2.06 % ff_hot (row trim_supply) |
-| | over 30 mismatch samples at tt | 4.3 % | 3.10 % worst, trimmed sigma 0.57 % at 1.2 V against 4.3 % untrimmed (row trim_mismatch) |
+| | fused code held from 1.08 to 1.32 V | 2.5 % | 2.06 % ff_hot |
+| | over 30 mismatch samples at tt | 4.3 % | 3.10 % worst, trimmed sigma 0.57 % at 1.2 V against 4.3 % untrimmed |
 | start-up | | 0.5 us | 0.07 us ss_hot |
 | power at tt | LNA 3.0, mixers 2.4, loops 0.15, bias and trim 0.2 mA | 6.9 mW | 6.94 mW |
 | common-mode loop | unity gain 3 to 10 MHz | 60 deg tt | 60.3 deg tt, 58.7 deg ff_hot |
-| headroom, ss_cold 1.08 V | M1 Vds at the fused code 19 | 0.3 V | 0.308 V (row lna_headroom) |
-| switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.176 V ff_hot (row switch_headroom) |
-| | loop's common-mode error, worst of 30 at tt | within the 26 mV that ff_hot leaves | 4.9 mV (row cm_error, limit 24 mV) |
+| headroom, ss_cold 1.08 V | M1 Vds at the fused code 19 | 0.3 V | 0.308 V |
+| switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.176 V ff_hot |
+| | common-mode error, worst of 30 at tt | within the 26 mV that ff_hot leaves | 4.9 mV |
+| P1dB (model, stretch) | IF swing at compression over the gain | about -45 dBm tt | not yet run |
 
 The trim reads the LNA's own current at the vdd_lna pin, so no replica error
-enters the budget. The half step, the supply line and the mirror's step error
+enters its budget. The half step, the supply line and the mirror's step error
 under mismatch add to 1.3 + 2.5 + 0.5 = 4.3 % against the 5 % limit.
 
-## Trim
+## Layout of the LNA core
 
-![Trim curve](plots/trim_curve.png)
+![LNA core layout](plots/lna_core_layout.png)
 
-Untrimmed at 27 C and code 13 the LNA current is up to 18 % off target over the
-process corners (row trim_spread), and its sigma over 30 mismatch samples at tt
-is 4.3 %. The range of codes 0 to 31 corrects -28 % to +39 %. The production
-tester follows the procedure in the README's Trim section: it reads the
-vdd_lna current at code 13, 1.2 V and 27 C with RF and LO idle, picks the
-code, reads back, steps one code toward the target when the read-back is more
-than half a step off, and fuses the code. A slow part fuses code 19 and a fast
-one code 6.
+The drawn LNA core is 100.2 um x 17.9 um (1790 um2) and carries 164 fF of
+extracted wiring capacitance. The input pair is one row in the order ABBA BAAB
+with a dummy at each end, so both sides share one centroid. The PCSNIM
+capacitors are placed at the two ends, the gate feeds under the row, and MB
+with its cascode under the row's centre, inside a ptap ring on vss. The picture
+is made by `make layout-plot` from the GDS that `make layout` draws.
 
 ## Block summary
 
