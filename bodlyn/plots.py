@@ -166,14 +166,14 @@ def save(plt, figure, name):
     print(f"plots: wrote {OUT / name}, {(OUT / name).stat().st_size // 1024} kB", flush=True)
 
 
-def sweep(folder, name, replacements):
+def sweep(folder, name, replacements, work):
     """Rerun a bench's own deck with its spot frequency swept; return the figure against frequency."""
-    table = RUNS / "sweep" / f"{name}.txt"
+    table = Path(work).resolve() / f"{name}.txt"
     table.unlink(missing_ok=True)
     text = swept_deck((folder / "run.sp").read_text(), (folder / "cells.spice").resolve(),
                       ((SPOT, SWEEP), (f"print {name}", f"wrdata {table} {name}"), *replacements))
     print(f"plots: sweeping {name} from {folder}", flush=True)
-    kit.run(text, RUNS / "sweep", name)
+    kit.run(text, work, name)
     frequency, values = read_table(table)
     check_spot(frequency, values, printed_figure(folder / "run.log", name), name)
     return frequency, values
@@ -181,11 +181,13 @@ def sweep(folder, name, replacements):
 
 def match_and_noise(out):
     s11_run, nf_run = run_folder(out, "match"), run_folder(out, "noise")
-    frequency, s11 = sweep(s11_run, "s11_db", ())
+    work = Path(out) / "swept"
+    frequency, s11 = sweep(s11_run, "s11_db", (), work)
 
     # A swept .noise leaves its integrated plot current, and the spectrum is the plot before it.
-    frequency_nf, nf = sweep(nf_run, "nf_db", (("let nf_db", "setplot previous\n    let nf_db"),))
+    frequency_nf, nf = sweep(nf_run, "nf_db", (("let nf_db", "setplot previous\n    let nf_db"),), work)
 
+    # draw S11 above the noise figure
     plt = pyplot()
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
     upper.plot(frequency / 1e9, s11, color="C0")
@@ -204,6 +206,7 @@ def match_and_noise(out):
 
 
 def trim_mismatch(out):
+    # gather each sample at the three supplies
     spec = Path(out) / "spec" / "trim"
     samples = trim_samples(spec)
     low, high = trim_samples(spec, "1.08"), trim_samples(spec, "1.32")
@@ -216,6 +219,7 @@ def trim_mismatch(out):
     print(f"plots: {len(numbers)} samples, untrimmed {min(untrimmed):.3f} to {max(untrimmed):.3f} mA, "
           f"trimmed {min(trimmed):.3f} to {max(trimmed):.3f} mA at 1.2 V", flush=True)
 
+    # draw the band, then each sample before and after trim
     plt = pyplot()
     figure, axis = plt.subplots(figsize=SIZE)
     axis.axhspan(TARGET_MA * (1 - BAND), TARGET_MA * (1 + BAND), color="C2", alpha=0.12, label="target +-5 %")
@@ -233,12 +237,12 @@ def trim_mismatch(out):
     save(plt, figure, "trim_mismatch.png")
 
 
-def code_current(folder, code):
+def code_current(folder, code, work):
     """The LNA current (mA) at one code, 1.2 V, on the header and cells that the trim run used."""
     deck = "\n".join(["* trim code sweep", f'.include "{(folder / "header.spice").resolve()}"',
                       f'.include "{(folder / "cells.spice").resolve()}"', f'.include "{ROOT}/ip/inductors.spice"',
                       f'.include "{ROOT}/ip/lna.spice"', trim_bench.circuit(code, trim_bench.TRIM_VDD)])
-    log = kit.run(deck, RUNS / "codes", f"code{code:02d}")
+    log = kit.run(deck, work, f"code{code:02d}")
     printed = figures.figures(log)
     if "i_lna_run" not in printed:
         raise PlotError(f"the run at code {code} prints no i_lna_run")
@@ -251,7 +255,7 @@ def trim_curve(out):
         if not (folder / name).is_file():
             raise PlotError(f"{folder} holds no {name}: run {command('trim', '--corner', 'tt', '--out', str(out))} first")
     print(f"plots: LNA current at codes 0 to 31 on {folder}", flush=True)
-    currents = [code_current(folder, code) for code in trim.CODES]
+    currents = [code_current(folder, code, Path(out) / "codes") for code in trim.CODES]
     linear = [currents[trim.NOMINAL_CODE] * trim.units(code) / trim.units(trim.NOMINAL_CODE) for code in trim.CODES]
 
     plt = pyplot()
@@ -270,6 +274,8 @@ def trim_curve(out):
 def if_waveforms(out):
     path = run_folder(out, "top") / "top.raw"
     plot = raw.last_plot(path, "transient")
+
+    # keep the last IF period
     time = plot["time"].real
     inside = time >= time[-1] - tone.T_IF
     if np.count_nonzero(inside) < 100:

@@ -79,8 +79,10 @@ with the IF swing of a -65 dBm input.
 
 The trim bits are pins, held at vdd or vss, and there is no on-chip logic, so
 the macro has no logic bench, no logic flow and no logic fault. The LNA bias
-current is ib = I_u (33 + code), so code 13 gives 46 units and the range of
-codes 0 to 31 corrects a part from 28 % low to 39 % high.
+current is ib = I_u (33 + code), so code 13 gives 46 units. By that rule the
+codes 0 to 31 correct a part from 28 % low to 39 % high. On the transistors at
+tt the curve bends a little at both ends (2.22 mA at code 0 and 4.13 mA at
+code 31, see the trim curve below), which leaves 27 % low to 36 % high.
 
 A production tester trims each part once at 27 C and 1.2 V, with RF and LO
 idle, as follows:
