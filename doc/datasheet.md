@@ -72,8 +72,9 @@ The LO power comes from your driver, not from the macro.
 
 Each IF output is specified into 2 pF to vss and nothing else. The common-mode
 loops hold every output at 0.805 vdd, so a DC-coupled load must not draw
-current from it. The switches keep at least 0.15 V of headroom at that level
-with the IF swing of a -65 dBm input.
+current from it. The mixer switches keep at least 0.15 V of headroom at that
+level with the IF swing of a -65 dBm input. Because the LO sits below the RF,
+the Q output leads the I output by 90 degrees.
 
 ### Trim
 
@@ -158,7 +159,7 @@ mismatch samples at tt where the row says so.
 | I/Q gain imbalance, 30 mismatch samples | at most 0.5 dB | 0.18 dB | tt, sample 12 | schematic | iq |
 | LNA current after trim, distance from 3.0 mA | at most 5 % | 2.66 % | tt, 1.32 V | schematic, core extracted | trim |
 | LNA current after trim, 30 mismatch samples | at most 5 % | 3.10 % | tt, 1.08 V, sample 16 | schematic, core extracted | trim |
-| LNA current before trim, code 13 (reported) | no limit | 18.1 % | over the corners | schematic, core extracted | trim |
+| LNA current before trim, code 13, distance from 3.0 mA (reported) | no limit | up to 18.1 % | the four corners, 27 C | schematic, core extracted | trim |
 | fused code held at 1.08 and 1.32 V against 1.2 V | at most 2.5 % | 2.06 % | ff_hot | schematic, core extracted | trim |
 | bias core running after a 10 us supply ramp | at most 2 us | 0.07 us | ss_hot | schematic | startup |
 | total power, at typical | at most 9 mW | 6.94 mW | tt | schematic, core extracted | top |
@@ -184,8 +185,11 @@ constant-gm currents rise with temperature, which is why that corner draws
 
 ## Plots
 
-Each plot is made by `make plots` (bodlyn/plots.py) from the runs named in
-its caption. Those runs go to build/plots and are made on the current tree.
+Each plot is made by `make plots` (bodlyn/plots.py, which needs matplotlib)
+from the runs named in its caption, which go to build/plots. The runs take
+about half an hour, most of it the top transient. On the tree of this datasheet those runs
+printed the same figures at tt as the CI run (S11 -22.83 dB, NF 1.529 dB,
+gain 30.21 dB, trimmed current within 3.10 % over the 30 samples).
 
 ![S11 and noise figure](plots/match_noise.png)
 
@@ -213,7 +217,8 @@ linear rule that the picker applies from code 13.
 ![IF outputs](plots/if_waveforms.png)
 
 Differential I and Q outputs over one IF period at the end of the top
-transient at tt, -65 dBm, schematic with the core extracted. The run is
+transient at tt, -65 dBm, schematic with the core extracted. The outputs are
+29 mV peak for 0.90 mV peak at the pins, and Q leads I by 90 degrees. The run is
 `signoff sim signoff/bodlyn.toml top --corner tt --out build/plots/top`.
 
 ## Budgets against the simulation
