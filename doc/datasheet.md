@@ -198,7 +198,11 @@ extracted. The runs are `signoff sim signoff/bodlyn.toml match noise --corner
 tt --out build/plots/match_noise`, and each bench's own deck from that run is
 then rerun in ngspice with its spot frequency swept from 1.40 to 1.75 GHz. The
 script fails when a swept curve misses the run's printed figure at 1575.42 MHz
-by more than 0.3 dB. The dashed lines are the limits.
+by more than 0.3 dB. The dashed lines are the limits. S11 stays under -12.7 dB
+over the whole span, but its minimum (-40 dB) sits at 1.52 GHz, about 55 MHz
+below the carrier, because the extracted core carries more gate and source
+capacitance than the wire estimates that the match was centred with. The noise
+figure is 1.52 to 1.70 dB over the span.
 
 ![Trim over mismatch](plots/trim_mismatch.png)
 
