@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top trim level-check dead-core plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top trim level-check dead-core p1db noise-estimate plots clean
 
 all: gmid
 
@@ -46,6 +46,9 @@ level-check:
 
 dead-core:
 	$(PYTHON) -m bodlyn.records dead_core
+
+p1db:
+	$(PYTHON) -m bodlyn.records p1db
 
 .PHONY: crossings
 crossings:

@@ -1,6 +1,8 @@
-"""Recorded runs outside CI: the top bench's drive level and the dead-core benches."""
+"""Recorded runs outside CI: the top bench's drive level, its compression and the dead-core benches."""
 
 import argparse
+import math
+import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc" / "records"
 LEVELS_DBM = (-65, -71)
 LEVEL_TOLERANCE_DB = 0.1
+P1DB_LEVELS_DBM = (-65, -55, -50, -47, -44, -41, -38, -35, -32, -30)
+COMPRESSION_DB = 1.0
 
 
 def run(argv, cwd=ROOT):
@@ -51,6 +55,70 @@ def compare_levels(gains):
     passed = worst <= LEVEL_TOLERANCE_DB
     lines += ["", f"{'PASS' if passed else 'FAIL'}: largest difference {worst:.4f} dB against {LEVEL_TOLERANCE_DB} dB"]
     return passed, lines
+
+
+def p1db(out):
+    """Top at tt from -65 dBm up past compression: the input level where the gain is 1 dB under its small-signal value."""
+    shutil.rmtree(out, ignore_errors=True)
+    levels = ",".join(str(level) for level in P1DB_LEVELS_DBM)
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "top", "--corner", "tt", "--at", f"prf_dbm={levels}",
+            "--out", str(out.relative_to(ROOT)), "-j", "2"]
+    code, text = run(argv)
+    lines = [f"Transistor 1 dB compression of the top bench at tt (schematic, core extracted), run by `make p1db`: {' '.join(argv)}",
+             "", "| input (dBm) | gain_i_db | gain_q_db |", "|---|---|---|"]
+    gains = sweep_gains(out / "spec" / "top")
+    for level in P1DB_LEVELS_DBM:
+        found = gains.get(float(level), {})
+        cells = [f"{found[name]:.4f}" if name in found else "no figure" for name in ("gain_i_db", "gain_q_db")]
+        lines.append(f"| {level} | {cells[0]} | {cells[1]} |")
+    lines.append("")
+    missing = [level for level in P1DB_LEVELS_DBM if not {"gain_i_db", "gain_q_db"} <= gains.get(float(level), {}).keys()]
+    if missing:
+        lines += [f"FAIL: no gain at {', '.join(f'{level} dBm' for level in missing)}; signoff sim exited {code}", "", text.strip()]
+        return False, lines
+    points = {}
+    for branch in ("i", "q"):
+        curve = {level: gains[float(level)][f"gain_{branch}_db"] for level in P1DB_LEVELS_DBM}
+        try:
+            points[branch], small = compression_point(curve)
+            lines.append(f"gain_{branch}_db: {small:.4f} dB at {P1DB_LEVELS_DBM[0]} dBm, 1 dB under it at {points[branch]:.2f} dBm")
+        except ValueError as error:
+            lines.append(f"gain_{branch}_db: {error}")
+    passed = len(points) == 2
+    if passed:
+        lines += ["", f"PASS: input 1 dB compression point {min(points.values()):.2f} dBm, the lesser of I and Q"]
+    else:
+        lines += ["", "FAIL: the sweep gives no compression point"]
+    return passed, lines
+
+
+def sweep_gains(folder):
+    """{level in dBm: figures} of each top run under folder, from the level in the run's folder name."""
+    gains = {}
+    for log in folder.glob("*/post.log"):
+        match = re.search(r"prf_dbm[=_](-?\d+(?:\.\d+)?)", log.parent.name)
+        if match:
+            gains[float(match[1])] = printed(log)
+    return gains
+
+
+def compression_point(curve, drop_db=COMPRESSION_DB):
+    """(level, small-signal gain): the level where the gain first falls drop_db under its value at the lowest level.
+
+    Interpolated linearly in dB between the two levels around the crossing. Raises ValueError for fewer than two
+    levels, a gain that is not a finite number, or a sweep that never compresses.
+    """
+    if len(curve) < 2:
+        raise ValueError(f"{len(curve)} levels, too few for a sweep")
+    points = sorted((float(level), float(gain)) for level, gain in curve.items())
+    if not all(math.isfinite(level) and math.isfinite(gain) for level, gain in points):
+        raise ValueError("a level or gain is not a finite number")
+    small = points[0][1]
+    target = small - drop_db
+    for (low, low_gain), (high, high_gain) in zip(points, points[1:]):
+        if high_gain <= target:
+            return low + (low_gain - target) / (low_gain - high_gain) * (high - low), small
+    raise ValueError(f"never {drop_db} dB under {small:.4f} dB up to {points[-1][0]} dBm")
 
 
 def dead_core(out):
@@ -94,10 +162,10 @@ def judge_dead(values, figure):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("level_check", "dead_core"))
+    parser.add_argument("record", choices=("level_check", "dead_core", "p1db"))
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
-    passed, lines = {"level_check": level_check, "dead_core": dead_core}[args.record](out)
+    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

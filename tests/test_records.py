@@ -39,3 +39,52 @@ def test_dead_core_that_prints_its_figure_fails():
 def test_run_with_no_currents_fails():
     passed, line = records.judge_dead({}, "phase_margin_deg")
     assert not passed and "no currents" in line
+
+
+def test_compression_point_of_a_known_curve():
+    # gain 30 dB flat, then falling 0.2 dB a dB of drive from -50 dBm: 1 dB under at -45 dBm
+    curve = {level: 30.0 - max(0.0, level + 50) * 0.2 for level in (-65, -55, -50, -47, -44, -41)}
+    point, small = records.compression_point(curve)
+    assert small == 30.0
+    assert point == pytest.approx(-45.0, abs=1e-9)
+
+
+def test_compression_point_interpolates_between_levels():
+    point, small = records.compression_point({-65: 30.0, -50: 29.5, -40: 28.5})
+    assert small == 30.0
+    assert point == pytest.approx(-45.0, abs=1e-9)
+
+
+def test_compression_point_reads_levels_in_either_order():
+    ascending = {-65: 30.0, -50: 29.5, -40: 28.5, -30: 24.0}
+    descending = dict(reversed(list(ascending.items())))
+    assert records.compression_point(ascending) == records.compression_point(descending)
+
+
+def test_compression_point_takes_the_first_crossing():
+    point, _ = records.compression_point({-65: 30.0, -50: 28.0, -40: 29.5, -30: 25.0})
+    assert point == pytest.approx(-57.5, abs=1e-9)
+
+
+def test_gain_expansion_is_not_compression():
+    with pytest.raises(ValueError, match="never"):
+        records.compression_point({-65: 30.0, -50: 30.5, -40: 31.0})
+
+
+def test_sweep_that_never_compresses_fails():
+    with pytest.raises(ValueError, match="never"):
+        records.compression_point({-65: 30.0, -50: 29.8, -40: 29.2, -30: 29.05})
+
+
+@pytest.mark.parametrize("curve", [{}, {-65: 30.0}, {-65: 30.0, -50: float("nan")}, {-65: 30.0, -50: "29.1.4"}])
+def test_garbled_sweep_fails(curve):
+    with pytest.raises(ValueError):
+        records.compression_point(curve)
+
+
+def test_sweep_gains_reads_each_level_folder(tmp_path):
+    for name, gain in (("tt_prf_dbm_-65.0", 30.2), ("tt_prf_dbm_-35.0", 27.9), ("tt", 99.0)):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "post.log").write_text(f"gain_i_db = {gain}\ngain_q_db = {gain}\n")
+    gains = records.sweep_gains(tmp_path)
+    assert gains == {-65.0: {"gain_i_db": 30.2, "gain_q_db": 30.2}, -35.0: {"gain_i_db": 27.9, "gain_q_db": 27.9}}
