@@ -50,6 +50,9 @@ dead-core:
 p1db:
 	$(PYTHON) -m bodlyn.records p1db
 
+noise-estimate:
+	$(PYTHON) -m bodlyn.records noise_cascade
+
 .PHONY: crossings
 crossings:
 	$(PYTHON) -m bodlyn.crossings

@@ -59,6 +59,12 @@ else
     noise v(xdut.lna_p, xdut.lna_n) vrf lin 1 1575.42e6 1575.42e6
     let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
     print nf_db
+
+    * read the gains that refer the mixer's noise to the source
+    ac lin 1 1575.42e6 1575.42e6
+    let lna_gain_db = db((v(xdut.lna_p) - v(xdut.lna_n)) / (v(rf_p) - v(rf_n)))
+    let source_gain_db = db((v(rf_p) - v(rf_n)) / v(src))
+    print lna_gain_db source_gain_db
   end
 end
 .endc

@@ -1,4 +1,4 @@
-"""Recorded runs outside CI: the top bench's drive level, its compression and the dead-core benches."""
+"""Recorded runs outside CI: the top bench's drive level and compression, the noise cascade and the dead-core benches."""
 
 import argparse
 import math
@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import figures
+from . import figures, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc" / "records"
@@ -16,6 +16,7 @@ LEVELS_DBM = (-65, -71)
 LEVEL_TOLERANCE_DB = 0.1
 P1DB_LEVELS_DBM = (-65, -55, -50, -47, -44, -41, -38, -35, -32, -30)
 COMPRESSION_DB = 1.0
+NOISE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
 def run(argv, cwd=ROOT):
@@ -121,6 +122,56 @@ def compression_point(curve, drop_db=COMPRESSION_DB):
     raise ValueError(f"never {drop_db} dB under {small:.4f} dB up to {points[-1][0]} dBm")
 
 
+def noise_cascade(out):
+    """The LNA noise bench and the held mixer at each corner, and the front end's cascaded NF."""
+    shutil.rmtree(out, ignore_errors=True)
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "noise", "mixer_noise", "--corner", ",".join(NOISE_CORNERS),
+            "--out", str(out.relative_to(ROOT)), "-j", "1"]
+    code, text = run(argv)
+    lines = [f"Front end noise cascade (schematic; the noise bench holds the extracted LNA core), run by `make noise-estimate`: "
+             f"{' '.join(argv)}", "",
+             "The mixer's noise is an estimate. ngspice has no periodic noise analysis, so .noise runs on one mixer",
+             "with its switches held, driven from the tank's real part. The held input-referred noise at the tank",
+             "is read at 4.092 MHz and at 300 MHz, and the 300 MHz floor is scaled by pi/2 to the switching mixer,",
+             "because at the IF the gate feed's noise and the flicker that commutation moves away dominate. The",
+             "cascade is one channel's (I or Q): the source and the LNA count in the signal band, the image band",
+             "being rejected after the IF, and the mixer's whole IF noise counts against that channel's gain.",
+             "The NF is at the 290 K convention of the noise bench.", "",
+             "| corner | LNA NF (dB) | held mixer at the IF (nV/rtHz) | held mixer floor (nV/rtHz) | mixer estimate (nV/rtHz) "
+             "| LNA gain, pins to tank (dB) | source to pins (dB) | cascaded NF (dB) |", "|---|---|---|---|---|---|---|---|"]
+    passed, failures = True, []
+    for corner in NOISE_CORNERS:
+        lna = printed(out / "spec" / "noise" / corner / "run.log")
+        mixer = printed(out / "spec" / "mixer_noise" / corner / "run.log")
+        try:
+            row = cascade_row(lna, mixer)
+        except (KeyError, ValueError) as error:
+            passed = False
+            failures.append(f"{corner}: {error}")
+            lines.append(f"| {corner} | no figure | | | | | | |")
+            continue
+        lines.append(f"| {corner} | {row['nf_db']:.3f} | {mixer.get('held_if_nv', float('nan')):.3f} | {row['held_nv']:.3f} | {row['mixer_nv']:.3f} "
+                     f"| {row['lna_gain_db']:.3f} | {row['source_gain_db']:.3f} | {row['cascade_nf_db']:.3f} |")
+    lines.append("")
+    if passed:
+        lines.append("PASS: a cascaded NF at every corner")
+    else:
+        lines += [f"FAIL: {failure}" for failure in failures] + [f"signoff sim exited {code}", "", text.strip()]
+    return passed, lines
+
+
+def cascade_row(lna, mixer):
+    """One corner's figures and cascaded NF from the noise bench's and the mixer deck's printed figures."""
+    needed = {"noise": (lna, ("nf_db", "lna_gain_db", "source_gain_db")), "mixer_noise": (mixer, ("held_nv",))}
+    for bench, (found, names) in needed.items():
+        if missing := [name for name in names if name not in found]:
+            raise KeyError(f"{bench} printed no {', '.join(missing)}")
+    row = {name: lna[name] for name in needed["noise"][1]} | {"held_nv": mixer["held_nv"]}
+    row["mixer_nv"] = model.mixer_noise_nv(row["held_nv"])
+    row["cascade_nf_db"] = model.cascade_nf_db(row["nf_db"], row["mixer_nv"], row["lna_gain_db"], row["source_gain_db"])
+    return row
+
+
 def dead_core(out):
     """iq and cmfb in a copy whose bias core is held off: neither may print its figure."""
     shutil.rmtree(out, ignore_errors=True)
@@ -162,10 +213,10 @@ def judge_dead(values, figure):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("level_check", "dead_core", "p1db"))
+    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade"))
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
-    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db}[args.record](out)
+    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

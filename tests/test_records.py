@@ -88,3 +88,19 @@ def test_sweep_gains_reads_each_level_folder(tmp_path):
         (tmp_path / name / "post.log").write_text(f"gain_i_db = {gain}\ngain_q_db = {gain}\n")
     gains = records.sweep_gains(tmp_path)
     assert gains == {-65.0: {"gain_i_db": 30.2, "gain_q_db": 30.2}, -35.0: {"gain_i_db": 27.9, "gain_q_db": 27.9}}
+
+
+NOISE = {"nf_db": 1.5289, "lna_gain_db": 14.554, "source_gain_db": 8.1549}
+
+
+def test_cascade_row_of_a_corner():
+    row = records.cascade_row(NOISE, {"held_nv": 4.6177})
+    assert row["mixer_nv"] == pytest.approx(7.2535, abs=1e-4)
+    assert row["cascade_nf_db"] == pytest.approx(2.4908, abs=2e-3)
+
+
+@pytest.mark.parametrize("lna, mixer", [({}, {"held_nv": 4.6}), (NOISE, {}), (NOISE, {"held_if_nv": 16.0}),
+                                        ({"nf_db": 1.5, "lna_gain_db": 14.5}, {"held_nv": 4.6})])
+def test_cascade_row_with_a_missing_figure_fails(lna, mixer):
+    with pytest.raises(KeyError):
+        records.cascade_row(lna, mixer)
