@@ -150,7 +150,7 @@ def noise_cascade(out):
             failures.append(f"{corner}: {error}")
             lines.append(f"| {corner} | no figure | | | | | | |")
             continue
-        lines.append(f"| {corner} | {row['nf_db']:.3f} | {mixer.get('held_if_nv', float('nan')):.3f} | {row['held_nv']:.3f} | {row['mixer_nv']:.3f} "
+        lines.append(f"| {corner} | {row['nf_db']:.3f} | {row['held_if_nv']:.3f} | {row['held_nv']:.3f} | {row['mixer_nv']:.3f} "
                      f"| {row['lna_gain_db']:.3f} | {row['source_gain_db']:.3f} | {row['cascade_nf_db']:.3f} |")
     lines.append("")
     if passed:
@@ -162,11 +162,11 @@ def noise_cascade(out):
 
 def cascade_row(lna, mixer):
     """One corner's figures and cascaded NF from the noise bench's and the mixer deck's printed figures."""
-    needed = {"noise": (lna, ("nf_db", "lna_gain_db", "source_gain_db")), "mixer_noise": (mixer, ("held_nv",))}
+    needed = {"noise": (lna, ("nf_db", "lna_gain_db", "source_gain_db")), "mixer_noise": (mixer, ("held_if_nv", "held_nv"))}
     for bench, (found, names) in needed.items():
         if missing := [name for name in names if name not in found]:
             raise KeyError(f"{bench} printed no {', '.join(missing)}")
-    row = {name: lna[name] for name in needed["noise"][1]} | {"held_nv": mixer["held_nv"]}
+    row = {name: found[name] for found, names in needed.values() for name in names}
     row["mixer_nv"] = model.mixer_noise_nv(row["held_nv"])
     row["cascade_nf_db"] = model.cascade_nf_db(row["nf_db"], row["mixer_nv"], row["lna_gain_db"], row["source_gain_db"])
     return row

@@ -94,13 +94,14 @@ NOISE = {"nf_db": 1.5289, "lna_gain_db": 14.554, "source_gain_db": 8.1549}
 
 
 def test_cascade_row_of_a_corner():
-    row = records.cascade_row(NOISE, {"held_nv": 4.6177})
+    row = records.cascade_row(NOISE, {"held_if_nv": 16.039, "held_nv": 4.6177})
     assert row["mixer_nv"] == pytest.approx(7.2535, abs=1e-4)
     assert row["cascade_nf_db"] == pytest.approx(2.4908, abs=2e-3)
 
 
-@pytest.mark.parametrize("lna, mixer", [({}, {"held_nv": 4.6}), (NOISE, {}), (NOISE, {"held_if_nv": 16.0}),
-                                        ({"nf_db": 1.5, "lna_gain_db": 14.5}, {"held_nv": 4.6})])
+@pytest.mark.parametrize("lna, mixer", [({}, {"held_if_nv": 16.0, "held_nv": 4.6}), (NOISE, {}),
+                                        (NOISE, {"held_if_nv": 16.0}), (NOISE, {"held_nv": 4.6}),
+                                        ({"nf_db": 1.5, "lna_gain_db": 14.5}, {"held_if_nv": 16.0, "held_nv": 4.6})])
 def test_cascade_row_with_a_missing_figure_fails(lna, mixer):
     with pytest.raises(KeyError):
         records.cascade_row(lna, mixer)
