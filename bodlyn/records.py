@@ -173,7 +173,7 @@ def cascade_row(lna, mixer):
 
 
 def dead_core(out):
-    """iq and cmfb in a copy whose bias core is held off: neither may print its figure."""
+    """iq, cmfb and mixer_noise in a copy whose bias core is held off: none may print its figure."""
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
@@ -184,13 +184,13 @@ def dead_core(out):
     code, text = run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=out)
     if code:
         raise RuntimeError(f"{patch} does not apply:\n{text}")
-    argv = ["signoff", "sim", "signoff/bodlyn.toml", "iq", "cmfb", "--corner", "tt", "--samples", "0",
-            "--out", "sim", "-j", "2"]
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "iq", "cmfb", "mixer_noise", "--corner", "tt", "--samples", "0",
+            "--out", "sim", "-j", "1"]
     code, text = run(argv, cwd=out)
     lines = [f"Dead-core check at tt (schematic), run by `make dead-core`: tests/cases/core_held_off.patch "
              f"applied to a copy, then {' '.join(argv)}", ""]
     passed = True
-    for bench, figure in (("iq", "imbalance_db"), ("cmfb", "phase_margin_deg")):
+    for bench, figure in (("iq", "imbalance_db"), ("cmfb", "phase_margin_deg"), ("mixer_noise", "held_nv")):
         logs = sorted((out / "sim" / "spec" / bench).glob("*/run.log"))
         if not logs:
             raise RuntimeError(f"bench {bench} left no run log; signoff sim exited {code}:\n{text}")
