@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top trim level-check dead-core plot-runs plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top trim level-check dead-core p1db noise-estimate plot-runs plots clean
 
 all: gmid
 
@@ -46,6 +46,12 @@ level-check:
 
 dead-core:
 	$(PYTHON) -m bodlyn.records dead_core
+
+p1db:
+	$(PYTHON) -m bodlyn.records p1db
+
+noise-estimate:
+	$(PYTHON) -m bodlyn.records noise_cascade
 
 .PHONY: crossings
 crossings:

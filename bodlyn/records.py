@@ -1,17 +1,22 @@
-"""Recorded runs outside CI: the top bench's drive level and the dead-core benches."""
+"""Recorded runs outside CI: the top bench's drive level and compression, the noise cascade and the dead-core benches."""
 
 import argparse
+import math
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from . import figures
+from . import figures, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc" / "records"
 LEVELS_DBM = (-65, -71)
 LEVEL_TOLERANCE_DB = 0.1
+P1DB_LEVELS_DBM = (-65, -55, -50, -47, -44, -41, -38, -35, -32, -30)
+COMPRESSION_DB = 1.0
+NOISE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
 def run(argv, cwd=ROOT):
@@ -53,8 +58,122 @@ def compare_levels(gains):
     return passed, lines
 
 
+def p1db(out):
+    """Top at tt from -65 dBm up past compression: the input level where the gain is 1 dB under its small-signal value."""
+    shutil.rmtree(out, ignore_errors=True)
+    levels = ",".join(str(level) for level in P1DB_LEVELS_DBM)
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "top", "--corner", "tt", "--at", f"prf_dbm={levels}",
+            "--out", str(out.relative_to(ROOT)), "-j", "2"]
+    code, text = run(argv)
+    lines = [f"Transistor 1 dB compression of the top bench at tt (schematic, core extracted), run by `make p1db`: {' '.join(argv)}",
+             "", "| input (dBm) | gain_i_db | gain_q_db |", "|---|---|---|"]
+    gains = sweep_gains(out / "spec" / "top")
+    for level in P1DB_LEVELS_DBM:
+        found = gains.get(float(level), {})
+        cells = [f"{found[name]:.4f}" if name in found else "no figure" for name in ("gain_i_db", "gain_q_db")]
+        lines.append(f"| {level} | {cells[0]} | {cells[1]} |")
+    lines.append("")
+    missing = [level for level in P1DB_LEVELS_DBM if not {"gain_i_db", "gain_q_db"} <= gains.get(float(level), {}).keys()]
+    if missing:
+        lines += [f"FAIL: no gain at {', '.join(f'{level} dBm' for level in missing)}; signoff sim exited {code}", "", text.strip()]
+        return False, lines
+    points = {}
+    for branch in ("i", "q"):
+        curve = {level: gains[float(level)][f"gain_{branch}_db"] for level in P1DB_LEVELS_DBM}
+        try:
+            points[branch], small = compression_point(curve)
+            lines.append(f"gain_{branch}_db: {small:.4f} dB at {P1DB_LEVELS_DBM[0]} dBm, 1 dB under it at {points[branch]:.2f} dBm")
+        except ValueError as error:
+            lines.append(f"gain_{branch}_db: {error}")
+    passed = len(points) == 2
+    if passed:
+        lines += ["", f"PASS: input 1 dB compression point {min(points.values()):.2f} dBm, the lesser of I and Q"]
+    else:
+        lines += ["", "FAIL: the sweep gives no compression point"]
+    return passed, lines
+
+
+def sweep_gains(folder):
+    """{level in dBm: figures} of each top run under folder, from the level in the run's folder name."""
+    gains = {}
+    for log in folder.glob("*/post.log"):
+        match = re.search(r"prf_dbm[=_](-?\d+(?:\.\d+)?)", log.parent.name)
+        if match:
+            gains[float(match[1])] = printed(log)
+    return gains
+
+
+def compression_point(curve, drop_db=COMPRESSION_DB):
+    """(level, small-signal gain): the level where the gain first falls drop_db under its value at the lowest level.
+
+    Interpolated linearly in dB between the two levels around the crossing. Raises ValueError for fewer than two
+    levels, a gain that is not a finite number, or a sweep that never compresses.
+    """
+    if len(curve) < 2:
+        raise ValueError(f"{len(curve)} levels, too few for a sweep")
+    points = sorted((float(level), float(gain)) for level, gain in curve.items())
+    if not all(math.isfinite(level) and math.isfinite(gain) for level, gain in points):
+        raise ValueError("a level or gain is not a finite number")
+    small = points[0][1]
+    target = small - drop_db
+    for (low, low_gain), (high, high_gain) in zip(points, points[1:]):
+        if high_gain <= target:
+            return low + (low_gain - target) / (low_gain - high_gain) * (high - low), small
+    raise ValueError(f"never {drop_db} dB under {small:.4f} dB up to {points[-1][0]} dBm")
+
+
+def noise_cascade(out):
+    """The LNA noise bench and the held mixer at each corner, and the front end's cascaded NF."""
+    shutil.rmtree(out, ignore_errors=True)
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "noise", "mixer_noise", "--corner", ",".join(NOISE_CORNERS),
+            "--out", str(out.relative_to(ROOT)), "-j", "1"]
+    code, text = run(argv)
+    lines = [f"Front end noise cascade (schematic; the noise bench holds the extracted LNA core), run by `make noise-estimate`: "
+             f"{' '.join(argv)}", "",
+             "The mixer's noise is an estimate. ngspice has no periodic noise analysis, so .noise runs on one mixer",
+             "with its switches held, driven from the tank's real part. The held input-referred noise at the tank",
+             "is read at 4.092 MHz and at 300 MHz, and the 300 MHz floor is scaled by pi/2 to the switching mixer,",
+             "because at the IF the gate feed's noise and the flicker that commutation moves away dominate. The",
+             "cascade is one channel's (I or Q): the source and the LNA count in the signal band, the image band",
+             "being rejected after the IF, and the mixer's whole IF noise counts against that channel's gain.",
+             "The NF is at the 290 K convention of the noise bench.", "",
+             "| corner | LNA NF (dB) | held mixer at the IF (nV/rtHz) | held mixer floor (nV/rtHz) | mixer estimate (nV/rtHz) "
+             "| LNA gain, pins to tank (dB) | source to pins (dB) | cascaded NF (dB) |", "|---|---|---|---|---|---|---|---|"]
+    passed, failures = True, []
+    for corner in NOISE_CORNERS:
+        lna = printed(out / "spec" / "noise" / corner / "run.log")
+        mixer = printed(out / "spec" / "mixer_noise" / corner / "run.log")
+        try:
+            row = cascade_row(lna, mixer)
+        except (KeyError, ValueError) as error:
+            passed = False
+            failures.append(f"{corner}: {error}")
+            lines.append(f"| {corner} | no figure | | | | | | |")
+            continue
+        lines.append(f"| {corner} | {row['nf_db']:.3f} | {row['held_if_nv']:.3f} | {row['held_nv']:.3f} | {row['mixer_nv']:.3f} "
+                     f"| {row['lna_gain_db']:.3f} | {row['source_gain_db']:.3f} | {row['cascade_nf_db']:.3f} |")
+    lines.append("")
+    if passed:
+        lines.append("PASS: a cascaded NF at every corner")
+    else:
+        lines += [f"FAIL: {failure}" for failure in failures] + [f"signoff sim exited {code}", "", text.strip()]
+    return passed, lines
+
+
+def cascade_row(lna, mixer):
+    """One corner's figures and cascaded NF from the noise bench's and the mixer deck's printed figures."""
+    needed = {"noise": (lna, ("nf_db", "lna_gain_db", "source_gain_db")), "mixer_noise": (mixer, ("held_if_nv", "held_nv"))}
+    for bench, (found, names) in needed.items():
+        if missing := [name for name in names if name not in found]:
+            raise KeyError(f"{bench} printed no {', '.join(missing)}")
+    row = {name: found[name] for found, names in needed.values() for name in names}
+    row["mixer_nv"] = model.mixer_noise_nv(row["held_nv"])
+    row["cascade_nf_db"] = model.cascade_nf_db(row["nf_db"], row["mixer_nv"], row["lna_gain_db"], row["source_gain_db"])
+    return row
+
+
 def dead_core(out):
-    """iq and cmfb in a copy whose bias core is held off: neither may print its figure."""
+    """iq, cmfb and mixer_noise in a copy whose bias core is held off: none may print its figure."""
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
@@ -65,13 +184,13 @@ def dead_core(out):
     code, text = run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=out)
     if code:
         raise RuntimeError(f"{patch} does not apply:\n{text}")
-    argv = ["signoff", "sim", "signoff/bodlyn.toml", "iq", "cmfb", "--corner", "tt", "--samples", "0",
-            "--out", "sim", "-j", "2"]
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "iq", "cmfb", "mixer_noise", "--corner", "tt", "--samples", "0",
+            "--out", "sim", "-j", "1"]
     code, text = run(argv, cwd=out)
     lines = [f"Dead-core check at tt (schematic), run by `make dead-core`: tests/cases/core_held_off.patch "
              f"applied to a copy, then {' '.join(argv)}", ""]
     passed = True
-    for bench, figure in (("iq", "imbalance_db"), ("cmfb", "phase_margin_deg")):
+    for bench, figure in (("iq", "imbalance_db"), ("cmfb", "phase_margin_deg"), ("mixer_noise", "held_nv")):
         logs = sorted((out / "sim" / "spec" / bench).glob("*/run.log"))
         if not logs:
             raise RuntimeError(f"bench {bench} left no run log; signoff sim exited {code}:\n{text}")
@@ -94,10 +213,10 @@ def judge_dead(values, figure):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("level_check", "dead_core"))
+    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade"))
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
-    passed, lines = {"level_check": level_check, "dead_core": dead_core}[args.record](out)
+    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")
