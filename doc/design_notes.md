@@ -131,3 +131,19 @@ cause and the fix. Figures are from schematic runs at the corner named.
 - **A parameter hidden from the sign-off tool.** `--at prf_dbm=...` was refused
   because the tool did not find prf_dbm in `pow(10, prf_dbm/10)`; written
   without the space, `pow(10,prf_dbm/10)`, it is found.
+
+## Mixer noise estimate and plots
+
+- **The held mixer's noise at the IF is the wrong figure to scale.** At
+  4.092 MHz about 72 % of the held mixer's output noise power comes from the
+  rppd gate-feed resistors R_b, and most of the rest from transconductor and
+  bleed flicker. Commutation moves both to the LO harmonics, so scaling the
+  4.092 MHz figure (16.0 nV/rtHz at tt) overstates the switching mixer. The
+  estimate scales the white floor read at 300 MHz (4.6 nV/rtHz at tt), which
+  agrees with 316 MHz and 1 GHz within about 5 % in power at every corner.
+- **ac and noise sweeps put their points at different frequencies.** A scratch
+  `ac dec` beside `noise dec` gave wrong input-referred figures, and `ac lin 2`
+  gives one point. bench/mixer_noise.sp uses single-point runs.
+- **Swept noise plot misnamed.** The in-deck trim runs several operating
+  points before `noise`, so the spectrum plot is not `noise1`. The plot script
+  selects the previous plot after `noise` instead.
