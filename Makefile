@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top trim level-check dead-core plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core plots clean
 
 all: gmid
 
@@ -33,6 +33,10 @@ ci: gmid layout test signoff
 # the main job: the whole macro converting at one corner
 top:
 	$(SIGNOFF) sim signoff/bodlyn.toml top --corner $(CORNER)
+
+# the model's block runs beside the top transient at one corner
+model:
+	$(SIGNOFF) sim signoff/bodlyn.toml model --corner $(CORNER)
 
 trim:
 	$(SIGNOFF) sim signoff/bodlyn.toml trim --corner $(CORNER)

@@ -1,0 +1,247 @@
+"""Behavioural model of the receive chain."""
+
+import ast
+import math
+import operator
+import re
+
+import numpy as np
+
+F_IF = 4.092e6
+COMPRESSION_DB = 1.0
+FIT_LIMIT_DB = 1.5
+
+
+class ModelError(ValueError):
+    pass
+
+
+# LNA, pins to tank
+
+def lna_gain(tank, pins):
+    """Differential voltage gain from the pins to the tank, from two AC phasors."""
+    if pins == 0:
+        raise ModelError("the pins carry no signal")
+    return abs(tank / pins)
+
+
+# coupling onto the mixer gate
+
+def gate_capacitance(cgg, cgsol, cgdol, cgd, tail_gain, wiring):
+    """Gate node capacitance: the device, its Miller share through the tail node, and the wire.
+
+    The tail node swings against the gate (tail_gain is v(tail)/v(gate), negative in its real
+    part), so the drain overlap adds to the gate capacitance.
+    """
+    miller = -(cgd + cgdol) * tail_gain.real
+    return cgg + cgsol + cgdol + miller + wiring
+
+
+def coupling_divider(cc, c_gate):
+    return cc / (cc + c_gate)
+
+
+# mixer
+
+def lo_fundamental(steer_x, steer_s, edge, period, points=4096):
+    """Fundamental amplitude of the switching function that the LO drive makes.
+
+    steer_x is the differential LO level as a fraction of its swing (-1 to 1), steer_s the
+    share of the RF current commutated to the positive output there (1 when held at +1). The LO
+    is a 50 % trapezoid from +1 to -1 with linear edges of `edge` seconds. A square wave gives 4/pi.
+    """
+    steer_x = np.asarray(steer_x, dtype=float)
+    steer_s = np.asarray(steer_s, dtype=float)
+    if steer_x.shape != steer_s.shape or steer_x.size < 2 or np.any(np.diff(steer_x) <= 0):
+        raise ModelError("the steering curve needs rising levels, two or more, each with a share")
+    if steer_x[0] > -1 + 1e-9 or steer_x[-1] < 1 - 1e-9:
+        raise ModelError(f"the steering curve spans {steer_x[0]:g} to {steer_x[-1]:g}, not -1 to 1")
+    if not 0 <= edge < period / 2:
+        raise ModelError(f"an edge of {edge:g} s does not fit in half of a {period:g} s period")
+
+    # trapezoid, falling edge centred on a quarter period
+    time = (np.arange(points) + 0.5) / points * period
+    quarter = period / 4
+    distance = np.abs(time - period / 2)
+    level = np.clip((distance - quarter) / (edge / 2), -1, 1) if edge > 0 else np.sign(distance - quarter)
+
+    # map through the steering curve and take the fundamental
+    share = np.interp(level, steer_x, steer_s)
+    phasor = 2 / points * np.sum(share * np.exp(-2j * math.pi * time / period))
+    return abs(phasor)
+
+
+def if_impedance(r_if, c_if, frequency=F_IF):
+    """Magnitude of each IF output's load: R_L and its shunts, with the 2 pF load and wiring."""
+    return r_if / math.hypot(1, 2 * math.pi * frequency * r_if * c_if)
+
+
+def if_capacitance(z_if, frequency=F_IF):
+    """Shunt capacitance of an IF output from its complex impedance at `frequency`."""
+    if z_if == 0:
+        raise ModelError("an IF impedance of zero")
+    return (1 / z_if).imag / (2 * math.pi * frequency)
+
+
+def mixer_gain(gm_eff, fundamental, z_if):
+    """Differential IF voltage over differential gate voltage: (a1 / 2) gm R, (2/pi) gm R when square."""
+    return fundamental / 2 * gm_eff * z_if
+
+
+# conversion gain
+
+def conversion_gain_db(lna, divider, mixer):
+    product = lna * divider * mixer
+    if not product > 0:
+        raise ModelError(f"a conversion gain of {product!r} has no dB value")
+    return 20 * math.log10(product)
+
+
+# compression
+
+def cubic_fit(amplitudes, gains, limit_db=FIT_LIMIT_DB):
+    """(g1, k) of gain = g1 (1 + k A^2), k = (3/4) g3 / g1, over the points up to limit_db of compression."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if amplitudes.shape != gains.shape or amplitudes.size < 3:
+        raise ModelError("a cubic fit needs three sweep points or more, each with a gain")
+    if np.any(amplitudes <= 0) or np.any(gains <= 0) or np.any(np.diff(amplitudes) <= 0):
+        raise ModelError("the sweep needs rising positive amplitudes and positive gains")
+    # Stop at the first point past the limit, because a swept gain can recover at high drive.
+    beyond = np.nonzero(20 * np.log10(gains / gains[0]) <= -limit_db)[0]
+    count = max(3, beyond[0] if beyond.size else gains.size)
+    slope, intercept = np.polyfit(amplitudes[:count] ** 2, gains[:count], 1)
+    return intercept, slope / intercept
+
+
+def compressed_gain(gain, k, amplitude):
+    """Gain at a drive amplitude under the third-order term, held at zero past its peak."""
+    return gain * max(1 + k * amplitude ** 2, 0.0)
+
+
+def amplitude_at_compression(k, compression_db=COMPRESSION_DB):
+    """Drive amplitude where the cubic gain has fallen by compression_db; None when k does not compress."""
+    if k >= 0:
+        return None
+    return math.sqrt((1 - 10 ** (-compression_db / 20)) / -k)
+
+
+def swept_compression(amplitudes, gains, compression_db=COMPRESSION_DB):
+    """Drive amplitude where the swept gain first falls compression_db under its first point, by interpolation."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    drop = -20 * np.log10(np.asarray(gains, dtype=float) / gains[0])
+    beyond = np.nonzero(drop >= compression_db)[0]
+    if beyond.size == 0:
+        return None
+    index = beyond[0]
+    if index == 0:
+        raise ModelError("the sweep starts compressed")
+    fraction = (compression_db - drop[index - 1]) / (drop[index] - drop[index - 1])
+    return float(amplitudes[index - 1] + fraction * (amplitudes[index] - amplitudes[index - 1]))
+
+
+# drive level
+
+def source_amplitude(parameters, level_dbm):
+    """Peak source voltage for an available power, through the top bench's source resistance."""
+    return math.sqrt(8 * parameters["source_ohm"] * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def chain(parameters, branch="i"):
+    """Small-signal stage gains of one branch: LNA, divider, mixer."""
+    mixer = parameters[f"mixer_{branch}"]
+    divider = coupling_divider(mixer["cc"], mixer["c_gate"])
+    z_if = if_impedance(mixer["r_if"], mixer["c_if"])
+    return parameters["lna"]["gain"], divider, mixer_gain(mixer["gm_eff"], mixer["fundamental"], z_if)
+
+
+def gain_at_level_db(parameters, level_dbm, branch="i"):
+    """Conversion gain, pins to IF, at an available source power, with both stages' third-order terms."""
+    lna, divider, mixer = chain(parameters, branch)
+    pins = parameters["lna"]["pins_ratio"] * source_amplitude(parameters, level_dbm)
+    tank = pins * compressed_gain(lna, parameters["lna"]["k"], pins)
+    gate = tank * divider
+    out = gate * compressed_gain(mixer, parameters[f"mixer_{branch}"]["k"], gate)
+    if not out > 0:
+        return -math.inf
+    return 20 * math.log10(out / pins)
+
+
+def p1db_dbm(parameters, branch="i", low=-90.0, high=20.0):
+    """Available input power where the conversion gain has fallen 1 dB under its small-signal value."""
+    small = conversion_gain_db(*chain(parameters, branch))
+    if small - gain_at_level_db(parameters, high, branch) < COMPRESSION_DB:
+        raise ModelError(f"the gain falls less than {COMPRESSION_DB} dB up to {high} dBm")
+    if small - gain_at_level_db(parameters, low, branch) >= COMPRESSION_DB:
+        raise ModelError(f"the gain is already compressed at {low} dBm")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if small - gain_at_level_db(parameters, middle, branch) < COMPRESSION_DB:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# I/Q error
+
+def iq_error_db(parameters):
+    """I and Q conversion gains apart, each from its own mixer's block parameters."""
+    return abs(conversion_gain_db(*chain(parameters, "i")) - conversion_gain_db(*chain(parameters, "q")))
+
+
+# drive settings of the top bench
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[tgkmunpf])?[a-z]*", re.I)
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+             ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
+FUNCTIONS = {"sqrt": math.sqrt, "pow": math.pow, "exp": math.exp, "log10": math.log10}
+
+
+def _number(match):
+    value = float(match[1] + (match[2] or ""))
+    if match[3]:
+        value *= SUFFIXES[match[3].lower()]
+    return repr(value)
+
+
+def evaluate(text, known):
+    """Value of a .param expression in the names already known; anything else raises ModelError."""
+    source = NUMBER.sub(_number, text.strip().strip("{}").strip().strip("'"))
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in known:
+            return known[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FUNCTIONS and not node.keywords:
+            return FUNCTIONS[node.func.id](*(walk(argument) for argument in node.args))
+        raise ModelError(f"cannot evaluate {text!r}")
+
+    try:
+        return walk(ast.parse(source, mode="eval"))
+    except (SyntaxError, ValueError, ZeroDivisionError, TypeError) as error:
+        raise ModelError(f"cannot evaluate {text!r}: {error}") from None
+
+
+def deck_parameters(text, names, overrides=None):
+    """The named .param values of a deck, in order of definition; a missing or garbled one raises ModelError."""
+    fixed = {key.lower(): value for key, value in (overrides or {}).items()}
+    known = dict(fixed)
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+            if name.lower() not in fixed:
+                known[name.lower()] = evaluate(value, known)
+    missing = [name for name in names if name.lower() not in known]
+    if missing:
+        raise ModelError(f"the deck sets no {', '.join(missing)}")
+    return {name: known[name.lower()] for name in names}

@@ -1,0 +1,425 @@
+"""Model bench: block runs for the model's parameters, then the top transient for the transistor gain."""
+
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import figures, kit, model, raw, tone, top_post, typical
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAF_CELLS = ("lna_core", "mixer", "cmfb", "bias_core", "trim_mirror")
+DRIVE = ("prf_dbm", "vsrc_peak", "frf", "tlo", "tedge")
+LNA_LEVELS_DBM = tuple(range(-50, -9, 5))
+MIXER_LEVELS_DBM = tuple(np.arange(-60, -22.4, 2.5))
+LO_LEVELS = (-1, -0.8, -0.6, -0.45, -0.35, -0.3, -0.25, -0.2, -0.15, -0.1, -0.05, 0,
+             0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.45, 0.6, 0.8, 1)
+SETTLE = 4e-9
+STOP = 12e-9
+RF_PERIODS = 12
+BRANCHES = ("i", "q")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# deck pieces
+
+def macro(path=ROOT / "ip" / "bodlyn.spice", leaves=LEAF_CELLS):
+    """A SPICE file with its includes of other levels inlined and those of leaf cells dropped."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            included = path.parent / words[1].strip('"')
+            if included.stem not in leaves:
+                lines.append(macro(included, leaves))
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def top_deck():
+    return (ROOT / "bench" / "top.sp").read_text()
+
+
+def drive_parameter_lines(deck):
+    return [line for line in deck.splitlines() if line.lower().startswith(".param")]
+
+
+def preamble(title, folder, deck):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    return [
+        title,
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{folder / "macro.spice"}"',
+        f'.include "{ROOT / "bench" / "network.spice"}"',
+        f'.include "{ROOT / "bench" / "trim_pins.spice"}"',
+        *drive_parameter_lines(deck),
+    ]
+
+
+SUPPLIES = """
+vlna vdd_lna 0 {vsup}
+vmix vdd_mix 0 {vsup}
+vbias vdd_bias 0 {vsup}
+"""
+
+MACRO = """
+xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
++ vdd_lna vdd_mix vdd_bias 0 bodlyn
+.nodeset v(xdut.xbias.vn)=0.31 v(xdut.xbias.vp)=0.73 v(xdut.vcas)=1.0 v(xdut.ib)=0.57
+"""
+
+
+def trimmed_and_alive():
+    """Control lines: the in-deck trim, the block currents, and a guard around what follows."""
+    half = {name: 0.5 * value for name, value in typical.CURRENTS_MA.items()}
+    return [
+        f'.include "{ROOT / "bench" / "trim_control.spice"}"',
+        "let i_lna_ma = -1e3 * i(vlna)",
+        "let i_mix_ma = -1e3 * i(vmix)",
+        "let i_bias_ma = -1e3 * i(vbias)",
+        "print i_lna_ma i_mix_ma i_bias_ma",
+        'echo "trim_ok = $trim_ok"',
+        "let alive = 0",
+        "if $trim_ok = 1",
+        f"  let alive = (i_lna_ma ge {half['i_lna_ma']}) and (i_mix_ma ge {half['i_mix_ma']}) "
+        f"and (i_bias_ma ge {half['i_bias_ma']})",
+        "end",
+        "print alive",
+        "if alive = 1",
+    ]
+
+
+def complex_print(name, expression):
+    return [f"let {name} = {expression}", f"let {name}_re = real({name})", f"let {name}_im = imag({name})",
+            f"print {name}_re {name}_im"]
+
+
+def level_runs(prefix, levels, saved):
+    lines = []
+    for index, level in enumerate(levels):
+        lines += [f"alterparam prf_dbm = {level:g}", "reset",
+                  f"tran 16p {STOP:g} {SETTLE:g} 16p", f"write {prefix}_{index:02d}.raw {' '.join(saved)}"]
+    return lines
+
+
+def lna_run(folder, deck, frf):
+    """LNA with the network and both mixers as its load, LO held, trimmed first."""
+    lines = preamble("Model block run: LNA into both mixers with the LO held", folder, deck)
+    lines += [".param rf_ac=1 if_ac=0", SUPPLIES,
+              "vrf src 0 dc 0 ac {rf_ac} sin(0 {vsrc_peak} {frf})",
+              "rsrc src rf_in 50",
+              "xnet rf_in rf_p rf_n network",
+              *held_lo("{vsup}", "0"),
+              *(f"cif{pin} if_{pin} 0 2p" for pin in ("ip", "in", "qp", "qn")),
+              "iifip 0 if_ip dc 0 ac {if_ac}",
+              "iifin 0 if_in dc 0 ac {if_ac} 180",
+              "iifqp 0 if_qp dc 0 ac {if_ac}",
+              "iifqn 0 if_qn dc 0 ac {if_ac} 180",
+              MACRO, ".control", *trimmed_and_alive()]
+
+    # read the gate capacitances at the operating point
+    for branch in BRANCHES:
+        mixer = f"xdut.xmix_{branch}"
+        lines += [f"let cc_{branch} = @c.{mixer}.xcc_p.c1[capacitance]",
+                  f"let c_wire_{branch} = @c.{mixer}.xw_gate_p.c1[capacitance]",
+                  *(f"let {name}_{branch} = @n.{mixer}.xm_p.nsg13_lv_nmos[{name}]" for name in ("cgg", "cgsol", "cgdol", "cgd")),
+                  f"print cc_{branch} c_wire_{branch} cgg_{branch} cgsol_{branch} cgdol_{branch} cgd_{branch}"]
+
+    # drive the RF port at the carrier
+    lines += [f"ac lin 1 {frf:.10g} {frf:.10g}",
+              *complex_print("pins", "(v(rf_p) - v(rf_n)) / v(src)"),
+              *complex_print("tank", "(v(xdut.lna_p) - v(xdut.lna_n)) / v(src)")]
+    for branch in BRANCHES:
+        mixer = f"xdut.xmix_{branch}"
+        gate = f"(v({mixer}.gate_p) - v({mixer}.gate_n))"
+        lines += [*complex_print(f"divider_{branch}", f"{gate} / (v(xdut.lna_p) - v(xdut.lna_n))"),
+                  *complex_print(f"tail_gain_{branch}", f"(v({mixer}.tail_p) - v({mixer}.tail_n)) / {gate}")]
+
+    # drive the IF outputs with opposite currents
+    lines += ["alterparam rf_ac = 0", "alterparam if_ac = 1", "reset"]
+    for tag, frequency in (("dc", 1e4), ("if", tone.F_IF)):
+        lines += [f"ac lin 1 {frequency:.10g} {frequency:.10g}"]
+        for branch in BRANCHES:
+            lines += complex_print(f"z_{tag}_{branch}", f"(v(if_{branch}p) - v(if_{branch}n)) / 2")
+
+    # step the RF level with the LO held
+    lines += ["alterparam if_ac = 0", *level_runs("lna", LNA_LEVELS_DBM, ("v(src)", "v(rf_p)", "v(rf_n)", "v(xdut.lna_p)", "v(xdut.lna_n)")),
+              "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_lo(high, low):
+    return [f"vloip lo_ip_s 0 {high}", f"vloin lo_in_s 0 {low}", f"vloqp lo_qp_s 0 {high}", f"vloqn lo_qn_s 0 {low}",
+            "rloip lo_ip_s lo_ip 50", "rloin lo_in_s lo_in 50", "rloqp lo_qp_s lo_qp 50", "rloqn lo_qn_s lo_qn 50"]
+
+
+def mixer_run(folder, deck, frf):
+    """Both mixers with their IF outputs held at AC ground, for the current into the switches."""
+    lines = preamble("Model block run: mixer current into the switches", folder, deck)
+    lines += [".param lo_level=1", SUPPLIES,
+              "vrf src 0 dc 0 ac 1 sin(0 {vsrc_peak} {frf})",
+              "rsrc src rf_in 50",
+              "xnet rf_in rf_p rf_n network",
+              *held_lo("{vsup*(1+lo_level)/2}", "{vsup*(1-lo_level)/2}")]
+
+    # Hold each IF pin at AC ground through a sense source. The 1 uF bench capacitor is open at DC,
+    # so the common-mode loops still set the operating point.
+    for pin in ("ip", "in", "qp", "qn"):
+        lines += [f"vs{pin} if_{pin} if_{pin}_held 0", f"cheld{pin} if_{pin}_held 0 1u"]
+    lines += [MACRO, ".control", *trimmed_and_alive()]
+
+    # step the LO across its crossing, RF at the carrier
+    for index, level in enumerate(LO_LEVELS):
+        lines += [f"alterparam lo_level = {level:g}", "reset", f"ac lin 1 {frf:.10g} {frf:.10g}"]
+        for branch in BRANCHES:
+            mixer = f"xdut.xmix_{branch}"
+            lines += complex_print(f"gm_{branch}_{index:02d}",
+                                   f"(i(vs{branch}p) - i(vs{branch}n)) / (v({mixer}.gate_p) - v({mixer}.gate_n))")
+
+    # step the RF level with the LO held
+    saved = [f"{kind}" for branch in BRANCHES for kind in
+             (f"v(xdut.xmix_{branch}.gate_p)", f"v(xdut.xmix_{branch}.gate_n)", f"i(vs{branch}p)", f"i(vs{branch}n)")]
+    lines += ["alterparam lo_level = 1", *level_runs("mixer", MIXER_LEVELS_DBM, saved), "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def top_run(folder, deck):
+    """bench/top.sp with the corner's header and cells, and its own includes made absolute."""
+    lines = []
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            name = words[1].strip('"')
+            if Path(name).name == "bodlyn.spice":
+                lines += preamble("", folder, "")[1:4]
+            else:
+                lines.append(f'.include "{(ROOT / "bench" / name).resolve()}"')
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# reading the runs
+
+def printed(log, names):
+    found = figures.figures(log)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the run prints no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def phasor(found, name):
+    return complex(found[f"{name}_re"], found[f"{name}_im"])
+
+
+def phasors(log, names):
+    found = printed(log, [f"{name}_{part}" for name in names for part in ("re", "im")])
+    return {name: phasor(found, name) for name in names}
+
+
+def tone_amplitude(plot, positive, negative, frf, current=False):
+    time = plot["time"].real
+    kind = "i" if current else "v"
+    signal = (plot[f"{kind}({positive})"] - plot[f"{kind}({negative})"]).real
+    start = time[-1] - RF_PERIODS / frf
+    if start < SETTLE:
+        raise BenchError(f"the level run ends at {time[-1]:.3g} s, too short for {RF_PERIODS} RF periods")
+    amplitude, _ = tone.amplitude(time, signal, frf, start, RF_PERIODS, 64)
+    return amplitude
+
+
+def sweep(folder, prefix, count, stage):
+    """(input amplitudes, gains) of a level sweep, each point from its own raw file."""
+    inputs, gains = [], []
+    for index in range(count):
+        plot = raw.last_plot(folder / f"{prefix}_{index:02d}.raw", "transient")
+        into, out = stage(plot)
+        inputs.append(into)
+        gains.append(out / into)
+    return np.array(inputs), np.array(gains)
+
+
+def alive(log, name):
+    """True when the trim fused a code and every block draws half its typical current."""
+    found = figures.figures(log)
+    if found.get("trim_ok") != 1:
+        print(f"model bench: the in-deck trim of the {name} run refused the part")
+        return False
+    currents = printed(log, list(typical.CURRENTS_MA))
+    if low := typical.dead(currents):
+        print(f"model bench: {', '.join(low)} under half of typical in the {name} run")
+        return False
+    return True
+
+
+# the model's parameters
+
+def parameters(folder, deck):
+    """Block runs at this corner and sample, turned into the model's parameters; None for a dead part."""
+    drive = model.deck_parameters(deck, DRIVE)
+    (folder / "macro.spice").write_text(macro() + "\n")
+    logs = {}
+    for name, build in (("lna", lna_run), ("mixer", mixer_run)):
+        print(f"model bench: {name} block run", flush=True)
+        logs[name] = kit.run(build(folder, deck, drive["frf"]), folder, name)
+        if not alive(logs[name], name):
+            return None
+    return collect(folder, drive, logs["lna"], logs["mixer"])
+
+
+def collect(folder, drive, lna_log, mixer_log):
+    """The model's parameters from the logs and raw files of both block runs."""
+    frf = drive["frf"]
+    ac = phasors(lna_log, ["pins", "tank"] + [f"{kind}_{branch}" for kind in ("divider", "tail_gain", "z_dc", "z_if")
+                                             for branch in BRANCHES])
+    caps = printed(lna_log, [f"{name}_{branch}" for name in ("cc", "c_wire", "cgg", "cgsol", "cgdol", "cgd")
+                             for branch in BRANCHES])
+
+    # LNA from its level sweep
+    def lna_stage(plot):
+        return tone_amplitude(plot, "rf_p", "rf_n", frf), tone_amplitude(plot, "xdut.lna_p", "xdut.lna_n", frf)
+
+    pins, lna_gains = sweep(folder, "lna", len(LNA_LEVELS_DBM), lna_stage)
+    _, lna_k = model.cubic_fit(pins, lna_gains)
+    found = {
+        "drive": drive,
+        "source_ohm": drive["vsrc_peak"] ** 2 / (8e-3 * 10 ** (drive["prf_dbm"] / 10)),
+        "lna": {"gain": model.lna_gain(ac["tank"], ac["pins"]), "pins_ratio": abs(ac["pins"]), "k": lna_k,
+                "sweep_pins_v": pins.tolist(), "sweep_gain": lna_gains.tolist()},
+    }
+
+    # each mixer from the LO steps and its level sweep
+    steering = phasors(mixer_log, [f"gm_{branch}_{index:02d}" for branch in BRANCHES for index in range(len(LO_LEVELS))])
+    for branch in BRANCHES:
+        held = steering[f"gm_{branch}_{len(LO_LEVELS) - 1:02d}"]
+        shares = [(steering[f"gm_{branch}_{index:02d}"] / held).real for index in range(len(LO_LEVELS))]
+
+        def mixer_stage(plot, branch=branch):
+            mixer = f"xdut.xmix_{branch}"
+            return (tone_amplitude(plot, f"{mixer}.gate_p", f"{mixer}.gate_n", frf),
+                    tone_amplitude(plot, f"vs{branch}p", f"vs{branch}n", frf, current=True))
+
+        gates, transconductances = sweep(folder, "mixer", len(MIXER_LEVELS_DBM), mixer_stage)
+        _, mixer_k = model.cubic_fit(gates, transconductances)
+        c_gate = model.gate_capacitance(caps[f"cgg_{branch}"], caps[f"cgsol_{branch}"], caps[f"cgdol_{branch}"],
+                                        caps[f"cgd_{branch}"], ac[f"tail_gain_{branch}"], caps[f"c_wire_{branch}"])
+        found[f"mixer_{branch}"] = {
+            "cc": caps[f"cc_{branch}"],
+            "c_gate": c_gate,
+            "divider_ac": abs(ac[f"divider_{branch}"]),
+            "gm_eff": abs(held),
+            "r_if": ac[f"z_dc_{branch}"].real,
+            "c_if": model.if_capacitance(ac[f"z_if_{branch}"]),
+            "z_if_ac": abs(ac[f"z_if_{branch}"]),
+            "steer_x": list(LO_LEVELS),
+            "steer_s": shares,
+            "fundamental": model.lo_fundamental(LO_LEVELS, shares, drive["tedge"], drive["tlo"]),
+            "k": mixer_k,
+            "sweep_gate_v": gates.tolist(),
+            "sweep_gm": transconductances.tolist(),
+        }
+    return found
+
+
+def report(found):
+    """The parameter lines, one a figure."""
+    lna = found["lna"]
+    lines = {
+        "lna_gain_db": 20 * math.log10(lna["gain"]),
+        "pins_ratio": lna["pins_ratio"],
+        "lna_k_per_v2": lna["k"],
+        "source_ohm": found["source_ohm"],
+        "lo_edge_ps": found["drive"]["tedge"] * 1e12,
+    }
+    if (a1db := model.amplitude_at_compression(lna["k"])) is not None:
+        lines["lna_a1db_cubic_mv"] = a1db * 1e3
+    if (swept := model.swept_compression(lna["sweep_pins_v"], lna["sweep_gain"])) is not None:
+        lines["lna_a1db_swept_mv"] = swept * 1e3
+    for branch in BRANCHES:
+        mixer = found[f"mixer_{branch}"]
+        tag = f"mixer_{branch}"
+        lines |= {
+            f"cc_{branch}_ff": mixer["cc"] * 1e15,
+            f"c_gate_{branch}_ff": mixer["c_gate"] * 1e15,
+            f"divider_{branch}_db": 20 * math.log10(model.coupling_divider(mixer["cc"], mixer["c_gate"])),
+            f"divider_{branch}_ac_db": 20 * math.log10(mixer["divider_ac"]),
+            f"gm_eff_{branch}_ms": mixer["gm_eff"] * 1e3,
+            f"r_if_{branch}_ohm": mixer["r_if"],
+            f"c_if_{branch}_ff": mixer["c_if"] * 1e15,
+            f"if_pole_{branch}_db": 20 * math.log10(model.if_impedance(mixer["r_if"], mixer["c_if"]) / mixer["r_if"]),
+            f"lo_edge_{branch}_db": 20 * math.log10(mixer["fundamental"] / (4 / math.pi)),
+            f"{tag}_gain_db": 20 * math.log10(model.chain(found, branch)[2]),
+            f"{tag}_k_per_v2": mixer["k"],
+        }
+        if (a1db := model.amplitude_at_compression(mixer["k"])) is not None:
+            lines[f"{tag}_a1db_cubic_mv"] = a1db * 1e3
+        if (swept := model.swept_compression(mixer["sweep_gate_v"], mixer["sweep_gm"])) is not None:
+            lines[f"{tag}_a1db_swept_mv"] = swept * 1e3
+    lines["gain_q_db"] = model.conversion_gain_db(*model.chain(found, "q"))
+    lines["iq_error_db"] = model.iq_error_db(found)
+    return lines
+
+
+# the top transient
+
+def transistor_gain(folder, deck):
+    """gain_i_db of the top transient; None for a part that the trim refused or a dead core."""
+    print("model bench: top transient", flush=True)
+    log = kit.run(top_run(folder, deck), folder, "top", minutes=35)
+    path = folder / "top.raw"
+    if re.search(r"in-deck trim refused the part", log) or not path.exists():
+        print("model bench: the in-deck trim of the top run refused the part")
+        return None
+    plot = raw.last_plot(path, "transient")
+    currents, _ = top_post.supply(plot)
+    if low := typical.dead(currents):
+        print(f"model bench: {', '.join(low)} under half of typical in the top run")
+        return None
+    return top_post.measure(plot)["gain_i_db"]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = top_deck()
+    try:
+        found = parameters(folder, deck)
+        if found is None:
+            print("model bench: no figure")
+            return 0
+        for name, value in report(found).items():
+            print(f"{name} = {value:.6g}", flush=True)
+        level = found["drive"]["prf_dbm"]
+        gain = model.gain_at_level_db(found, level)
+        p1db = model.p1db_dbm(found)
+        (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
+
+        transistor = transistor_gain(folder, deck)
+        if transistor is None:
+            print("model bench: no figure")
+            return 0
+    except (kit.SimulationError, raw.RawError, tone.ToneError, model.ModelError, BenchError, KeyError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    print(f"gain_db = {gain:.6g}")
+    print(f"gain_transistor_db = {transistor:.6g}")
+    print(f"gain_error_db = {abs(gain - transistor):.6g}")
+    print(f"p1db_dbm = {p1db:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
