@@ -1,9 +1,6 @@
 """Behavioural model of the receive chain."""
 
-import ast
 import math
-import operator
-import re
 
 import numpy as np
 
@@ -188,60 +185,3 @@ def p1db_dbm(parameters, branch="i", low=-90.0, high=20.0):
 def iq_error_db(parameters):
     """I and Q conversion gains apart, each from its own mixer's block parameters."""
     return abs(conversion_gain_db(*chain(parameters, "i")) - conversion_gain_db(*chain(parameters, "q")))
-
-
-# drive settings of the top bench
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[tgkmunpf])?[a-z]*", re.I)
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
-             ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
-FUNCTIONS = {"sqrt": math.sqrt, "pow": math.pow, "exp": math.exp, "log10": math.log10}
-
-
-def _number(match):
-    value = float(match[1] + (match[2] or ""))
-    if match[3]:
-        value *= SUFFIXES[match[3].lower()]
-    return repr(value)
-
-
-def evaluate(text, known):
-    """Value of a .param expression in the names already known; anything else raises ModelError."""
-    source = NUMBER.sub(_number, text.strip().strip("{}").strip().strip("'"))
-
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id.lower() in known:
-            return known[node.id.lower()]
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.operand))
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FUNCTIONS and not node.keywords:
-            return FUNCTIONS[node.func.id](*(walk(argument) for argument in node.args))
-        raise ModelError(f"cannot evaluate {text!r}")
-
-    try:
-        return walk(ast.parse(source, mode="eval"))
-    except (SyntaxError, ValueError, ZeroDivisionError, TypeError) as error:
-        raise ModelError(f"cannot evaluate {text!r}: {error}") from None
-
-
-def deck_parameters(text, names, overrides=None):
-    """The named .param values of a deck, in order of definition; a missing or garbled one raises ModelError."""
-    fixed = {key.lower(): value for key, value in (overrides or {}).items()}
-    known = dict(fixed)
-    for line in text.splitlines():
-        if not line.lower().startswith(".param"):
-            continue
-        for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
-            if name.lower() not in fixed:
-                known[name.lower()] = evaluate(value, known)
-    missing = [name for name in names if name.lower() not in known]
-    if missing:
-        raise ModelError(f"the deck sets no {', '.join(missing)}")
-    return {name: known[name.lower()] for name in names}
