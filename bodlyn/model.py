@@ -40,32 +40,15 @@ def coupling_divider(cc, c_gate):
 
 # mixer
 
-def lo_fundamental(steer_x, steer_s, edge, period, points=4096):
-    """Fundamental amplitude of the switching function that the LO drive makes.
+def switching_fundamental(commuted, gm_eff):
+    """Fundamental of the switching function, from the commuted and the held transconductance.
 
-    steer_x is the differential LO level as a fraction of its swing (-1 to 1), steer_s the
-    share of the RF current commutated to the positive output there (1 when held at +1). The LO
-    is a 50 % trapezoid from +1 to -1 with linear edges of `edge` seconds. A square wave gives 4/pi.
+    An ideal square LO commutes (2/pi) gm_eff to the IF, a fundamental of 4/pi. Finite LO
+    edges, and the dead time while the tail node holds its voltage through each crossing, give less.
     """
-    steer_x = np.asarray(steer_x, dtype=float)
-    steer_s = np.asarray(steer_s, dtype=float)
-    if steer_x.shape != steer_s.shape or steer_x.size < 2 or np.any(np.diff(steer_x) <= 0):
-        raise ModelError("the steering curve needs rising levels, two or more, each with a share")
-    if steer_x[0] > -1 + 1e-9 or steer_x[-1] < 1 - 1e-9:
-        raise ModelError(f"the steering curve spans {steer_x[0]:g} to {steer_x[-1]:g}, not -1 to 1")
-    if not 0 <= edge < period / 2:
-        raise ModelError(f"an edge of {edge:g} s does not fit in half of a {period:g} s period")
-
-    # trapezoid, falling edge centred on a quarter period
-    time = (np.arange(points) + 0.5) / points * period
-    quarter = period / 4
-    distance = np.abs(time - period / 2)
-    level = np.clip((distance - quarter) / (edge / 2), -1, 1) if edge > 0 else np.sign(distance - quarter)
-
-    # map through the steering curve and take the fundamental
-    share = np.interp(level, steer_x, steer_s)
-    phasor = 2 / points * np.sum(share * np.exp(-2j * math.pi * time / period))
-    return abs(phasor)
+    if not gm_eff > 0:
+        raise ModelError(f"a held transconductance of {gm_eff!r}")
+    return 2 * commuted / gm_eff
 
 
 def if_impedance(r_if, c_if, frequency=F_IF):

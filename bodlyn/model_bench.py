@@ -18,11 +18,14 @@ LEAF_CELLS = ("lna_core", "mixer", "cmfb", "bias_core", "trim_mirror")
 DRIVE = ("prf_dbm", "vsrc_peak", "frf", "tlo", "tedge")
 LNA_LEVELS_DBM = tuple(range(-50, -9, 5))
 MIXER_LEVELS_DBM = tuple(np.arange(-60, -22.4, 2.5))
-LO_LEVELS = (-1, -0.8, -0.6, -0.45, -0.35, -0.3, -0.25, -0.2, -0.15, -0.1, -0.05, 0,
-             0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.45, 0.6, 0.8, 1)
+RF_PHASES = (0, 90, 180, 270)
 SETTLE = 4e-9
 STOP = 12e-9
 RF_PERIODS = 12
+SWITCHING_STOP = 10e-9
+LO_PERIODS = 8
+LOAD_STOP = 60e-9
+LOAD_CURRENTS = (10e-6, -10e-6)
 BRANCHES = ("i", "q")
 
 
@@ -224,34 +227,106 @@ def held_lo(high, low):
             "rloip lo_ip_s lo_ip 50", "rloin lo_in_s lo_in 50", "rloqp lo_qp_s lo_qp 50", "rloqn lo_qn_s lo_qn 50"]
 
 
+def held_if():
+    """Each IF pin held at AC ground through a sense source.
+
+    The 1 uF bench capacitor is open at DC, so the common-mode loops still set the operating point.
+    """
+    lines = []
+    for pin in ("ip", "in", "qp", "qn"):
+        lines += [f"vs{pin} if_{pin} if_{pin}_held 0", f"cheld{pin} if_{pin}_held 0 1u"]
+    return lines
+
+
 def mixer_run(folder, deck, frf):
-    """Both mixers with their IF outputs held at AC ground, for the current into the switches."""
-    lines = preamble("Model block run: mixer current into the switches", folder, deck)
-    lines += [".param lo_level=1", SUPPLIES,
+    """Both mixers with the LO held and their IF outputs at AC ground, for the current into the switches."""
+    lines = preamble("Model block run: mixer current into the held switches", folder, deck)
+    lines += [SUPPLIES,
               "vrf src 0 dc 0 ac 1 sin(0 {vsrc_peak} {frf})",
               "rsrc src rf_in 50",
               "xnet rf_in rf_p rf_n network",
-              *held_lo("{vsup*(1+lo_level)/2}", "{vsup*(1-lo_level)/2}")]
+              *held_lo("{vsup}", "0"), *held_if(), MACRO, ".control", *trimmed_and_alive()]
 
-    # Hold each IF pin at AC ground through a sense source. The 1 uF bench capacitor is open at DC,
-    # so the common-mode loops still set the operating point.
-    for pin in ("ip", "in", "qp", "qn"):
-        lines += [f"vs{pin} if_{pin} if_{pin}_held 0", f"cheld{pin} if_{pin}_held 0 1u"]
-    lines += [MACRO, ".control", *trimmed_and_alive()]
+    # drive the RF port at the carrier
+    lines += [f"ac lin 1 {frf:.10g} {frf:.10g}"]
+    for branch in BRANCHES:
+        mixer = f"xdut.xmix_{branch}"
+        lines += complex_print(f"gm_{branch}", f"(i(vs{branch}p) - i(vs{branch}n)) / (v({mixer}.gate_p) - v({mixer}.gate_n))")
 
-    # step the LO across its crossing, RF at the carrier
-    for index, level in enumerate(LO_LEVELS):
-        lines += [f"alterparam lo_level = {level:g}", "reset", f"ac lin 1 {frf:.10g} {frf:.10g}"]
-        for branch in BRANCHES:
-            mixer = f"xdut.xmix_{branch}"
-            lines += complex_print(f"gm_{branch}_{index:02d}",
-                                   f"(i(vs{branch}p) - i(vs{branch}n)) / (v({mixer}.gate_p) - v({mixer}.gate_n))")
-
-    # step the RF level with the LO held
-    saved = [f"{kind}" for branch in BRANCHES for kind in
+    # step the RF level
+    saved = [kind for branch in BRANCHES for kind in
              (f"v(xdut.xmix_{branch}.gate_p)", f"v(xdut.xmix_{branch}.gate_n)", f"i(vs{branch}p)", f"i(vs{branch}n)")]
-    lines += ["alterparam lo_level = 1", *level_runs("mixer", MIXER_LEVELS_DBM, saved), "end", ".endc", ".end"]
+    lines += [*level_runs("mixer", MIXER_LEVELS_DBM, saved), "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def lo_drive(deck):
+    """The top bench's LO sources and their 50 ohm resistors, as written there."""
+    lines = [line for line in deck.splitlines() if re.match(r"[vr]lo[iq][pn]\s", line, re.I)]
+    if len(lines) != 8:
+        raise BenchError(f"the top bench has {len(lines)} LO source and resistor lines, not 8")
+    return lines
+
+
+def switching_run(folder, deck, frf):
+    """Both mixers switched by the top bench's LO, with RF at the LO frequency, so the IF is at DC.
+
+    The tail node holds its voltage through each LO crossing, so the switches see a dead time that
+    a sweep of static LO levels does not show. Four RF phases give the commuted current's phasor.
+    """
+    lines = preamble("Model block run: mixer switched by the running LO", folder, deck)
+    lines += [".param rf_phase=0", SUPPLIES,
+              "vrf src 0 dc 0 sin(0 {vsrc_peak} {1/tlo} 0 0 {rf_phase})",
+              "rsrc src rf_in 50",
+              "xnet rf_in rf_p rf_n network",
+              *lo_drive(deck), *held_if(), MACRO, ".control", *trimmed_and_alive()]
+    saved = ["v(rf_p)", "v(rf_n)", "v(xdut.lna_p)", "v(xdut.lna_n)"] + [
+        kind for branch in BRANCHES for kind in
+        (f"v(xdut.xmix_{branch}.gate_p)", f"v(xdut.xmix_{branch}.gate_n)", f"i(vs{branch}p)", f"i(vs{branch}n)")]
+    for index, phase in enumerate(RF_PHASES):
+        lines += [f"alterparam rf_phase = {phase}", "reset", f"tran 16p {SWITCHING_STOP:g} 0 16p",
+                  f"write switching_{index:02d}.raw {' '.join(saved)}"]
+    lines += ["end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load_run(folder, deck, frf):
+    """Both mixers switched by the top bench's LO with their real IF loads and opposite DC currents injected.
+
+    A commuting quad loads its IF outputs harder than a held one, so R_L with its shunts is read
+    with the LO running. The IF settles in about 8 ns, hence the longer run.
+    """
+    lines = preamble("Model block run: IF load with the LO running", folder, deck)
+    lines += [".param if_dc=0", SUPPLIES,
+              "vrf src 0 dc 0",
+              "rsrc src rf_in 50",
+              "xnet rf_in rf_p rf_n network",
+              *lo_drive(deck),
+              *(f"cif{pin} if_{pin} 0 2p" for pin in ("ip", "in", "qp", "qn")),
+              *(f"iif{branch}p 0 if_{branch}p dc {{if_dc}}" for branch in BRANCHES),
+              *(f"iif{branch}n if_{branch}n 0 dc {{if_dc}}" for branch in BRANCHES),
+              MACRO, ".control", *trimmed_and_alive()]
+    saved = [f"v(if_{branch}{side})" for branch in BRANCHES for side in ("p", "n")]
+    for index, current in enumerate(LOAD_CURRENTS):
+        lines += [f"alterparam if_dc = {current:g}", "reset", f"tran 16p {LOAD_STOP:g} 0 16p",
+                  f"write load_{index:02d}.raw {' '.join(saved)}"]
+    lines += ["end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def switched_resistance(folder, branch, tlo):
+    """Each IF output's resistance with the LO running, from the DC currents injected in opposite senses."""
+    levels = []
+    for index in range(len(LOAD_CURRENTS)):
+        plot = raw.last_plot(folder / f"load_{index:02d}.raw", "transient")
+        time = plot["time"].real
+        start = time[-1] - LO_PERIODS * tlo
+        if start < 0.8 * LOAD_STOP:
+            raise BenchError(f"the load run ends at {time[-1]:.3g} s, too short to settle")
+        difference = (plot[f"v(if_{branch}p)"] - plot[f"v(if_{branch}n)"]).real
+        grid = np.linspace(start, time[-1], LO_PERIODS * 64, endpoint=False)
+        levels.append(np.interp(grid, time, difference).mean())
+    return (levels[0] - levels[1]) / 2 / (LOAD_CURRENTS[0] - LOAD_CURRENTS[1])
 
 
 def top_run(folder, deck):
@@ -331,12 +406,35 @@ def parameters(folder, deck):
     drive = deck_parameters(deck, DRIVE)
     (folder / "macro.spice").write_text(macro() + "\n")
     logs = {}
-    for name, build in (("lna", lna_run), ("mixer", mixer_run)):
+    for name, build in (("lna", lna_run), ("mixer", mixer_run), ("switching", switching_run), ("load", load_run)):
         print(f"model bench: {name} block run", flush=True)
         logs[name] = kit.run(build(folder, deck, drive["frf"]), folder, name)
         if not alive(logs[name], name):
             return None
     return collect(folder, drive, logs["lna"], logs["mixer"])
+
+
+def commuted(folder, branch, tlo):
+    """Commuted transconductance: DC of the differential switch current over the gate amplitude at the LO frequency.
+
+    Opposite RF phases are subtracted, so an offset of the part drops out.
+    """
+    currents, gates = [], []
+    for index in range(len(RF_PHASES)):
+        plot = raw.last_plot(folder / f"switching_{index:02d}.raw", "transient")
+        time = plot["time"].real
+        start = time[-1] - LO_PERIODS * tlo
+        if start < 0.4 * time[-1]:
+            raise BenchError(f"the switching run ends at {time[-1]:.3g} s, too short to settle and hold {LO_PERIODS} LO periods")
+        difference = (plot[f"i(vs{branch}p)"] - plot[f"i(vs{branch}n)"]).real
+        grid = np.linspace(start, time[-1], LO_PERIODS * 64, endpoint=False)
+        currents.append(np.interp(grid, time, difference).mean())
+        mixer = f"xdut.xmix_{branch}"
+        gate = (plot[f"v({mixer}.gate_p)"] - plot[f"v({mixer}.gate_n)"]).real
+        gates.append(tone.amplitude(time, gate, 1 / tlo, start, LO_PERIODS, 64)[0])
+    in_phase = currents[0] - currents[2]
+    quadrature = currents[1] - currents[3]
+    return math.hypot(in_phase, quadrature) / 2 / np.mean(gates)
 
 
 def collect(folder, drive, lna_log, mixer_log):
@@ -360,12 +458,9 @@ def collect(folder, drive, lna_log, mixer_log):
                 "sweep_pins_v": pins.tolist(), "sweep_gain": lna_gains.tolist()},
     }
 
-    # each mixer from the LO steps and its level sweep
-    steering = phasors(mixer_log, [f"gm_{branch}_{index:02d}" for branch in BRANCHES for index in range(len(LO_LEVELS))])
+    # each mixer from its held AC, its level sweep and the switching runs
+    held = phasors(mixer_log, [f"gm_{branch}" for branch in BRANCHES])
     for branch in BRANCHES:
-        held = steering[f"gm_{branch}_{len(LO_LEVELS) - 1:02d}"]
-        shares = [(steering[f"gm_{branch}_{index:02d}"] / held).real for index in range(len(LO_LEVELS))]
-
         def mixer_stage(plot, branch=branch):
             mixer = f"xdut.xmix_{branch}"
             return (tone_amplitude(plot, f"{mixer}.gate_p", f"{mixer}.gate_n", frf),
@@ -375,17 +470,17 @@ def collect(folder, drive, lna_log, mixer_log):
         _, mixer_k = model.cubic_fit(gates, transconductances)
         c_gate = model.gate_capacitance(caps[f"cgg_{branch}"], caps[f"cgsol_{branch}"], caps[f"cgdol_{branch}"],
                                         caps[f"cgd_{branch}"], ac[f"tail_gain_{branch}"], caps[f"c_wire_{branch}"])
+        gm_eff = abs(held[f"gm_{branch}"])
         found[f"mixer_{branch}"] = {
             "cc": caps[f"cc_{branch}"],
             "c_gate": c_gate,
             "divider_ac": abs(ac[f"divider_{branch}"]),
-            "gm_eff": abs(held),
-            "r_if": ac[f"z_dc_{branch}"].real,
+            "gm_eff": gm_eff,
+            "r_if": switched_resistance(folder, branch, drive["tlo"]),
+            "r_if_held": ac[f"z_dc_{branch}"].real,
             "c_if": model.if_capacitance(ac[f"z_if_{branch}"]),
             "z_if_ac": abs(ac[f"z_if_{branch}"]),
-            "steer_x": list(LO_LEVELS),
-            "steer_s": shares,
-            "fundamental": model.lo_fundamental(LO_LEVELS, shares, drive["tedge"], drive["tlo"]),
+            "fundamental": model.switching_fundamental(commuted(folder, branch, drive["tlo"]), gm_eff),
             "k": mixer_k,
             "sweep_gate_v": gates.tolist(),
             "sweep_gm": transconductances.tolist(),
@@ -417,6 +512,7 @@ def report(found):
             f"divider_{branch}_ac_db": 20 * math.log10(mixer["divider_ac"]),
             f"gm_eff_{branch}_ms": mixer["gm_eff"] * 1e3,
             f"r_if_{branch}_ohm": mixer["r_if"],
+            f"r_if_held_{branch}_ohm": mixer["r_if_held"],
             f"c_if_{branch}_ff": mixer["c_if"] * 1e15,
             f"if_pole_{branch}_db": 20 * math.log10(model.if_impedance(mixer["r_if"], mixer["c_if"]) / mixer["r_if"]),
             f"lo_edge_{branch}_db": 20 * math.log10(mixer["fundamental"] / (4 / math.pi)),

@@ -40,34 +40,14 @@ def test_coupling_divider():
     assert model.coupling_divider(1e-12, 1e-12) == pytest.approx(0.5)
 
 
-def test_square_lo_gives_four_over_pi():
-    assert model.lo_fundamental([-1, 1], [-1, 1], 0, 1e-9) == pytest.approx(4 / math.pi, rel=1e-4)
+def test_ideal_commutation_gives_four_over_pi():
+    assert model.switching_fundamental(2 / math.pi * 3e-3, 3e-3) == pytest.approx(4 / math.pi)
+    assert model.switching_fundamental(1e-3, 3e-3) == pytest.approx(2 / 3)
 
 
-def test_linear_steering_over_the_edge_is_a_trapezoid():
-    # fundamental of a trapezoid with edges of 0.2 of the period: (4/pi) sinc(0.2 pi)
-    expected = 4 / math.pi * math.sin(0.2 * math.pi) / (0.2 * math.pi)
-    assert model.lo_fundamental([-1, 1], [-1, 1], 0.2e-9, 1e-9) == pytest.approx(expected, rel=1e-3)
-
-
-def test_sharp_steering_hides_the_edge():
-    levels = [-1, -0.01, 0.01, 1]
-    assert model.lo_fundamental(levels, [-1, -1, 1, 1], 0.2e-9, 1e-9) == pytest.approx(4 / math.pi, rel=2e-3)
-
-
-def test_one_sided_steering_halves_the_fundamental():
-    assert model.lo_fundamental([-1, 1], [0, 1], 0, 1e-9) == pytest.approx(2 / math.pi, rel=1e-4)
-
-
-@pytest.mark.parametrize("levels, shares, edge", [
-    ([-0.5, 1], [-1, 1], 0),
-    ([1, -1], [1, -1], 0),
-    ([-1, 1], [-1], 0),
-    ([-1, 1], [-1, 1], 0.6e-9),
-])
-def test_bad_steering_curve_fails(levels, shares, edge):
+def test_switching_fundamental_needs_a_held_transconductance():
     with pytest.raises(model.ModelError):
-        model.lo_fundamental(levels, shares, edge, 1e-9)
+        model.switching_fundamental(1e-3, 0)
 
 
 def test_if_pole():
@@ -282,3 +262,54 @@ def test_decks_need_the_corner(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(model_bench.BenchError):
         model_bench.lna_run(tmp_path, model_bench.top_deck(), FRF)
+
+
+def switching_raws(folder, commuted, gate, theta=0.7, cut=0):
+    tlo = 1 / 1571.328e6
+    time = np.arange(0, model_bench.SWITCHING_STOP, 4e-12)
+    for index, phase in enumerate(model_bench.RF_PHASES):
+        current = commuted * gate * math.cos(math.radians(phase) + theta) + 20e-6 * np.sin(4 * math.pi * time / tlo)
+        drive = gate / 2 * np.sin(2 * math.pi * time / tlo + math.radians(phase))
+        names = ["time", "v(xdut.xmix_i.gate_p)", "v(xdut.xmix_i.gate_n)", "i(vsip)", "i(vsin)"]
+        write(folder / f"switching_{index:02d}.raw", names, [time, drive, -drive, current / 2 + 51e-6, -current / 2 + 51e-6],
+              cut=cut if index == 3 else 0)
+
+
+def test_commuted_transconductance(tmp_path):
+    switching_raws(tmp_path, 1.8e-3, 0.004)
+    assert model_bench.commuted(tmp_path, "i", 1 / 1571.328e6) == pytest.approx(1.8e-3, rel=1e-3)
+
+
+def test_commuted_fails_on_a_cut_raw(tmp_path):
+    switching_raws(tmp_path, 1.8e-3, 0.004, cut=64)
+    with pytest.raises(raw.RawError):
+        model_bench.commuted(tmp_path, "i", 1 / 1571.328e6)
+
+
+def test_lo_drive_is_read_from_the_top_bench():
+    lines = model_bench.lo_drive(model_bench.top_deck())
+    assert len(lines) == 8 and any("pulse" in line for line in lines)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.lo_drive("title\nvloip lo_ip_s 0 1.2\n")
+
+
+def load_raws(folder, resistance, offset=0.004, cut=0):
+    tlo = 1 / 1571.328e6
+    time = np.arange(0, model_bench.LOAD_STOP, 8e-12)
+    for index, current in enumerate(model_bench.LOAD_CURRENTS):
+        level = 2 * current * resistance + offset
+        ripple = 0.01 * np.sin(4 * math.pi * time / tlo)
+        names = ["time", "v(if_ip)", "v(if_in)"]
+        write(folder / f"load_{index:02d}.raw", names, [time, 0.97 + level / 2 + ripple, 0.97 - level / 2 + ripple],
+              cut=cut if index == 1 else 0)
+
+
+def test_switched_resistance_cancels_the_offset(tmp_path):
+    load_raws(tmp_path, 3500)
+    assert model_bench.switched_resistance(tmp_path, "i", 1 / 1571.328e6) == pytest.approx(3500, rel=1e-6)
+
+
+def test_switched_resistance_fails_on_a_cut_raw(tmp_path):
+    load_raws(tmp_path, 3500, cut=200)
+    with pytest.raises(raw.RawError):
+        model_bench.switched_resistance(tmp_path, "i", 1 / 1571.328e6)
