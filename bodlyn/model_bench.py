@@ -437,6 +437,22 @@ def commuted(folder, branch, tlo):
     return math.hypot(in_phase, quadrature) / 2 / np.mean(gates)
 
 
+def switched_ratios(folder, tlo):
+    """Pins to tank and tank to each gate at the LO frequency in the first switching run, as checks on the AC."""
+    plot = raw.last_plot(folder / "switching_00.raw", "transient")
+    time = plot["time"].real
+    start = time[-1] - LO_PERIODS * tlo
+
+    def amplitude(positive, negative):
+        return tone.amplitude(time, (plot[f"v({positive})"] - plot[f"v({negative})"]).real, 1 / tlo, start, LO_PERIODS, 64)[0]
+
+    tank = amplitude("xdut.lna_p", "xdut.lna_n")
+    ratios = {"lna": tank / amplitude("rf_p", "rf_n")}
+    for branch in BRANCHES:
+        ratios[branch] = amplitude(f"xdut.xmix_{branch}.gate_p", f"xdut.xmix_{branch}.gate_n") / tank
+    return ratios
+
+
 def collect(folder, drive, lna_log, mixer_log):
     """The model's parameters from the logs and raw files of both block runs."""
     frf = drive["frf"]
@@ -460,6 +476,8 @@ def collect(folder, drive, lna_log, mixer_log):
 
     # each mixer from its held AC, its level sweep and the switching runs
     held = phasors(mixer_log, [f"gm_{branch}" for branch in BRANCHES])
+    switched = switched_ratios(folder, drive["tlo"])
+    found["lna"]["gain_switched"] = switched["lna"]
     for branch in BRANCHES:
         def mixer_stage(plot, branch=branch):
             mixer = f"xdut.xmix_{branch}"
@@ -475,6 +493,7 @@ def collect(folder, drive, lna_log, mixer_log):
             "cc": caps[f"cc_{branch}"],
             "c_gate": c_gate,
             "divider_ac": abs(ac[f"divider_{branch}"]),
+            "divider_switched": switched[branch],
             "gm_eff": gm_eff,
             "r_if": switched_resistance(folder, branch, drive["tlo"]),
             "r_if_held": ac[f"z_dc_{branch}"].real,
@@ -493,6 +512,7 @@ def report(found):
     lna = found["lna"]
     lines = {
         "lna_gain_db": 20 * math.log10(lna["gain"]),
+        "lna_gain_switched_db": 20 * math.log10(lna["gain_switched"]),
         "pins_ratio": lna["pins_ratio"],
         "lna_k_per_v2": lna["k"],
         "source_ohm": found["source_ohm"],
@@ -510,6 +530,7 @@ def report(found):
             f"c_gate_{branch}_ff": mixer["c_gate"] * 1e15,
             f"divider_{branch}_db": 20 * math.log10(model.coupling_divider(mixer["cc"], mixer["c_gate"])),
             f"divider_{branch}_ac_db": 20 * math.log10(mixer["divider_ac"]),
+            f"divider_{branch}_switched_db": 20 * math.log10(mixer["divider_switched"]),
             f"gm_eff_{branch}_ms": mixer["gm_eff"] * 1e3,
             f"r_if_{branch}_ohm": mixer["r_if"],
             f"r_if_held_{branch}_ohm": mixer["r_if_held"],
