@@ -43,8 +43,9 @@ def coupling_divider(cc, c_gate):
 def switching_fundamental(commuted, gm_eff):
     """Fundamental of the switching function, from the commuted and the held transconductance.
 
-    An ideal square LO commutes (2/pi) gm_eff to the IF, a fundamental of 4/pi. Finite LO
-    edges, and the dead time while the tail node holds its voltage through each crossing, give less.
+    An ideal square LO commutes (2/pi) gm_eff to the IF, a fundamental of 4/pi. The commuted value
+    is measured with the LO running, so it holds the finite edges and the dead time at each
+    crossing, when the tail node keeps its voltage and neither switch conducts.
     """
     if not gm_eff > 0:
         raise ModelError(f"a held transconductance of {gm_eff!r}")

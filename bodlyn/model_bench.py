@@ -1,4 +1,4 @@
-"""Model bench: block runs for the model's parameters, then the top transient for the transistor gain."""
+"""Model bench: block runs at the corner and the top transient."""
 
 import ast
 import json
