@@ -114,6 +114,26 @@ def drive_parameter_lines(deck):
     return [line for line in deck.splitlines() if line.lower().startswith(".param")]
 
 
+SIGNOFF_SETTINGS = {"CORNER", "PROCESS", "VDD", "TEMP", "SEED", "DIR", "HEADER", "NETLIST", "RES", "CAP", "HBT"}
+
+
+def overrides(environment=None):
+    """Deck parameters that the sign-off tool sets for this run (signoff sim --at), by name."""
+    environment = os.environ if environment is None else environment
+    found = {}
+    for key, value in environment.items():
+        if key.startswith("SIGNOFF_") and key[8:] not in SIGNOFF_SETTINGS:
+            if not re.fullmatch(r"[A-Za-z]\w*", key[8:]) or not re.fullmatch(r"[-+.\w]+", value):
+                raise BenchError(f"cannot pass {key}={value!r} to the decks")
+            found[key[8:].lower()] = value
+    return found
+
+
+def override_lines():
+    # Put these after every other .param line, because the last definition of a name wins.
+    return [f".param {name}={value}" for name, value in overrides().items()]
+
+
 def preamble(title, folder, deck):
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -127,6 +147,7 @@ def preamble(title, folder, deck):
         f'.include "{ROOT / "bench" / "network.spice"}"',
         f'.include "{ROOT / "bench" / "trim_pins.spice"}"',
         *drive_parameter_lines(deck),
+        *override_lines(),
     ]
 
 
@@ -341,6 +362,8 @@ def top_run(folder, deck):
             else:
                 lines.append(f'.include "{(ROOT / "bench" / name).resolve()}"')
             continue
+        if line.strip().lower() == ".control":
+            lines += override_lines()
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -403,7 +426,8 @@ def alive(log, name):
 
 def parameters(folder, deck):
     """Block runs at this corner and sample, turned into the model's parameters; None for a dead part."""
-    drive = deck_parameters(deck, DRIVE)
+    drive = deck_parameters(deck, DRIVE, {name: float(evaluate(value, {})) for name, value in overrides().items()
+                                          if name in DRIVE})
     (folder / "macro.spice").write_text(macro() + "\n")
     logs = {}
     for name, build in (("lna", lna_run), ("mixer", mixer_run), ("switching", switching_run), ("load", load_run)):

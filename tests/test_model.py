@@ -313,3 +313,23 @@ def test_switched_resistance_fails_on_a_cut_raw(tmp_path):
     load_raws(tmp_path, 3500, cut=200)
     with pytest.raises(raw.RawError):
         model_bench.switched_resistance(tmp_path, "i", 1 / 1571.328e6)
+
+
+def test_overrides_pass_only_deck_parameters():
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": "/run", "SIGNOFF_TRIM_TARGET_MA": "4.5",
+                   "SIGNOFF_PRF_DBM": "-71", "PATH": "/bin"}
+    assert model_bench.overrides(environment) == {"trim_target_ma": "4.5", "prf_dbm": "-71"}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.overrides({"SIGNOFF_PRF_DBM": "-71 dc 0"})
+
+
+def test_overrides_come_after_the_deck_parameters(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/cells.spice")
+    monkeypatch.setenv("SIGNOFF_TRIM_TARGET_MA", "4.5")
+    for text in (model_bench.top_run(tmp_path, model_bench.top_deck()), model_bench.lna_run(tmp_path, model_bench.top_deck(), FRF)):
+        lines = [line.strip().lower() for line in text.splitlines()]
+        override = lines.index(".param trim_target_ma=4.5")
+        pins = next(index for index, line in enumerate(lines) if line.endswith('trim_pins.spice"'))
+        drive = max(index for index, line in enumerate(lines) if line.startswith((".param prf_dbm", ".param tlo")))
+        assert pins < override and drive < override < lines.index(".control")
