@@ -68,6 +68,7 @@ plot-runs: layout
 	$(SIGNOFF) sim signoff/bodlyn.toml match noise --corner tt --out $(PLOT_RUNS)/match_noise
 	$(SIGNOFF) sim signoff/bodlyn.toml trim --corner tt --samples 30 -j 3 --out $(PLOT_RUNS)/trim
 	$(SIGNOFF) sim signoff/bodlyn.toml top --corner tt --out $(PLOT_RUNS)/top
+	$(SIGNOFF) sim signoff/bodlyn.toml model --corner tt --out $(PLOT_RUNS)/model
 
 plots: plot-runs layout-plot
-	$(PYTHON) -m bodlyn.plots --runs $(PLOT_RUNS)
+	$(PYTHON) -m bodlyn.plots --runs $(PLOT_RUNS) --model-run $(PLOT_RUNS)/model/spec/model/tt

@@ -166,9 +166,15 @@ def p1db_dbm(parameters, branch="i", low=-90.0, high=20.0):
 
 # I/Q error
 
-def iq_error_db(parameters):
-    """I and Q conversion gains apart, each from its own mixer's block parameters."""
-    return abs(conversion_gain_db(*chain(parameters, "i")) - conversion_gain_db(*chain(parameters, "q")))
+IQ_SIGMAS = 3.0
+
+
+def iq_imbalance_db(differences, sigmas=IQ_SIGMAS):
+    """I/Q gain imbalance of the part: the mean of G_I - G_Q over mismatch draws, plus `sigmas` of its spread."""
+    differences = np.asarray(differences, dtype=float)
+    if differences.size < 2 or not np.all(np.isfinite(differences)):
+        raise ModelError("an I/Q spread needs two mismatch draws or more, each with a finite gain difference")
+    return abs(float(differences.mean())) + sigmas * float(differences.std(ddof=1))
 
 
 # noise stage

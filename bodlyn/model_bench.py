@@ -27,6 +27,8 @@ LO_PERIODS = 8
 LOAD_STOP = 60e-9
 LOAD_CURRENTS = (10e-6, -10e-6)
 BRANCHES = ("i", "q")
+IQ_SEEDS = tuple(range(1, 31))
+MISMATCH_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
 
 class BenchError(RuntimeError):
@@ -368,6 +370,44 @@ def top_run(folder, deck):
     return "\n".join(lines) + "\n"
 
 
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch sections and the given seed."""
+    lines, sections, seeds = [], 0, 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and Path(words[1]).name in MISMATCH_FILES:
+            line = f"{words[0]} {words[1]} {words[2].removesuffix('_mismatch')}_mismatch"
+            sections += 1
+        elif words and words[0].lower() == ".option" and re.search(r"\bseed=\d+", line):
+            line = re.sub(r"\bseed=\d+", f"seed={seed}", line)
+            seeds += 1
+        lines.append(line)
+    if not sections or seeds != 1:
+        raise BenchError(f"the header has {sections} MOS or passive sections and {seeds} seed options")
+    return "\n".join(lines) + "\n"
+
+
+def iq_deck(header, netlist):
+    """bench/iq.sp on the given header and cells, without its own copies of the cells."""
+    title, *body = (ROOT / "bench" / "iq.sp").read_text().splitlines()
+    kept = [line for line in body if not (line.lower().startswith(".include") and "../ip/" in line)]
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *kept]) + "\n"
+
+
+def iq_spread(folder):
+    """G_I - G_Q of the iq bench's block run over fixed mismatch seeds at this corner."""
+    corner = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    differences = []
+    for seed in IQ_SEEDS:
+        header = folder / f"iq_header_{seed:02d}.spice"
+        header.write_text(mismatch_header(corner, seed))
+        log = kit.run(iq_deck(header, netlist), folder, f"iq_{seed:02d}")
+        found = printed(log, ["gain_i_db", "gain_q_db"])
+        differences.append(found["gain_i_db"] - found["gain_q_db"])
+    return differences
+
+
 # reading the runs
 
 def printed(log, names):
@@ -435,7 +475,10 @@ def parameters(folder, deck):
         logs[name] = kit.run(build(folder, deck, drive["frf"]), folder, name)
         if not alive(logs[name], name):
             return None
-    return collect(folder, drive, logs["lna"], logs["mixer"])
+    found = collect(folder, drive, logs["lna"], logs["mixer"])
+    print(f"model bench: iq block run over {len(IQ_SEEDS)} mismatch seeds", flush=True)
+    found["iq_differences_db"] = iq_spread(folder)
+    return found
 
 
 def commuted(folder, branch, tlo):
@@ -569,7 +612,10 @@ def report(found):
         if (swept := model.swept_compression(mixer["sweep_gate_v"], mixer["sweep_gm"])) is not None:
             lines[f"{tag}_a1db_swept_mv"] = swept * 1e3
     lines["gain_q_db"] = model.conversion_gain_db(*model.chain(found, "q"))
-    lines["iq_error_db"] = model.iq_error_db(found)
+    differences = np.asarray(found["iq_differences_db"])
+    lines["iq_mean_db"] = float(differences.mean())
+    lines["iq_sigma_db"] = float(differences.std(ddof=1))
+    lines["iq_imbalance_db"] = model.iq_imbalance_db(differences)
     return lines
 
 

@@ -20,13 +20,12 @@ SPOT_TOLERANCE_DB = 0.3
 TARGET_MA = trim_bench.TARGET_LNA_A * 1e3
 BAND = 0.05
 SIZE = (6, 3.6)
+MODEL_RANGE_DB = 6
 DPI = 100
 
-# The transistor P1dB record holds lines such as "gain_i_db at -65 dBm: 30.21 dB".
-# Any line that starts like that must parse in full; other lines are prose.
-LEVEL_LINE = re.compile(r"^\s*(?P<name>[a-z_]\w*) at (?P<level>[-+]?\d+(?:\.\d*)?) dBm:\s*"
-                        r"(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?) dB\s*$", re.I)
-LEVEL_START = re.compile(r"^\s*[a-z_]\w* at [-+\d]", re.I)
+# The transistor P1dB record holds a table headed "| input (dBm) | gain_i_db | gain_q_db |".
+LEVEL_HEADER = re.compile(r"^\|\s*input \(dBm\)\s*\|")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 class PlotError(ValueError):
@@ -114,20 +113,25 @@ def trim_samples(spec_folder, vdd="1.2"):
 
 
 def level_gains(path):
-    """{figure: {level in dBm: gain in dB}} from a record of the transistor P1dB sweep."""
+    """{figure: {level in dBm: gain in dB}} from the table of a transistor P1dB record."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such record")
-    gains = {}
+    gains, names = {}, None
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not LEVEL_START.match(line):
-            continue
-        match = LEVEL_LINE.match(line)
-        if not match:
-            raise PlotError(f"{path}:{number}: garbled level line {line.strip()[:60]!r}")
-        gains.setdefault(match["name"].lower(), {})[float(match["level"])] = float(match["value"])
+        line = line.strip()
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if LEVEL_HEADER.match(line):
+            names = [name.lower() for name in cells[1:]]
+        elif names is not None and line.startswith("|") and not set(line) <= set("|-: "):
+            if len(cells) != len(names) + 1 or not all(NUMBER.fullmatch(cell) for cell in cells):
+                raise PlotError(f"{path}:{number}: garbled level row {line[:60]!r}")
+            for name, value in zip(names, cells[1:]):
+                gains.setdefault(name, {})[float(cells[0])] = float(value)
+        elif names is not None and not line.startswith("|"):
+            names = None
     if not gains:
-        raise PlotError(f"{path}: holds no line like 'gain_i_db at -65 dBm: 30.21 dB'")
+        raise PlotError(f"{path}: holds no table headed '| input (dBm) | gain_i_db | ...'")
     return gains
 
 
@@ -302,13 +306,17 @@ def gain_against_level(record, model_run):
     parameters = model_parameters(model_run)
     levels = sorted({level for points in gains.values() for level in points})
     sweep_levels = np.linspace(levels[0] - 5, levels[-1] + 5, 61)
-    modelled = [model.gain_at_level_db(parameters, level) for level in sweep_levels]
+    modelled = np.array([model.gain_at_level_db(parameters, level) for level in sweep_levels])
+
+    # Draw the cubic only to 6 dB of compression, past which it no longer describes a limiter.
+    inside = modelled >= modelled[0] - MODEL_RANGE_DB
+    sweep_levels, modelled = sweep_levels[inside], modelled[inside]
 
     plt = pyplot()
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(sweep_levels, modelled, label="model")
-    for name, points in gains.items():
-        axis.plot(list(points), list(points.values()), "o", label=f"{name} (transistors)")
+    for (name, points), marker in zip(gains.items(), ("o", "x", "+")):
+        axis.plot(list(points), list(points.values()), marker, label=f"{name} (transistors)")
     axis.set_xlabel("RF input level (dBm)")
     axis.set_ylabel("conversion gain (dB)")
     axis.set_title("Gain against input level at tt: model line, top transient points (core extracted)", fontsize=9)
@@ -325,7 +333,7 @@ def main(argv=None):
     parser.add_argument("--model-run", help="a model run folder holding parameters.json, for the gain_level plot")
     args = parser.parse_args(argv)
     runs = Path(args.runs)
-    wanted = args.only or ("match_noise", "trim", "top")
+    wanted = args.only or ("match_noise", "trim", "top", "gain_level")
 
     try:
         if "match_noise" in wanted:

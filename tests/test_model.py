@@ -134,10 +134,45 @@ def test_p1db_needs_compression():
         model.p1db_dbm(parameters)
 
 
-def test_iq_error_either_way():
-    error = 20 * math.log10(1.1)
-    assert model.iq_error_db(chain_parameters(gm_q=1.1e-3)) == pytest.approx(error, abs=1e-9)
-    assert model.iq_error_db(chain_parameters(gm_q=1e-3 / 1.1)) == pytest.approx(error, abs=1e-9)
+def test_iq_imbalance_is_mean_plus_three_sigma():
+    differences = [0.1, -0.1, 0.1, -0.1]
+    sigma = math.sqrt(4 * 0.01 / 3)
+    assert model.iq_imbalance_db(differences) == pytest.approx(3 * sigma, rel=1e-9)
+    assert model.iq_imbalance_db([0.3, 0.1]) == pytest.approx(0.2 + 3 * math.sqrt(0.02), rel=1e-9)
+
+
+def test_iq_imbalance_either_sign():
+    assert model.iq_imbalance_db([0.3, 0.1]) == pytest.approx(model.iq_imbalance_db([-0.1, -0.3]), rel=1e-12)
+
+
+@pytest.mark.parametrize("differences", [[], [0.1], [0.1, float("nan")]])
+def test_iq_imbalance_refuses_a_bad_spread(differences):
+    with pytest.raises(model.ModelError):
+        model.iq_imbalance_db(differences)
+
+
+def test_mismatch_header_names_the_kit_sections_and_seed():
+    header = ".lib /k/cornerMOSlv.lib mos_ss\n.lib /k/cornerRES.lib res_wcs\n.lib /k/cornerDIO.lib dio_ss\n" \
+             ".option seed=1 reltol=1e-4\n.temp 85\n"
+    text = model_bench.mismatch_header(header, 7)
+    assert ".lib /k/cornerMOSlv.lib mos_ss_mismatch" in text
+    assert ".lib /k/cornerRES.lib res_wcs_mismatch" in text
+    assert ".lib /k/cornerDIO.lib dio_ss\n" in text
+    assert ".option seed=7 reltol=1e-4" in text and "seed=1 " not in text
+
+
+def test_mismatch_header_needs_a_seed_and_sections():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.mismatch_header(".lib /k/cornerMOSlv.lib mos_tt\n.temp 27\n", 3)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.mismatch_header(".option seed=1\n.temp 27\n", 3)
+
+
+def test_iq_deck_drops_its_own_cells(tmp_path):
+    deck = model_bench.iq_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert "../ip/" not in deck
+    assert deck.splitlines()[0].startswith("Bodlyn I/Q")
+    assert f'.include "{tmp_path / "cells.spice"}"' in deck
 
 
 # drive settings

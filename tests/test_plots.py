@@ -73,15 +73,22 @@ def test_trim_run_without_samples_fails(tmp_path):
 
 def test_level_record_reads_each_figure_and_level(tmp_path):
     path = tmp_path / "p1db.txt"
-    path.write_text("Transistor P1dB sweep at tt\n\ngain_i_db at -65 dBm: 30.21 dB\ngain_q_db at -65 dBm: 30.20 dB\n"
-                    "gain_i_db at -35.5 dBm: 29.2 dB\n\nP1dB: -37 dBm\n")
+    path.write_text("Transistor 1 dB compression at tt\n\n| input (dBm) | gain_i_db | gain_q_db |\n|---|---|---|\n"
+                    "| -65 | 30.21 | 30.20 |\n| -35.5 | 29.2 | 29.1 |\n\ngain_i_db: 30.21 dB at -65 dBm\n")
     gains = plots.level_gains(path)
-    assert gains == {"gain_i_db": {-65.0: 30.21, -35.5: 29.2}, "gain_q_db": {-65.0: 30.20}}
+    assert gains == {"gain_i_db": {-65.0: 30.21, -35.5: 29.2}, "gain_q_db": {-65.0: 30.20, -35.5: 29.1}}
 
 
-@pytest.mark.parametrize("text", ["gain_i_db at -65 dBm: 30.2x dB\n", "gain_i_db at -65 dBm: dB\n",
-                                  "gain_i_db at -65 dBm: 30.2 mV\n", "no levels here\n", ""])
-def test_garbled_or_empty_level_record_fails(tmp_path, text):
+@pytest.mark.parametrize("row", ["| -65 | 30.2x | 30.1 |", "| -65 | | 30.1 |", "| -65 | 30.2 |", "| minus | 30.2 | 30.1 |"])
+def test_garbled_level_row_fails(tmp_path, row):
+    path = tmp_path / "p1db.txt"
+    path.write_text(f"| input (dBm) | gain_i_db | gain_q_db |\n|---|---|---|\n{row}\n")
+    with pytest.raises(plots.PlotError):
+        plots.level_gains(path)
+
+
+@pytest.mark.parametrize("text", ["no levels here\n", "", "| input (dBm) | gain_i_db |\n|---|---|\n"])
+def test_empty_level_record_fails(tmp_path, text):
     path = tmp_path / "p1db.txt"
     path.write_text(text)
     with pytest.raises(plots.PlotError):
