@@ -41,6 +41,8 @@ def netlists(config, root=ROOT):
         bench = spec["figure"].split(".")[0]
         if bench not in benches:
             found[spec["about"]] = "no bench yet"
+        elif spec["about"].endswith("(model)"):
+            found[spec["about"]] = "model" + (", against schematic with core extracted" if drawn and holds_core(benches[bench], root) else ", against schematic")
         elif config["kind"] == "analog":
             found[spec["about"]] = "extracted core"
         elif drawn and holds_core(benches[bench], root):

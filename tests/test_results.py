@@ -32,6 +32,17 @@ def test_rows_with_the_drawn_core_are_marked_apart(tmp_path):
     assert lines[3].endswith("| met on the schematic | schematic |")
 
 
+def test_a_model_row_is_marked_as_the_model(tmp_path):
+    config = project(tmp_path, drawn=True)
+    config["spec"].append({"figure": "model.gain_error_db", "about": "agreement row (model)"})
+    config["bench"].append({"name": "model", "command": "python3 -m x", "cell": ["lna_core", "mixer"]})
+    kinds = results.netlists(config, tmp_path)
+    assert kinds["agreement row (model)"] == "model, against schematic with core extracted"
+    assert kinds["gain row"] == "schematic, core extracted"
+    config["bench"][-1]["cell"] = ["mixer"]
+    assert results.netlists(config, tmp_path)["agreement row (model)"] == "model, against schematic"
+
+
 def test_no_row_is_extracted_before_the_core_is_drawn(tmp_path):
     kinds = results.netlists(project(tmp_path, drawn=False), tmp_path)
     assert set(kinds.values()) == {"schematic"}

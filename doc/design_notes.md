@@ -147,3 +147,32 @@ cause and the fix. Figures are from schematic runs at the corner named.
 - **Swept noise plot misnamed.** The in-deck trim runs several operating
   points before `noise`, so the spectrum plot is not `noise1`. The plot script
   selects the previous plot after `noise` instead.
+
+## Model
+
+- **Model read 0.6 to 0.7 dB high on conversion gain.** The first model took
+  the mixer's switching factor from AC runs at static LO levels and its IF
+  resistance with the switches held. It read 0.715 dB high at tt, 0.620 dB at
+  ss_hot and 0.595 dB at ff_hot. A copy of the top deck that saved the tank,
+  gates and tails showed the mixer stage 0.49 dB under the model at tt. The
+  tail node holds at about 0.63 V through each LO crossing, so both switches
+  are off for a short dead time that a static sweep does not show, and the
+  commuting quad loads the IF harder (3525 ohm a side against 3877 ohm held).
+  Both parameters are now read with the top bench's LO running, in short block
+  runs with RF at the LO frequency and with DC injected into the IF pins. The
+  error is 0.009 dB at tt, 0.134 dB at ss_cold, 0.062 dB at ss_hot and
+  0.146 dB at ff_hot. The stages still differ from the top run by a few tenths
+  of a dB each (LNA and divider high, mixer low), so part of that agreement is
+  cancellation.
+- **Static LO sweep failed at ss_cold.** The sweep near the crossing stopped
+  with "timestep too small", and the bench exited non-zero. The sweep was
+  removed with the change above.
+- **Deck parameters from `--at` were lost.** bench/trim_pins.spice redefined
+  trim_target_ma after the header's value. The model bench now writes the
+  sign-off tool's parameters after every other .param line.
+- **I/Q error from nominal parameters was an artefact.** Taken as the
+  difference of each mixer's own parameters in one run, it read 0.098 dB at
+  ff_hot where the top transient gives equal gains, because the loop was still
+  settling in the load run. The model now takes the I/Q imbalance from the
+  iq bench's block run over 30 fixed mismatch seeds, as the mean plus three
+  sigma of G_I - G_Q.
