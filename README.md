@@ -82,14 +82,14 @@ that failed is on the open list in `signoff/pending`.
 Run the whole macro converting at the typical corner and print its figures:
 
 ```
-python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "pytest>=7" && make top
+python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3.8" "pytest>=7" && make top
 ```
 
 Run the tests, which build everything from source, run the unit tests and then
 `signoff run` on each configuration in `signoff/` (this is what CI runs):
 
 ```
-python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "pytest>=7" && make ci
+python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3.8" "pytest>=7" && make ci
 ```
 
 
@@ -100,11 +100,14 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "pytest>=7" &&
 | `make gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos into gm/ID tables under build/gmid | |
 | `make trim` | the trim procedure on the transistors at one corner, with its fuse map | |
 | `make level-check` | the top bench at -65 and -71 dBm at tt; the gains must agree within 0.1 dB | doc/records/level_check.txt |
-| `make dead-core` | the iq and cmfb benches in a copy whose bias core is held off; neither may print its figure | doc/records/dead_core.txt |
+| `make dead-core` | the iq, cmfb and mixer_noise benches in a copy whose bias core is held off; none may print its figure | doc/records/dead_core.txt |
 | `make layout` | draws the LNA core into build/gds/lna_core.gds (make ci runs it before the sign-off) | |
 | `make layout-plot` | the picture of the drawn core | doc/plots/lna_core_layout.png |
 | `make crossings` | each block's shortest bench at twelve crossings of process, supply, temperature and passives, and a part whose in-deck trim must refuse | doc/records/crossings.txt |
-| `make plots` | the datasheet's plots from schematic runs at tt (needs matplotlib, which is not installed by the project yet) | doc/plots/ |
+| `make model` | the model's block runs and the top transient at one corner (CORNER=tt by default); prints gain_db, gain_transistor_db, gain_error_db and p1db_dbm | |
+| `make p1db` | the top bench at tt from -65 dBm up past the transistors' 1 dB compression point | doc/records/p1db.txt |
+| `make noise-estimate` | the LNA's .noise and the mixer's noise estimate (switches held, scaled by pi/2) at each corner, cascaded into the front end's NF | doc/records/noise_cascade.txt |
+| `make plots` | the datasheet's plots from runs at tt with the core extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst and
 the design notes doc/design_notes.md.
@@ -127,7 +130,7 @@ the design notes doc/design_notes.md.
 | ip/ | one block a file: lna_core, lna, inductors, mixer, cmfb, bias_core, trim_mirror and the top bodlyn |
 | layout/ | the drawing script of lna_core and its picture script; the GDS goes to build/ |
 | bench/ | ngspice testbenches, the off-chip input network and the in-deck trim (trim_pins.spice, trim_control.spice) |
-| bodlyn/ | Python: gm/ID sweep, raw reader, tone measurement, trim procedure, recorded runs |
+| bodlyn/ | Python: gm/ID sweep, raw reader, tone measurement, trim procedure, the chain's model (model.py) and its bench (model_bench.py), recorded runs, plots |
 | signoff/ | the configuration, the locked limits and the open list |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
 | doc/ | datasheet, design review, design notes and recorded runs |

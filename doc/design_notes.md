@@ -176,3 +176,10 @@ cause and the fix. Figures are from schematic runs at the corner named.
   settling in the load run. The model now takes the I/Q imbalance from the
   iq bench's block run over 30 fixed mismatch seeds, as the mean plus three
   sigma of G_I - G_Q.
+- **Model bench timed out in CI.** With a 40 minute time-out the bench gave
+  no value at tt, ss_cold and ff_hot, so model_agreement failed. The run
+  holds eight top transients at once (four in the top bench, four inside the
+  model bench), and each took about 32 minutes against 20 minutes for the
+  same transient alone in the fault run. The model bench runs about 12
+  minutes of block runs before its own. The time-outs are now 80 minutes for
+  top and 120 minutes for model.
