@@ -40,15 +40,16 @@ def netlists(config, root=ROOT):
     for spec in config["spec"]:
         bench = spec["figure"].split(".")[0]
         if bench not in benches:
-            found[spec["about"]] = "no bench yet"
-        elif spec["about"].endswith("(model)"):
-            found[spec["about"]] = "model" + (", against schematic with core extracted" if drawn and holds_core(benches[bench], root) else ", against schematic")
+            kind = "no bench yet"
         elif config["kind"] == "analog":
-            found[spec["about"]] = "extracted core"
+            kind = "extracted core"
         elif drawn and holds_core(benches[bench], root):
-            found[spec["about"]] = "schematic, core extracted"
+            kind = "schematic, core extracted"
         else:
-            found[spec["about"]] = "schematic"
+            kind = "schematic"
+        if bench in benches and spec["about"].endswith("(model)"):
+            kind = f"model, against {kind}"
+        found[spec["about"]] = kind
     return found
 
 

@@ -37,7 +37,7 @@ def test_a_model_row_is_marked_as_the_model(tmp_path):
     config["spec"].append({"figure": "model.gain_error_db", "about": "agreement row (model)"})
     config["bench"].append({"name": "model", "command": "python3 -m x", "cell": ["lna_core", "mixer"]})
     kinds = results.netlists(config, tmp_path)
-    assert kinds["agreement row (model)"] == "model, against schematic with core extracted"
+    assert kinds["agreement row (model)"] == "model, against schematic, core extracted"
     assert kinds["gain row"] == "schematic, core extracted"
     config["bench"][-1]["cell"] = ["mixer"]
     assert results.netlists(config, tmp_path)["agreement row (model)"] == "model, against schematic"
