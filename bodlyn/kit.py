@@ -31,8 +31,12 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name="run", minutes=20):
-    """Run a deck text in folder; return the log. Any ngspice error raises SimulationError."""
+def run(deck, folder, name="run"):
+    """Run a deck text in folder; return the log. Any ngspice error raises SimulationError.
+
+    There is no time-out here: a run's length depends on the machine's load, so the sign-off
+    tool's bench time-out is the only one.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not os.environ.get("SPICE_USERINIT_DIR"):
@@ -41,11 +45,7 @@ def run(deck, folder, name="run", minutes=20):
     path.write_text(deck)
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path}: ngspice ran past {minutes} minutes") from error
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()

@@ -624,7 +624,7 @@ def report(found):
 def transistor_gain(folder, deck):
     """gain_i_db of the top transient; None for a part that the trim refused or a dead core."""
     print("model bench: top transient", flush=True)
-    log = kit.run(top_run(folder, deck), folder, "top", minutes=35)
+    log = kit.run(top_run(folder, deck), folder, "top")
     path = folder / "top.raw"
     if re.search(r"in-deck trim refused the part", log) or not path.exists():
         print("model bench: the in-deck trim of the top run refused the part")

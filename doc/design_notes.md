@@ -182,4 +182,8 @@ cause and the fix. Figures are from schematic runs at the corner named.
   model bench), and each took about 32 minutes against 20 minutes for the
   same transient alone in the fault run. The model bench runs about 12
   minutes of block runs before its own. The time-outs are now 80 minutes for
-  top and 120 minutes for model.
+  top and 120 minutes for model. In the next run the transients took 44 to
+  46 minutes under the same load, and the model bench's own 35 minute guard
+  on its top transient stopped it at three corners. bodlyn/kit.py now runs
+  ngspice with no time-out of its own, so the sign-off tool's bench time-out
+  is the only one.
