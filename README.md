@@ -23,9 +23,9 @@ devices, sized from gm/ID tables swept on the kit.
 ## Results
 
 <!-- results: written by python3 -m bodlyn.results -->
-Run: `bash .ci/run on a clean clone of commit 5c530b9 (make ci, then signoff run on signoff/bodlyn.toml and signoff/lna_core.toml)`.
+Run: `bash .ci/run on a clean clone of commit 842ab76 (make ci, then signoff run on signoff/bodlyn.toml and signoff/lna_core.toml)`.
 
-The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF OPEN, and the drawn LNA
+The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF PASS, and the drawn LNA
 core's (signoff/lna_core.toml) in SIGNOFF PASS. The core is drawn and extracted; every
 other block is simulated from its SPICE netlist with estimated wire loads, so the macro's rows are
 schematic figures, with the extracted core wherever the bench holds the LNA. Rows that are not met, and
@@ -44,8 +44,8 @@ parts not built yet, are listed in `signoff/pending`.
 | Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0.0725 | us | ss_hot | 0 | 0.0725 | met on the schematic | schematic |
 | Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.9395 | mW | tt | 6.9395 | 6.9395 | met on the schematic | schematic, core extracted |
 | Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 58.7 | deg | ff_hot | 58.7 | 66.244 | met on the schematic | schematic |
-| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 |  | dB |  |  |  | not measured | no bench yet |
-| Input 1 dB compression point (model) | at least -25 |  | dBm |  |  |  | not measured (stretch) | no bench yet |
+| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.14612 | dB | ff_hot | 0.0094526 | 0.14612 | met on the schematic | model, against schematic, core extracted |
+| Input 1 dB compression point (model) | at least -25 | -41.56 | dBm | tt | -41.56 | -39.841 | missed on the schematic (stretch) | model, against schematic, core extracted |
 | LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 2.057 | % | ff_hot temp=27 | 1.948 | 2.057 | met on the schematic | schematic, core extracted |
 | LNA bias current after trim at 27 C, distance from target, over 30 fixed-seed mismatch samples at typical (transistors) | at most 5 | 3.101 | % | tt temp=27 vdd=1.08 sample 16 | 0.01567 | 3.101 | met on the schematic | schematic, core extracted |
 | Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.30834 | V | ss_cold | 0.30834 | 0.57105 | met on the schematic | schematic, core extracted |
@@ -68,7 +68,7 @@ of a held switch):
 | ss_hot | 28.85 | 28.85 | 6.963 | 3.631 | 2.528 | 0.2886 | 19 | 0.3012 |
 | tt | 30.21 | 30.21 | 6.939 | 3.031 | 2.502 | 0.2507 | 13 | 0.2596 |
 
-That CI run took 1029 s of wall time on 8 cores.
+That CI run took 2431 s of wall time on 8 cores.
 <!-- end of results -->
 
 ## Getting started

@@ -14,7 +14,7 @@ which netlist it was simulated on:
 |---|---|
 | schematic, core extracted | the LNA core (input pair, PCSNIM capacitors, bias mirror, gate feeds) drawn and extracted, every other block from its schematic with estimated wire loads |
 | schematic | every block from its schematic with estimated wire loads |
-| model | the Python model, with parameters from block runs at the same corner |
+| model | the Python model, with parameters from block runs at the same corner (schematic, core extracted) |
 
 ## Pins
 
@@ -107,9 +107,10 @@ code 13, a slow one fuses about code 19 and a fast one about code 6.
 
 ## Performance
 
-The figures in this section are from the CI run of commit 5c530b9 (`bash
+The figures in this section are from the CI run of commit 842ab76 (`bash
 .ci/run`, which runs `signoff run` on signoff/bodlyn.toml and
-signoff/lna_core.toml). A row's bench is the one that signoff runs for it, and
+signoff/lna_core.toml), except where a row names a make target, whose record
+is in doc/records. A row's bench is the one that signoff runs for it, and
 you can repeat one at a corner with `signoff sim signoff/bodlyn.toml BENCH
 --corner CORNER`. RF is driven at -65 dBm available from 50 ohm through the
 fixed off-chip network.
@@ -135,14 +136,22 @@ tt, 1.2 V, 27 C.
 | IF common mode | 0.967 V (0.806 vdd) | schematic | cmfb |
 | IF common-mode error, worst of 30 mismatch samples | 4.9 mV | schematic | cmfb |
 | bias core running after a 10 us supply ramp | at the ramp's end | schematic | startup |
-| mixer noise, estimate from .noise with the switches held | not yet run | schematic | |
-| cascaded noise figure of the front end | not yet run | model | model |
-| model against transistors on conversion gain | not yet run | model | model |
-| input 1 dB compression point | not yet run | model | model |
+| mixer noise at the tank, input-referred, estimate (see below) | 7.25 nV/rtHz | schematic | mixer_noise (make noise-estimate) |
+| noise figure of the front end, one channel, LNA with the mixer estimate | 2.49 dB | model on schematic runs | noise, mixer_noise (make noise-estimate) |
+| conversion gain, model | 30.22 dB | model | model |
+| conversion gain, model against transistors | 0.009 dB apart | model | model |
+| I/Q gain imbalance, model, mean plus 3 sigma of 30 mismatch samples | 0.27 dB | model | model |
+| input 1 dB compression point, model | -41.6 dBm | model | model |
+| input 1 dB compression point, transistors | -43.2 dBm | schematic, core extracted | top (make p1db) |
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient. The mixer noise will therefore be an estimate from .noise with the
-switches held, and the row will say so.
+transient, so the mixer noise is an estimate. It comes from .noise on one
+mixer with its switches held and driven from the tank's real part. The held
+mixer's noise floor at the tank (4.62 nV/rtHz at tt, read at 300 MHz, where
+neither flicker nor the gate feed counts) is scaled by pi/2 to the switching
+mixer. The front-end noise figure cascades the LNA's own, from .noise, with
+that estimate for one channel, at the 290 K convention of the noise bench.
+doc/records/noise_cascade.txt holds the run at each corner.
 
 ### At the worst corner
 
@@ -167,8 +176,9 @@ mismatch samples at tt where the row says so.
 | M1 Vds at the fused code | at least 0.3 V | 0.308 V | ss_cold | schematic, core extracted | match |
 | switch Vth - Vgd over the IF swing | at least 0.15 V | 0.176 V | ff_hot | schematic, core extracted | top |
 | IF common-mode error, 30 mismatch samples | at most 24 mV | 4.9 mV | tt, sample 16 | schematic | cmfb |
-| model against transistors on conversion gain | at most 1 dB | not yet run | | model | model |
-| input 1 dB compression point (stretch) | at least -25 dBm | not yet run | | model | model |
+| model against transistors on conversion gain | at most 1 dB | 0.146 dB | ff_hot | model | model |
+| input 1 dB compression point (stretch, unmet) | at least -25 dBm | -41.56 dBm | tt | model | model |
+| noise figure of the front end with the mixer estimate (no limit) | | 3.12 dB | ss_hot | model on schematic runs | make noise-estimate |
 
 The top bench at each corner, after the in-deck trim:
 
@@ -179,15 +189,55 @@ The top bench at each corner, after the in-deck trim:
 | ss_hot | 28.85 | 28.85 | 6.96 | 3.631 | 2.528 | 0.289 | 19 | 0.301 |
 | ff_hot | 30.01 | 30.01 | 10.44 | 3.929 | 3.645 | 0.331 | 6 | 0.176 |
 
+The model beside the transistors at each corner, from the same run:
+
+| corner | model gain (dB) | transistor gain (dB) | apart (dB) | model P1dB (dBm) | model I/Q imbalance, mean + 3 sigma (dB) |
+|---|---|---|---|---|---|
+| tt | 30.22 | 30.21 | 0.009 | -41.56 | 0.27 |
+| ss_cold | 29.09 | 28.96 | 0.134 | -39.84 | 0.39 |
+| ss_hot | 28.91 | 28.85 | 0.062 | -40.95 | 0.20 |
+| ff_hot | 29.86 | 30.01 | 0.146 | -41.06 | 0.20 |
+
 The power limit applies at typical. At ff_hot the supply is 1.32 V and the
 constant-gm currents rise with temperature, which is why that corner draws
 10.4 mW.
 
+### Compression
+
+The input 1 dB compression point is -41.6 dBm at tt on the model and
+-43.2 dBm on the transistors (make p1db, the top bench swept from -65 to
+-30 dBm, doc/records/p1db.txt). The specification's stretch row asks for
+-25 dBm, which this design does not reach, and the row stays in
+signoff/pending as unmet. The mixer transconductor sets the limit, because it
+compresses at about 67 mV differential at its gate. With 28 to 32 dB of gain
+from the pins, a -25 dBm input would also need about 1.2 V peak differential
+at the IF, which a 1.08 V supply can't give. The model's point lies 1.7 dB
+above the transistors' at tt. Its compression is the third-order term of the
+LNA and of the mixer with its switches held, each fitted from a block sweep,
+so whatever compresses only with the LO running is not in it.
+
+## Python model
+
+bodlyn/model.py models the chain one stage at a time: the LNA's voltage gain
+from the pins to the tank, the Cc divider onto the mixer gate, the mixer's
+switched conversion gain ((2/pi) gm R_L with the loss of finite LO edges and
+the IF pole of R_L with 2 pF), the noise cascade, each stage's third-order
+compression and the I/Q error. The model bench (`make model`, or `signoff
+sim signoff/bodlyn.toml model --corner CORNER`) trims the part, takes every
+parameter from block runs at that corner, writes them to parameters.json in
+its run folder and then runs the top transient at the same drive for the
+transistor side. Its block runs are the LNA alone, one mixer with the LO
+held, the switching quad with the LO running, the IF load with the LO
+running, and the iq bench over the same 30 fixed mismatch seeds.
+
+At tt the stages are an LNA gain of 14.55 dB from the pins to the tank, a Cc divider of -0.51 dB (1058 fF onto 63 fF of gate), and a mixer gain of 16.17 dB on I (2.90 mS effective transconductance into 3525 ohm a side, -0.15 dB of IF pole, +0.06 dB LO-edge term), 16.19 dB on Q.
+
 ## Plots
 
-Each plot is made by `make plots` (bodlyn/plots.py, which needs matplotlib)
-from the runs named in its caption, which go to build/plots. The runs take
-about half an hour, most of it the top transient. On the tree of this datasheet those runs
+Each plot is made by `make plots` (bodlyn/plots.py, with matplotlib, which
+.ci/run installs) from the runs named in its caption, which go to
+build/plots. The runs take about an hour, most of it the two top transients
+of the top and model benches. On the tree of this datasheet those runs
 printed the same figures at tt as the CI run (S11 -22.83 dB, NF 1.529 dB,
 gain 30.21 dB, trimmed current within 3.10 % over the 30 samples).
 
@@ -225,6 +275,15 @@ transient at tt, -65 dBm, schematic with the core extracted. The outputs are
 29 mV peak for 0.90 mV peak at the pins, and Q leads I by 90 degrees. The run is
 `signoff sim signoff/bodlyn.toml top --corner tt --out build/plots/top`.
 
+![Gain against input level](plots/gain_level.png)
+
+Conversion gain against the available RF input level at tt. The line is the
+model, drawn to 6 dB of compression, with its parameters from the run
+`signoff sim signoff/bodlyn.toml model --corner tt -j 1 --out build/model_tt`
+(the same bench that `make plots` runs into build/plots/model). The points
+are the transistors, schematic with the core extracted, from the top bench
+swept by `make p1db` (doc/records/p1db.txt).
+
 ## Budgets against the simulation
 
 The last column is the worst corner of the CI run, or the bench named.
@@ -233,6 +292,7 @@ The last column is the worst corner of the CI run, or the bench named.
 |---|---|---|---|
 | conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.85 dB ss_hot, 30.21 dB tt |
 | LNA NF | cascade | 2.7 dB at ss_hot | 1.72 dB ss_hot |
+| front-end NF | LNA with the mixer estimate | | 3.12 dB ss_hot, 2.49 dB tt (make noise-estimate) |
 | S11 | | -20 dB tt, -12 dB worst | -22.8 dB tt, -18.9 dB ss_cold |
 | I/Q imbalance | | sigma 0.15 dB | sigma 0.051 dB, worst of 30 0.18 dB |
 | trim | half step at nominal | 1.1 % (1.3 % at +20 % untrimmed) | step 1/46 |
@@ -244,7 +304,7 @@ The last column is the worst corner of the CI run, or the bench named.
 | headroom, ss_cold 1.08 V | M1 Vds at the fused code 19 | 0.3 V | 0.308 V |
 | switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.176 V ff_hot |
 | | common-mode error, worst of 30 at tt | within the 26 mV that ff_hot leaves | 4.9 mV |
-| P1dB (model, stretch) | IF swing at compression over the gain | about -45 dBm tt | not yet run |
+| P1dB (model, stretch) | IF swing at compression over the gain | about -45 dBm tt | -41.6 dBm model, -43.2 dBm transistors, tt |
 
 The trim reads the LNA's own current at the vdd_lna pin, so no replica error
 enters its budget. The half step, the supply line and the mirror's step error
