@@ -110,6 +110,10 @@ def write_config(config, path):
     for key in ("vars", "models", "library", "spice"):
         if key in config:
             lines += table(key, config[key])
+
+    # keep each drawn cell, so the crossings run on the netlists of the sign-off
+    for cell in config.get("cell", []):
+        lines += table("cell", cell, array=True)
     for corner in corners(config):
         lines += table("corner", corner, array=True)
     typical = next((corner for corner in config["corner"] if corner["name"] == "tt"), {})
@@ -126,6 +130,12 @@ def write_config(config, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     return path
+
+
+def netlists(config):
+    """Which netlists the crossings run on: the schematic, with each drawn cell named."""
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    return "schematic" + "".join(f", {name} extracted" for name in drawn)
 
 
 def judge(row, found):
@@ -169,7 +179,7 @@ def printed(folder):
 
 def report(config, out, argv, code, refusal_out=None):
     """(failures, lines) of the record from the run folders under out, and the refusing case's under refusal_out."""
-    lines = [f"Crossings of each block's shortest bench (schematic), run by `make crossings`: {' '.join(argv)}",
+    lines = [f"Crossings of each block's shortest bench ({netlists(config)}), run by `make crossings`: {' '.join(argv)}",
              f"signoff sim exited {code}. Each row is judged against the specification's limit at every crossing,",
              "without the row's own corners and samples. A missing figure or run is a failure.", ""]
     failures = 0

@@ -17,6 +17,8 @@ LEVEL_TOLERANCE_DB = 0.1
 P1DB_LEVELS_DBM = (-65, -55, -50, -47, -44, -41, -38, -35, -32, -30)
 COMPRESSION_DB = 1.0
 NOISE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CAP_SIDES_UM = (8.4, 8.55, 8.7, 8.85, 9.0, 9.4)
+MATCH_CENTRE_TOLERANCE_DB = 0.2
 
 
 def run(argv, cwd=ROOT):
@@ -172,14 +174,19 @@ def cascade_row(lna, mixer):
     return row
 
 
-def dead_core(out):
-    """iq, cmfb and mixer_noise in a copy whose bias core is held off: none may print its figure."""
+def copy_tree(out):
+    """A fresh copy of every file git tracks, as the working tree holds it, in out."""
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
     for name in listed:
         (out / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, out / name)
+
+
+def dead_core(out):
+    """iq, cmfb and mixer_noise in a copy whose bias core is held off: none may print its figure."""
+    copy_tree(out)
     patch = "tests/cases/core_held_off.patch"
     code, text = run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=out)
     if code:
@@ -211,12 +218,70 @@ def judge_dead(values, figure):
     return bool(currents) and not gave, line
 
 
+def set_cap_side(tree, side):
+    """Draw and describe the PCSNIM caps at one side in a copy: the schematic and the layout script alike."""
+    edits = ((tree / "ip" / "lna_core.spice", r"(XCex\d \S+ \S+ cap_cmim) w=\S+ l=\S+", rf"\g<1> w={side:g}u l={side:g}u", 2),
+             (tree / "layout" / "lna_core.py", r"^CEX_SIDE = \S+$", f"CEX_SIDE = {side:g}", 1))
+    for path, pattern, replacement, count in edits:
+        text, made = re.subn(pattern, replacement, path.read_text(), flags=re.M)
+        if made != count:
+            raise RuntimeError(f"{path.relative_to(tree)}: {made} cap sizes found, not {count}")
+        path.write_text(text)
+
+
+def match_centre(out):
+    """S11 at the four corners and the twelve crossings for each PCSNIM cap side, on the drawn core."""
+    from . import crossings
+
+    tree = out / "tree"
+    copy_tree(tree)
+    config = crossings.load(tree / "signoff" / "bodlyn.toml", tree)
+    names = [corner["name"] for corner in config["corner"]] + [name for name, *_ in crossings.CROSSINGS]
+    path = crossings.write_config(config, tree / "build" / "match_centre.toml")
+    extra = [line for corner in config["corner"] for line in crossings.table("corner", corner, array=True)]
+    path.write_text(path.read_text() + "\n" + "\n".join(extra))
+    product = float(re.search(r"^CEX_SIDE = (\S+)$", (ROOT / "layout" / "lna_core.py").read_text(), re.M)[1])
+    lines = [f"PCSNIM cap side against S11 at 1575.42 MHz on the drawn core ({crossings.netlists(config)}), run by "
+             f"`make match-centre`: for each side, layout/lna_core.py and ip/lna_core.spice set to it in a copy, "
+             f"`make layout`, then signoff sim {path.relative_to(tree)} match --corner {','.join(names)} --samples 0",
+             "", "| side (um) | worst S11 (dB) | where | " + " | ".join(names) + " |",
+             "|---|---|---|" + "---|" * len(names)]
+    worst_by_side, failures = {}, []
+    for side in CAP_SIDES_UM:
+        set_cap_side(tree, side)
+        code, text = run(["make", "layout"], cwd=tree)
+        if code:
+            failures.append(f"{side:g} um: make layout exited {code}")
+            continue
+        runs = out / f"side_{side:g}"
+        code, text = run(["signoff", "sim", str(path.relative_to(tree)), "match", "--corner", ",".join(names),
+                          "--samples", "0", "--out", str(runs), "-j", "2"], cwd=tree)
+        found = {name: printed(runs / "spec" / "match" / name / "run.log").get("s11_db") for name in names}
+        if missing := [name for name, value in found.items() if value is None]:
+            failures.append(f"{side:g} um: no s11_db at {', '.join(missing)}; signoff sim exited {code}")
+            continue
+        where = max(found, key=found.get)
+        worst_by_side[side] = found[where]
+        lines.append(f"| {side:g} | {found[where]:.2f} | {where} | " + " | ".join(f"{found[name]:.1f}" for name in names) + " |")
+    lines.append("")
+    if failures or product not in worst_by_side:
+        lines += [f"FAIL: {failure}" for failure in failures] or [f"FAIL: the product's side {product:g} um was not run"]
+        return False, lines
+    best = min(worst_by_side, key=worst_by_side.get)
+    lines.append(f"The product draws {product:g} um: worst {worst_by_side[product]:.2f} dB; the least worst of the sweep is "
+                 f"{worst_by_side[best]:.2f} dB at {best:g} um.")
+    passed = worst_by_side[product] <= worst_by_side[best] + MATCH_CENTRE_TOLERANCE_DB
+    lines.append(f"{'PASS' if passed else 'FAIL'}: the product's worst S11 is within {MATCH_CENTRE_TOLERANCE_DB} dB of the sweep's least")
+    return passed, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade"))
+    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre"))
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
-    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade}[args.record](out)
+    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
+                     "match_centre": match_centre}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

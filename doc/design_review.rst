@@ -6,7 +6,10 @@ no simulation. Each row is one such case, the fix taken into the architecture,
 and the test or run that now covers it. Row 11 came from a second reading of
 the plan. Rows 12 to 16 came from a review of the first transistor cut, in
 which short benches were run in a copy of the project at the crossings and
-over 30 mismatch seeds.
+over 30 mismatch seeds. Rows 17 to 24 came from a review held once every
+row was met with the LNA core extracted, in which the match, noise and cmfb
+benches were run in a copy on signoff's own, a merged and a mended netlist of
+the core.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +160,71 @@ over 30 mismatch seeds.
        when the current is more than half a step off.
      - tests/test_trim.py on a nonlinear code curve from both sides; row
        trim_mismatch.
+   * - 17
+     - A netlist named by a drawn cell's ``extracted`` key is simulated
+       exactly as written. Magic's merged core left a net that only
+       capacitors reach, so .op was singular, the LNA drew 0.955 mA and the
+       in-deck trim refused; without pre_layout=0 the model's layout estimate
+       added to the extracted wiring and S11 read -12.2 dB at tt.
+     - serious
+     - The project's own extraction (``make layout``) sets pre_layout=0 on
+       every MOS and ties each capacitor-only net to vss through 1e15 ohm.
+     - doc/records/merged_core.txt: S11, NF, gain and LNA current on the
+       merged against signoff's own netlist at the four corners.
+   * - 18
+     - Drawing a block breaks every bench that probes it by its schematic
+       names (switch thresholds in top, the error amplifier's Vds in cmfb, the
+       mixer's gate capacitances in the model, .nodeset on the bias core), and
+       ngspice only warns on a name that is gone.
+     - serious
+     - Benches read only ports and labelled nets; device parameters come from
+       a schematic operating point in a deck of its own or give way to node
+       voltages. Each bench runs once on the extracted block before the
+       block's layout key is set.
+     - Open: done with each block's drawing. The LNA core's benches read
+       only its ports.
+   * - 19
+     - The start-up fault stops biting once the bias core is drawn, because
+       its patch edits the schematic only.
+     - serious
+     - The fault is drawn into the bias core's layout script as well, and is
+       listed in both configurations that hold the core.
+     - Open: done with the bias core's drawing.
+   * - 20
+     - The model's P1dB cannot see the IF limit that binds, because its
+       mixer level run holds the IF at AC ground.
+     - serious
+     - The model reads the IF clipping level from its load run at each
+       corner and takes the lesser limit; each attempt at the row is also
+       swept on the transistors.
+     - doc/records/p1db_attempts.txt, with model and transistor figures.
+   * - 21
+     - The four new lock files fail the lock check at once, and afterwards no
+       configuration runs their rows.
+     - serious
+     - Copies of the lock files with signoff/mixer.toml, cmfb.toml,
+       bias_core.toml and trim_mirror.toml at layout = "", each row run on the
+       schematic and listed open until its block is drawn.
+     - The lock check and the four configurations in CI.
+   * - 22
+     - The trim row cannot be judged on the mirror alone, because its figure
+       is the LNA's own current.
+     - minor
+     - signoff/trim_mirror.toml lists lna_core, with its layout, and
+       bias_core beside the mirror.
+     - Row trim in signoff/trim_mirror.toml.
+   * - 23
+     - The settle and tolerance records looked at gain only, while the same
+       transient gives the switch margin and the power.
+     - minor
+     - The settle and each loosened tolerance are judged on gain, switch
+       margin and power alike, from a run saved from t = 0.
+     - doc/records/sim_cost.txt.
+   * - 24
+     - The crossings ran on the schematic core, and centring the match at tt
+       alone would give back the bcs crossings.
+     - minor
+     - The crossings carry the configuration's drawn cells. The PCSNIM cap is
+       sized where the worst S11 over the corners and the crossings is least.
+     - doc/records/crossings.txt and doc/records/match_centre.txt, both on the
+       drawn core.

@@ -18,11 +18,12 @@ xmpa g vp vdd vdd sg13_lv_pmos w=4.5u l=3u ng=1 $ 1.25 uA load for xma
 
 * cascode reference
 * vcas sits near 1.0 V at tt, above the plain 0.87 V, because the core current falls
-* by a third at ss_cold and xrv must still hold the LNA input pair over 0.3 V there at
-* the code an ss part fuses (about 19). xmv sits on xrv to share the cascode's body bias.
+* by a third at ss_cold and xrv must still hold the LNA input pair 20 mV over its 0.3 V
+* line there, at the code an ss part fuses (about 19). xmv sits on xrv to share the
+* cascode's body bias.
 xmpv vcas vp vdd vdd sg13_lv_pmos w=36u l=3u ng=4 $ 10 uA
 xmv vcas vcas vr vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ 12.5 uA/um, gm/ID 11.5 as the LNA cascode
-xrv vr vss vss rppd w=1u l=157.5u b=0 $ 41 kOhm, 0.39 V at tt
+xrv vr vss vss rppd w=1u l=172u b=0 $ 44.8 kOhm
 
 * output sources
 xmref iref vp vdd vdd sg13_lv_pmos w=36u l=3u ng=4 m=2 $ 20 uA

@@ -14,9 +14,10 @@ XM2c d_n g_n s_n vss sg13_lv_nmos w=32u l=0.13u ng=16
 XM2d d_n g_n s_n vss sg13_lv_nmos w=32u l=0.13u ng=16
 
 * PCSNIM gate-source caps
-* 134 fF brings Cgs + Cex to about 0.33 pF, a loaded input Q of 1.5 at 100 ohm a side
-XCex1 g_p s_p cap_cmim w=9.4u l=9.4u
-XCex2 g_n s_n cap_cmim w=9.4u l=9.4u
+* 115 fF with the drawn core's wiring brings Cgs + Cex to about 0.33 pF, a loaded input Q of 1.5
+* at 100 ohm a side. The side gives the least worst S11 over the corners and crossings.
+XCex1 g_p s_p cap_cmim w=8.7u l=8.7u
+XCex2 g_n s_n cap_cmim w=8.7u l=8.7u
 
 * bias diode under its replica cascode
 * MB is 1:16.4 of M1, so 92 uA gives 1.5 mA a side with the DC drop across Ls

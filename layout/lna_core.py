@@ -35,7 +35,8 @@ UNIT = {"w": "32u", "l": "0.13u", "ng": 16}
 DUMMY = {"w": "4u", "l": "0.13u", "ng": 2}
 MB = {"w": "7.8u", "l": "0.13u", "ng": 4}
 MBC = {"w": "9.8u", "l": "0.13u", "ng": 5}
-CEX = {"w": "9.4u", "l": "9.4u"}
+CEX_SIDE = 8.7
+CEX = {"w": f"{CEX_SIDE}u", "l": f"{CEX_SIDE}u"}
 # 92 um gate feed folded into two 46 um segments in series. At 1.5 um apart the
 # segments' implants and salicide blocks clear each other (SalBlock space 0.42 um).
 FEED_SPACING = 1.5
@@ -229,10 +230,18 @@ def draw_dummy(drawing, x):
     drawing.rect(METAL1, x + 0.04, -0.47, x + DUMMY_WIDTH - 0.04, RING_TOP + 0.15)
 
 
+def right_edge(cell, layer):
+    """Right edge of a placed PCell's shapes on one layer, in the cell's own frame."""
+    edges = [polygon.bounding_box()[1][0] for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+    if not edges:
+        raise ValueError(f"{cell.name} has no shape on layer {layer}")
+    return max(edges)
+
+
 def draw_cap(drawing, side, flip):
     """PCSNIM cap: bottom plate on the source track, top plate to a landing on the gate track."""
-    plate_left, plate_right = CAP_X - 0.6, CAP_X + 10.0
-    topmetal_right = CAP_X + 9.11
+    plate_left, plate_right = CAP_X - 0.6, CAP_X + CEX_SIDE + 0.6
+    topmetal_right = CAP_X + right_edge(drawing.devices["cex"], TOPMETAL1)
     landing = LANDING_X
     stacks = (3.0, 5.0, 7.0, 9.0)
     if flip:

@@ -129,3 +129,18 @@ def test_record_fails_when_the_refusing_case_never_ran(tmp_path, monkeypatch):
     plant(tmp_path, "cmfb", "fs_hot", "phase_margin_deg = 61.5\n")
     failures, lines = crossings.report(config(), tmp_path, ["signoff", "sim"], 0, tmp_path / "none")
     assert failures == 1 and any("MISSING run tt_refuse" in line for line in lines)
+
+
+def test_written_configuration_keeps_the_drawn_cells(tmp_path):
+    drawn = config() | {"cell": [{"name": "lna_core", "layout": "build/gds/lna_core.gds",
+                                  "extracted": "build/pex/lna_core.spice"}]}
+    written = tomllib.loads(crossings.write_config(drawn, tmp_path / "crossings.toml").read_text())
+    print("cells:", written["cell"])
+    assert written["cell"] == drawn["cell"]
+    assert crossings.netlists(drawn) == "schematic, lna_core extracted"
+
+
+def test_configuration_without_drawn_cells_runs_the_schematic(tmp_path):
+    written = tomllib.loads(crossings.write_config(config(), tmp_path / "crossings.toml").read_text())
+    assert "cell" not in written
+    assert crossings.netlists(config()) == "schematic"

@@ -105,3 +105,28 @@ def test_cascade_row_of_a_corner():
 def test_cascade_row_with_a_missing_figure_fails(lna, mixer):
     with pytest.raises(KeyError):
         records.cascade_row(lna, mixer)
+
+
+def cap_tree(tmp_path, spice_side="9.4", layout_side="9.4"):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "ip" / "lna_core.spice").write_text(
+        f"XCex1 g_p s_p cap_cmim w={spice_side}u l={spice_side}u\nXCex2 g_n s_n cap_cmim w={spice_side}u l={spice_side}u\n")
+    (tmp_path / "layout" / "lna_core.py").write_text(f"CEX_SIDE = {layout_side}\nCEX = {{}}\n")
+    return tmp_path
+
+
+def test_cap_side_is_set_in_schematic_and_layout(tmp_path):
+    tree = cap_tree(tmp_path)
+    records.set_cap_side(tree, 8.55)
+    spice = (tree / "ip" / "lna_core.spice").read_text()
+    print(spice)
+    assert spice.count("w=8.55u l=8.55u") == 2 and "9.4" not in spice
+    assert (tree / "layout" / "lna_core.py").read_text().startswith("CEX_SIDE = 8.55\n")
+
+
+def test_cap_side_refuses_a_tree_without_both_caps(tmp_path):
+    tree = cap_tree(tmp_path)
+    (tree / "ip" / "lna_core.spice").write_text("XCex1 g_p s_p cap_cmim w=9.4u l=9.4u\n")
+    with pytest.raises(RuntimeError, match="1 cap sizes found, not 2"):
+        records.set_cap_side(tree, 8.7)
