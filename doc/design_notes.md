@@ -23,6 +23,16 @@ cause and the fix. Figures are from schematic runs at the corner named.
   against the 0.3 V line. The vcas resistor was raised from 38 to 41 kOhm,
   which gives 0.308 V there (match bench, ss_cold) and leaves M3 with 0.76 V
   of Vds.
+- **Match 55 MHz low once drawn.** On the extracted core the S11 minimum
+  sat at 1.52 GHz, so S11 was -18.9 dB at ss_cold and at the ff_wcs
+  crossing while the bcs crossings sat near -36 dB. The gate wiring and
+  the drawn junctions add to Cgs + Cex. The PCSNIM cap was cut from
+  9.4 um to 8.7 um a side (about 115 fF), where the worst S11 over the
+  four corners and the twelve crossings is least: -24.0 dB at ss_hot, which
+  the real part limits there (doc/records/match_centre.txt).
+- **M1 headroom margin of 8 mV.** The fused code at ss_cold left M1 at
+  0.308 V. The vcas resistor was raised from 41 to 44.8 kOhm, which gives
+  0.328 V there (match bench, ss_cold), and tt now fuses code 12.
 - **MB and M1 Vds differ by 37 mV.** DIBL in the cascode leaves a small
   difference, which the MB:M1 ratio of 1:16.4 absorbs.
 
@@ -42,6 +52,12 @@ cause and the fix. Figures are from schematic runs at the corner named.
   the 20 fF estimates on g, s and d. The extracted core carries 34 to 38 fF on
   the gates and 43 to 51 fF on the sources, which moves the match but leaves it
   well inside the -10 dB limit.
+
+- **PCSNIM cap open below 8.7 um.** At 8.6 um LVS found each cap's top
+  plate on a net of its own. The kit's cmim PCell fits its TopVia1 array to
+  the size, so its TopMetal1 edge moves by up to 0.7 um between sizes, and
+  the strap drawn from a fixed offset missed it. The strap now starts from
+  the PCell's own TopMetal1 edge.
 
 ## Mixer and common-mode loop
 
