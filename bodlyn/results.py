@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by python3 -m bodlyn.results -->"
 END = "<!-- end of results -->"
 DRAWN = "lna_core"
+UNDRAWN = ("mixer", "cmfb", "bias_core", "trim_mirror")
 TOP_COLUMNS = (("gain_i_db", "I gain (dB)"), ("gain_q_db", "Q gain (dB)"), ("power_mw", "power (mW)"),
                ("i_lna_ma", "LNA (mA)"), ("i_mix_ma", "mixers (mA)"), ("i_bias_ma", "bias (mA)"),
                ("trim_code", "fused code"), ("sw_margin_v", "switch margin (V)"))
@@ -86,6 +87,20 @@ def top_table(folder):
     return lines
 
 
+def undrawn_table(build, names=UNDRAWN):
+    """Each undrawn block's verdict and its row's figure on the schematic, from the run's reports."""
+    lines = ["| configuration | verdict | row | on the schematic |", "|---|---|---|---|"]
+    for name in names:
+        report = verdict(build / name)
+        items = report["checks"].get("spec", {}).get("items", [])
+        rows = [item for item in items if item["name"].endswith("/schematic")]
+        if not rows:
+            raise ValueError(f"{build / name}/report.json holds no row run on the schematic")
+        for item in rows:
+            lines.append(f"| signoff/{name}.toml | {report['verdict']} | {item['name'].split('/')[0]} | {item['text']} |")
+    return lines
+
+
 def section(build, run_name, wall_seconds, root=ROOT):
     macro, core = build / "bodlyn", build / DRAWN
     macro_report, core_report = verdict(macro), verdict(core)
@@ -106,6 +121,11 @@ def section(build, run_name, wall_seconds, root=ROOT):
         f"The drawn core on its own, extracted ({area:.0f} um2, {wiring:.0f} fF of wiring capacitance):",
         "",
         *marked((core / "spec" / "table.md").read_text(), netlists(configuration("signoff/lna_core.toml", root), root)),
+        "",
+        "The blocks not drawn yet have configurations of their own, each with its row on the schematic until",
+        "the block is drawn:",
+        "",
+        *undrawn_table(build),
         "",
         "The top bench at each corner, from the same run, after the in-deck trim (switch margin is Vth - Vgd",
         "of a held switch):",

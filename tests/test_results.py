@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from bodlyn import results
@@ -58,3 +60,26 @@ def test_a_row_the_configuration_does_not_hold_fails(tmp_path):
 def test_a_garbled_table_fails():
     with pytest.raises(ValueError, match="header"):
         results.marked("no table here", {})
+
+
+def report(folder, verdict, items):
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": verdict, "checks": {"spec": {"items": items}}}))
+
+
+def test_undrawn_blocks_give_their_rows_on_the_schematic(tmp_path):
+    report(tmp_path / "mixer", "OPEN", [{"name": "iq_imbalance", "text": "no layout yet"},
+                                        {"name": "iq_imbalance/schematic", "text": "0.18 dB (at most 0.5)"}])
+    report(tmp_path / "cmfb", "FAIL", [{"name": "cmfb_stability/schematic", "text": "40 deg (at least 45)"}])
+    lines = results.undrawn_table(tmp_path, ("mixer", "cmfb"))
+    print("\n".join(lines))
+    assert lines[2] == "| signoff/mixer.toml | OPEN | iq_imbalance | 0.18 dB (at most 0.5) |"
+    assert lines[3] == "| signoff/cmfb.toml | FAIL | cmfb_stability | 40 deg (at least 45) |"
+
+
+def test_an_undrawn_block_without_its_report_or_row_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results.undrawn_table(tmp_path, ("mixer",))
+    report(tmp_path / "mixer", "OPEN", [{"name": "iq_imbalance", "text": "no layout yet"}])
+    with pytest.raises(ValueError, match="no row run on the schematic"):
+        results.undrawn_table(tmp_path, ("mixer",))
