@@ -3,12 +3,7 @@ Bodlyn top transient: RF at 1575.42 MHz, LO running, I and Q at 4.092 MHz
 .include ../ip/bodlyn.spice
 .include network.spice
 .include trim_pins.spice
-
-.param prf_dbm=-65
-.param vsrc_peak={sqrt(8*50*1e-3*pow(10,prf_dbm/10))}
-.param frf=1575.42e6
-.param tlo={1/1571.328e6}
-.param tedge=60p
+.include drive.spice
 
 * supplies
 vlna vdd_lna 0 {vsup}
