@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate plot-runs plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate model-decks plot-runs plots clean
 
 all: gmid
 
@@ -56,6 +56,9 @@ p1db:
 
 noise-estimate:
 	$(PYTHON) -m bodlyn.records noise_cascade
+
+model-decks:
+	$(PYTHON) -m bodlyn.records model_decks
 
 .PHONY: crossings
 crossings:

@@ -136,23 +136,28 @@ def chain(parameters, branch="i"):
     return parameters["lna"]["gain"], divider, mixer_gain(mixer["gm_eff"], mixer["fundamental"], z_if)
 
 
-def gain_at_level_db(parameters, level_dbm, branch="i"):
-    """Conversion gain, pins to IF, at an available source power, with both stages' third-order terms."""
+def if_amplitude(parameters, level_dbm, branch="i"):
+    """(pins, IF): differential peak amplitudes at an available source power, with both stages' third-order terms."""
     lna, divider, mixer = chain(parameters, branch)
     pins = parameters["lna"]["pins_ratio"] * source_amplitude(parameters, level_dbm)
     tank = pins * compressed_gain(lna, parameters["lna"]["k"], pins)
     gate = tank * divider
-    out = gate * compressed_gain(mixer, parameters[f"mixer_{branch}"]["k"], gate)
+    return pins, gate * compressed_gain(mixer, parameters[f"mixer_{branch}"]["k"], gate)
+
+
+def gain_at_level_db(parameters, level_dbm, branch="i"):
+    """Conversion gain, pins to IF, at an available source power, with both stages' third-order terms."""
+    pins, out = if_amplitude(parameters, level_dbm, branch)
     if not out > 0:
         return -math.inf
     return 20 * math.log10(out / pins)
 
 
-def p1db_dbm(parameters, branch="i", low=-90.0, high=20.0):
-    """Available input power where the conversion gain has fallen 1 dB under its small-signal value."""
+def cubic_p1db_dbm(parameters, branch="i", low=-90.0, high=20.0):
+    """Available input power where the cubic terms take the gain 1 dB under its small-signal value; None if never."""
     small = conversion_gain_db(*chain(parameters, branch))
     if small - gain_at_level_db(parameters, high, branch) < COMPRESSION_DB:
-        raise ModelError(f"the gain falls less than {COMPRESSION_DB} dB up to {high} dBm")
+        return None
     if small - gain_at_level_db(parameters, low, branch) >= COMPRESSION_DB:
         raise ModelError(f"the gain is already compressed at {low} dBm")
     for _ in range(60):
@@ -162,6 +167,90 @@ def p1db_dbm(parameters, branch="i", low=-90.0, high=20.0):
         else:
             high = middle
     return (low + high) / 2
+
+
+# IF clipping
+
+def if_clip_level(currents, levels, compression_db=COMPRESSION_DB, angles=256, amplitudes=400):
+    """Differential IF amplitude, on the linear R_IF line, at which the IF's fundamental falls compression_db under it.
+
+    currents are DC currents injected in opposite senses into the two IF pins with the LO running,
+    rising from a small one, and levels the differential IF voltage at each. The quad is symmetric,
+    so the curve is odd through the origin. A sine of current amplitude A on it gives a fundamental
+    of (2/pi) times the integral over 0 to pi of f(A sin t) sin t dt, with f linear between the
+    points. The line is the first point's slope, and the level returned is that slope times the
+    current amplitude where the fundamental falls compression_db under the line.
+    """
+    currents = np.asarray(currents, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if currents.shape != levels.shape or currents.size < 3:
+        raise ModelError("an IF clipping sweep needs three points or more, each with a level")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(levels))):
+        raise ModelError("an IF clipping sweep holds a value that is not a finite number")
+    if currents[0] <= 0 or np.any(np.diff(currents) <= 0) or levels[0] <= 0:
+        raise ModelError("an IF clipping sweep needs rising positive currents from a positive first level")
+    slope = levels[0] / currents[0]
+    points = np.concatenate(([0.0], currents))
+    values = np.concatenate(([0.0], levels))
+
+    # fundamental against amplitude, by the midpoint rule
+    sines = np.sin((np.arange(angles) + 0.5) * np.pi / angles)
+    swing = np.linspace(currents[0], currents[-1], amplitudes)
+    fundamental = np.array([2 / angles * np.sum(np.interp(amplitude * sines, points, values) * sines)
+                            for amplitude in swing])
+
+    # first amplitude past the compression
+    drop = -20 * np.log10(np.maximum(fundamental, 1e-300) / (slope * swing))
+    beyond = np.nonzero(drop >= compression_db)[0]
+    if beyond.size == 0:
+        raise ModelError(f"the IF falls {drop.max():.2f} dB under its line up to {currents[-1] * 1e6:.4g} uA, "
+                         f"less than {compression_db} dB")
+    index = beyond[0]
+    if index == 0:
+        raise ModelError("the IF clipping sweep starts compressed")
+    fraction = (compression_db - drop[index - 1]) / (drop[index] - drop[index - 1])
+    return float(slope * (swing[index - 1] + fraction * (swing[index] - swing[index - 1])))
+
+
+def if_limit_dbm(parameters, branch="i", low=-90.0, high=20.0, step=0.25):
+    """Available input power where the model's own IF amplitude reaches the IF clipping level; None if it never does.
+
+    The IF amplitude holds the cubic terms of the LNA and the transconductor, so past the cubic's
+    peak it falls again; the first crossing on a 0.25 dB grid is refined by bisection.
+    """
+    clip = parameters[f"mixer_{branch}"].get("if_clip")
+    if clip is None or not clip > 0:
+        raise ModelError(f"the {branch} mixer has no IF clipping level")
+
+    def reached(level):
+        return if_amplitude(parameters, level, branch)[1] >= clip
+
+    if reached(low):
+        raise ModelError(f"the IF is already past its clipping level at {low} dBm")
+    levels = np.arange(low, high + step / 2, step)
+    crossing = next((index for index, level in enumerate(levels) if reached(level)), None)
+    if crossing is None:
+        return None
+    below, above = levels[crossing - 1], levels[crossing]
+    for _ in range(40):
+        middle = (below + above) / 2
+        if reached(middle):
+            above = middle
+        else:
+            below = middle
+    return float((below + above) / 2)
+
+
+def p1db_dbm(parameters, branch="i"):
+    """Input 1 dB compression point: the lesser of the cubic compression point and the IF's clipping limit.
+
+    Each limit is taken alone. Where both lie close together, the gain falls 1 dB somewhat earlier
+    than either, so the figure reads high there.
+    """
+    limits = [limit for limit in (cubic_p1db_dbm(parameters, branch), if_limit_dbm(parameters, branch)) if limit is not None]
+    if not limits:
+        raise ModelError("neither the cubic terms nor the IF clipping compress the gain up to 20 dBm")
+    return min(limits)
 
 
 # I/Q error

@@ -1,4 +1,5 @@
-"""Recorded runs outside CI: the top bench's drive level and compression, the noise cascade and the dead-core benches."""
+"""Recorded runs outside CI: the top bench's drive level and compression, the noise cascade, the dead-core benches
+and the model bench against its Python-built decks."""
 
 import argparse
 import math
@@ -17,6 +18,13 @@ LEVEL_TOLERANCE_DB = 0.1
 P1DB_LEVELS_DBM = (-65, -55, -50, -47, -44, -41, -38, -35, -32, -30)
 COMPRESSION_DB = 1.0
 NOISE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+MODEL_BASE = "3c603cf"
+MODEL_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+MODEL_TOLERANCE_DB = 0.01
+MODEL_RENAMED = {"p1db_dbm": "p1db_cubic_dbm"}
+MODEL_SHOWN = ("gain_db", "lna_gain_db", "divider_i_db", "mixer_i_gain_db", "gm_eff_i_ms", "r_if_i_ohm", "p1db_dbm")
+MODEL_LIMITS = ("if_clip_i_mv", "if_clip_q_mv", "p1db_cubic_dbm", "p1db_if_dbm", "p1db_dbm")
+MODEL_JOBS = 2
 
 
 def run(argv, cwd=ROOT):
@@ -211,12 +219,95 @@ def judge_dead(values, figure):
     return bool(currents) and not gave, line
 
 
+def model_decks(out):
+    """The model bench of MODEL_BASE against this commit's at each corner, both stopped before the top transient."""
+    shutil.rmtree(out, ignore_errors=True)
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    runs = {}
+    for name, commit in (("old", MODEL_BASE), ("new", head)):
+        copy = out / name
+        copy.mkdir(parents=True)
+        archive = subprocess.run(["git", "archive", commit], cwd=ROOT, capture_output=True, check=True).stdout
+        subprocess.run(["tar", "-x", "-C", str(copy)], input=archive, check=True)
+        without_top(copy / "bodlyn" / "model_bench.py")
+        code, text = run([sys.executable, "layout/lna_core.py", "--out", "build/gds/lna_core.gds"], cwd=copy)
+        if code:
+            raise RuntimeError(f"the layout of {commit} failed:\n{text}")
+        argv = ["signoff", "sim", "signoff/bodlyn.toml", "model", "--corner", ",".join(MODEL_CORNERS), "--out", "sim", "-j", str(MODEL_JOBS)]
+        code, text = run(argv, cwd=copy)
+        runs[name] = {corner: printed(copy / "sim" / "spec" / "model" / corner / "command.log") for corner in MODEL_CORNERS}
+        runs[name]["exit"] = (code, text)
+    lines = [f"Model bench of {MODEL_BASE} (decks built in Python) against {head} (decks in bench/), model parameters at each corner "
+             "(schematic, core extracted), run by `make model-decks`: each commit in a copy whose model bench stops before the "
+             f"top transient, then `signoff sim signoff/bodlyn.toml model --corner {','.join(MODEL_CORNERS)} -j {MODEL_JOBS}`.", "",
+             f"Every parameter line of {MODEL_BASE} is compared; its p1db_dbm holds the cubic terms only and is compared with "
+             f"p1db_cubic_dbm. Figures in dB or dBm must agree within {MODEL_TOLERANCE_DB} dB, other figures within "
+             f"{MODEL_TOLERANCE_DB} dB as a ratio.", ""]
+    passed = True
+    for corner in MODEL_CORNERS:
+        if not runs["old"][corner] or not runs["new"][corner]:
+            passed = False
+            for name in ("old", "new"):
+                code, text = runs[name]["exit"]
+                lines += [f"FAIL: {corner}: the {name} run printed no figures; signoff sim exited {code}", "", text.strip(), ""]
+            continue
+        rows, failures = compare_models(runs["old"][corner], runs["new"][corner])
+        passed &= not failures
+        worst = max(rows.values(), key=lambda row: row[2])
+        lines += [f"{corner}: {len(rows)} figures, largest difference {worst[2]:.4f} dB ({max(rows, key=lambda name: rows[name][2])})", "",
+                  "| figure | old | new | difference (dB) |", "|---|---|---|---|"]
+        lines += [f"| {name} | {rows[name][0]:.6g} | {rows[name][1]:.6g} | {rows[name][2]:.4f} |" for name in MODEL_SHOWN if name in rows]
+        lines += [""] + [f"FAIL: {corner}: {failure}" for failure in failures] + ([""] if failures else [])
+    lines += ["IF clipping limit of the new model bench:", "", "| corner | " + " | ".join(MODEL_LIMITS) + " |",
+              "|---" * (len(MODEL_LIMITS) + 1) + "|"]
+    for corner in MODEL_CORNERS:
+        found = runs["new"][corner]
+        lines.append(f"| {corner} | " + " | ".join(f"{found[name]:.2f}" if name in found else "no figure" for name in MODEL_LIMITS) + " |")
+    lines += ["", f"{'PASS' if passed else 'FAIL'}: " + ("every figure within the tolerance at every corner" if passed
+                                                         else "a figure is missing or outside the tolerance")]
+    return passed, lines
+
+
+def without_top(path):
+    """Make a copy's model bench skip its top transient, which the comparison leaves out."""
+    text, count = re.subn(r'(def transistor_gain\(.*?\):\n    """.*?"""\n)', r"\1    return math.nan\n", path.read_text(), flags=re.S)
+    if count != 1:
+        raise RuntimeError(f"{path} holds no single transistor_gain to stop")
+    path.write_text(text)
+
+
+def compare_models(old, new):
+    """({figure: (old, new, difference in dB)}, failures) over every figure that the old run printed."""
+    rows, failures = {}, []
+    for name, before in old.items():
+        if name.startswith(("i_", "trim_", "gain_transistor", "gain_error")):
+            continue
+        after = new.get(MODEL_RENAMED.get(name, name))
+        if after is None:
+            failures.append(f"{name} missing from the new run")
+            continue
+        if name.endswith(("_db", "_dbm")):
+            difference = abs(after - before)
+        elif before * after > 0:
+            difference = abs(20 * math.log10(after / before))
+        else:
+            failures.append(f"{name} changes sign or reaches zero, {before:.6g} against {after:.6g}")
+            continue
+        rows[name] = (before, after, difference)
+        if difference > MODEL_TOLERANCE_DB:
+            failures.append(f"{name} differs by {difference:.4f} dB, {before:.6g} against {after:.6g}")
+    if not rows:
+        failures.append("no figure to compare")
+    return rows, failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade"))
+    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "model_decks"))
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
-    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade}[args.record](out)
+    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
+                     "model_decks": model_decks}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

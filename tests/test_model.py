@@ -1,12 +1,17 @@
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bodlyn import model, model_bench, raw
+from bodlyn import model, model_bench, raw, typical
 from rawfile import write
 
+ROOT = Path(__file__).resolve().parent.parent
 FRF = 1575.42e6
+TLO = 1 / 1571.328e6
+MODEL_DECKS = ("model_lna.sp", "model_mixer.sp", "model_switching.sp", "model_load.sp")
 
 
 def chain_parameters(gm_q=1e-3):
@@ -123,15 +128,95 @@ def test_p1db_refers_the_gate_back_to_the_source():
     # 1 dB at the gate: 0.10428 V; pins 0.020857 V; source 0.010428 V; 50 ohm
     gate = math.sqrt((1 - 10 ** -0.05) / 10)
     expected = 10 * math.log10((gate / 5 / 2) ** 2 / (8 * 50) / 1e-3)
-    assert model.p1db_dbm(chain_parameters()) == pytest.approx(expected, abs=1e-3)
+    assert model.cubic_p1db_dbm(chain_parameters()) == pytest.approx(expected, abs=1e-3)
     assert expected == pytest.approx(-35.66, abs=0.01)
 
 
 def test_p1db_needs_compression():
     parameters = chain_parameters()
     parameters["mixer_i"]["k"] = 0.0
+    assert model.cubic_p1db_dbm(parameters) is None
     with pytest.raises(model.ModelError):
         model.p1db_dbm(parameters)
+
+
+def clipped(gate, k=-10.0):
+    """chain_parameters with the IF clipping level that the model's IF reaches at this gate amplitude."""
+    parameters = chain_parameters()
+    parameters["mixer_i"]["k"] = k
+    parameters["mixer_i"]["if_clip"] = gate * 2 / math.pi * (1 + k * gate ** 2)
+    return parameters
+
+
+def test_if_limit_binds_below_the_cubic_point():
+    # gate 0.05 V: pins 0.01 V, source 0.005 V peak, 0.005^2 / 400 ohm = 62.5 nW
+    parameters = clipped(0.05)
+    assert model.if_limit_dbm(parameters) == pytest.approx(10 * math.log10(62.5e-6), abs=1e-3)
+    assert model.if_limit_dbm(parameters) == pytest.approx(-42.04, abs=0.01)
+    assert model.cubic_p1db_dbm(parameters) == pytest.approx(-35.66, abs=0.01)
+    assert model.p1db_dbm(parameters) == pytest.approx(-42.04, abs=0.01)
+
+
+def test_cubic_point_binds_below_the_if_limit():
+    # gate 0.15 V: pins 0.03 V, source 0.015 V peak, 0.015^2 / 400 ohm = 562.5 nW
+    parameters = clipped(0.15)
+    assert model.if_limit_dbm(parameters) == pytest.approx(10 * math.log10(562.5e-6), abs=1e-3)
+    assert model.p1db_dbm(parameters) == pytest.approx(-35.66, abs=0.01)
+
+
+def test_if_limit_alone_without_a_cubic_term():
+    parameters = clipped(0.05, k=0.0)
+    assert model.cubic_p1db_dbm(parameters) is None
+    assert model.p1db_dbm(parameters) == pytest.approx(10 * math.log10(0.005 ** 2 / 400 / 1e-3), abs=1e-3)
+
+
+def test_if_limit_never_reached_past_the_cubic_peak():
+    # The cubic IF amplitude peaks at gate 1/sqrt(30) V, 0.0775 V at the IF.
+    parameters = chain_parameters()
+    parameters["mixer_i"]["if_clip"] = 0.08
+    assert model.if_limit_dbm(parameters) is None
+    assert model.p1db_dbm(parameters) == pytest.approx(-35.66, abs=0.01)
+
+
+@pytest.mark.parametrize("clip", [None, 0.0, 1e-9])
+def test_if_limit_needs_a_clipping_level_above_the_floor(clip):
+    parameters = chain_parameters()
+    if clip is not None:
+        parameters["mixer_i"]["if_clip"] = clip
+    with pytest.raises(model.ModelError):
+        model.if_limit_dbm(parameters)
+
+
+# IF clipping level
+
+def test_if_clip_of_a_hard_limiter():
+    # A hard limiter's fundamental is (2/pi)(asin r + r sqrt(1 - r^2)) of the line, r = knee / A,
+    # 1 dB under the line at A = 1.25954 times the knee.
+    currents = np.arange(1, 21) * 10e-6
+    levels = 3500 * np.minimum(currents, 100e-6)
+    assert model.if_clip_level(currents, levels) == pytest.approx(3500 * 1.25954 * 100e-6, rel=2e-3)
+    assert model.if_clip_level(currents, 2 * levels) == pytest.approx(2 * 3500 * 1.25954 * 100e-6, rel=2e-3)
+
+
+def test_if_clip_of_a_soft_curve_lies_below_the_static_one_db_point():
+    # tanh falls 1 dB under its line at x = 0.6125 when static; a sine's fundamental falls later
+    currents = np.linspace(5e-6, 300e-6, 60)
+    levels = 0.3 * np.tanh(currents / 100e-6)
+    clip = model.if_clip_level(currents, levels)
+    slope = levels[0] / currents[0]
+    assert slope * 0.6125 * 100e-6 < clip < slope * 0.8 * 100e-6
+
+
+@pytest.mark.parametrize("currents, levels", [
+    ([10e-6, 20e-6], [0.07, 0.14]),
+    ([10e-6, 30e-6, 20e-6], [0.07, 0.2, 0.14]),
+    ([10e-6, 20e-6, 30e-6], [0.07, float("nan"), 0.2]),
+    ([10e-6, 20e-6, 30e-6], [-0.07, -0.14, -0.2]),
+    ([10e-6, 20e-6, 30e-6], [0.07, 0.14, 0.21]),
+])
+def test_if_clip_refuses_a_bad_or_linear_sweep(currents, levels):
+    with pytest.raises(model.ModelError):
+        model.if_clip_level(currents, levels)
 
 
 def test_iq_imbalance_is_mean_plus_three_sigma():
@@ -175,40 +260,6 @@ def test_iq_deck_drops_its_own_cells(tmp_path):
     assert f'.include "{tmp_path / "cells.spice"}"' in deck
 
 
-# drive settings
-
-DECK = """title
-.param prf_dbm=-65
-.param vsrc_peak={sqrt(8*50*1e-3*pow(10,prf_dbm/10))}
-.param tlo={1/1571.328e6} tedge=60p
-.param fmeg=1.5meg
-"""
-
-
-def test_deck_parameters():
-    found = model_bench.deck_parameters(DECK, ["vsrc_peak", "tedge", "tlo", "fmeg"])
-    assert found["vsrc_peak"] == pytest.approx(math.sqrt(8 * 50 * 1e-3 * 10 ** -6.5))
-    assert found["tedge"] == pytest.approx(60e-12)
-    assert found["tlo"] == pytest.approx(1 / 1571.328e6)
-    assert found["fmeg"] == pytest.approx(1.5e6)
-
-
-def test_deck_parameters_override():
-    found = model_bench.deck_parameters(DECK, ["vsrc_peak"], {"prf_dbm": -45})
-    assert found["vsrc_peak"] == pytest.approx(math.sqrt(8 * 50 * 1e-3 * 10 ** -4.5))
-
-
-@pytest.mark.parametrize("text", [
-    DECK.replace("tedge=60p", "tedge={60p +* 2}"),
-    DECK.replace("tedge=60p", "tedge={edge*2}"),
-    DECK.replace("tedge=60p", "tedge={__import__('os')}"),
-    DECK.replace(".param tlo={1/1571.328e6} tedge=60p", ""),
-])
-def test_garbled_or_missing_drive_fails(text):
-    with pytest.raises(model_bench.BenchError):
-        model_bench.deck_parameters(text, ["vsrc_peak", "tedge"])
-
-
 # bench parsing
 
 LOG = """trim_ok = 1
@@ -245,7 +296,7 @@ def test_alive(capsys):
 
 
 def level_raw(path, pins, tank, cut=0):
-    time = np.arange(0, model_bench.STOP, 4e-12)
+    time = np.arange(0, 12e-9, 4e-12)
     phase = 2 * math.pi * FRF * time
     write(path, ["time", "v(rf_p)", "v(rf_n)", "v(xdut.lna_p)", "v(xdut.lna_n)"],
           [time, pins / 2 * np.sin(phase), -pins / 2 * np.sin(phase), tank / 2 * np.sin(phase + 1), -tank / 2 * np.sin(phase + 1)],
@@ -258,20 +309,84 @@ def lna_stage(plot):
 
 
 def test_sweep_reads_gain_from_each_raw(tmp_path):
-    level_raw(tmp_path / "lna_00.raw", 0.01, 0.05)
-    level_raw(tmp_path / "lna_01.raw", 0.02, 0.08)
+    level_raw(tmp_path / "lna_0.raw", 0.01, 0.05)
+    level_raw(tmp_path / "lna_1.raw", 0.02, 0.08)
     pins, gains = model_bench.sweep(tmp_path, "lna", 2, lna_stage)
     assert pins == pytest.approx([0.01, 0.02], rel=1e-3)
     assert gains == pytest.approx([5, 4], rel=1e-3)
 
 
 def test_sweep_fails_on_a_missing_or_cut_raw(tmp_path):
-    level_raw(tmp_path / "lna_00.raw", 0.01, 0.05)
+    level_raw(tmp_path / "lna_0.raw", 0.01, 0.05)
     with pytest.raises(raw.RawError):
         model_bench.sweep(tmp_path, "lna", 2, lna_stage)
-    level_raw(tmp_path / "lna_01.raw", 0.02, 0.08, cut=100)
+    level_raw(tmp_path / "lna_1.raw", 0.02, 0.08, cut=100)
     with pytest.raises(raw.RawError):
         model_bench.sweep(tmp_path, "lna", 2, lna_stage)
+
+
+# drive and run counts from the logs
+
+DRIVE_LOG = """prf_dbm = -6.500000000000e+01
+vsrc_peak = 3.556558820078e-04
+frf = 1.575420000000e+09
+tlo = 6.364043662431e-10
+tedge = 6.000000000000e-11
+lna_runs = 9
+"""
+
+
+def test_common_drive_reads_every_setting():
+    drive = model_bench.common_drive({"lna": DRIVE_LOG, "load": DRIVE_LOG})
+    assert drive == {"prf_dbm": -65, "vsrc_peak": pytest.approx(3.556558820078e-4, rel=1e-12), "frf": 1575.42e6,
+                     "tlo": pytest.approx(TLO, rel=1e-12), "tedge": pytest.approx(60e-12, rel=1e-12)}
+
+
+@pytest.mark.parametrize("other", [
+    DRIVE_LOG.replace("prf_dbm = -6.500000000000e+01", "prf_dbm = -7.100000000000e+01"),
+    DRIVE_LOG.replace("tedge = 6.000000000000e-11", "tedge = 8.000000000000e-11"),
+    DRIVE_LOG.replace("tedge = 6.000000000000e-11", ""),
+    DRIVE_LOG.replace("tedge = 6.000000000000e-11", "tedge = 6.0e-11.5"),
+])
+def test_common_drive_fails_on_a_disagreeing_missing_or_garbled_run(other):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.common_drive({"lna": DRIVE_LOG, "load": other})
+
+
+def test_run_count():
+    assert model_bench.run_count(DRIVE_LOG, "lna", 3) == 9
+    for log in ("", DRIVE_LOG.replace("lna_runs = 9", "lna_runs = 2"), DRIVE_LOG.replace("lna_runs = 9", "lna_runs = 4.5")):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.run_count(log, "lna", 3)
+
+
+STANDIN = ROOT / "tests" / "cases" / "drive_standin.sp"
+
+
+def run_drive_standin(tmp_path, extra=""):
+    text = STANDIN.read_text().replace("../../bench/", f"{ROOT}/bench/").replace(".control\n", f"{extra}.control\n")
+    (tmp_path / "standin.sp").write_text(text)
+    print(f"running the drive stand-in {extra.strip() or 'as written'}")
+    done = subprocess.run(["ngspice", "-b", "standin.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    return log
+
+
+def test_drive_probes_print_the_drive_file(tmp_path):
+    log = run_drive_standin(tmp_path)
+    drive = model_bench.common_drive({"standin": log})
+    assert drive["prf_dbm"] == -65 and drive["frf"] == 1575.42e6
+    assert drive["vsrc_peak"] == pytest.approx(math.sqrt(8 * 50 * 1e-3 * 10 ** -6.5), rel=1e-9)
+    assert drive["tlo"] == pytest.approx(TLO, rel=1e-9)
+    assert drive["tedge"] == pytest.approx(60e-12, rel=1e-9)
+    assert model_bench.alive(log, "standin")
+
+
+def test_drive_probes_follow_a_later_parameter(tmp_path):
+    drive = model_bench.common_drive({"standin": run_drive_standin(tmp_path, ".param prf_dbm=-71\n")})
+    assert drive["prf_dbm"] == -71
+    assert drive["vsrc_peak"] == pytest.approx(math.sqrt(8 * 50 * 1e-3 * 10 ** -7.1), rel=1e-9)
 
 
 # deck text
@@ -283,71 +398,118 @@ def test_macro_inlines_levels_and_drops_leaf_cells():
     assert ".subckt mixer " not in text and ".subckt lna_core " not in text
 
 
-def test_top_deck_keeps_no_relative_include(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ("top.sp",) + MODEL_DECKS)
+def test_bench_deck_keeps_no_relative_include(tmp_path, monkeypatch, name):
     monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/cells.spice")
-    text = model_bench.top_run(tmp_path, model_bench.top_deck())
+    text = model_bench.bench_deck(tmp_path, name)
     includes = [line.split()[1].strip('"') for line in text.splitlines() if line.lower().startswith(".include")]
     assert "/header.spice" in includes and "/cells.spice" in includes
     assert all(name.startswith("/") for name in includes)
     assert not any(name.endswith("bodlyn.spice") for name in includes)
+    assert any(name.endswith("/bench/drive.spice") for name in includes)
 
 
 def test_decks_need_the_corner(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(model_bench.BenchError):
-        model_bench.lna_run(tmp_path, model_bench.top_deck(), FRF)
+        model_bench.bench_deck(tmp_path, "model_lna.sp")
+
+
+def deck_lines(name, prefix):
+    return [line for line in (ROOT / "bench" / name).read_text().splitlines() if line.lower().startswith(prefix)]
+
+
+@pytest.mark.parametrize("name", ("model_switching.sp", "model_load.sp"))
+def test_running_lo_is_the_top_bench_lo(name):
+    lines = deck_lines(name, ("vlo", "rlo"))
+    assert len(lines) == 8 and lines == deck_lines("top.sp", ("vlo", "rlo"))
+
+
+@pytest.mark.parametrize("name", MODEL_DECKS)
+def test_model_decks_trim_and_guard(name):
+    text = (ROOT / "bench" / name).read_text()
+    for fragment in ("../ip/bodlyn.spice", "network.spice", "trim_pins.spice", "drive.spice", "drive_probes.spice",
+                     "trim_control.spice", "model_control.spice"):
+        assert f".include {fragment}\n" in text
+    assert text.index(".include trim_control.spice") < text.index(".include model_control.spice") < text.index("if alive = 1")
+
+
+def test_alive_guard_of_the_decks_is_half_typical():
+    text = (ROOT / "bench" / "model_control.spice").read_text()
+    for name, value in typical.CURRENTS_MA.items():
+        assert f"({name} ge {value / 2:g})" in text
 
 
 def switching_raws(folder, commuted, gate, theta=0.7, cut=0):
-    tlo = 1 / 1571.328e6
-    time = np.arange(0, model_bench.SWITCHING_STOP, 4e-12)
+    time = np.arange(0, 10e-9, 4e-12)
     for index, phase in enumerate(model_bench.RF_PHASES):
-        current = commuted * gate * math.cos(math.radians(phase) + theta) + 20e-6 * np.sin(4 * math.pi * time / tlo)
-        drive = gate / 2 * np.sin(2 * math.pi * time / tlo + math.radians(phase))
+        current = commuted * gate * math.cos(math.radians(phase) + theta) + 20e-6 * np.sin(4 * math.pi * time / TLO)
+        drive = gate / 2 * np.sin(2 * math.pi * time / TLO + math.radians(phase))
         names = ["time", "v(xdut.xmix_i.gate_p)", "v(xdut.xmix_i.gate_n)", "i(vsip)", "i(vsin)"]
-        write(folder / f"switching_{index:02d}.raw", names, [time, drive, -drive, current / 2 + 51e-6, -current / 2 + 51e-6],
+        write(folder / f"switching_{index}.raw", names, [time, drive, -drive, current / 2 + 51e-6, -current / 2 + 51e-6],
               cut=cut if index == 3 else 0)
 
 
 def test_commuted_transconductance(tmp_path):
     switching_raws(tmp_path, 1.8e-3, 0.004)
-    assert model_bench.commuted(tmp_path, "i", 1 / 1571.328e6) == pytest.approx(1.8e-3, rel=1e-3)
+    assert model_bench.commuted(tmp_path, "i", TLO) == pytest.approx(1.8e-3, rel=1e-3)
 
 
 def test_commuted_fails_on_a_cut_raw(tmp_path):
     switching_raws(tmp_path, 1.8e-3, 0.004, cut=64)
     with pytest.raises(raw.RawError):
-        model_bench.commuted(tmp_path, "i", 1 / 1571.328e6)
+        model_bench.commuted(tmp_path, "i", TLO)
 
 
-def test_lo_drive_is_read_from_the_top_bench():
-    lines = model_bench.lo_drive(model_bench.top_deck())
-    assert len(lines) == 8 and any("pulse" in line for line in lines)
-    with pytest.raises(model_bench.BenchError):
-        model_bench.lo_drive("title\nvloip lo_ip_s 0 1.2\n")
-
-
-def load_raws(folder, resistance, offset=0.004, cut=0):
-    tlo = 1 / 1571.328e6
-    time = np.arange(0, model_bench.LOAD_STOP, 8e-12)
-    for index, current in enumerate(model_bench.LOAD_CURRENTS):
-        level = 2 * current * resistance + offset
-        ripple = 0.01 * np.sin(4 * math.pi * time / tlo)
-        names = ["time", "v(if_ip)", "v(if_in)"]
-        write(folder / f"load_{index:02d}.raw", names, [time, 0.97 + level / 2 + ripple, 0.97 - level / 2 + ripple],
-              cut=cut if index == 1 else 0)
+def dc_raws(folder, prefix, currents, level, stop=60e-9, cut=0):
+    """Raw files of DC runs: IF pins around 0.97 V with LO ripple, the injected current on its probe."""
+    time = np.arange(0, stop, 8e-12)
+    ripple = 0.01 * np.sin(4 * math.pi * time / TLO)
+    for index, current in enumerate(currents):
+        names = ["time", "v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "v(if_dc_probe)"]
+        difference = level(current)
+        write(folder / f"{prefix}_{index}.raw", names,
+              [time, 0.97 + difference / 2 + ripple, 0.97 - difference / 2 + ripple, 0.9 + ripple, 0.9 + ripple,
+               np.full_like(time, current)], cut=cut if index == 1 else 0)
 
 
 def test_switched_resistance_cancels_the_offset(tmp_path):
-    load_raws(tmp_path, 3500)
-    assert model_bench.switched_resistance(tmp_path, "i", 1 / 1571.328e6) == pytest.approx(3500, rel=1e-6)
+    dc_raws(tmp_path, "load", (10e-6, -10e-6), lambda current: 2 * 3500 * current + 0.0004)
+    assert model_bench.switched_resistance(tmp_path, "i", TLO) == pytest.approx(3500, rel=1e-6)
 
 
-def test_switched_resistance_fails_on_a_cut_raw(tmp_path):
-    load_raws(tmp_path, 3500, cut=200)
+def test_switched_resistance_fails_on_an_offset_or_a_cut_raw(tmp_path):
+    dc_raws(tmp_path, "load", (10e-6, -10e-6), lambda current: 2 * 3500 * current + 0.004)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.switched_resistance(tmp_path, "i", TLO)
+    dc_raws(tmp_path, "load", (10e-6, -10e-6), lambda current: 2 * 3500 * current, cut=200)
     with pytest.raises(raw.RawError):
-        model_bench.switched_resistance(tmp_path, "i", 1 / 1571.328e6)
+        model_bench.switched_resistance(tmp_path, "i", TLO)
+
+
+def test_switched_resistance_needs_both_senses(tmp_path):
+    dc_raws(tmp_path, "load", (10e-6, 10e-6), lambda current: 2 * 3500 * current)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.switched_resistance(tmp_path, "i", TLO)
+
+
+def test_dc_levels_read_the_clipping_sweep(tmp_path):
+    currents = (10e-6, 50e-6, 90e-6)
+    dc_raws(tmp_path, "clip", currents, lambda current: 0.3 * math.tanh(current / 50e-6), stop=30e-9)
+    found, levels = model_bench.dc_levels(tmp_path, "clip", 3, model_bench.CLIP_SETTLE, TLO)
+    assert found == pytest.approx(currents, rel=1e-12)
+    assert levels["i"] == pytest.approx([0.3 * math.tanh(current / 50e-6) for current in currents], rel=1e-6)
+    assert levels["q"] == pytest.approx([0, 0, 0], abs=1e-9)
+
+
+def test_dc_levels_fail_on_a_short_or_missing_run(tmp_path):
+    dc_raws(tmp_path, "clip", (10e-6, 50e-6), lambda current: 7000 * current, stop=15e-9)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.dc_levels(tmp_path, "clip", 2, model_bench.CLIP_SETTLE, TLO)
+    dc_raws(tmp_path, "clip", (10e-6, 50e-6), lambda current: 7000 * current, stop=30e-9)
+    with pytest.raises(raw.RawError):
+        model_bench.dc_levels(tmp_path, "clip", 3, model_bench.CLIP_SETTLE, TLO)
 
 
 def test_overrides_pass_only_deck_parameters():
@@ -358,13 +520,14 @@ def test_overrides_pass_only_deck_parameters():
         model_bench.overrides({"SIGNOFF_PRF_DBM": "-71 dc 0"})
 
 
-def test_overrides_come_after_the_deck_parameters(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name", ("top.sp",) + MODEL_DECKS)
+def test_overrides_come_after_the_deck_parameters(tmp_path, monkeypatch, name):
     monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/cells.spice")
     monkeypatch.setenv("SIGNOFF_TRIM_TARGET_MA", "4.5")
-    for text in (model_bench.top_run(tmp_path, model_bench.top_deck()), model_bench.lna_run(tmp_path, model_bench.top_deck(), FRF)):
-        lines = [line.strip().lower() for line in text.splitlines()]
-        override = lines.index(".param trim_target_ma=4.5")
-        pins = next(index for index, line in enumerate(lines) if line.endswith('trim_pins.spice"'))
-        drive = max(index for index, line in enumerate(lines) if line.startswith((".param prf_dbm", ".param tlo")))
-        assert pins < override and drive < override < lines.index(".control")
+    lines = [line.strip().lower() for line in model_bench.bench_deck(tmp_path, name).splitlines()]
+    override = lines.index(".param trim_target_ma=4.5")
+    control = lines.index(".control")
+    included = [index for index, line in enumerate(lines) if line.endswith(('trim_pins.spice"', 'drive.spice"'))]
+    parameters = [index for index, line in enumerate(lines) if line.startswith(".param") and index != override]
+    assert len(included) == 2 and max(included + parameters) < override < control

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from bodlyn import records
@@ -105,3 +107,46 @@ def test_cascade_row_of_a_corner():
 def test_cascade_row_with_a_missing_figure_fails(lna, mixer):
     with pytest.raises(KeyError):
         records.cascade_row(lna, mixer)
+
+
+# model bench against its Python-built decks
+
+OLD_MODEL = {"gain_db": 30.2197, "r_if_i_ohm": 3524.66, "mixer_i_k_per_v2": -23.4447, "p1db_dbm": -41.5599, "i_lna_ma": 3.03}
+
+
+def test_models_that_agree_pass():
+    new = {"gain_db": 30.2247, "r_if_i_ohm": 3524.66 * 10 ** (0.009 / 20), "mixer_i_k_per_v2": -23.4447,
+           "p1db_cubic_dbm": -41.5599, "p1db_dbm": -43.0}
+    rows, failures = records.compare_models(OLD_MODEL, new)
+    assert not failures
+    assert rows["gain_db"][2] == pytest.approx(0.005, abs=1e-9)
+    assert rows["r_if_i_ohm"][2] == pytest.approx(0.009, abs=1e-9)
+    assert rows["p1db_dbm"][1] == -41.5599 and "i_lna_ma" not in rows
+
+
+@pytest.mark.parametrize("name, value", [("gain_db", 30.2317), ("gain_db", 30.2077), ("r_if_i_ohm", 3524.66 * 1.002),
+                                         ("r_if_i_ohm", 3524.66 / 1.002), ("mixer_i_k_per_v2", 23.4447),
+                                         ("p1db_cubic_dbm", -41.58)])
+def test_model_figure_off_by_more_than_the_tolerance_fails(name, value):
+    new = {"gain_db": 30.2197, "r_if_i_ohm": 3524.66, "mixer_i_k_per_v2": -23.4447, "p1db_cubic_dbm": -41.5599}
+    new[name] = value
+    _, failures = records.compare_models(OLD_MODEL, new)
+    assert len(failures) == 1
+
+
+def test_model_figure_missing_from_the_new_run_fails():
+    _, failures = records.compare_models(OLD_MODEL, {"gain_db": 30.2197, "r_if_i_ohm": 3524.66, "mixer_i_k_per_v2": -23.4447})
+    assert failures == ["p1db_dbm missing from the new run"]
+    assert records.compare_models({}, {"gain_db": 30.0})[1] == ["no figure to compare"]
+
+
+def test_without_top_stops_the_bench_once(tmp_path):
+    path = tmp_path / "model_bench.py"
+    path.write_text('import math\n\n\ndef transistor_gain(folder):\n    """Top run."""\n    raise RuntimeError\n')
+    records.without_top(path)
+    namespace = {}
+    exec(path.read_text(), namespace)
+    assert math.isnan(namespace["transistor_gain"]("folder"))
+    path.write_text("def other():\n    pass\n")
+    with pytest.raises(RuntimeError):
+        records.without_top(path)
