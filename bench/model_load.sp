@@ -6,7 +6,7 @@ Bodlyn model block run: IF load and its clipping with the LO running
 .include drive.spice
 .include drive_probes.spice
 
-.param if_dc=0
+.param if_dc=0 clip_step=0
 
 * supplies
 vlna vdd_lna 0 {vsup}
@@ -28,19 +28,28 @@ rloin lo_in_s lo_in 50
 rloqp lo_qp_s lo_qp 50
 rloqn lo_qn_s lo_qn 50
 
-* IF loads with opposite DC currents injected
+* injected current, one level or eight 40 ns steps into clipping
+.subckt steps from to
+isteps from to pwl(0 {if_dc} 40n {if_dc}
++ 40.1n {if_dc+clip_step} 80n {if_dc+clip_step} 80.1n {if_dc+2*clip_step} 120n {if_dc+2*clip_step}
++ 120.1n {if_dc+3*clip_step} 160n {if_dc+3*clip_step} 160.1n {if_dc+4*clip_step} 200n {if_dc+4*clip_step}
++ 200.1n {if_dc+5*clip_step} 240n {if_dc+5*clip_step} 240.1n {if_dc+6*clip_step} 280n {if_dc+6*clip_step}
++ 280.1n {if_dc+7*clip_step} 320n {if_dc+7*clip_step})
+.ends steps
+
+* IF loads with the current injected in opposite senses
 cifip if_ip 0 2p
 cifin if_in 0 2p
 cifqp if_qp 0 2p
 cifqn if_qn 0 2p
-iifip 0 if_ip dc {if_dc}
-iifin if_in 0 dc {if_dc}
-iifqp 0 if_qp dc {if_dc}
-iifqn if_qn 0 dc {if_dc}
+xifip 0 if_ip steps
+xifin if_in 0 steps
+xifqp 0 if_qp steps
+xifqn if_qn 0 steps
 
-* injected current, written beside the IF in every raw file
-vdc_probe if_dc_probe 0 {if_dc}
-rdc_probe if_dc_probe 0 1meg
+* the same current into 1 ohm, written beside the IF in every raw file
+xprobe 0 if_dc_probe steps
+rdc_probe if_dc_probe 0 1
 
 xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 + vdd_lna vdd_mix vdd_bias 0 bodlyn
@@ -67,17 +76,13 @@ if alive = 1
   echo "load_runs = $count"
 
   * step the current up into clipping
-  * The quad is symmetric, so one sense suffices; 30 ns runs settle within 0.5 % of 60 ns ones.
-  set count = 0
-  foreach current 10e-6 30e-6 50e-6 70e-6 90e-6 110e-6 130e-6 150e-6 175e-6 200e-6
-    alterparam if_dc = $current
-    reset
-    tran 16p 30n 0 16p
-    write clip_{$count}.raw v(if_ip) v(if_in) v(if_qp) v(if_qn) v(if_dc_probe)
-    let next = $count + 1
-    set count = "$&next"
-  end
-  echo "clip_runs = $count"
+  * One run holds every step, because an operating point deep in clipping can fail to converge.
+  * The quad is symmetric, so one sense suffices.
+  alterparam if_dc = 10e-6
+  alterparam clip_step = 30e-6
+  reset
+  tran 16p 320n 0 16p
+  write clip.raw v(if_ip) v(if_in) v(if_qp) v(if_qn) v(if_dc_probe)
 end
 .endc
 .end

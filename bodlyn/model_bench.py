@@ -21,7 +21,7 @@ RF_PERIODS = 12
 SWITCHING_SETTLE = 4e-9
 LO_PERIODS = 8
 LOAD_SETTLE = 48e-9
-CLIP_SETTLE = 20e-9
+CLIP_SETTLE = 30e-9
 BRANCHES = ("i", "q")
 IQ_SEEDS = tuple(range(1, 31))
 MISMATCH_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
@@ -259,20 +259,29 @@ def switched_ratios(folder, tlo):
     return ratios
 
 
-def dc_levels(folder, prefix, count, settle, tlo):
-    """(injected currents, {branch: differential IF}) of the DC runs, each the mean over the last LO periods."""
+def plateaus(path, tlo, settle):
+    """(injected currents, {branch: differential IF}) at each level of the current probe in one raw file.
+
+    Every level must hold for `settle` and LO_PERIODS LO periods after it; the IF is its mean over those periods.
+    """
+    plot = raw.last_plot(path, "transient")
+    time = plot["time"].real
+    probe = plot["v(if_dc_probe)"].real
+    steady = np.abs(np.diff(probe)) <= 1e-9 * max(np.abs(probe).max(), 1e-15)
+    edges = np.flatnonzero(np.diff(np.concatenate(([0], steady.astype(int), [0]))))
     currents, levels = [], {branch: [] for branch in BRANCHES}
-    for index in range(count):
-        plot = raw.last_plot(folder / f"{prefix}_{index}.raw", "transient")
-        time = plot["time"].real
-        start = time[-1] - LO_PERIODS * tlo
-        if start < settle:
-            raise BenchError(f"{prefix}_{index}.raw ends at {time[-1]:.3g} s, too short to settle and hold {LO_PERIODS} LO periods")
-        grid = np.linspace(start, time[-1], LO_PERIODS * 64, endpoint=False)
-        currents.append(float(plot["v(if_dc_probe)"].real[-1]))
+    for first, last in zip(edges[::2], edges[1::2]):
+        start, stop = time[first], time[last]
+        if stop - start < settle + LO_PERIODS * tlo:
+            raise BenchError(f"{Path(path).name} holds {probe[last] * 1e6:.4g} uA for {(stop - start) * 1e9:.3g} ns, "
+                             f"too short to settle and hold {LO_PERIODS} LO periods")
+        grid = np.linspace(stop - LO_PERIODS * tlo, stop, LO_PERIODS * 64, endpoint=False)
+        currents.append(float(probe[last]))
         for branch in BRANCHES:
             difference = (plot[f"v(if_{branch}p)"] - plot[f"v(if_{branch}n)"]).real
             levels[branch].append(float(np.interp(grid, time, difference).mean()))
+    if not currents:
+        raise BenchError(f"{Path(path).name} holds no steady current")
     return np.array(currents), {branch: np.array(values) for branch, values in levels.items()}
 
 
@@ -282,16 +291,18 @@ ODD_TOLERANCE = 0.01
 def switched_resistance(folder, branch, tlo):
     """Each IF output's resistance with the LO running, from the DC currents injected in opposite senses.
 
-    The clipping sweep injects one sense only, so an IF offset over 1 % of the swing raises BenchError.
+    The clipping run injects one sense only, so an IF offset over 1 % of the swing raises BenchError.
     """
-    currents, levels = dc_levels(folder, "load", 2, LOAD_SETTLE, tlo)
-    high, low = levels[branch]
-    if not currents[0] > 0 > currents[1]:
-        raise BenchError(f"the load runs inject {currents[0]:.3g} and {currents[1]:.3g} A, not a positive then a negative current")
+    runs = [plateaus(folder / f"load_{index}.raw", tlo, LOAD_SETTLE) for index in range(2)]
+    if any(len(currents) != 1 for currents, _ in runs):
+        raise BenchError("a load run holds more than one level of current")
+    (high_current, high), (low_current, low) = [(currents[0], levels[branch][0]) for currents, levels in runs]
+    if not high_current > 0 > low_current:
+        raise BenchError(f"the load runs inject {high_current:.3g} and {low_current:.3g} A, not a positive then a negative current")
     if abs(high + low) > ODD_TOLERANCE * abs(high - low):
         raise BenchError(f"the {branch} IF sits {(high + low) / 2 * 1e3:.3g} mV off centre against a swing of "
                          f"{(high - low) / 2 * 1e3:.3g} mV, so one sense of current cannot give its clipping")
-    return (high - low) / 2 / (currents[0] - currents[1])
+    return (high - low) / 2 / (high_current - low_current)
 
 
 def collect(folder, logs):
@@ -320,8 +331,8 @@ def collect(folder, logs):
                 "sweep_pins_v": pins.tolist(), "sweep_gain": lna_gains.tolist()},
     }
 
-    # IF clipping from the one-sense current sweep
-    clip_currents, clip_levels = dc_levels(folder, "clip", run_count(logs["load"], "clip", 3), CLIP_SETTLE, tlo)
+    # IF clipping from the one-sense current steps
+    clip_currents, clip_levels = plateaus(folder / "clip.raw", tlo, CLIP_SETTLE)
 
     # each mixer from its held AC, its level sweep, the switching runs and the load runs
     held = phasors(mixer_log, [f"gm_{branch}" for branch in BRANCHES])

@@ -462,54 +462,65 @@ def test_commuted_fails_on_a_cut_raw(tmp_path):
         model_bench.commuted(tmp_path, "i", TLO)
 
 
-def dc_raws(folder, prefix, currents, level, stop=60e-9, cut=0):
-    """Raw files of DC runs: IF pins around 0.97 V with LO ripple, the injected current on its probe."""
+def dc_raw(path, steps, level, stop=60e-9, cut=0):
+    """A DC run: the probe's current in steps of (start time, current), IF pins around 0.97 V with LO ripple."""
     time = np.arange(0, stop, 8e-12)
     ripple = 0.01 * np.sin(4 * math.pi * time / TLO)
+    current = np.zeros_like(time)
+    for start, value in steps:
+        current[time >= start] = value
+    difference = np.vectorize(level)(current)
+    names = ["time", "v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "v(if_dc_probe)"]
+    write(path, names, [time, 0.97 + difference / 2 + ripple, 0.97 - difference / 2 + ripple, 0.9 + ripple, 0.9 + ripple, current],
+          cut=cut)
+
+
+def load_raws(folder, level, currents=(10e-6, -10e-6), cut=0):
     for index, current in enumerate(currents):
-        names = ["time", "v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "v(if_dc_probe)"]
-        difference = level(current)
-        write(folder / f"{prefix}_{index}.raw", names,
-              [time, 0.97 + difference / 2 + ripple, 0.97 - difference / 2 + ripple, 0.9 + ripple, 0.9 + ripple,
-               np.full_like(time, current)], cut=cut if index == 1 else 0)
+        dc_raw(folder / f"load_{index}.raw", [(0, current)], level, cut=cut if index == 1 else 0)
 
 
 def test_switched_resistance_cancels_the_offset(tmp_path):
-    dc_raws(tmp_path, "load", (10e-6, -10e-6), lambda current: 2 * 3500 * current + 0.0004)
+    load_raws(tmp_path, lambda current: 2 * 3500 * current + 0.0004)
     assert model_bench.switched_resistance(tmp_path, "i", TLO) == pytest.approx(3500, rel=1e-6)
 
 
 def test_switched_resistance_fails_on_an_offset_or_a_cut_raw(tmp_path):
-    dc_raws(tmp_path, "load", (10e-6, -10e-6), lambda current: 2 * 3500 * current + 0.004)
+    load_raws(tmp_path, lambda current: 2 * 3500 * current + 0.004)
     with pytest.raises(model_bench.BenchError):
         model_bench.switched_resistance(tmp_path, "i", TLO)
-    dc_raws(tmp_path, "load", (10e-6, -10e-6), lambda current: 2 * 3500 * current, cut=200)
+    load_raws(tmp_path, lambda current: 2 * 3500 * current, cut=200)
     with pytest.raises(raw.RawError):
         model_bench.switched_resistance(tmp_path, "i", TLO)
 
 
-def test_switched_resistance_needs_both_senses(tmp_path):
-    dc_raws(tmp_path, "load", (10e-6, 10e-6), lambda current: 2 * 3500 * current)
+@pytest.mark.parametrize("currents", [(10e-6, 10e-6), (-10e-6, 10e-6)])
+def test_switched_resistance_needs_a_positive_then_a_negative_current(tmp_path, currents):
+    load_raws(tmp_path, lambda current: 2 * 3500 * current, currents)
     with pytest.raises(model_bench.BenchError):
         model_bench.switched_resistance(tmp_path, "i", TLO)
 
 
-def test_dc_levels_read_the_clipping_sweep(tmp_path):
-    currents = (10e-6, 50e-6, 90e-6)
-    dc_raws(tmp_path, "clip", currents, lambda current: 0.3 * math.tanh(current / 50e-6), stop=30e-9)
-    found, levels = model_bench.dc_levels(tmp_path, "clip", 3, model_bench.CLIP_SETTLE, TLO)
-    assert found == pytest.approx(currents, rel=1e-12)
-    assert levels["i"] == pytest.approx([0.3 * math.tanh(current / 50e-6) for current in currents], rel=1e-6)
+def clip_level(current):
+    return 0.3 * math.tanh(current / 50e-6)
+
+
+def test_plateaus_read_each_step(tmp_path):
+    steps = [(0, 10e-6), (40.1e-9, 40e-6), (80.1e-9, 70e-6)]
+    dc_raw(tmp_path / "clip.raw", steps, clip_level, stop=120e-9)
+    currents, levels = model_bench.plateaus(tmp_path / "clip.raw", TLO, model_bench.CLIP_SETTLE)
+    assert currents == pytest.approx([10e-6, 40e-6, 70e-6], rel=1e-12)
+    assert levels["i"] == pytest.approx([clip_level(current) for _, current in steps], rel=1e-6)
     assert levels["q"] == pytest.approx([0, 0, 0], abs=1e-9)
 
 
-def test_dc_levels_fail_on_a_short_or_missing_run(tmp_path):
-    dc_raws(tmp_path, "clip", (10e-6, 50e-6), lambda current: 7000 * current, stop=15e-9)
+def test_plateaus_fail_on_a_short_step_or_a_cut_raw(tmp_path):
+    dc_raw(tmp_path / "clip.raw", [(0, 10e-6), (40.1e-9, 40e-6), (60e-9, 70e-6)], clip_level, stop=100e-9)
     with pytest.raises(model_bench.BenchError):
-        model_bench.dc_levels(tmp_path, "clip", 2, model_bench.CLIP_SETTLE, TLO)
-    dc_raws(tmp_path, "clip", (10e-6, 50e-6), lambda current: 7000 * current, stop=30e-9)
+        model_bench.plateaus(tmp_path / "clip.raw", TLO, model_bench.CLIP_SETTLE)
+    dc_raw(tmp_path / "clip.raw", [(0, 10e-6), (40.1e-9, 40e-6)], clip_level, stop=80e-9, cut=300)
     with pytest.raises(raw.RawError):
-        model_bench.dc_levels(tmp_path, "clip", 3, model_bench.CLIP_SETTLE, TLO)
+        model_bench.plateaus(tmp_path / "clip.raw", TLO, model_bench.CLIP_SETTLE)
 
 
 def test_overrides_pass_only_deck_parameters():
