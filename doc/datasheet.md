@@ -216,6 +216,23 @@ above the transistors' at tt. Its compression is the third-order term of the
 LNA and of the mixer with its switches held, each fitted from a block sweep,
 so whatever compresses only with the LO running is not in it.
 
+The model also takes the IF's own clipping from its load deck. Opposite DC
+currents are stepped into the IF pins with the LO running, and the clipping
+level is the R_IF line's amplitude where the fundamental of a sine on that
+static curve falls 1 dB under the line. The model's P1dB is the lesser of its
+cubic point and the input level at which its own IF reaches that level. The
+model's IF peaks at 0.45 to 0.55 V differential before the cubic term folds
+it, under the clipping level at every corner, so the cubic point sets the
+model's P1dB everywhere (model, run by `make model-decks`,
+doc/records/model_decks.txt).
+
+| corner | IF clipping level, I (mV peak differential) | cubic point (dBm) | IF limit (dBm) | model P1dB (dBm) |
+|---|---|---|---|---|
+| tt | 936 | -41.56 | not reached | -41.56 |
+| ss_cold | 1177 | -39.84 | not reached | -39.84 |
+| ss_hot | 1009 | -40.95 | not reached | -40.95 |
+| ff_hot | 669 | -41.06 | not reached | -41.06 |
+
 ## Python model
 
 bodlyn/model.py models the chain one stage at a time: the LNA's voltage gain
@@ -226,9 +243,14 @@ compression and the I/Q error. The model bench (`make model`, or `signoff
 sim signoff/bodlyn.toml model --corner CORNER`) trims the part, takes every
 parameter from block runs at that corner, writes them to parameters.json in
 its run folder and then runs the top transient at the same drive for the
-transistor side. Its block runs are the LNA alone, one mixer with the LO
-held, the switching quad with the LO running, the IF load with the LO
-running, and the iq bench over the same 30 fixed mismatch seeds.
+transistor side. Its block runs are plain decks in bench/ on the drive of
+bench/drive.spice, which the top bench shares: the LNA alone
+(model_lna.sp), one mixer with the LO held (model_mixer.sp), the switching
+quad with the LO running (model_switching.sp), the IF load and its clipping
+with the LO running (model_load.sp), and the iq bench over the same 30 fixed
+mismatch seeds. Each deck trims the part in the deck, prints the drive it ran
+at and measures nothing from a part that the trim refused or whose blocks
+draw under half their typical current.
 
 At tt the stages are an LNA gain of 14.55 dB from the pins to the tank, a Cc divider of -0.51 dB (1058 fF onto 63 fF of gate), and a mixer gain of 16.17 dB on I (2.90 mS effective transconductance into 3525 ohm a side, -0.15 dB of IF pole, +0.06 dB LO-edge term), 16.19 dB on Q.
 

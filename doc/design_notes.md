@@ -167,6 +167,41 @@ cause and the fix. Figures are from schematic runs at the corner named.
 - **Static LO sweep failed at ss_cold.** The sweep near the crossing stopped
   with "timestep too small", and the bench exited non-zero. The sweep was
   removed with the change above.
+- **Block runs were decks written by Python.** The model bench built its block
+  decks as strings and read the drive by evaluating the top bench's .param
+  expressions with its own evaluator, so a drive written in a form that the
+  evaluator did not know would have stopped the bench. The block runs are now
+  plain decks (bench/model_lna.sp, model_mixer.sp, model_switching.sp,
+  model_load.sp). They include bench/drive.spice, as the top bench does, and
+  print the drive from probe sources after the operating point. The switching
+  and load decks carry their own copy of the top bench's LO lines, and a unit
+  test holds the two copies equal. `make model-decks` compares the bench with
+  the one it replaced at the four corners (doc/records/model_decks.txt).
+- **IF clipping runs did not converge at ss_cold.** With one run for each
+  injected current the operating point failed at 90 uA ("timestep too small"
+  at the mixer's gate bias). Driving the pins from one probe through
+  controlled sources then failed at -10 uA. The clipping steps now run as one
+  transient from the operating point at 10 uA, with plain current sources that
+  step in 30 uA steps every 40 ns.
+- **Model P1dB 1.7 dB above the transistors.** The model's compression holds
+  only the third-order terms of the LNA and of the transconductor, read with
+  the IF at AC ground, so it cannot see the IF clip. The load deck now steps
+  opposite DC currents into the IF pins with the LO running. The clipping level
+  is taken where the fundamental of a sine drawn through that static curve
+  falls 1 dB under the R_IF line, and is given as the line's amplitude there.
+  This is a compression, the figure P1dB is defined by. The 0.15 V switch
+  headroom line was not used, because it marks the edge of saturation and not
+  a loss of gain. At ss_cold the static IF is still within 0.1 dB of its line
+  at 0.56 V differential. The later steps settle about 0.1 dB short of the
+  line, which puts the clipping level slightly low. At tt, steps of 20 uA in
+  separate runs gave 869 mV, so the level holds to about 10 %.
+  The clipping level of the I output came out at 936 mV at tt, 1177 mV at
+  ss_cold, 1009 mV at ss_hot and 669 mV at ff_hot (doc/records/model_decks.txt),
+  while the model's own IF
+  peaks at 0.45 to 0.55 V before the transconductor's cubic term folds it. The
+  IF limit therefore binds at no corner, the model's P1dB is unchanged, and
+  the 1.7 dB gap to the transistors at tt has another cause that the model
+  does not yet hold. The model prints both limits and takes the lesser.
 - **Deck parameters from `--at` were lost.** bench/trim_pins.spice redefined
   trim_target_ma after the header's value. The model bench now writes the
   sign-off tool's parameters after every other .param line.
