@@ -186,22 +186,22 @@ cause and the fix. Figures are from schematic runs at the corner named.
 - **Model P1dB 1.7 dB above the transistors.** The model's compression holds
   only the third-order terms of the LNA and of the transconductor, read with
   the IF at AC ground, so it cannot see the IF clip. The load deck now steps
-  opposite DC currents into the IF pins with the LO running. The clipping level
-  is taken where the fundamental of a sine drawn through that static curve
-  falls 1 dB under the R_IF line, and is given as the line's amplitude there.
-  This is a compression, the figure P1dB is defined by. The 0.15 V switch
-  headroom line was not used, because it marks the edge of saturation and not
-  a loss of gain. At ss_cold the static IF is still within 0.1 dB of its line
-  at 0.56 V differential. The later steps settle about 0.1 dB short of the
-  line, which puts the clipping level slightly low. At tt, steps of 20 uA in
-  separate runs gave 869 mV, so the level holds to about 10 %.
-  The clipping level of the I output came out at 936 mV at tt, 1177 mV at
-  ss_cold, 1009 mV at ss_hot and 669 mV at ff_hot (doc/records/model_decks.txt),
-  while the model's own IF
-  peaks at 0.45 to 0.55 V before the transconductor's cubic term folds it. The
-  IF limit therefore binds at no corner, the model's P1dB is unchanged, and
-  the 1.7 dB gap to the transistors at tt has another cause that the model
-  does not yet hold. The model prints both limits and takes the lesser.
+  opposite DC currents into the IF pins with the LO running. The clipping
+  level is taken where the fundamental of a sine drawn through that static
+  curve falls 1 dB under the R_IF line, and is given as the line's amplitude
+  there. This is a compression, the figure P1dB is defined by. The 0.15 V
+  switch headroom line was not used, because it marks the edge of saturation
+  and not a loss of gain. At ss_cold the static IF is still within 0.1 dB of
+  its line at 0.56 V differential. The later steps settle about 0.1 dB short
+  of the line, which puts the clipping level slightly low. At tt, steps of 20
+  uA in separate runs gave 869 mV, so the level holds to about 10 %. The
+  clipping level of the I output came out at 936 mV at tt, 1177 mV at ss_cold,
+  1009 mV at ss_hot and 669 mV at ff_hot (doc/records/model_decks.txt), while
+  the model's own IF peaks at 0.45 to 0.55 V before the transconductor's cubic
+  term folds it. The IF limit therefore binds at no corner, the model's P1dB
+  is unchanged, and the 1.7 dB gap to the transistors at tt has another cause
+  that the model does not yet hold. The model prints both limits and takes the
+  lesser.
 - **Deck parameters from `--at` were lost.** bench/trim_pins.spice redefined
   trim_target_ma after the header's value. The model bench now writes the
   sign-off tool's parameters after every other .param line.
