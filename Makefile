@@ -13,9 +13,10 @@ all: gmid
 gmid:
 	$(PYTHON) -m bodlyn.gmid --process tt --temp 27 --out build/gmid
 
-# drawn LNA core
+# drawn LNA core, and its extraction with merged fingers that the benches simulate
 layout:
 	$(PYTHON) layout/lna_core.py --out build/gds/lna_core.gds
+	$(PYTHON) layout/extract.py build/gds/lna_core.gds --out build/pex/lna_core.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
