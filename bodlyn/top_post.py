@@ -1,5 +1,6 @@
 """Conversion gain of the top transient: DFT over whole IF periods after the loops have settled."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -8,8 +9,8 @@ import numpy as np
 
 from . import figures, raw, tone, typical
 
-PERIODS = 2
-SETTLE = 0.45e-6
+PERIODS = 1
+SETTLE = 0.12e-6
 RF_POINTS = 32
 IF_POINTS = 385 * 16
 SWITCHES = ("vth_i1", "vth_i4", "vth_q2", "vth_q3")
@@ -21,12 +22,20 @@ def differential(plot, positive, negative):
     return plot[f"v({positive})"] - plot[f"v({negative})"]
 
 
-def measure(plot, periods=PERIODS):
-    """Gains and switch Vgd headroom over the last `periods` IF periods of the top transient."""
-    time = plot["time"].real
+def window(time, periods, start=None):
+    """Start of the DFT window: the last `periods` IF periods of the run, after the settle, unless a start is given."""
+    if start is not None:
+        return start
     start = time[-1] - periods * tone.T_IF
-    if start < SETTLE:
+    if start < SETTLE * (1 - 1e-9):
         raise tone.ToneError(f"the run ends at {time[-1] * 1e6:.3f} us, too short to settle and hold {periods} IF periods")
+    return start
+
+
+def measure(plot, periods=PERIODS, start=None):
+    """Gains and switch Vgd headroom over `periods` IF periods of the top transient, by default the last ones."""
+    time = plot["time"].real
+    start = window(time, periods, start)
     rf, _ = tone.amplitude(time, differential(plot, "rf_p", "rf_n").real, tone.F_RF, start, periods * 385, RF_POINTS)
     found = {}
     for branch in ("i", "q"):
@@ -34,7 +43,7 @@ def measure(plot, periods=PERIODS):
         found[f"gain_{branch}_db"] = tone.gain_db(out, rf)
     found["gain_min_db"] = min(found["gain_i_db"], found["gain_q_db"])
     found["rf_pin_mv"] = rf * 1e3
-    inside = time >= start
+    inside = (time >= start) & (time <= start + periods * tone.T_IF * (1 + 1e-9))
     worst = max(
         (plot[f"v(lo_{branch}{lo})"].real[inside] - plot[f"v(if_{branch}{out})"].real[inside]).max()
         for branch in ("i", "q") for lo in ("p", "n") for out in ("p", "n"))
@@ -42,15 +51,19 @@ def measure(plot, periods=PERIODS):
     return found
 
 
-def supply(plot, periods=PERIODS):
+def supply(plot, periods=PERIODS, start=None):
     """Mean current drawn from each supply pin (mA) and the total power (mW) over the DFT window."""
     time = plot["time"].real
-    inside = time >= time[-1] - periods * tone.T_IF
-    volts = plot["v(vdd_lna)"].real[inside].mean()
+    start = window(time, periods, start)
+    stop = start + periods * tone.T_IF
+    if stop > time[-1] * (1 + 1e-9):
+        raise tone.ToneError(f"window {start:.4g} s to {stop:.4g} s runs past the data's end at {time[-1]:.4g} s")
+    grid = np.concatenate([[start], time[(time > start) & (time < stop)], [stop]])
+    volts = np.trapezoid(np.interp(grid, time, plot["v(vdd_lna)"].real), grid) / (stop - start)
     currents = {}
     for name, source in SUPPLIES.items():
-        current = -plot[f"i({source})"].real
-        currents[name] = float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3)
+        current = np.interp(grid, time, -plot[f"i({source})"].real)
+        currents[name] = float(np.trapezoid(current, grid) / (stop - start) * 1e3)
     return currents, sum(currents.values()) * volts
 
 
@@ -63,17 +76,20 @@ def switch_threshold(log):
     return min(printed[name] for name in SWITCHES)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--periods", type=int, default=PERIODS, help="IF periods at the end of the run that the DFT takes")
+    args = parser.parse_args([] if argv is None else argv)
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "top.raw"
     plot = raw.last_plot(path, "transient")
-    currents, power = supply(plot)
+    currents, power = supply(plot, args.periods)
     for name, value in currents.items():
         print(f"{name} = {value:.5g}")
     if low := typical.dead(currents):
         print(f"top post: {', '.join(low)} under half of typical, so the core is taken as dead and no figure is given")
         return 0
     print(f"power_mw = {power:.5g}")
-    found = measure(plot)
+    found = measure(plot, args.periods)
     found["sw_vth_v"] = switch_threshold(path.parent / "run.log")
     found["sw_margin_v"] = found["sw_vth_v"] - found["sw_vgd_max_v"]
     for name, value in found.items():
@@ -84,4 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

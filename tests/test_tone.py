@@ -51,18 +51,26 @@ def test_bad_inputs_fail():
         tone.gain_db(0.0, 1.0)
 
 
-def top_raw(path, i_amplitude, q_amplitude, stop=1.0e-6, rf_amplitude=1e-3, currents=(3e-3, 2.5e-3, 0.3e-3)):
-    time = np.linspace(0, stop, 400001)
+def top_stop():
+    return top_post.SETTLE + top_post.PERIODS * tone.T_IF + 1e-9
+
+
+def top_raw(path, i_amplitude, q_amplitude, stop=None, rf_amplitude=1e-3, currents=(3e-3, 2.5e-3, 0.3e-3), early=1.0,
+            cut=0):
+    """A top run: the IF tones carry `early` times their amplitude before the last IF period."""
+    stop = top_stop() if stop is None else stop
+    time = np.linspace(0, stop, 200001)
+    late = np.where(time >= stop - tone.T_IF, 1.0, early)
     rf = rf_amplitude * np.sin(2 * math.pi * tone.F_RF * time) / 2
-    if_i = i_amplitude * np.sin(2 * math.pi * tone.F_IF * time) / 2
-    if_q = q_amplitude * np.cos(2 * math.pi * tone.F_IF * time) / 2
+    if_i = late * i_amplitude * np.sin(2 * math.pi * tone.F_IF * time) / 2
+    if_q = late * q_amplitude * np.cos(2 * math.pi * tone.F_IF * time) / 2
     lo = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * tone.F_LO * time))
     names = ["time", "v(rf_p)", "v(rf_n)", "v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)",
              "v(lo_ip)", "v(lo_in)", "v(lo_qp)", "v(lo_qn)", "i(vlna)", "i(vmix)", "i(vbias)", "v(vdd_lna)"]
     columns = [time, 0.5 + rf, 0.5 - rf, 0.9 + if_i, 0.9 - if_i, 0.9 + if_q, 0.9 - if_q, lo, 1.2 - lo, lo, 1.2 - lo,
                -currents[0] + 0 * time, -currents[1] + 1e-4 * np.sin(2 * math.pi * tone.F_LO * time), -currents[2] + 0 * time,
                1.2 + 0 * time]
-    write(path, names, columns)
+    write(path, names, columns, cut=cut)
 
 
 @pytest.mark.parametrize("i_amplitude, q_amplitude", [(0.03, 0.02), (0.02, 0.03)])
@@ -77,19 +85,54 @@ def test_top_gain_picks_the_lesser(tmp_path, i_amplitude, q_amplitude):
     assert figures["sw_vgd_max_v"] == pytest.approx(1.2 - (0.9 - 0.015), abs=0.01)
 
 
+def test_top_gain_falls_with_twice_the_input(tmp_path):
+    top_raw(tmp_path / "one.raw", 0.03, 0.03)
+    top_raw(tmp_path / "two.raw", 0.03, 0.03, rf_amplitude=2e-3)
+    one = top_post.measure(raw.last_plot(tmp_path / "one.raw", "transient"))
+    two = top_post.measure(raw.last_plot(tmp_path / "two.raw", "transient"))
+    assert one["gain_i_db"] - two["gain_i_db"] == pytest.approx(6.0206, abs=0.01)
+
+
+def test_top_reads_the_last_period_alone(tmp_path):
+    path = tmp_path / "top.raw"
+    top_raw(path, 0.03, 0.02, early=2.0)
+    figures = top_post.measure(raw.last_plot(path, "transient"))
+    assert figures["gain_i_db"] == pytest.approx(tone.gain_db(0.03, 1e-3), abs=0.02)
+    assert figures["sw_vgd_max_v"] == pytest.approx(1.2 - (0.9 - 0.015), abs=0.01)
+
+
+def test_top_window_from_a_given_start(tmp_path):
+    path = tmp_path / "top.raw"
+    top_raw(path, 0.03, 0.02, stop=top_stop() + tone.T_IF, early=2.0)
+    plot = raw.last_plot(path, "transient")
+    early = top_post.measure(plot, 1, top_post.SETTLE)
+    assert early["gain_i_db"] == pytest.approx(tone.gain_db(0.06, 1e-3), abs=0.02)
+    assert early["sw_vgd_max_v"] == pytest.approx(1.2 - (0.9 - 0.03), abs=0.01)
+    with pytest.raises(tone.ToneError, match="outside the data"):
+        top_post.measure(plot, 1, top_stop() + tone.T_IF / 2)
+
+
 def test_top_too_short_fails(tmp_path):
     path = tmp_path / "top.raw"
-    top_raw(path, 0.03, 0.02, stop=0.6e-6)
+    top_raw(path, 0.03, 0.02, stop=top_post.SETTLE + 0.9 * tone.T_IF)
     with pytest.raises(tone.ToneError, match="too short"):
         top_post.measure(raw.last_plot(path, "transient"))
 
 
 def test_top_missing_node_fails(tmp_path):
     path = tmp_path / "top.raw"
-    time = np.linspace(0, 1e-6, 1000)
+    time = np.linspace(0, top_stop(), 1000)
     write(path, ["time", "v(rf_p)"], [time, time])
     with pytest.raises(KeyError):
         top_post.measure(raw.last_plot(path, "transient"))
+
+
+def test_truncated_top_raw_fails(tmp_path, monkeypatch):
+    top_raw(tmp_path / "top.raw", 0.03, 0.02, cut=1000)
+    (tmp_path / "run.log").write_text("vth_i1 = 4.5e-01\nvth_i4 = 4.4e-01\nvth_q2 = 4.6e-01\nvth_q3 = 4.7e-01\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(raw.RawError):
+        top_post.main()
 
 
 def test_supply_currents_and_power(tmp_path):
@@ -100,6 +143,16 @@ def test_supply_currents_and_power(tmp_path):
     assert currents["i_mix_ma"] == pytest.approx(2.4, rel=1e-3)
     assert currents["i_bias_ma"] == pytest.approx(0.4, rel=1e-3)
     assert power == pytest.approx(5.8 * 1.2, rel=1e-3)
+
+
+def test_supply_sign_and_window(tmp_path):
+    path = tmp_path / "top.raw"
+    top_raw(path, 0.03, 0.02, currents=(-3e-3, 2.4e-3, 0.4e-3))
+    currents, power = top_post.supply(raw.last_plot(path, "transient"))
+    assert currents["i_lna_ma"] == pytest.approx(-3.0, rel=1e-3)
+    assert power == pytest.approx(-0.2 * 1.2, rel=1e-2)
+    with pytest.raises(tone.ToneError, match="past the data"):
+        top_post.supply(raw.last_plot(path, "transient"), 1, top_stop() - tone.T_IF / 2)
 
 
 @pytest.mark.parametrize("currents, dead", [((3e-3, 2.5e-3, 0.3e-3), []), ((3e-3, 2.5e-3, 1e-9), ["i_bias_ma"]),
