@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate plot-runs plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate merged-check sim-cost plot-runs plots clean
 
 all: gmid
 
@@ -57,6 +57,13 @@ p1db:
 
 noise-estimate:
 	$(PYTHON) -m bodlyn.records noise_cascade
+
+merged-check: layout
+	$(PYTHON) -m bodlyn.records merged_core
+
+# every timed stage of the top transient, then its record
+sim-cost: layout
+	$(PYTHON) -m bodlyn.sim_cost --all
 
 .PHONY: crossings
 crossings:

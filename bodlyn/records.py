@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import figures, model
+from . import figures, model, sim_cost
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc" / "records"
@@ -172,6 +172,51 @@ def cascade_row(lna, mixer):
     return row
 
 
+def merged_core(out):
+    """match, noise and top at the four corners on the merged extraction and on signoff's own."""
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    own = out / "own.toml"
+    own.write_text(sim_cost.own_extraction((ROOT / "signoff" / "bodlyn.toml").read_text()))
+    runs, codes = {}, {}
+    for name, config in (("merged", "signoff/bodlyn.toml"), ("own", str(own.relative_to(ROOT)))):
+        runs[name] = argv = ["signoff", "sim", config, "match", "noise", "top", "--corner", ",".join(NOISE_CORNERS),
+                             "--out", str((out / name).relative_to(ROOT)), "-j", "3"]
+        codes[name], _ = run(argv)
+    lines = ["LNA core merged against signoff's own extraction (transistors), run by `make merged-check`:", "",
+             *(f"    {' '.join(argv)}" for argv in runs.values()), "",
+             "The merged netlist is build/pex/lna_core.spice from make layout (layout/extract.py); own.toml is",
+             "signoff/bodlyn.toml without its extracted key, so signoff extracts the core itself. i_lna_ma is the",
+             "LNA current at the match bench's operating point after the in-deck trim.", "",
+             "| corner | netlist | s11_db | nf_db | gain_i_db | gain_q_db | i_lna_ma | trim_code |", "|---|---|---|---|---|---|---|---|"]
+    names = (("match", "s11_db"), ("noise", "nf_db"), ("top", "gain_i_db"), ("top", "gain_q_db"), ("match", "i_lna_ma"),
+             ("match", "trim_code"))
+    passed, worst = True, {}
+    for corner in NOISE_CORNERS:
+        found = {}
+        for name in runs:
+            logs = {bench: printed(out / name / "spec" / bench / corner / "run.log") | printed(out / name / "spec" / bench / corner / "post.log")
+                    for bench in ("match", "noise", "top")}
+            found[name] = [logs[bench].get(figure) for bench, figure in names]
+            cells = ["no figure" if value is None else f"{value:.4f}" if figure != "trim_code" else f"{value:.0f}"
+                     for value, (_, figure) in zip(found[name], names)]
+            lines.append(f"| {corner} | {name} | {' | '.join(cells)} |")
+        if any(value is None for values in found.values() for value in values):
+            passed = False
+            continue
+        for (bench, figure), merged, own_value in zip(names, found["merged"], found["own"]):
+            move = abs(merged / own_value - 1) * 100 if figure == "i_lna_ma" else abs(merged - own_value)
+            worst[figure] = max(worst.get(figure, 0.0), move)
+    lines.append("")
+    if passed:
+        lines.append("Largest difference, merged against own, over the four corners: "
+                     + ", ".join(f"{figure} {move:.4f}{' %' if figure == 'i_lna_ma' else ''}" for figure, move in worst.items()) + ".")
+        lines += ["", "PASS: every figure on both netlists at the four corners"]
+    else:
+        lines += [f"FAIL: a figure is missing; signoff sim exited {codes}"]
+    return passed, lines
+
+
 def dead_core(out):
     """iq, cmfb and mixer_noise in a copy whose bias core is held off: none may print its figure."""
     shutil.rmtree(out, ignore_errors=True)
@@ -213,10 +258,11 @@ def judge_dead(values, figure):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade"))
+    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "merged_core"))
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
-    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade}[args.record](out)
+    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
+              "merged_core": merged_core}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

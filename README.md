@@ -101,11 +101,13 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make trim` | the trim procedure on the transistors at one corner, with its fuse map | |
 | `make level-check` | the top bench at -65 and -71 dBm at tt; the gains must agree within 0.1 dB | doc/records/level_check.txt |
 | `make dead-core` | the iq, cmfb and mixer_noise benches in a copy whose bias core is held off; none may print its figure | doc/records/dead_core.txt |
-| `make layout` | draws the LNA core into build/gds/lna_core.gds (make ci runs it before the sign-off) | |
+| `make layout` | draws the LNA core into build/gds/lna_core.gds and extracts it with merged fingers into build/pex/lna_core.spice, the netlist that every bench simulates (make ci runs it before the sign-off) | |
 | `make layout-plot` | the picture of the drawn core | doc/plots/lna_core_layout.png |
 | `make crossings` | each block's shortest bench at twelve crossings of process, supply, temperature and passives, and a part whose in-deck trim must refuse | doc/records/crossings.txt |
 | `make model` | the model's block runs and the top transient at one corner (CORNER=tt by default); prints gain_db, gain_transistor_db, gain_error_db and p1db_dbm | |
 | `make p1db` | the top bench at tt from -65 dBm up past the transistors' 1 dB compression point | doc/records/p1db.txt |
+| `make merged-check` | match, noise and top at the four corners on the merged extraction and on signoff's own | doc/records/merged_core.txt |
+| `make sim-cost` | the top transient at tt timed beside the old deck, the settle at the four corners, and each loosening of its tolerances | doc/records/sim_cost.txt |
 | `make noise-estimate` | the LNA's .noise and the mixer's noise estimate (switches held, scaled by pi/2) at each corner, cascaded into the front end's NF | doc/records/noise_cascade.txt |
 | `make plots` | the datasheet's plots from runs at tt with the core extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
 
