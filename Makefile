@@ -62,7 +62,7 @@ merged-check: layout
 	$(PYTHON) -m bodlyn.records merged_core
 
 # every timed stage of the top transient, then its record
-sim-cost: layout
+sim-cost: merged-check
 	$(PYTHON) -m bodlyn.sim_cost --all
 
 .PHONY: crossings

@@ -59,8 +59,8 @@ if $trim_ok = 0
 else
   save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
 
-  * settle 0.12 us, then one IF period for the DFT
-  tran 16p 0.365u 0.120u 16p
+  * settle 0.08 us, then one IF period for the DFT
+  tran 16p 0.325u 0.080u 16p
   write top.raw v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
   rusage time tranpoints accept rejected trantime
 end

@@ -172,7 +172,7 @@ def cascade_row(lna, mixer):
     return row
 
 
-def merged_core(out):
+def merged_core(out, jobs=3):
     """match, noise and top at the four corners on the merged extraction and on signoff's own."""
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
@@ -181,7 +181,7 @@ def merged_core(out):
     runs, codes = {}, {}
     for name, config in (("merged", "signoff/bodlyn.toml"), ("own", str(own.relative_to(ROOT)))):
         runs[name] = argv = ["signoff", "sim", config, "match", "noise", "top", "--corner", ",".join(NOISE_CORNERS),
-                             "--out", str((out / name).relative_to(ROOT)), "-j", "3"]
+                             "--out", str((out / name).relative_to(ROOT)), "-j", str(jobs)]
         codes[name], _ = run(argv)
     lines = ["LNA core merged against signoff's own extraction (transistors), run by `make merged-check`:", "",
              *(f"    {' '.join(argv)}" for argv in runs.values()), "",
@@ -259,10 +259,13 @@ def judge_dead(values, figure):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "merged_core"))
+    parser.add_argument("--jobs", type=int, default=3, help="cores for merged_core's runs")
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
-    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
-              "merged_core": merged_core}[args.record](out)
+    if args.record == "merged_core":
+        passed, lines = merged_core(out, args.jobs)
+    else:
+        passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

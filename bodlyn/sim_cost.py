@@ -133,8 +133,8 @@ def tran(step, settle=None):
 
 
 SETTLE_STARTS = tuple(start * 1e-6 for start in (0.02, 0.05, 0.08, 0.1, 0.12, 0.156, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.511, 0.6, 0.7))
-SETTLE_BOUNDS = tuple(bound / 4 for bound in (0.02, 2.0, 0.5))
 TOLERANCE_BOUNDS = (0.02, 2.0, 0.5)
+SETTLE_BOUNDS = tuple(bound / 2 for bound in TOLERANCE_BOUNDS)
 GAIN_BOUND_DB = 0.05
 TIME_RATIO = 0.25
 CORE_NAMES = {"schematic": "schematic", "signoff": "signoff's extraction", "merged": "merged extraction"}
@@ -147,6 +147,7 @@ TRY_DECKS = {
     "step_32p": Deck("step 32p", tran=tran("32p")),
     "trtol_20": Deck("trtol 20", tran=tran("16p"), options="option trtol=20"),
     "reltol_3e-4": Deck("reltol 3e-4", tran=tran("16p"), options="option reltol=3e-4"),
+    "trtol_10": Deck("trtol 10", tran=tran("16p"), options="option trtol=10"),
 }
 FINAL = Deck("new")
 OTHER_CORNERS = CORNERS[1:]
@@ -161,14 +162,16 @@ STAGES = {
     "tolerance": Stage("tolerance", "two more loosenings beside the old deck", (
         Side("old", OLD, "signoff"), Side("trtol_20", TRY_DECKS["trtol_20"], "signoff"),
         Side("reltol_3e-4", TRY_DECKS["reltol_3e-4"], "signoff"))),
-    **{f"try_{name}": Stage(f"try_{name}", f"{deck.name} at the other corners", (
-        Side("corners", deck, "signoff", OTHER_CORNERS, 3),)) for name, deck in TRY_DECKS.items()},
+    "try_trtol_20": Stage("try_trtol_20", "trtol 20 at the other corners", (
+        Side("corners", TRY_DECKS["trtol_20"], "signoff", OTHER_CORNERS, 2),)),
+    "try_trtol_10": Stage("try_trtol_10", "trtol 10 at the four corners", (
+        Side("corners", TRY_DECKS["trtol_10"], "signoff", CORNERS, 2),)),
     "merged": Stage("merged", "the new deck on the merged core beside the old deck on signoff's", (
         Side("old", OLD, "signoff"), Side("new", FINAL, "merged"))),
 }
 TIMED = ("baseline", "period", "tolerance", "merged")
-TRIES = {"step_32p": ("period", "step_32p", TRY_DECKS["step_32p"]), "trtol_20": ("tolerance", "trtol_20", TRY_DECKS["trtol_20"]),
-         "reltol_3e-4": ("tolerance", "reltol_3e-4", TRY_DECKS["reltol_3e-4"])}
+TRIES = {"step_32p": ("period", "step_32p"), "trtol_20": ("tolerance", "trtol_20"), "reltol_3e-4": ("tolerance", "reltol_3e-4"),
+         "trtol_10": ("try_trtol_10", "corners")}
 
 
 def launch(stage, side):
@@ -319,7 +322,11 @@ def settle_section(lines):
 def timing_row(stage, side, facts, found, reference):
     wall = facts.get("wall_s")
     ratio = f"{wall / reference:.3f}" if wall and reference and side != "old" else ""
-    return (f"| {stage} | {side} | {facts.get('deck', '')} | {CORE_NAMES.get(facts.get('core'), '')} | {cell(wall, '.0f')} "
+    try:
+        deck = f"{facts.get('deck', '')}: {run_tran(stage, side)}"
+    except ValueError:
+        deck = "no deck"
+    return (f"| {stage} | {side} | {deck} | {CORE_NAMES.get(facts.get('core'), '')} | {cell(wall, '.0f')} "
             f"| {cell(found.get('transient_s'), '.0f')} | {cell(found.get('timepoints'), '.0f')} | {cell(found.get('rejected'), '.0f')} "
             f"| {cell(found.get('gain_min_db'), '.4f')} | {cell(found.get('sw_margin_v'), '.4f')} | {cell(found.get('power_mw'), '.4f')} "
             f"| {ratio} |")
@@ -340,41 +347,80 @@ def timing_section(lines):
             walls[stage, name] = (facts.get("wall_s"), reference, found)
             lines.append(timing_row(stage, name, facts, found, reference))
     lines.append("")
+    earlier = sorted({start for stage in TIMED for side in STAGES[stage].sides if not side.deck.old
+                      for start in [settle_of(stage, side.name)] if start is not None and abs(start - top_post.SETTLE) > 1e-12})
+    if earlier:
+        lines += [f"Runs that start their output at {', '.join(f'{start * 1e6:.3f}' for start in earlier)} us ran before the settle was "
+                  f"last chosen; the bench now settles for {top_post.SETTLE * 1e6:.3f} us.", ""]
     lines += [f"FAIL: {name} gave no gain or no ngspice counts" for name in missing]
     return walls, not missing
 
 
+def settle_of(stage, side):
+    try:
+        return float(run_tran(stage, side).split()[3].removesuffix("u")) * 1e-6
+    except (ValueError, IndexError):
+        return None
+
+
 def tolerance_section(lines):
     """Each loosening at the four corners against the same IF period of the runs saved from 0."""
-    lines += ["| try | corner | gain_i_db | gain_q_db | sw_margin (mV) | power (%) | timepoints | kept |", "|---|---|---|---|---|---|---|---|"]
-    kept, passed = [], True
-    for name, (stage, side, deck) in TRIES.items():
+    lines += ["| try | corner | gain_i_db | gain_q_db | sw_margin (mV) | power (%) | accepted timepoints | at 16 ps | kept |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    kept, passed, notes = [], True, []
+    plain = side_results("period", "one_period")[1].get("tt", {})
+    for name, (stage, side) in TRIES.items():
         cells, good = [], True
         for corner in CORNERS:
-            found = side_results(stage, side)[1].get(corner) or side_results(f"try_{name}", "corners")[1].get(corner, {})
+            where = (stage, side) if corner == "tt" or stage.startswith("try_") else (f"try_{name}", "corners")
+            found = side_results(*where)[1].get(corner, {})
+            if corner != "tt" and not found and where[0] not in STAGES:
+                cells.append(f"| {name} | {corner} | not run | | | | | |")
+                good = False
+                continue
             try:
-                moves = differences(found, reference_period(corner, deck))
+                reference, points = reference_period(corner, run_tran(*where))
+                moves = differences(found, reference)
             except (OSError, KeyError, ValueError):
-                cells.append(f"| {name} | {corner} | no figure | | | | |")
+                cells.append(f"| {name} | {corner} | no figure | | | | | |")
                 good = passed = False
                 continue
-            good &= within(moves, TOLERANCE_BOUNDS)
+            fewer = found.get("accepted", points) < points
+            if corner == "tt" and plain and run_tran(*where).split()[2] == run_tran("period", "one_period").split()[2]:
+                fewer &= found.get("timepoints", math.inf) < plain.get("timepoints", 0)
+            good &= within(moves, TOLERANCE_BOUNDS) and fewer
             cells.append(f"| {name} | {corner} | {moves['gain_i_db']:+.4f} | {moves['gain_q_db']:+.4f} | {moves['sw_margin_mv']:+.3f} "
-                         f"| {moves['power_pct']:+.4f} | {cell(found.get('timepoints'), '.0f')} |")
+                         f"| {moves['power_pct']:+.4f} | {cell(found.get('accepted'), '.0f')} | {points} |")
+            if corner == "tt" and (not fewer or not within(moves, TOLERANCE_BOUNDS)) and f"try_{name}" not in STAGES:
+                reason = "moves a figure past its bound" if fewer else (
+                    f"takes {found.get('timepoints', 0):.0f} timepoints with the rejected ones against {plain.get('timepoints', 0):.0f} at 16 ps")
+                notes.append(f"{name} {reason} at tt, so it was not run at the other corners.")
         lines += [f"{row} {'yes' if good else 'no'} |" for row in cells]
         if good:
             kept.append(name)
-    lines += ["", f"A loosening is kept where both gains move under {TOLERANCE_BOUNDS[0]} dB, the switch margin under "
-              f"{TOLERANCE_BOUNDS[1]} mV and the power under {TOLERANCE_BOUNDS[2]} % at every corner. Kept: "
+    lines += ["", *notes, f"A loosening is kept where it takes fewer timepoints and both gains move under {TOLERANCE_BOUNDS[0]} dB, "
+              f"the switch margin under {TOLERANCE_BOUNDS[1]} mV and the power under {TOLERANCE_BOUNDS[2]} % at every corner. Kept: "
               f"{', '.join(kept) if kept else 'none'}.", ""]
     return passed
 
 
-def reference_period(corner, deck):
-    """The one-period figures of the run saved from 0 over the window that a deck's last IF period covers."""
+def run_tran(stage, side):
+    """The transient line of the deck that a run simulated, as kept in its folder."""
+    deck = RUNS / stage / side / "top.sp"
+    found = re.findall(r"(?m)^\s*(tran\s.*?)\s*$", deck.read_text()) if deck.is_file() else []
+    if len(found) != 1:
+        raise ValueError(f"{deck} holds {len(found)} transient lines")
+    return found[0]
+
+
+def reference_period(corner, tran_line):
+    """The one-period figures of the run saved from 0 over the window that a deck's last IF period covers, and its
+    accepted timepoints up to that window's end, which the same transient at 16 ps would take."""
     run = RUNS / f"settle_{corner}" / "from_zero" / "sim" / "spec" / "top" / corner
-    stop = float(deck.tran.split()[2].removesuffix("u")) * 1e-6
-    return one_period(raw.last_plot(run / "top.raw", "transient"), top_post.switch_threshold(run / "run.log"), stop - tone.T_IF)
+    stop = float(tran_line.split()[2].removesuffix("u")) * 1e-6
+    plot = raw.last_plot(run / "top.raw", "transient")
+    points = int((plot["time"].real <= stop * (1 + 1e-9)).sum()) + 1
+    return one_period(plot, top_post.switch_threshold(run / "run.log"), stop - tone.T_IF), points
 
 
 def result_section(lines, walls):

@@ -10,7 +10,7 @@ import numpy as np
 from . import figures, raw, tone, typical
 
 PERIODS = 1
-SETTLE = 0.12e-6
+SETTLE = 0.08e-6
 RF_POINTS = 32
 IF_POINTS = 385 * 16
 SWITCHES = ("vth_i1", "vth_i4", "vth_q2", "vth_q3")
