@@ -60,6 +60,8 @@ else
   save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
 
   * settle 0.08 us, then one IF period for the DFT
+  * Truncation error is loosened for this transient alone. trtol 20 or reltol 3e-4 moves the gain by over 0.02 dB.
+  option trtol=10
   tran 16p 0.325u 0.080u 16p
   write top.raw v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
   rusage time tranpoints accept rejected trantime
