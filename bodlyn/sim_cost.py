@@ -291,6 +291,13 @@ def cell(value, form):
 def settle_section(lines):
     """Settle tables from the runs saved from 0; returns the rows by corner and the chosen start."""
     rows_by_corner, failures = {}, []
+    same = side_results("settle_tt", "from_zero")[1].get("tt", {}), side_results("baseline", "extracted")[1].get("tt", {})
+    names = ("timepoints", "rejected", "gain_i_db", "gain_q_db", "sw_margin_v", "power_mw")
+    if all(name in one for one in same for name in names):
+        agree = all(same[0][name] == same[1][name] for name in names)
+        lines += [f"At tt the run saved from 0 took {same[0]['timepoints']:.0f} timepoints ({same[0]['rejected']:.0f} rejected) against "
+                  f"{same[1]['timepoints']:.0f} ({same[1]['rejected']:.0f}) for the old deck in the baseline stage, and its post step "
+                  f"printed {'the same' if agree else 'other'} gains, switch margin and power.", ""]
     for corner in CORNERS:
         run = RUNS / f"settle_{corner}" / "from_zero" / "sim" / "spec" / "top" / corner
         try:

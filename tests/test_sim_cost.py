@@ -122,3 +122,23 @@ def test_settle_rows_of_a_truncated_run_fail(tmp_path):
     path.write_bytes(data[: len(data) - 5000])
     with pytest.raises(raw.RawError):
         raw.last_plot(path, "transient")
+
+
+def test_transient_ends_past_one_period():
+    assert sim_cost.tran("16p", 0.08e-6) == "tran 16p 0.325u 0.080u 16p"
+    assert sim_cost.tran("32p", 0.12e-6) == "tran 32p 0.365u 0.120u 32p"
+    settle, stop = 0.0e-6, float(sim_cost.tran("16p", 0.0).split()[2].removesuffix("u")) * 1e-6
+    assert tone.T_IF < stop - settle < tone.T_IF + 2e-9
+
+
+def test_run_tran_reads_the_kept_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim_cost, "RUNS", tmp_path)
+    folder = tmp_path / "period" / "one_period"
+    folder.mkdir(parents=True)
+    (folder / "top.sp").write_text("title\n.control\n  option trtol=10\n  tran 16p 0.325u 0.080u 16p\n.endc\n")
+    assert sim_cost.run_tran("period", "one_period") == "tran 16p 0.325u 0.080u 16p"
+    assert sim_cost.settle_of("period", "one_period") == pytest.approx(0.08e-6)
+    (folder / "top.sp").write_text("title\n.control\n  tran 16p 1u\n  tran 16p 2u\n.endc\n")
+    with pytest.raises(ValueError, match="2 transient lines"):
+        sim_cost.run_tran("period", "one_period")
+    assert sim_cost.settle_of("period", "missing") is None

@@ -132,6 +132,21 @@ cause and the fix. Figures are from schematic runs at the corner named.
   because the tool did not find prf_dbm in `pow(10, prf_dbm/10)`; written
   without the space, `pow(10,prf_dbm/10)`, it is found.
 
+- **Top transient too slow for the CI budget.** At tt the top bench took
+  957 s on signoff's extraction of the core against 541 s on the schematic. It
+  ran 1 us for a DFT over the last two IF periods, and that extraction
+  simulates every finger of the core as a device of its own (147 PSP
+  instances against 12). The bench now settles for 0.08 us, the least that
+  the runs saved from 0 support at the four corners, takes one IF period at
+  trtol 10, and simulates the core as make layout extracts it with merged
+  fingers (11 instances). The sim-cost record holds the runs.
+- **A looser transient reads the gain low.** trtol 20 moved both gains by
+  -0.02 to -0.03 dB at the four corners and reltol 3e-4 by -0.026 dB at tt. A
+  32 ps maximum step took more timepoints in all, 74172 against 73890 with the
+  rejected ones, since most steps are far shorter already (median 3.4 ps at
+  tt), and still moved the gain by -0.015 dB.
+  trtol 10 moves it by 0.012 dB at most and takes 10 % fewer timepoints.
+
 ## Mixer noise estimate and plots
 
 - **The held mixer's noise at the IF is the wrong figure to scale.** At
