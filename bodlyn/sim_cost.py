@@ -20,8 +20,6 @@ RECORD = ROOT / "doc" / "records" / "sim_cost.txt"
 OLD_COMMIT = "3c603cf"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 RUSAGE = "rusage time tranpoints accept rejected trantime"
-SAVED_ALL = ("v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) "
-             "i(vlna) i(vmix) i(vbias) v(vdd_lna)")
 
 
 @dataclass(frozen=True)
@@ -31,14 +29,13 @@ class Deck:
     name: str
     tran: str = ""
     options: str = ""
-    saved: str = ""
     old: bool = False
     periods: int = 1
 
     def text(self):
         if self.old:
             return old_deck(self.tran)
-        return current_deck(self.tran, self.options, self.saved)
+        return current_deck(self.tran, self.options)
 
 
 @dataclass(frozen=True)
@@ -75,7 +72,7 @@ def rooted_includes(text):
 
 
 def old_deck(tran=""):
-    """The top deck as it stood before this work, with ngspice's counts printed after its transient."""
+    """The top deck as it stood at OLD_COMMIT, with ngspice's counts printed after its transient."""
     text = rooted_includes(git_show(OLD_COMMIT, "bench/top.sp"))
     lines = []
     for line in text.splitlines():
@@ -87,8 +84,8 @@ def old_deck(tran=""):
     return "\n".join(lines) + "\n"
 
 
-def current_deck(tran="", options="", saved=""):
-    """bench/top.sp with its transient, option and save lines replaced where given; a new transient drops the deck's own options."""
+def current_deck(tran="", options=""):
+    """bench/top.sp with its transient and option lines replaced where given; a new transient drops the deck's own options."""
     text = rooted_includes((ROOT / "bench" / "top.sp").read_text())
     lines = []
     for line in text.splitlines():
@@ -98,10 +95,6 @@ def current_deck(tran="", options="", saved=""):
         if tran and re.match(r"\s*tran\s", line):
             lines += [f"{indent}{option}" for option in options.split(";") if option.strip()]
             line = f"{indent}{tran}"
-        elif saved and re.match(r"\s*save\s", line):
-            line = f"{indent}save {saved}"
-        elif saved and re.match(r"\s*write\s+top\.raw", line):
-            line = f"{indent}write top.raw {saved}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -192,6 +185,7 @@ def launch(stage, side):
 
 def run_stage(stage):
     """Start every side of a stage at once and keep each one's wall time."""
+    print(f"{stage.name}: {stage.about}", flush=True)
     started = time.monotonic()
     running = [(side, *launch(stage, side)) for side in stage.sides]
     threads = [threading.Thread(target=finish, args=(stage, started, *one)) for one in running]
@@ -289,7 +283,7 @@ def cell(value, form):
 
 
 def settle_section(lines):
-    """Settle tables from the runs saved from 0; returns the rows by corner and the chosen start."""
+    """Settle tables from the runs saved from 0: the rows by corner, the chosen start and whether the bench settles that long."""
     rows_by_corner, failures = {}, []
     same = side_results("settle_tt", "from_zero")[1].get("tt", {}), side_results("baseline", "extracted")[1].get("tt", {})
     names = ("timepoints", "rejected", "gain_i_db", "gain_q_db", "sw_margin_v", "power_mw")
@@ -480,7 +474,8 @@ def write_record():
     _, _, settled = settle_section(lines)
     passed &= settled
     lines += ["", "## Tolerances", "", "Each try runs the settle and one IF period on signoff's own extraction, and is compared",
-              "with the same IF period of the runs saved from 0 (16 ps maximum step).", ""]
+              "with the same IF period of the runs saved from 0 (16 ps maximum step). The deck saves the fourteen vectors that",
+              "the post step reads and no other, as it did before.", ""]
     passed &= tolerance_section(lines)
     lines += ["## Result", ""]
     passed &= result_section(lines, walls)

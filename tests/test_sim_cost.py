@@ -39,10 +39,11 @@ def test_old_deck_prints_its_counts():
 
 
 def test_current_deck_takes_its_transient_and_options():
-    deck = sim_cost.current_deck("tran 32p 0.5u 0.2u 32p", "option trtol=9", "v(if_ip) v(if_in)")
+    deck = sim_cost.current_deck("tran 32p 0.5u 0.2u 32p", "option trtol=9")
     lines = [line.strip() for line in deck.splitlines()]
     assert lines.index("option trtol=9") + 1 == lines.index("tran 32p 0.5u 0.2u 32p")
-    assert "save v(if_ip) v(if_in)" in lines and "write top.raw v(if_ip) v(if_in)" in lines
+    assert sum(line.startswith("option ") for line in lines) == 1
+    assert sum(line.startswith("tran ") for line in lines) == 1
 
 
 def test_own_extraction_drops_the_key():
