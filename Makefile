@@ -1,5 +1,6 @@
 # Bodlyn build, tests and sign-off
 
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -25,9 +26,23 @@ layout-plot: layout
 test:
 	$(PYTHON) -m pytest -v tests
 
-# every configuration, whole
+# every configuration, whole, side by side
+# The macro's run is the longest, and its model benches leave cores idle that the
+# blocks' runs fill. Each run's output is printed whole as it ends.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff:
-	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config; done
+	@mkdir -p $(SIGNOFF_LOGS); declare -A names; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config: started"; \
+	  $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1 & names[$$!]=$$config; \
+	done; \
+	while [ $${#names[@]} -gt 0 ]; do \
+	  wait -n -p pid; code=$$?; config=$${names[$$pid]}; unset "names[$$pid]"; \
+	  echo "signoff run $$config: exit $$code"; cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	exit $$status
 
 ci: gmid layout test signoff
 
