@@ -486,11 +486,59 @@ def write_record():
     return passed
 
 
+CI_START = "## CI runs"
+CI_LINE = re.compile(r"^CI wall time: (\d+) s$", re.M)
+VERDICT_LINE = re.compile(r"^SIGNOFF (PASS|OPEN|FAIL|ERROR|PARTIAL) (\S+)", re.M)
+PYTEST_LINE = re.compile(r"^=+ (\d+ passed[^=]*?) in [\d.]+s =+$", re.M)
+
+
+def ci_summary(text):
+    """(wall seconds, [(configuration, verdict)], pytest summary) from the output of .ci/run; a missing part raises ValueError."""
+    walls = CI_LINE.findall(text)
+    if len(walls) != 1:
+        raise ValueError(f"the log gives {len(walls)} CI wall times, not one")
+    verdicts = [(name, verdict) for verdict, name in VERDICT_LINE.findall(text)]
+    if not verdicts:
+        raise ValueError("the log holds no SIGNOFF verdict")
+    tests = PYTEST_LINE.findall(text)
+    if len(tests) != 1:
+        raise ValueError(f"the log gives {len(tests)} pytest summaries, not one")
+    return int(walls[0]), verdicts, tests[0]
+
+
+def ci_section(log, commit, cores):
+    """The record's section on one CI run, from its log."""
+    wall, verdicts, tests = ci_summary(Path(log).read_text(errors="replace"))
+    return [CI_START, "", f"`bash .ci/run` on a clean clone of commit {commit}, with CI=true and no HOME, held to {cores}: "
+            f"{wall} s of wall time ({wall / 60:.1f} minutes). Written by `python3 -m bodlyn.sim_cost --ci LOG --commit "
+            f"{commit} --cores '{cores}'` from that run's output.", "", f"Unit tests: {tests}.", "",
+            "| configuration | verdict |", "|---|---|", *(f"| {name} | SIGNOFF {verdict} |" for name, verdict in verdicts), ""]
+
+
+def write_ci_section(log, commit, cores, record=None):
+    """Put the CI section at the end of the record, in place of an older one."""
+    record = Path(record or RECORD)
+    text = record.read_text()
+    kept = text.split(CI_START)[0].rstrip("\n") + "\n\n"
+    section = ci_section(log, commit, cores)
+    record.write_text(kept + "\n".join(section))
+    print("\n".join(section))
+    print(f"recorded in {record}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("stages", nargs="*", help="stages to run; with none, the record is written from the runs in build/sim_cost")
     parser.add_argument("--all", action="store_true", help="run every stage in turn")
+    parser.add_argument("--ci", type=Path, help="the output of a .ci/run, for the record's section on CI runs")
+    parser.add_argument("--commit", help="with --ci: the commit that CI ran on")
+    parser.add_argument("--cores", help="with --ci: the cores that CI ran on, as words")
     args = parser.parse_args(argv)
+    if args.ci:
+        if not (args.commit and args.cores):
+            parser.error("--ci needs --commit and --cores")
+        write_ci_section(args.ci, args.commit, args.cores)
+        return 0
     unknown = [name for name in args.stages if name not in STAGES]
     if unknown:
         parser.error(f"no stage {', '.join(unknown)}; stages are {', '.join(STAGES)}")

@@ -143,3 +143,41 @@ def test_run_tran_reads_the_kept_deck(tmp_path, monkeypatch):
     with pytest.raises(ValueError, match="2 transient lines"):
         sim_cost.run_tran("period", "one_period")
     assert sim_cost.settle_of("period", "missing") is None
+
+
+CI_LOG = """signoff/pending:
+============================= 289 passed in 5.27s ==============================
+signoff run signoff/mixer.toml: exit 0
+SIGNOFF OPEN mixer (not signed off): 1 passed; open: spec
+signoff run signoff/lna_core.toml: exit 0
+SIGNOFF PASS lna_core (signed off)
+CI wall time: 3512 s
+"""
+
+
+def test_ci_summary_of_a_known_log():
+    wall, verdicts, tests = sim_cost.ci_summary(CI_LOG)
+    print(wall, verdicts, tests)
+    assert wall == 3512
+    assert verdicts == [("mixer", "OPEN"), ("lna_core", "PASS")]
+    assert tests == "289 passed"
+
+
+@pytest.mark.parametrize("cut", ["CI wall time: 3512 s\n", "SIGNOFF OPEN mixer (not signed off): 1 passed; open: spec\n"
+                                 "signoff run signoff/lna_core.toml: exit 0\nSIGNOFF PASS lna_core (signed off)\n",
+                                 "============================= 289 passed in 5.27s ==============================\n"])
+def test_ci_summary_of_a_cut_log_fails(cut):
+    with pytest.raises(ValueError):
+        sim_cost.ci_summary(CI_LOG.replace(cut, ""))
+
+
+def test_ci_section_replaces_an_older_one(tmp_path):
+    record, log = tmp_path / "record.txt", tmp_path / "ci.log"
+    record.write_text("Top transient cost\n\n## Result\n\nPASS\n")
+    log.write_text(CI_LOG)
+    sim_cost.write_ci_section(log, "abc1234", "cores 0 and 1", record)
+    sim_cost.write_ci_section(log, "def5678", "cores 0 and 1", record)
+    text = record.read_text()
+    assert text.startswith("Top transient cost\n\n## Result\n\nPASS\n\n## CI runs")
+    assert text.count("## CI runs") == 1 and "def5678" in text and "abc1234" not in text
+    assert "| lna_core | SIGNOFF PASS |" in text and "3512 s" in text
