@@ -103,7 +103,8 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make dead-core` | the iq, cmfb and mixer_noise benches in a copy whose bias core is held off; none may print its figure | doc/records/dead_core.txt |
 | `make layout` | draws the LNA core into build/gds/lna_core.gds and extracts it with merged fingers into build/pex/lna_core.spice, the netlist that every bench simulates (make ci runs it before the sign-off) | |
 | `make layout-plot` | the picture of the drawn core | doc/plots/lna_core_layout.png |
-| `make crossings` | each block's shortest bench at twelve crossings of process, supply, temperature and passives, and a part whose in-deck trim must refuse | doc/records/crossings.txt |
+| `make crossings` | each block's shortest bench at twelve crossings of process, supply, temperature and passives on the drawn core, and a part whose in-deck trim must refuse | doc/records/crossings.txt |
+| `make match-centre` | S11 at the four corners and the twelve crossings for each PCSNIM cap side, drawn and extracted in a copy | doc/records/match_centre.txt |
 | `make model` | the model's block decks (bench/model_*.sp) and the top transient at one corner (CORNER=tt by default); prints gain_db, gain_transistor_db, gain_error_db and p1db_dbm with its two limits | |
 | `make model-decks` | the model bench of 3c603cf, whose block decks were built in Python, against this commit's at the four corners, both stopped before the top transient | doc/records/model_decks.txt |
 | `make p1db` | the top bench at tt from -65 dBm up past the transistors' 1 dB compression point | doc/records/p1db.txt |
@@ -131,10 +132,10 @@ the design notes doc/design_notes.md.
 | folder | contents |
 |---|---|
 | ip/ | one block a file: lna_core, lna, inductors, mixer, cmfb, bias_core, trim_mirror and the top bodlyn |
-| layout/ | the drawing script of lna_core and its picture script; the GDS goes to build/ |
+| layout/ | the drawing script of lna_core, its extraction with merged fingers (extract.py) and its picture script; the GDS and the netlist go to build/ |
 | bench/ | ngspice testbenches, the off-chip input network, the shared drive (drive.spice), the in-deck trim (trim_pins.spice, trim_control.spice) and the model's block decks |
 | bodlyn/ | Python: gm/ID sweep, raw reader, tone measurement, trim procedure, the chain's model (model.py) and its bench (model_bench.py), recorded runs, plots |
-| signoff/ | the configuration, the locked limits and the open list |
+| signoff/ | the configurations (the macro, the drawn LNA core and the four blocks not drawn yet), the locked limits and the open list |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
 | doc/ | datasheet, design review, design notes and recorded runs |
 
