@@ -19,11 +19,13 @@ xmpa g vp vdd vdd sg13_lv_pmos w=4.5u l=3u ng=1 $ 1.25 uA load for xma
 * cascode reference
 * vcas sits near 1.0 V at tt, above the plain 0.87 V, because the core current falls
 * by a third at ss_cold and xrv must still hold the LNA input pair 20 mV over its 0.3 V
-* line there, at the code an ss part fuses (about 19). xmv sits on xrv to share the
+* line there, at the code an ss part fuses (about 19). It can rise no further: at ff and
+* 1.08 V xmpv is already out of saturation, so vcas follows the supply and each kOhm more
+* adds about 0.04 % to the LNA current's move with supply. xmv sits on xrv to share the
 * cascode's body bias.
 xmpv vcas vp vdd vdd sg13_lv_pmos w=36u l=3u ng=4 $ 10 uA
 xmv vcas vcas vr vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ 12.5 uA/um, gm/ID 11.5 as the LNA cascode
-xrv vr vss vss rppd w=1u l=172u b=0 $ 44.8 kOhm
+xrv vr vss vss rppd w=1u l=169u b=0 $ 43.9 kOhm
 
 * output sources
 xmref iref vp vdd vdd sg13_lv_pmos w=36u l=3u ng=4 m=2 $ 20 uA

@@ -31,8 +31,13 @@ cause and the fix. Figures are from schematic runs at the corner named.
   four corners and the twelve crossings is least: -24.0 dB at ss_hot, which
   the real part limits there (doc/records/match_centre.txt).
 - **M1 headroom margin of 8 mV.** The fused code at ss_cold left M1 at
-  0.308 V. The vcas resistor was raised from 41 to 44.8 kOhm, which gives
-  0.328 V there (match bench, ss_cold), and tt now fuses code 12.
+  0.308 V. The vcas resistor was raised from 41 to 44.8 kOhm, which gave
+  0.328 V there (match bench, ss_cold), but the LNA current's move with
+  supply at ff rose from 2.06 % to 2.50 % against the 2.5 % line
+  (trim_supply), because xmpv leaves saturation at 1.08 V and vcas then
+  follows the supply. At 43.9 kOhm M1 has 0.325 V at ss_cold and the
+  supply move is 2.39 % at ff (match and trim benches, signoff sim), and tt
+  now fuses code 12.
 - **MB and M1 Vds differ by 37 mV.** DIBL in the cascode leaves a small
   difference, which the MB:M1 ratio of 1:16.4 absorbs.
 
