@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre plot-runs plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre p1db-attempts plot-runs plots clean
 
 all: gmid
 
@@ -59,6 +59,9 @@ noise-estimate:
 
 match-centre:
 	$(PYTHON) -m bodlyn.records match_centre
+
+p1db-attempts:
+	$(PYTHON) -m bodlyn.records p1db_attempts
 
 .PHONY: crossings
 crossings:

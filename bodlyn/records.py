@@ -275,13 +275,166 @@ def match_centre(out):
     return passed, lines
 
 
+ATTEMPT_PATCHES = ("doc/records/p1db_attempt_1.patch", "doc/records/p1db_attempt_2.patch", "doc/records/p1db_attempt_3.patch")
+ATTEMPT_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+ATTEMPT_BENCHES = ("model", "top", "match", "noise", "mixer_noise", "iq", "cmfb")
+ATTEMPT_SAMPLED = ("iq", "cmfb")
+ATTEMPT_JOBS = 3
+NF_GROWTH_DB = 0.2
+STRETCH_ROWS = ("p1db", "trim_spread")
+MODEL_FIGURES = ("p1db_dbm", "p1db_cubic_dbm", "p1db_if_dbm", "gain_db", "gain_transistor_db")
+
+
+def design_runs(tree):
+    """The benches that a change to the mixer or the tank can move, and the transistor P1dB sweep, in a copy."""
+    code, text = run(["make", "layout"], cwd=tree)
+    if code:
+        raise RuntimeError(f"make layout failed in {tree}:\n{text}")
+    levels = ",".join(str(level) for level in P1DB_LEVELS_DBM)
+    calls = (["signoff", "sim", "signoff/bodlyn.toml", *ATTEMPT_BENCHES, "--corner", ",".join(ATTEMPT_CORNERS),
+              "--samples", "0", "--out", "sim", "-j", str(ATTEMPT_JOBS)],
+             ["signoff", "sim", "signoff/bodlyn.toml", *ATTEMPT_SAMPLED, "--corner", "tt", "--out", "samples", "-j", str(ATTEMPT_JOBS)],
+             ["signoff", "sim", "signoff/bodlyn.toml", "top", "--corner", "tt", "--at", f"prf_dbm={levels}",
+              "--out", "p1db", "-j", str(ATTEMPT_JOBS)])
+    outputs = []
+    for argv in calls:
+        code, text = run(argv, cwd=tree)
+        outputs.append(text)
+        if code:
+            print(f"signoff sim exited {code} in {tree.name}", flush=True)
+    return calls, "\n".join(outputs)
+
+
+def design_figures(tree):
+    """Model, top and noise cascade at each corner, and the transistor P1dB at tt, from a copy's runs."""
+    figures_by_corner = {}
+    for corner in ATTEMPT_CORNERS:
+        found = {name: value for name, value in printed(tree / "sim" / "spec" / "model" / corner / "command.log").items()
+                 if name in MODEL_FIGURES}
+        top = printed(tree / "sim" / "spec" / "top" / corner / "post.log")
+        found |= {name: top[name] for name in ("gain_min_db", "sw_margin_v") if name in top}
+        try:
+            found["cascade_nf_db"] = cascade_row(printed(tree / "sim" / "spec" / "noise" / corner / "run.log"),
+                                                 printed(tree / "sim" / "spec" / "mixer_noise" / corner / "run.log"))["cascade_nf_db"]
+        except (KeyError, ValueError) as error:
+            print(f"{tree.name} {corner}: no cascaded NF: {error}", flush=True)
+        figures_by_corner[corner] = found
+    gains = sweep_gains(tree / "p1db" / "spec" / "top")
+    points = {}
+    for branch in ("i", "q"):
+        curve = {level: gains[level][f"gain_{branch}_db"] for level in gains if f"gain_{branch}_db" in gains[level]}
+        if len(curve) == len(P1DB_LEVELS_DBM):
+            try:
+                points[branch] = compression_point(curve)[0]
+            except ValueError as error:
+                print(f"{tree.name}: gain_{branch}_db: {error}", flush=True)
+    return figures_by_corner, (min(points.values()) if len(points) == 2 else None)
+
+
+def row_verdicts(text):
+    """{row: (met, line)} from the row lines that signoff sim prints; of a row printed twice, the unmet line wins."""
+    verdicts = {}
+    for line in text.splitlines():
+        if match := re.match(r"row (\w+), ([^:]+):", line):
+            met = match[2].startswith("met")
+            if match[1] not in verdicts or (verdicts[match[1]][0] and not met):
+                verdicts[match[1]] = (met, line)
+    return verdicts
+
+
+def keep_attempt(verdicts, nf_by_corner, product_nf_by_corner, corners=ATTEMPT_CORNERS):
+    """(kept, reasons): every row that is not a stretch row met, and the cascaded NF at most NF_GROWTH_DB over the product's."""
+    reasons = [f"row {name} not met" for name, (met, _) in verdicts.items() if not met and name not in STRETCH_ROWS]
+    if not any(name not in STRETCH_ROWS for name in verdicts):
+        reasons.append("signoff sim printed no row")
+    for corner in corners:
+        if corner not in nf_by_corner or corner not in product_nf_by_corner:
+            reasons.append(f"no cascaded NF at {corner}")
+            continue
+        growth = nf_by_corner[corner] - product_nf_by_corner[corner]
+        if growth > NF_GROWTH_DB:
+            reasons.append(f"cascaded NF {growth:+.2f} dB at {corner}, over {NF_GROWTH_DB} dB")
+    return not reasons, reasons
+
+
+def cell(found, name, digits=2):
+    return f"{found[name]:.{digits}f}" if name in found else "no figure"
+
+
+def p1db_attempts(out):
+    """The product and each P1dB attempt in a copy: model, rows, noise cascade and transistor P1dB."""
+    shutil.rmtree(out, ignore_errors=True)
+    designs = [("Product", None)] + [(f"Attempt {index}", patch) for index, patch in enumerate(ATTEMPT_PATCHES, 1)]
+    results = {}
+    for title, patch in designs:
+        tree = out / title.lower().replace(" ", "_")
+        print(f"p1db attempts: {title} in {tree.relative_to(ROOT)}", flush=True)
+        copy_tree(tree)
+        about = ["the product as committed"]
+        if patch:
+            code, text = run(["patch", "-p1", "-i", str(ROOT / patch)], cwd=tree)
+            if code:
+                raise RuntimeError(f"{patch} does not apply:\n{text}")
+            about = (ROOT / patch).read_text().split("\n\n")[0].splitlines()
+        calls, text = design_runs(tree)
+        figures_by_corner, transistor_p1db = design_figures(tree)
+        results[title] = (tree, about, figures_by_corner, transistor_p1db, row_verdicts(text))
+    levels = ",".join(str(level) for level in P1DB_LEVELS_DBM)
+    lines = ["Design attempts at the P1dB stretch row (the model, against its limit of -25 dBm), each beside the product, "
+             "run by `make p1db-attempts`. Each design is a copy of the tree with its patch applied (patch -p1), in "
+             f"{out.relative_to(ROOT)}/NAME, where `make layout` is run and then:", "",
+             f"    {' '.join(calls[0])}", f"    {' '.join(calls[1])}", f"    {' '.join(calls[2])}", "",
+             "The first call gives the model (its P1dB is the lesser of the cubic and IF clipping limits) and the rows at the "
+             "four corners, the second the rows over 30 mismatch samples at tt, the third the transistors' P1dB at tt (top "
+             f"from {P1DB_LEVELS_DBM[0]} to {P1DB_LEVELS_DBM[-1]} dBm). The cascaded NF is the noise estimate of `make noise-estimate` "
+             "from the first call's noise and mixer_noise runs. Trim and start-up are not run, because no design changes the "
+             "bias core, the trim mirror or the LNA current. Every figure is from the schematic with the LNA core extracted.", "",
+             f"An attempt is kept only where every row holds at the four corners and its cascaded NF is at most {NF_GROWTH_DB} dB "
+             "over the product's at each corner.", ""]
+    product_nf = {corner: found["cascade_nf_db"] for corner, found in results["Product"][2].items() if "cascade_nf_db" in found}
+    best = []
+    for title, (tree, about, figures_by_corner, transistor_p1db, verdicts) in results.items():
+        lines += [f"## {title}", "", *about, "",
+                  "| corner | model P1dB (dBm) | cubic limit (dBm) | IF limit (dBm) | model gain (dB) | top gain, lesser of I and Q (dB) "
+                  "| switch margin (V) | cascaded NF (dB) | NF over the product (dB) |", "|---|---|---|---|---|---|---|---|---|"]
+        for corner, found in figures_by_corner.items():
+            growth = (f"{found['cascade_nf_db'] - product_nf[corner]:+.2f}"
+                      if "cascade_nf_db" in found and corner in product_nf else "no figure")
+            lines.append(f"| {corner} | {cell(found, 'p1db_dbm')} | {cell(found, 'p1db_cubic_dbm')} | {cell(found, 'p1db_if_dbm')} "
+                         f"| {cell(found, 'gain_db')} | {cell(found, 'gain_min_db')} | {cell(found, 'sw_margin_v', 3)} "
+                         f"| {cell(found, 'cascade_nf_db')} | {growth} |")
+        lines += ["", "Transistors' P1dB at tt: " + (f"{transistor_p1db:.2f} dBm" if transistor_p1db is not None else "no figure")
+                  + f" ({tree.relative_to(ROOT)}/p1db).", "", "Rows, as signoff sim judged them:", ""]
+        lines += [f"    {line}" for _, line in verdicts.values()] or ["    no row printed"]
+        lines.append("")
+        model_p1db = [found["p1db_dbm"] for found in figures_by_corner.values() if "p1db_dbm" in found]
+        if len(model_p1db) == len(ATTEMPT_CORNERS):
+            best.append((min(model_p1db), title, transistor_p1db))
+        if title != "Product":
+            kept, reasons = keep_attempt(verdicts, {corner: found["cascade_nf_db"] for corner, found in figures_by_corner.items()
+                                                    if "cascade_nf_db" in found}, product_nf)
+            lines += ["Kept: yes, every row holds and the cascaded NF stays within its margin." if kept
+                      else "Kept: no: " + "; ".join(reasons) + ".", ""]
+    lines.append("## Best figure")
+    lines.append("")
+    if len(best) != len(designs):
+        lines.append("FAIL: a design gave no model P1dB at some corner, so no best figure is given.")
+        return False, lines
+    worst, title, transistor = max(best)
+    lines.append(f"The best model P1dB, taken as its worst over the four corners, is {worst:.2f} dBm ({title}); "
+                 f"the transistors give {transistor:.2f} dBm at tt for that design. The stretch row asks for -25 dBm, so it "
+                 f"stays unmet by {-25 - worst:.1f} dB." if transistor is not None else
+                 f"The best model P1dB, taken as its worst over the four corners, is {worst:.2f} dBm ({title}).")
+    return True, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre"))
+    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre", "p1db_attempts"))
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
     passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
-                     "match_centre": match_centre}[args.record](out)
+                     "match_centre": match_centre, "p1db_attempts": p1db_attempts}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from bodlyn import records
@@ -130,3 +132,56 @@ def test_cap_side_refuses_a_tree_without_both_caps(tmp_path):
     (tree / "ip" / "lna_core.spice").write_text("XCex1 g_p s_p cap_cmim w=9.4u l=9.4u\n")
     with pytest.raises(RuntimeError, match="1 cap sizes found, not 2"):
         records.set_cap_side(tree, 8.7)
+
+
+CASES = Path(__file__).parent / "cases"
+PRODUCT_NF = {"tt": 2.49, "ss_cold": 2.41, "ss_hot": 3.12, "ff_hot": 2.72}
+
+
+def test_row_lines_give_each_row_its_verdict():
+    verdicts = records.row_verdicts((CASES / "attempt_rows.txt").read_text())
+    assert {name for name, (met, _) in verdicts.items() if met} == {"nf", "s11", "cmfb_stability"}
+    assert {name for name, (met, _) in verdicts.items() if not met} == {"switch_headroom", "p1db", "iq_imbalance", "cm_error"}
+    assert "25.1 mV" in verdicts["cm_error"][1]
+
+
+@pytest.mark.parametrize("text", ["row nf, met on the schematic: 1 dB\nrow nf, missed on the schematic: 4 dB",
+                                  "row nf, missed on the schematic: 4 dB\nrow nf, met on the schematic: 1 dB"])
+def test_unmet_line_of_a_row_wins_in_either_order(text):
+    met, line = records.row_verdicts(text)["nf"]
+    assert not met and "4 dB" in line
+
+
+def met(*names):
+    return {name: (True, f"row {name}, met") for name in names}
+
+
+def test_attempt_within_every_margin_is_kept():
+    nf = {corner: value + 0.19 for corner, value in PRODUCT_NF.items()}
+    kept, reasons = records.keep_attempt(met("nf", "gain") | {"p1db": (False, "row p1db, missed (stretch)")}, nf, PRODUCT_NF)
+    assert kept and not reasons
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_noise_growth_over_the_margin_at_one_corner_is_not_kept(corner):
+    nf = dict(PRODUCT_NF)
+    nf[corner] += 0.21
+    kept, reasons = records.keep_attempt(met("nf"), nf, PRODUCT_NF)
+    assert not kept and corner in reasons[0]
+
+
+def test_lower_noise_than_the_product_is_kept():
+    nf = {corner: value - 0.5 for corner, value in PRODUCT_NF.items()}
+    assert records.keep_attempt(met("nf"), nf, PRODUCT_NF)[0]
+
+
+def test_unmet_row_is_not_kept():
+    kept, reasons = records.keep_attempt(met("nf") | {"switch_headroom": (False, "row switch_headroom, missed")},
+                                         PRODUCT_NF, PRODUCT_NF)
+    assert not kept and reasons == ["row switch_headroom not met"]
+
+
+@pytest.mark.parametrize("rows, nf", [({}, PRODUCT_NF), (met("nf"), {"tt": 2.49}),
+                                      ({"p1db": (False, "row p1db, missed (stretch)")}, PRODUCT_NF)])
+def test_missing_rows_or_noise_is_not_kept(rows, nf):
+    assert not records.keep_attempt(rows, nf, PRODUCT_NF)[0]
