@@ -282,6 +282,8 @@ ATTEMPT_SAMPLED = ("iq", "cmfb")
 ATTEMPT_JOBS = 3
 NF_GROWTH_DB = 0.2
 STRETCH_ROWS = ("p1db", "trim_spread")
+ATTEMPT_ROWS = ("function_tt", "function", "gain", "power", "switch_headroom", "model_agreement", "nf", "s11", "lna_headroom",
+                "iq_imbalance", "cmfb_stability", "cm_error")
 MODEL_FIGURES = ("p1db_dbm", "p1db_cubic_dbm", "p1db_if_dbm", "gain_db", "gain_transistor_db")
 
 
@@ -342,11 +344,10 @@ def row_verdicts(text):
     return verdicts
 
 
-def keep_attempt(verdicts, nf_by_corner, product_nf_by_corner, corners=ATTEMPT_CORNERS):
+def keep_attempt(verdicts, nf_by_corner, product_nf_by_corner, rows=ATTEMPT_ROWS, corners=ATTEMPT_CORNERS):
     """(kept, reasons): every row that is not a stretch row met, and the cascaded NF at most NF_GROWTH_DB over the product's."""
     reasons = [f"row {name} not met" for name, (met, _) in verdicts.items() if not met and name not in STRETCH_ROWS]
-    if not any(name not in STRETCH_ROWS for name in verdicts):
-        reasons.append("signoff sim printed no row")
+    reasons += [f"row {name} not printed" for name in rows if name not in verdicts]
     for corner in corners:
         if corner not in nf_by_corner or corner not in product_nf_by_corner:
             reasons.append(f"no cascaded NF at {corner}")

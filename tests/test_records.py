@@ -153,12 +153,12 @@ def test_unmet_line_of_a_row_wins_in_either_order(text):
 
 
 def met(*names):
-    return {name: (True, f"row {name}, met") for name in names}
+    return {name: (True, f"row {name}, met") for name in names or records.ATTEMPT_ROWS}
 
 
 def test_attempt_within_every_margin_is_kept():
     nf = {corner: value + 0.19 for corner, value in PRODUCT_NF.items()}
-    kept, reasons = records.keep_attempt(met("nf", "gain") | {"p1db": (False, "row p1db, missed (stretch)")}, nf, PRODUCT_NF)
+    kept, reasons = records.keep_attempt(met() | {"p1db": (False, "row p1db, missed (stretch)")}, nf, PRODUCT_NF)
     assert kept and not reasons
 
 
@@ -166,22 +166,22 @@ def test_attempt_within_every_margin_is_kept():
 def test_noise_growth_over_the_margin_at_one_corner_is_not_kept(corner):
     nf = dict(PRODUCT_NF)
     nf[corner] += 0.21
-    kept, reasons = records.keep_attempt(met("nf"), nf, PRODUCT_NF)
+    kept, reasons = records.keep_attempt(met(), nf, PRODUCT_NF)
     assert not kept and corner in reasons[0]
 
 
 def test_lower_noise_than_the_product_is_kept():
     nf = {corner: value - 0.5 for corner, value in PRODUCT_NF.items()}
-    assert records.keep_attempt(met("nf"), nf, PRODUCT_NF)[0]
+    assert records.keep_attempt(met(), nf, PRODUCT_NF)[0]
 
 
 def test_unmet_row_is_not_kept():
-    kept, reasons = records.keep_attempt(met("nf") | {"switch_headroom": (False, "row switch_headroom, missed")},
+    kept, reasons = records.keep_attempt(met() | {"switch_headroom": (False, "row switch_headroom, missed")},
                                          PRODUCT_NF, PRODUCT_NF)
     assert not kept and reasons == ["row switch_headroom not met"]
 
 
-@pytest.mark.parametrize("rows, nf", [({}, PRODUCT_NF), (met("nf"), {"tt": 2.49}),
+@pytest.mark.parametrize("rows, nf", [({}, PRODUCT_NF), (met(), {"tt": 2.49}), (met("nf", "s11"), PRODUCT_NF),
                                       ({"p1db": (False, "row p1db, missed (stretch)")}, PRODUCT_NF)])
 def test_missing_rows_or_noise_is_not_kept(rows, nf):
     assert not records.keep_attempt(rows, nf, PRODUCT_NF)[0]
