@@ -107,6 +107,7 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make model` | the model's block runs and the top transient at one corner (CORNER=tt by default); prints gain_db, gain_transistor_db, gain_error_db and p1db_dbm | |
 | `make p1db` | the top bench at tt from -65 dBm up past the transistors' 1 dB compression point | doc/records/p1db.txt |
 | `make noise-estimate` | the LNA's .noise and the mixer's noise estimate (switches held, scaled by pi/2) at each corner, cascaded into the front end's NF | doc/records/noise_cascade.txt |
+| `make p1db-attempts` | the product and each P1dB design attempt (doc/records/p1db_attempt_N.patch) in a copy: the model and the rows at the four corners, 30 mismatch samples at tt, the noise cascade and the transistors' P1dB at tt | doc/records/p1db_attempts.txt |
 | `make plots` | the datasheet's plots from runs at tt with the core extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst and
