@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre p1db-attempts plot-runs plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts plot-runs plots clean
 
 all: gmid
 
@@ -13,9 +13,10 @@ all: gmid
 gmid:
 	$(PYTHON) -m bodlyn.gmid --process tt --temp 27 --out build/gmid
 
-# drawn LNA core
+# drawn LNA core, and its extraction with merged fingers that the benches simulate
 layout:
 	$(PYTHON) layout/lna_core.py --out build/gds/lna_core.gds
+	$(PYTHON) layout/extract.py build/gds/lna_core.gds --out build/pex/lna_core.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
@@ -59,6 +60,16 @@ noise-estimate:
 
 match-centre:
 	$(PYTHON) -m bodlyn.records match_centre
+
+model-decks:
+	$(PYTHON) -m bodlyn.records model_decks
+
+merged-check: layout
+	$(PYTHON) -m bodlyn.records merged_core
+
+# every timed stage of the top transient, then its record
+sim-cost: merged-check
+	$(PYTHON) -m bodlyn.sim_cost --all
 
 p1db-attempts:
 	$(PYTHON) -m bodlyn.records p1db_attempts

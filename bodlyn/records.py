@@ -1,4 +1,5 @@
-"""Recorded runs outside CI: the top bench's drive level and compression, the noise cascade and the dead-core benches."""
+"""Recorded runs outside CI: the top bench's drive level and compression, the noise cascade, the dead-core benches
+and the model bench against its Python-built decks."""
 
 import argparse
 import math
@@ -8,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import figures, model
+from . import figures, model, sim_cost
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc" / "records"
@@ -19,6 +20,13 @@ COMPRESSION_DB = 1.0
 NOISE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 CAP_SIDES_UM = (8.4, 8.55, 8.7, 8.85, 9.0, 9.4)
 MATCH_CENTRE_TOLERANCE_DB = 0.2
+MODEL_BASE = "3c603cf"
+MODEL_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+MODEL_TOLERANCE_DB = 0.01
+MODEL_RENAMED = {"p1db_dbm": "p1db_cubic_dbm"}
+MODEL_SHOWN = ("gain_db", "lna_gain_db", "divider_i_db", "mixer_i_gain_db", "gm_eff_i_ms", "r_if_i_ohm", "p1db_dbm")
+MODEL_LIMITS = ("if_clip_i_mv", "if_clip_q_mv", "p1db_cubic_dbm", "p1db_if_dbm", "p1db_dbm")
+MODEL_JOBS = 2
 
 
 def run(argv, cwd=ROOT):
@@ -174,6 +182,51 @@ def cascade_row(lna, mixer):
     return row
 
 
+def merged_core(out, jobs=3):
+    """match, noise and top at the four corners on the merged extraction and on signoff's own."""
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    own = out / "own.toml"
+    own.write_text(sim_cost.own_extraction((ROOT / "signoff" / "bodlyn.toml").read_text()))
+    runs, codes = {}, {}
+    for name, config in (("merged", "signoff/bodlyn.toml"), ("own", str(own.relative_to(ROOT)))):
+        runs[name] = argv = ["signoff", "sim", config, "match", "noise", "top", "--corner", ",".join(NOISE_CORNERS),
+                             "--out", str((out / name).relative_to(ROOT)), "-j", str(jobs)]
+        codes[name], _ = run(argv)
+    lines = ["LNA core merged against signoff's own extraction (transistors), run by `make merged-check`:", "",
+             *(f"    {' '.join(argv)}" for argv in runs.values()), "",
+             "The merged netlist is build/pex/lna_core.spice from make layout (layout/extract.py); own.toml is",
+             "signoff/bodlyn.toml without its extracted key, so signoff extracts the core itself. i_lna_ma is the",
+             "LNA current at the match bench's operating point after the in-deck trim.", "",
+             "| corner | netlist | s11_db | nf_db | gain_i_db | gain_q_db | i_lna_ma | trim_code |", "|---|---|---|---|---|---|---|---|"]
+    names = (("match", "s11_db"), ("noise", "nf_db"), ("top", "gain_i_db"), ("top", "gain_q_db"), ("match", "i_lna_ma"),
+             ("match", "trim_code"))
+    passed, worst = True, {}
+    for corner in NOISE_CORNERS:
+        found = {}
+        for name in runs:
+            logs = {bench: printed(out / name / "spec" / bench / corner / "run.log") | printed(out / name / "spec" / bench / corner / "post.log")
+                    for bench in ("match", "noise", "top")}
+            found[name] = [logs[bench].get(figure) for bench, figure in names]
+            cells = ["no figure" if value is None else f"{value:.4f}" if figure != "trim_code" else f"{value:.0f}"
+                     for value, (_, figure) in zip(found[name], names)]
+            lines.append(f"| {corner} | {name} | {' | '.join(cells)} |")
+        if any(value is None for values in found.values() for value in values):
+            passed = False
+            continue
+        for (bench, figure), merged, own_value in zip(names, found["merged"], found["own"]):
+            move = abs(merged / own_value - 1) * 100 if figure == "i_lna_ma" else abs(merged - own_value)
+            worst[figure] = max(worst.get(figure, 0.0), move)
+    lines.append("")
+    if passed:
+        lines.append("Largest difference, merged against own, over the four corners: "
+                     + ", ".join(f"{figure} {move:.4f}{' %' if figure == 'i_lna_ma' else ''}" for figure, move in worst.items()) + ".")
+        lines += ["", "PASS: every figure on both netlists at the four corners"]
+    else:
+        lines += [f"FAIL: a figure is missing; signoff sim exited {codes}"]
+    return passed, lines
+
+
 def copy_tree(out):
     """A fresh copy of every file git tracks, as the working tree holds it, in out."""
     shutil.rmtree(out, ignore_errors=True)
@@ -273,6 +326,88 @@ def match_centre(out):
     passed = worst_by_side[product] <= worst_by_side[best] + MATCH_CENTRE_TOLERANCE_DB
     lines.append(f"{'PASS' if passed else 'FAIL'}: the product's worst S11 is within {MATCH_CENTRE_TOLERANCE_DB} dB of the sweep's least")
     return passed, lines
+
+
+def model_decks(out):
+    """The model bench of MODEL_BASE against this commit's at each corner, both stopped before the top transient."""
+    shutil.rmtree(out, ignore_errors=True)
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    runs = {}
+    for name, commit in (("old", MODEL_BASE), ("new", head)):
+        copy = out / name
+        copy.mkdir(parents=True)
+        archive = subprocess.run(["git", "archive", commit], cwd=ROOT, capture_output=True, check=True).stdout
+        subprocess.run(["tar", "-x", "-C", str(copy)], input=archive, check=True)
+        without_top(copy / "bodlyn" / "model_bench.py")
+        code, text = run(["make", "layout"], cwd=copy)
+        if code:
+            raise RuntimeError(f"the layout of {commit} failed:\n{text}")
+        argv = ["signoff", "sim", "signoff/bodlyn.toml", "model", "--corner", ",".join(MODEL_CORNERS), "--out", "sim", "-j", str(MODEL_JOBS)]
+        code, text = run(argv, cwd=copy)
+        runs[name] = {corner: printed(copy / "sim" / "spec" / "model" / corner / "command.log") for corner in MODEL_CORNERS}
+        runs[name]["exit"] = (code, text)
+    lines = [f"Model bench of {MODEL_BASE} (decks built in Python) against {head} (decks in bench/), model parameters at each corner "
+             "(schematic, core extracted), run by `make model-decks`: each commit in a copy whose model bench stops before the "
+             f"top transient, then `signoff sim signoff/bodlyn.toml model --corner {','.join(MODEL_CORNERS)} -j {MODEL_JOBS}`.", "",
+             f"Every parameter line of {MODEL_BASE} is compared; its p1db_dbm holds the cubic terms only and is compared with "
+             f"p1db_cubic_dbm. Figures in dB or dBm must agree within {MODEL_TOLERANCE_DB} dB, other figures within "
+             f"{MODEL_TOLERANCE_DB} dB as a ratio.", ""]
+    passed = True
+    for corner in MODEL_CORNERS:
+        if not runs["old"][corner] or not runs["new"][corner]:
+            passed = False
+            for name in ("old", "new"):
+                code, text = runs[name]["exit"]
+                lines += [f"FAIL: {corner}: the {name} run printed no figures; signoff sim exited {code}", "", text.strip(), ""]
+            continue
+        rows, failures = compare_models(runs["old"][corner], runs["new"][corner])
+        passed &= not failures
+        worst = max(rows.values(), key=lambda row: row[2])
+        lines += [f"{corner}: {len(rows)} figures, largest difference {worst[2]:.4f} dB ({max(rows, key=lambda name: rows[name][2])})", "",
+                  "| figure | old | new | difference (dB) |", "|---|---|---|---|"]
+        lines += [f"| {name} | {rows[name][0]:.6g} | {rows[name][1]:.6g} | {rows[name][2]:.4f} |" for name in MODEL_SHOWN if name in rows]
+        lines += [""] + [f"FAIL: {corner}: {failure}" for failure in failures] + ([""] if failures else [])
+    lines += ["IF clipping limit of the new model bench:", "", "| corner | " + " | ".join(MODEL_LIMITS) + " |",
+              "|---" * (len(MODEL_LIMITS) + 1) + "|"]
+    for corner in MODEL_CORNERS:
+        found = runs["new"][corner]
+        lines.append(f"| {corner} | " + " | ".join(f"{found[name]:.2f}" if name in found else "no figure" for name in MODEL_LIMITS) + " |")
+    lines += ["", f"{'PASS' if passed else 'FAIL'}: " + ("every figure within the tolerance at every corner" if passed
+                                                         else "a figure is missing or outside the tolerance")]
+    return passed, lines
+
+
+def without_top(path):
+    """Make a copy's model bench skip its top transient, which the comparison leaves out."""
+    text, count = re.subn(r'(def transistor_gain\(.*?\):\n    """.*?"""\n)', r"\1    return math.nan\n", path.read_text(), flags=re.S)
+    if count != 1:
+        raise RuntimeError(f"{path} holds no single transistor_gain to stop")
+    path.write_text(text)
+
+
+def compare_models(old, new):
+    """({figure: (old, new, difference in dB)}, failures) over every figure that the old run printed."""
+    rows, failures = {}, []
+    for name, before in old.items():
+        if name.startswith(("i_", "trim_", "gain_transistor", "gain_error")):
+            continue
+        after = new.get(MODEL_RENAMED.get(name, name))
+        if after is None:
+            failures.append(f"{name} missing from the new run")
+            continue
+        if name.endswith(("_db", "_dbm")):
+            difference = abs(after - before)
+        elif before * after > 0:
+            difference = abs(20 * math.log10(after / before))
+        else:
+            failures.append(f"{name} changes sign or reaches zero, {before:.6g} against {after:.6g}")
+            continue
+        rows[name] = (before, after, difference)
+        if difference > MODEL_TOLERANCE_DB:
+            failures.append(f"{name} differs by {difference:.4f} dB, {before:.6g} against {after:.6g}")
+    if not rows:
+        failures.append("no figure to compare")
+    return rows, failures
 
 
 ATTEMPT_PATCHES = ("doc/records/p1db_attempt_1.patch", "doc/records/p1db_attempt_2.patch", "doc/records/p1db_attempt_3.patch")
@@ -431,11 +566,16 @@ def p1db_attempts(out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre", "p1db_attempts"))
+    parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre", "model_decks",
+                                           "merged_core", "p1db_attempts"))
+    parser.add_argument("--jobs", type=int, default=3, help="cores for merged_core's runs")
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
-    passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
-                     "match_centre": match_centre, "p1db_attempts": p1db_attempts}[args.record](out)
+    if args.record == "merged_core":
+        passed, lines = merged_core(out, args.jobs)
+    else:
+        passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
+                         "match_centre": match_centre, "model_decks": model_decks, "p1db_attempts": p1db_attempts}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -132,6 +133,49 @@ def test_cap_side_refuses_a_tree_without_both_caps(tmp_path):
     (tree / "ip" / "lna_core.spice").write_text("XCex1 g_p s_p cap_cmim w=9.4u l=9.4u\n")
     with pytest.raises(RuntimeError, match="1 cap sizes found, not 2"):
         records.set_cap_side(tree, 8.7)
+# model bench against its Python-built decks
+
+OLD_MODEL = {"gain_db": 30.2197, "r_if_i_ohm": 3524.66, "mixer_i_k_per_v2": -23.4447, "p1db_dbm": -41.5599, "i_lna_ma": 3.03}
+
+
+def test_models_that_agree_pass():
+    new = {"gain_db": 30.2247, "r_if_i_ohm": 3524.66 * 10 ** (0.009 / 20), "mixer_i_k_per_v2": -23.4447,
+           "p1db_cubic_dbm": -41.5599, "p1db_dbm": -43.0}
+    rows, failures = records.compare_models(OLD_MODEL, new)
+    assert not failures
+    assert rows["gain_db"][2] == pytest.approx(0.005, abs=1e-9)
+    assert rows["r_if_i_ohm"][2] == pytest.approx(0.009, abs=1e-9)
+    assert rows["p1db_dbm"][1] == -41.5599 and "i_lna_ma" not in rows
+
+
+@pytest.mark.parametrize("name, value", [("gain_db", 30.2317), ("gain_db", 30.2077), ("r_if_i_ohm", 3524.66 * 1.002),
+                                         ("r_if_i_ohm", 3524.66 / 1.002), ("mixer_i_k_per_v2", 23.4447),
+                                         ("p1db_cubic_dbm", -41.58)])
+def test_model_figure_off_by_more_than_the_tolerance_fails(name, value):
+    new = {"gain_db": 30.2197, "r_if_i_ohm": 3524.66, "mixer_i_k_per_v2": -23.4447, "p1db_cubic_dbm": -41.5599}
+    new[name] = value
+    _, failures = records.compare_models(OLD_MODEL, new)
+    assert len(failures) == 1
+
+
+def test_model_figure_missing_from_the_new_run_fails():
+    _, failures = records.compare_models(OLD_MODEL, {"gain_db": 30.2197, "r_if_i_ohm": 3524.66, "mixer_i_k_per_v2": -23.4447})
+    assert failures == ["p1db_dbm missing from the new run"]
+    assert records.compare_models({}, {"gain_db": 30.0})[1] == ["no figure to compare"]
+
+
+def test_without_top_stops_the_bench_once(tmp_path):
+    path = tmp_path / "model_bench.py"
+    path.write_text('import math\n\n\ndef transistor_gain(folder):\n    """Top run."""\n    raise RuntimeError\n')
+    records.without_top(path)
+    namespace = {}
+    exec(path.read_text(), namespace)
+    assert math.isnan(namespace["transistor_gain"]("folder"))
+    path.write_text("def other():\n    pass\n")
+    with pytest.raises(RuntimeError):
+        records.without_top(path)
+
+
 
 
 CASES = Path(__file__).parent / "cases"

@@ -148,6 +148,21 @@ cause and the fix. Figures are from schematic runs at the corner named.
   because the tool did not find prf_dbm in `pow(10, prf_dbm/10)`; written
   without the space, `pow(10,prf_dbm/10)`, it is found.
 
+- **Top transient too slow for the CI budget.** At tt the top bench took
+  957 s on signoff's extraction of the core against 541 s on the schematic. It
+  ran 1 us for a DFT over the last two IF periods, and that extraction
+  simulates every finger of the core as a device of its own (147 PSP
+  instances against 12). The bench now settles for 0.08 us, the least that
+  the runs saved from 0 support at the four corners, takes one IF period at
+  trtol 10, and simulates the core as make layout extracts it with merged
+  fingers (11 instances). The sim-cost record holds the runs.
+- **A looser transient reads the gain low.** trtol 20 moved both gains by
+  -0.02 to -0.03 dB at the four corners and reltol 3e-4 by -0.026 dB at tt. A
+  32 ps maximum step took more timepoints in all, 74172 against 73890 with the
+  rejected ones, since most steps are far shorter already (median 3.4 ps at
+  tt), and still moved the gain by -0.015 dB.
+  trtol 10 moves it by 0.012 dB at most and takes 10 % fewer timepoints.
+
 ## Mixer noise estimate and plots
 
 - **The held mixer's noise at the IF is the wrong figure to scale.** At
@@ -183,6 +198,41 @@ cause and the fix. Figures are from schematic runs at the corner named.
 - **Static LO sweep failed at ss_cold.** The sweep near the crossing stopped
   with "timestep too small", and the bench exited non-zero. The sweep was
   removed with the change above.
+- **Block runs were decks written by Python.** The model bench built its block
+  decks as strings and read the drive by evaluating the top bench's .param
+  expressions with its own evaluator, so a drive written in a form that the
+  evaluator did not know would have stopped the bench. The block runs are now
+  plain decks (bench/model_lna.sp, model_mixer.sp, model_switching.sp,
+  model_load.sp). They include bench/drive.spice, as the top bench does, and
+  print the drive from probe sources after the operating point. The switching
+  and load decks carry their own copy of the top bench's LO lines, and a unit
+  test holds the two copies equal. `make model-decks` compares the bench with
+  the one it replaced at the four corners (doc/records/model_decks.txt).
+- **IF clipping runs did not converge at ss_cold.** With one run for each
+  injected current the operating point failed at 90 uA ("timestep too small"
+  at the mixer's gate bias). Driving the pins from one probe through
+  controlled sources then failed at -10 uA. The clipping steps now run as one
+  transient from the operating point at 10 uA, with plain current sources that
+  step in 30 uA steps every 40 ns.
+- **Model P1dB 1.7 dB above the transistors.** The model's compression holds
+  only the third-order terms of the LNA and of the transconductor, read with
+  the IF at AC ground, so it cannot see the IF clip. The load deck now steps
+  opposite DC currents into the IF pins with the LO running. The clipping
+  level is taken where the fundamental of a sine drawn through that static
+  curve falls 1 dB under the R_IF line, and is given as the line's amplitude
+  there. This is a compression, the figure P1dB is defined by. The 0.15 V
+  switch headroom line was not used, because it marks the edge of saturation
+  and not a loss of gain. At ss_cold the static IF is still within 0.1 dB of
+  its line at 0.56 V differential. The later steps settle about 0.1 dB short
+  of the line, which puts the clipping level slightly low. At tt, steps of 20
+  uA in separate runs gave 869 mV, so the level holds to about 10 %. The
+  clipping level of the I output came out at 936 mV at tt, 1177 mV at ss_cold,
+  1009 mV at ss_hot and 669 mV at ff_hot (doc/records/model_decks.txt), while
+  the model's own IF peaks at 0.45 to 0.55 V before the transconductor's cubic
+  term folds it. The IF limit therefore binds at no corner, the model's P1dB
+  is unchanged, and the 1.7 dB gap to the transistors at tt has another cause
+  that the model does not yet hold. The model prints both limits and takes the
+  lesser.
 - **Deck parameters from `--at` were lost.** bench/trim_pins.spice redefined
   trim_target_ma after the header's value. The model bench now writes the
   sign-off tool's parameters after every other .param line.
