@@ -412,25 +412,32 @@ def compare_models(old, new):
 
 ATTEMPT_PATCHES = ("doc/records/p1db_attempt_1.patch", "doc/records/p1db_attempt_2.patch", "doc/records/p1db_attempt_3.patch")
 ATTEMPT_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-ATTEMPT_BENCHES = ("model", "top", "match", "noise", "mixer_noise", "iq", "cmfb")
+ATTEMPT_BENCHES = ("model", "match", "noise", "mixer_noise", "iq", "cmfb")
 ATTEMPT_SAMPLED = ("iq", "cmfb")
 ATTEMPT_JOBS = 3
 NF_GROWTH_DB = 0.2
 STRETCH_ROWS = ("p1db", "trim_spread")
+TT_ROWS = ("function_tt", "power")
 ATTEMPT_ROWS = ("function_tt", "function", "gain", "power", "switch_headroom", "model_agreement", "nf", "s11", "lna_headroom",
                 "iq_imbalance", "cmfb_stability", "cm_error")
 MODEL_FIGURES = ("p1db_dbm", "p1db_cubic_dbm", "p1db_if_dbm", "gain_db", "gain_transistor_db")
 
 
 def design_runs(tree):
-    """The benches that a change to the mixer or the tank can move, and the transistor P1dB sweep, in a copy."""
+    """The benches that a change to the mixer or the tank can move, and the transistor P1dB sweep, in a copy.
+
+    (calls, outputs): signoff sim judges a row at every corner it is given, also a row that the specification holds at
+    tt alone, so the top bench at tt runs in a call of its own, and TT_ROWS are read from that call only.
+    """
     code, text = run(["make", "layout"], cwd=tree)
     if code:
         raise RuntimeError(f"make layout failed in {tree}:\n{text}")
     levels = ",".join(str(level) for level in P1DB_LEVELS_DBM)
+    others = [corner for corner in ATTEMPT_CORNERS if corner != "tt"]
     calls = (["signoff", "sim", "signoff/bodlyn.toml", *ATTEMPT_BENCHES, "--corner", ",".join(ATTEMPT_CORNERS),
               "--samples", "0", "--out", "sim", "-j", str(ATTEMPT_JOBS)],
-             ["signoff", "sim", "signoff/bodlyn.toml", *ATTEMPT_SAMPLED, "--corner", "tt", "--out", "samples", "-j", str(ATTEMPT_JOBS)],
+             ["signoff", "sim", "signoff/bodlyn.toml", "top", "--corner", ",".join(others), "--out", "top", "-j", str(ATTEMPT_JOBS)],
+             ["signoff", "sim", "signoff/bodlyn.toml", *ATTEMPT_SAMPLED, "top", "--corner", "tt", "--out", "tt", "-j", str(ATTEMPT_JOBS)],
              ["signoff", "sim", "signoff/bodlyn.toml", "top", "--corner", "tt", "--at", f"prf_dbm={levels}",
               "--out", "p1db", "-j", str(ATTEMPT_JOBS)])
     outputs = []
@@ -439,7 +446,7 @@ def design_runs(tree):
         outputs.append(text)
         if code:
             print(f"signoff sim exited {code} in {tree.name}", flush=True)
-    return calls, "\n".join(outputs)
+    return calls, outputs
 
 
 def design_figures(tree):
@@ -448,7 +455,7 @@ def design_figures(tree):
     for corner in ATTEMPT_CORNERS:
         found = {name: value for name, value in printed(tree / "sim" / "spec" / "model" / corner / "command.log").items()
                  if name in MODEL_FIGURES}
-        top = printed(tree / "sim" / "spec" / "top" / corner / "post.log")
+        top = printed(tree / ("tt" if corner == "tt" else "top") / "spec" / "top" / corner / "post.log")
         found |= {name: top[name] for name in ("gain_min_db", "sw_margin_v") if name in top}
         try:
             found["cascade_nf_db"] = cascade_row(printed(tree / "sim" / "spec" / "noise" / corner / "run.log"),
@@ -468,11 +475,11 @@ def design_figures(tree):
     return figures_by_corner, (min(points.values()) if len(points) == 2 else None)
 
 
-def row_verdicts(text):
-    """{row: (met, line)} from the row lines that signoff sim prints; of a row printed twice, the unmet line wins."""
+def row_verdicts(text, skipped=()):
+    """{row: (met, line)} from the row lines that signoff sim prints, but for skipped rows; of a row printed twice, the unmet line wins."""
     verdicts = {}
     for line in text.splitlines():
-        if match := re.match(r"row (\w+), ([^:]+):", line):
+        if (match := re.match(r"row (\w+), ([^:]+):", line)) and match[1] not in skipped:
             met = match[2].startswith("met")
             if match[1] not in verdicts or (verdicts[match[1]][0] and not met):
                 verdicts[match[1]] = (met, line)
@@ -512,17 +519,24 @@ def p1db_attempts(out):
             if code:
                 raise RuntimeError(f"{patch} does not apply:\n{text}")
             about = (ROOT / patch).read_text().split("\n\n")[0].splitlines()
-        calls, text = design_runs(tree)
+        calls, outputs = design_runs(tree)
         figures_by_corner, transistor_p1db = design_figures(tree)
-        results[title] = (tree, about, figures_by_corner, transistor_p1db, row_verdicts(text))
+        verdicts = row_verdicts("\n".join(outputs[:2]), skipped=TT_ROWS)
+        for name, verdict in row_verdicts(outputs[2]).items():
+            if name not in verdicts or (verdicts[name][0] and not verdict[0]):
+                verdicts[name] = verdict
+        results[title] = (tree, about, figures_by_corner, transistor_p1db, verdicts)
     levels = ",".join(str(level) for level in P1DB_LEVELS_DBM)
     lines = ["Design attempts at the P1dB stretch row (the model, against its limit of -25 dBm), each beside the product, "
              "run by `make p1db-attempts`. Each design is a copy of the tree with its patch applied (patch -p1), in "
              f"{out.relative_to(ROOT)}/NAME, where `make layout` is run and then:", "",
-             f"    {' '.join(calls[0])}", f"    {' '.join(calls[1])}", f"    {' '.join(calls[2])}", "",
-             "The first call gives the model (its P1dB is the lesser of the cubic and IF clipping limits) and the rows at the "
-             "four corners, the second the rows over 30 mismatch samples at tt, the third the transistors' P1dB at tt (top "
-             f"from {P1DB_LEVELS_DBM[0]} to {P1DB_LEVELS_DBM[-1]} dBm). The cascaded NF is the noise estimate of `make noise-estimate` "
+             *(f"    {' '.join(argv)}" for argv in calls), "",
+             "The first call gives the model (its P1dB is the lesser of the cubic and IF clipping limits) and the rows of the "
+             "other benches at the four corners, the second the top bench away from tt, the third the top bench at tt and the "
+             "rows over 30 mismatch samples there, the fourth the transistors' P1dB at tt (top "
+             f"from {P1DB_LEVELS_DBM[0]} to {P1DB_LEVELS_DBM[-1]} dBm). signoff sim judges every row at each corner it runs, also "
+             f"the rows that the specification holds at tt alone ({', '.join(TT_ROWS)}), so those are read from the third call "
+             "only. The cascaded NF is the noise estimate of `make noise-estimate` "
              "from the first call's noise and mixer_noise runs. Trim and start-up are not run, because no design changes the "
              "bias core, the trim mirror or the LNA current. Every figure is from the schematic with the LNA core extracted.", "",
              f"An attempt is kept only where every row holds at the four corners and its cascaded NF is at most {NF_GROWTH_DB} dB "

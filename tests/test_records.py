@@ -229,3 +229,9 @@ def test_unmet_row_is_not_kept():
                                       ({"p1db": (False, "row p1db, missed (stretch)")}, PRODUCT_NF)])
 def test_missing_rows_or_noise_is_not_kept(rows, nf):
     assert not records.keep_attempt(rows, nf, PRODUCT_NF)[0]
+
+
+def test_skipped_rows_are_left_out():
+    text = "row power, missed on the schematic: 10.5 mW (at most 9) at ff_hot\nrow nf, met on the schematic: 1.7 dB"
+    assert set(records.row_verdicts(text, skipped=records.TT_ROWS)) == {"nf"}
+    assert not records.row_verdicts(text)["power"][0]
