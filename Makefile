@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost plot-runs plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts plot-runs plots clean
 
 all: gmid
 
@@ -85,6 +85,9 @@ merged-check: layout
 # every timed stage of the top transient, then its record
 sim-cost: merged-check
 	$(PYTHON) -m bodlyn.sim_cost --all
+
+p1db-attempts:
+	$(PYTHON) -m bodlyn.records p1db_attempts
 
 .PHONY: crossings
 crossings:

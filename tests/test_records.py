@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -173,3 +174,64 @@ def test_without_top_stops_the_bench_once(tmp_path):
     path.write_text("def other():\n    pass\n")
     with pytest.raises(RuntimeError):
         records.without_top(path)
+
+
+
+
+CASES = Path(__file__).parent / "cases"
+PRODUCT_NF = {"tt": 2.49, "ss_cold": 2.41, "ss_hot": 3.12, "ff_hot": 2.72}
+
+
+def test_row_lines_give_each_row_its_verdict():
+    verdicts = records.row_verdicts((CASES / "attempt_rows.txt").read_text())
+    assert {name for name, (met, _) in verdicts.items() if met} == {"nf", "s11", "cmfb_stability"}
+    assert {name for name, (met, _) in verdicts.items() if not met} == {"switch_headroom", "p1db", "iq_imbalance", "cm_error"}
+    assert "25.1 mV" in verdicts["cm_error"][1]
+
+
+@pytest.mark.parametrize("text", ["row nf, met on the schematic: 1 dB\nrow nf, missed on the schematic: 4 dB",
+                                  "row nf, missed on the schematic: 4 dB\nrow nf, met on the schematic: 1 dB"])
+def test_unmet_line_of_a_row_wins_in_either_order(text):
+    met, line = records.row_verdicts(text)["nf"]
+    assert not met and "4 dB" in line
+
+
+def met(*names):
+    return {name: (True, f"row {name}, met") for name in names or records.ATTEMPT_ROWS}
+
+
+def test_attempt_within_every_margin_is_kept():
+    nf = {corner: value + 0.19 for corner, value in PRODUCT_NF.items()}
+    kept, reasons = records.keep_attempt(met() | {"p1db": (False, "row p1db, missed (stretch)")}, nf, PRODUCT_NF)
+    assert kept and not reasons
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_noise_growth_over_the_margin_at_one_corner_is_not_kept(corner):
+    nf = dict(PRODUCT_NF)
+    nf[corner] += 0.21
+    kept, reasons = records.keep_attempt(met(), nf, PRODUCT_NF)
+    assert not kept and corner in reasons[0]
+
+
+def test_lower_noise_than_the_product_is_kept():
+    nf = {corner: value - 0.5 for corner, value in PRODUCT_NF.items()}
+    assert records.keep_attempt(met(), nf, PRODUCT_NF)[0]
+
+
+def test_unmet_row_is_not_kept():
+    kept, reasons = records.keep_attempt(met() | {"switch_headroom": (False, "row switch_headroom, missed")},
+                                         PRODUCT_NF, PRODUCT_NF)
+    assert not kept and reasons == ["row switch_headroom not met"]
+
+
+@pytest.mark.parametrize("rows, nf", [({}, PRODUCT_NF), (met(), {"tt": 2.49}), (met("nf", "s11"), PRODUCT_NF),
+                                      ({"p1db": (False, "row p1db, missed (stretch)")}, PRODUCT_NF)])
+def test_missing_rows_or_noise_is_not_kept(rows, nf):
+    assert not records.keep_attempt(rows, nf, PRODUCT_NF)[0]
+
+
+def test_skipped_rows_are_left_out():
+    text = "row power, missed on the schematic: 10.5 mW (at most 9) at ff_hot\nrow nf, met on the schematic: 1.7 dB"
+    assert set(records.row_verdicts(text, skipped=records.TT_ROWS)) == {"nf"}
+    assert not records.row_verdicts(text)["power"][0]
