@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import figures, model, sim_cost
@@ -414,7 +415,7 @@ ATTEMPT_PATCHES = ("doc/records/p1db_attempt_1.patch", "doc/records/p1db_attempt
 ATTEMPT_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 ATTEMPT_BENCHES = ("model", "match", "noise", "mixer_noise", "iq", "cmfb")
 ATTEMPT_SAMPLED = ("iq", "cmfb")
-ATTEMPT_JOBS = 3
+ATTEMPT_JOBS = 2
 NF_GROWTH_DB = 0.2
 STRETCH_ROWS = ("p1db", "trim_spread")
 TT_ROWS = ("function_tt", "power")
@@ -508,8 +509,8 @@ def p1db_attempts(out):
     """The product and each P1dB attempt in a copy: model, rows, noise cascade and transistor P1dB."""
     shutil.rmtree(out, ignore_errors=True)
     designs = [("Product", None)] + [(f"Attempt {index}", patch) for index, patch in enumerate(ATTEMPT_PATCHES, 1)]
-    results = {}
-    for title, patch in designs:
+    def run_design(design):
+        title, patch = design
         tree = out / title.lower().replace(" ", "_")
         print(f"p1db attempts: {title} in {tree.relative_to(ROOT)}", flush=True)
         copy_tree(tree)
@@ -525,7 +526,13 @@ def p1db_attempts(out):
         for name, verdict in row_verdicts(outputs[2]).items():
             if name not in verdicts or (verdicts[name][0] and not verdict[0]):
                 verdicts[name] = verdict
-        results[title] = (tree, about, figures_by_corner, transistor_p1db, verdicts)
+        return calls, (tree, about, figures_by_corner, transistor_p1db, verdicts)
+
+    # run the designs side by side, each with ATTEMPT_JOBS cores
+    with ThreadPoolExecutor(len(designs)) as pool:
+        done = list(pool.map(run_design, designs))
+    calls = done[0][0]
+    results = {title: found for (title, _), (_, found) in zip(designs, done)}
     levels = ",".join(str(level) for level in P1DB_LEVELS_DBM)
     lines = ["Design attempts at the P1dB stretch row (the model, against its limit of -25 dBm), each beside the product, "
              "run by `make p1db-attempts`. Each design is a copy of the tree with its patch applied (patch -p1), in "
