@@ -161,6 +161,20 @@ cause and the fix. Figures are from schematic runs at the corner named.
   the runs saved from 0 support at the four corners, takes one IF period at
   trtol 10, and simulates the core as make layout extracts it with merged
   fingers (11 instances). The sim-cost record holds the runs.
+- **Model's mixer deck found a second operating point.** In the CI run held
+  to two cores, the model bench gave no figure at ss_cold. After the vcas
+  change its mixer deck's .op converged with vbp at 0 V and the IF at 35 mV,
+  where both bleeds are fully on (16 mA from vdd_mix) and the LNA draws
+  0.23 mA, so the alive guard held every figure back. The error amplifier's
+  inputs are off at that IF level, so nothing pulls the loop out. The model's
+  decks now start vbp_i and vbp_q at 0.45 V and the IF pins at 0.805 vdd
+  beside the core's nodes, and the deck converges to the running part with
+  no singular-matrix warning.
+- **Sign-off runs one configuration at a time.** The macro's run is bound by
+  its model benches, which leave cores idle near the end, while the drawn
+  core's and the four blocks' runs waited behind it. `make signoff` now
+  starts every configuration at once and prints each one's output as it
+  ends.
 - **A looser transient reads the gain low.** trtol 20 moved both gains by
   -0.02 to -0.03 dB at the four corners and reltol 3e-4 by -0.026 dB at tt. A
   32 ps maximum step took more timepoints in all, 74172 against 73890 with the
