@@ -55,10 +55,10 @@ xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 + vdd_lna vdd_mix vdd_bias 0 bodlyn
 
 * start the operating point near the running core
-* Hold the loops near their own state too. At ss_cold the mixer deck's .op otherwise found a second
+* Start vbp near its running level too. At ss_cold the mixer deck's .op otherwise found a second
 * solution with vbp at 0 V and the IF at 35 mV, in which the bleeds draw 16 mA.
 .nodeset v(xdut.xbias.vn)=0.31 v(xdut.xbias.vp)=0.73 v(xdut.vcas)=1.0 v(xdut.ib)=0.57
-+ v(xdut.vbp_i)=0.45 v(xdut.vbp_q)=0.45 v(if_ip)={0.805*vdd} v(if_in)={0.805*vdd} v(if_qp)={0.805*vdd} v(if_qn)={0.805*vdd}
++ v(xdut.vbp_i)=0.45 v(xdut.vbp_q)=0.45
 
 .control
 .include trim_control.spice

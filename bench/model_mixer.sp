@@ -27,24 +27,26 @@ rloqp lo_qp_s lo_qp 50
 rloqn lo_qn_s lo_qn 50
 
 * IF pins at AC ground through sense sources
-* The 1 uF capacitors are open at DC, so the common-mode loops still set the operating point.
+* The capacitors are open at DC, so the common-mode loops still set the operating point. The
+* output is at the RF here, where 1 nF is 0.1 ohm; with 1 uF the level runs at ss_cold stopped on
+* a timestep too small in the sense sources' branches.
 vsip if_ip if_ip_held 0
 vsin if_in if_in_held 0
 vsqp if_qp if_qp_held 0
 vsqn if_qn if_qn_held 0
-cheldip if_ip_held 0 1u
-cheldin if_in_held 0 1u
-cheldqp if_qp_held 0 1u
-cheldqn if_qn_held 0 1u
+cheldip if_ip_held 0 1n
+cheldin if_in_held 0 1n
+cheldqp if_qp_held 0 1n
+cheldqn if_qn_held 0 1n
 
 xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 + vdd_lna vdd_mix vdd_bias 0 bodlyn
 
 * start the operating point near the running core
-* Hold the loops near their own state too. At ss_cold the mixer deck's .op otherwise found a second
+* Start vbp near its running level too. At ss_cold the mixer deck's .op otherwise found a second
 * solution with vbp at 0 V and the IF at 35 mV, in which the bleeds draw 16 mA.
 .nodeset v(xdut.xbias.vn)=0.31 v(xdut.xbias.vp)=0.73 v(xdut.vcas)=1.0 v(xdut.ib)=0.57
-+ v(xdut.vbp_i)=0.45 v(xdut.vbp_q)=0.45 v(if_ip)={0.805*vdd} v(if_in)={0.805*vdd} v(if_qp)={0.805*vdd} v(if_qn)={0.805*vdd}
++ v(xdut.vbp_i)=0.45 v(xdut.vbp_q)=0.45
 
 .control
 .include trim_control.spice
