@@ -167,9 +167,14 @@ cause and the fix. Figures are from schematic runs at the corner named.
   where both bleeds are fully on (16 mA from vdd_mix) and the LNA draws
   0.23 mA, so the alive guard held every figure back. The error amplifier's
   inputs are off at that IF level, so nothing pulls the loop out. The model's
-  decks now start vbp_i and vbp_q at 0.45 V and the IF pins at 0.805 vdd
-  beside the core's nodes, and the deck converges to the running part with
-  no singular-matrix warning.
+  decks now start vbp_i and vbp_q at 0.45 V beside the core's nodes. A
+  .nodeset on the IF pins as well removed every singular-matrix warning, but
+  then the level runs stopped on a timestep too small in the branches of the
+  sense sources that hold the IF through 1 uF, and at ss_cold they did so
+  with vbp alone too. The mixer deck's output is at the RF, so it now holds
+  the IF through 1 nF (0.1 ohm there), which moved gm_eff by 0.005 % at tt.
+  The switching deck keeps 1 uF, because its output is at DC and 1 nF took
+  0.24 % of the commuted current into R_L.
 - **Sign-off runs one configuration at a time.** The macro's run is bound by
   its model benches, which leave cores idle near the end, while the drawn
   core's and the four blocks' runs waited behind it. `make signoff` now
