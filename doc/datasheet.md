@@ -12,7 +12,7 @@ which netlist it was simulated on:
 
 | netlist | meaning |
 |---|---|
-| schematic, core extracted | the LNA core (input pair, PCSNIM capacitors, bias mirror, gate feeds) drawn and extracted, every other block from its schematic with estimated wire loads |
+| schematic, core extracted | the LNA core (input pair, PCSNIM capacitors, bias mirror, gate feeds) drawn and extracted by `make layout` with its fingers merged, every other block from its schematic with estimated wire loads |
 | schematic | every block from its schematic with estimated wire loads |
 | model | the Python model, with parameters from block runs at the same corner (schematic, core extracted) |
 
@@ -102,8 +102,8 @@ idle, as follows:
 bodlyn/trim.py holds the picker and the step and writes the fuse map, and
 bodlyn/trim_bench.py runs the same procedure on the transistors (`make trim`).
 Every testbench that holds the LNA runs it inside its own deck before its
-analysis, so each figure below is for a part as fused. A typical part keeps
-code 13, a slow one fuses about code 19 and a fast one about code 6.
+analysis, so each figure below is for a part as fused. A typical part fuses
+code 12, a slow one about code 19 and a fast one about code 6.
 
 ## Performance
 
@@ -347,8 +347,8 @@ is made by `make layout-plot` from the GDS that `make layout` draws.
 
 | block | current at tt | main sizes |
 |---|---|---|
-| LNA | 1.5 mA a side | input pair 4 x 32 um / 0.13 um a side, gm/ID 12.5, drawn in common centroid; Ls 2.4 nH, Ld 8 nH, Cex 134 fF |
+| LNA | 1.5 mA a side | input pair 4 x 32 um / 0.13 um a side, gm/ID 12.5, drawn in common centroid; Ls 2.4 nH, Ld 8 nH, Cex 115 fF |
 | mixer, each | 1.21 mA | transconductor 16 um / 0.26 um, gm/ID 7; switches 18 um / 0.13 um; R_L 4.4 kohm; bleed about 530 uA a side |
 | common-mode loop, each | 34 uA from vdd_mix | senses 0.745 of the IF common mode against 0.6 vdd, shared-tail pair, NMOS follower to vbp, 5.5 pF |
-| bias core | 111 uA from vdd_bias | beta multiplier K = 4, R_s 6.8 kohm, 10 uA a branch; vcas 1.00 V |
+| bias core | 111 uA from vdd_bias | beta multiplier K = 4, R_s 6.8 kohm, 10 uA a branch; vcas 1.03 V |
 | trim mirror | ib 92 uA at code 13 | units of 1 uA at L 4 um, PMOS 1:2 |
