@@ -58,7 +58,10 @@ if alive = 1
   foreach phase 0 90 180 270
     alterparam rf_phase = $phase
     reset
-    tran 16p 10n 0 16p
+
+    * Step at most 8 ps. At 16 ps the runs at ss_cold stopped on a timestep too small in the
+    * sense sources' branches, and at tt the commuted current read 0.2 % low.
+    tran 8p 10n 0 8p
     write switching_{$count}.raw v(rf_p) v(rf_n) v(xdut.lna_p) v(xdut.lna_n) v(xdut.xmix_i.gate_p) v(xdut.xmix_i.gate_n) i(vsip) i(vsin) v(xdut.xmix_q.gate_p) v(xdut.xmix_q.gate_n) i(vsqp) i(vsqn)
     let next = $count + 1
     set count = "$&next"

@@ -174,7 +174,11 @@ cause and the fix. Figures are from schematic runs at the corner named.
   with vbp alone too. The mixer deck's output is at the RF, so it now holds
   the IF through 1 nF (0.1 ohm there), which moved gm_eff by 0.005 % at tt.
   The switching deck keeps 1 uF, because its output is at DC and 1 nF took
-  0.24 % of the commuted current into R_L.
+  0.24 % of the commuted current into R_L. Its runs at ss_cold stopped on
+  the same error with 1 uF, 10 nF or 1 nF, and with 1 or 10 ohm in series
+  with the hold. At a maximum step of 8 ps in place of 16 ps they converge,
+  and at tt the commuted current then reads 0.2 % higher, so the 16 ps runs
+  were not converged to that level either.
 - **Sign-off runs one configuration at a time.** The macro's run is bound by
   its model benches, which leave cores idle near the end, while the drawn
   core's and the four blocks' runs waited behind it. `make signoff` now
