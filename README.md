@@ -23,7 +23,7 @@ devices, sized from gm/ID tables swept on the kit.
 ## Results
 
 <!-- results: written by python3 -m bodlyn.results -->
-Run: `bash .ci/run on a clean clone of commit 842ab76 (make ci, then signoff run on signoff/bodlyn.toml and signoff/lna_core.toml)`.
+Run: `bash .ci/run on a clean clone of commit e7bcc14 with CI=true and no HOME (make ci: gm/ID tables, layout and extraction, unit tests, then signoff run on every configuration in signoff/ side by side)`.
 
 The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF PASS, and the drawn LNA
 core's (signoff/lna_core.toml) in SIGNOFF PASS. The core is drawn and extracted; every
@@ -33,42 +33,52 @@ parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 30.21 | dB | tt | 30.21 | 30.21 | met on the schematic | schematic, core extracted |
-| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.851 | dB | ss_hot | 28.851 | 30.21 | met on the schematic | schematic, core extracted |
-| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.851 | dB | ss_hot | 28.851 | 30.21 | met on the schematic | schematic, core extracted |
-| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.722 | dB | ss_hot | 1.2864 | 1.722 | met on the schematic | schematic, core extracted |
-| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -18.919 | dB | ss_cold | -29.399 | -18.919 | met on the schematic | schematic, core extracted |
+| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 30.067 | dB | tt | 30.067 | 30.067 | met on the schematic | schematic, core extracted |
+| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.788 | dB | ss_hot | 28.788 | 30.067 | met on the schematic | schematic, core extracted |
+| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.794 | dB | ss_hot | 28.794 | 30.068 | met on the schematic | schematic, core extracted |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.712 | dB | ff_hot | 1.2625 | 1.712 | met on the schematic | schematic, core extracted |
+| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -23.975 | dB | ss_hot | -32.4 | -23.975 | met on the schematic | schematic, core extracted |
 | I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.17758 | dB | tt sample 12 | 0.0042684 | 0.17758 | met on the schematic | schematic |
-| LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors) | at most 5 | 2.663 | % | tt temp=27 vdd=1.32 | 0.1615 | 2.663 | met on the schematic | schematic, core extracted |
-| LNA bias current before trim at 27 C, distance from target: reported, not a limit (transistors) | no limit | 0.9471 | % | tt temp=27 vdd=1.08 | 0.9471 | 18.05 | measured on the schematic (stretch) | schematic, core extracted |
-| Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0.0725 | us | ss_hot | 0 | 0.0725 | met on the schematic | schematic |
-| Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.9395 | mW | tt | 6.9395 | 6.9395 | met on the schematic | schematic, core extracted |
+| LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors) | at most 5 | 2.947 | % | tt temp=27 vdd=1.08 | 0.3275 | 2.947 | met on the schematic | schematic, core extracted |
+| LNA bias current before trim at 27 C, distance from target: reported, not a limit (transistors) | no limit | 0.9247 | % | tt temp=27 vdd=1.08 | 0.9247 | 18.53 | measured on the schematic (stretch) | schematic, core extracted |
+| Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0.0775 | us | ss_hot | 0 | 0.0775 | met on the schematic | schematic |
+| Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.8647 | mW | tt | 6.8647 | 6.8647 | met on the schematic | schematic, core extracted |
 | Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 58.7 | deg | ff_hot | 58.7 | 66.244 | met on the schematic | schematic |
-| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.14612 | dB | ff_hot | 0.0094526 | 0.14612 | met on the schematic | model, against schematic, core extracted |
-| Input 1 dB compression point (model) | at least -25 | -41.56 | dBm | tt | -41.56 | -39.841 | missed on the schematic (stretch) | model, against schematic, core extracted |
-| LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 2.057 | % | ff_hot temp=27 | 1.948 | 2.057 | met on the schematic | schematic, core extracted |
-| LNA bias current after trim at 27 C, distance from target, over 30 fixed-seed mismatch samples at typical (transistors) | at most 5 | 3.101 | % | tt temp=27 vdd=1.08 sample 16 | 0.01567 | 3.101 | met on the schematic | schematic, core extracted |
-| Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.30834 | V | ss_cold | 0.30834 | 0.57105 | met on the schematic | schematic, core extracted |
-| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17605 | V | ff_hot | 0.17605 | 0.33464 | met on the schematic | schematic, core extracted |
+| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.16227 | dB | ss_cold | 0.037202 | 0.16227 | met on the schematic | model, against schematic, core extracted |
+| Input 1 dB compression point (model) | at least -25 | -41.685 | dBm | tt | -41.685 | -40.871 | missed on the schematic (stretch) | model, against schematic, core extracted |
+| LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 2.388 | % | ff_hot temp=27 | 1.984 | 2.388 | met on the schematic | schematic, core extracted |
+| LNA bias current after trim at 27 C, distance from target, over 30 fixed-seed mismatch samples at typical (transistors) | at most 5 | 3.073 | % | tt temp=27 vdd=1.08 sample 3 | 0.06163 | 3.073 | met on the schematic | schematic, core extracted |
+| Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.32455 | V | ss_cold | 0.32455 | 0.59889 | met on the schematic | schematic, core extracted |
+| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17482 | V | ff_hot | 0.17482 | 0.3339 | met on the schematic | schematic, core extracted |
 | IF common mode's distance from 0.805 vdd over 30 fixed-seed mismatch samples at typical (transistors) | at most 24 | 4.9192 | mV | tt sample 16 | 0.15054 | 4.9192 | met on the schematic | schematic |
 
-The drawn core on its own, extracted (1790 um2, 164 fF of wiring capacitance):
+The drawn core on its own, extracted (1790 um2, 163 fF of wiring capacitance):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K, drawn core extracted (transistors) | at most 3.8 | 1.722 | dB | ss_hot | 1.2864 | 1.722 | met | extracted core |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K, drawn core extracted (transistors) | at most 3.8 | 1.712 | dB | ff_hot | 1.2625 | 1.712 | met | extracted core |
+
+The blocks not drawn yet have configurations of their own, each with its row on the schematic until
+the block is drawn:
+
+| configuration | verdict | row | on the schematic |
+|---|---|---|---|
+| signoff/mixer.toml | OPEN | iq_imbalance | 0.1775801 dB (at most 0.5) at tt sample 12; 30 values from 0.0042684 to 0.17758 |
+| signoff/cmfb.toml | OPEN | cmfb_stability | 58.70031 deg (at least 45) at ff_hot; 4 values from 58.7 to 66.244 |
+| signoff/bias_core.toml | OPEN | startup | 0.0775 us (at most 2) at ss_hot; 4 values from 0 to 0.0775 |
+| signoff/trim_mirror.toml | OPEN | trim | 2.947 % (at most 5) at tt temp=27 vdd=1.08; 12 values from 0.3275 to 2.947 |
 
 The top bench at each corner, from the same run, after the in-deck trim (switch margin is Vth - Vgd
 of a held switch):
 
 | corner | I gain (dB) | Q gain (dB) | power (mW) | LNA (mA) | mixers (mA) | bias (mA) | fused code | switch margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot | 30.01 | 30.01 | 10.44 | 3.929 | 3.645 | 0.3312 | 6 | 0.1761 |
-| ss_cold | 28.96 | 28.96 | 4.32 | 2.221 | 1.602 | 0.1771 | 19 | 0.3346 |
-| ss_hot | 28.85 | 28.85 | 6.963 | 3.631 | 2.528 | 0.2886 | 19 | 0.3012 |
-| tt | 30.21 | 30.21 | 6.939 | 3.031 | 2.502 | 0.2507 | 13 | 0.2596 |
+| ff_hot | 30.03 | 30.03 | 10.5 | 3.98 | 3.644 | 0.3311 | 6 | 0.1748 |
+| ss_cold | 28.9 | 28.9 | 4.32 | 2.221 | 1.601 | 0.1771 | 19 | 0.3339 |
+| ss_hot | 28.79 | 28.79 | 6.962 | 3.631 | 2.527 | 0.2882 | 19 | 0.3006 |
+| tt | 30.07 | 30.07 | 6.865 | 2.972 | 2.501 | 0.2477 | 12 | 0.2588 |
 
-That CI run took 2431 s of wall time on 8 cores.
+That CI run took 756 s of wall time on 8 cores.
 <!-- end of results -->
 
 ## Getting started
