@@ -107,10 +107,9 @@ code 12, a slow one about code 19 and a fast one about code 6.
 
 ## Performance
 
-The figures in this section are from the CI run of commit 842ab76 (`bash
-.ci/run`, which runs `signoff run` on signoff/bodlyn.toml and
-signoff/lna_core.toml), except where a row names a make target, whose record
-is in doc/records. A row's bench is the one that signoff runs for it, and
+The figures in this section are from the CI run of commit e7bcc14 (`bash
+.ci/run`, which runs `signoff run` on every configuration in signoff/),
+except where a row names a make target, whose record is in doc/records. A row's bench is the one that signoff runs for it, and
 you can repeat one at a corner with `signoff sim signoff/bodlyn.toml BENCH
 --corner CORNER`. RF is driven at -65 dBm available from 50 ohm through the
 fixed off-chip network.
@@ -121,15 +120,15 @@ tt, 1.2 V, 27 C.
 
 | figure | value | netlist | bench |
 |---|---|---|---|
-| fused trim code | 13 | schematic, core extracted | top, match, noise |
-| conversion gain, pins to I and to Q, differential | 30.21 dB | schematic, core extracted | top |
-| S11 at 1575.42 MHz | -22.8 dB | schematic, core extracted | match |
-| LNA noise figure, 50 ohm source at 290 K, tank as output | 1.53 dB | schematic, core extracted | noise |
-| M1 Vds at the fused code | 0.434 V | schematic, core extracted | match |
-| switch Vth - Vgd of a held switch over the IF swing | 0.260 V | schematic, core extracted | top |
-| total power with the LO running | 6.94 mW | schematic, core extracted | top |
-| supply currents, vdd_lna / vdd_mix / vdd_bias | 3.031 / 2.502 / 0.251 mA | schematic, core extracted | top |
-| LNA current at code 13, 1.08 / 1.2 / 1.32 V | 2.972 / 3.031 / 3.080 mA | schematic, core extracted | trim |
+| fused trim code | 12 | schematic, core extracted | top, match, noise |
+| conversion gain, pins to I and to Q, differential | 30.07 dB | schematic, core extracted | top |
+| S11 at 1575.42 MHz | -32.4 dB | schematic, core extracted | match |
+| LNA noise figure, 50 ohm source at 290 K, tank as output | 1.52 dB | schematic, core extracted | noise |
+| M1 Vds at the fused code | 0.458 V | schematic, core extracted | match |
+| switch Vth - Vgd of a held switch over the IF swing | 0.259 V | schematic, core extracted | top |
+| total power with the LO running | 6.86 mW | schematic, core extracted | top |
+| supply currents, vdd_lna / vdd_mix / vdd_bias | 2.972 / 2.501 / 0.248 mA | schematic, core extracted | top |
+| LNA current at code 13, 1.08 / 1.2 / 1.32 V | 2.972 / 3.034 / 3.084 mA | schematic, core extracted | trim |
 | I/Q gain imbalance, worst of 30 mismatch samples | 0.18 dB | schematic | iq |
 | mixer AC gain at 4.092 MHz, switches held, 30 mismatch samples | 21.0 to 21.3 dB | schematic | iq |
 | common-mode loop phase margin, unity gain | 60.3 deg, 3.9 MHz | schematic | cmfb |
@@ -137,11 +136,11 @@ tt, 1.2 V, 27 C.
 | IF common-mode error, worst of 30 mismatch samples | 4.9 mV | schematic | cmfb |
 | bias core running after a 10 us supply ramp | at the ramp's end | schematic | startup |
 | mixer noise at the tank, input-referred, estimate (see below) | 7.25 nV/rtHz | schematic | mixer_noise (make noise-estimate) |
-| noise figure of the front end, one channel, LNA with the mixer estimate | 2.49 dB | model on schematic runs | noise, mixer_noise (make noise-estimate) |
-| conversion gain, model | 30.22 dB | model | model |
-| conversion gain, model against transistors | 0.009 dB apart | model | model |
+| noise figure of the front end, one channel, LNA with the mixer estimate | 2.45 dB | model on schematic runs | noise, mixer_noise (make noise-estimate) |
+| conversion gain, model | 30.11 dB | model | model |
+| conversion gain, model against transistors | 0.037 dB apart | model | model |
 | I/Q gain imbalance, model, mean plus 3 sigma of 30 mismatch samples | 0.27 dB | model | model |
-| input 1 dB compression point, model | -41.6 dBm | model | model |
+| input 1 dB compression point, model | -41.7 dBm | model | model |
 | input 1 dB compression point, transistors | -43.2 dBm | schematic, core extracted | top (make p1db) |
 
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -160,47 +159,47 @@ mismatch samples at tt where the row says so.
 
 | figure | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
-| conversion gain, pins to I, differential | at least 24 dB | 28.85 dB | ss_hot | schematic, core extracted | top |
-| lesser of I and Q conversion gain | at least 24 dB | 28.85 dB | ss_hot | schematic, core extracted | top |
-| LNA noise figure at 1575.42 MHz | at most 3.8 dB | 1.72 dB | ss_hot | schematic, core extracted | noise |
-| LNA noise figure, drawn core on its own | at most 3.8 dB | 1.72 dB | ss_hot | schematic, core extracted | noise (lna_core.toml) |
-| S11 at 1575.42 MHz | at most -10 dB | -18.9 dB | ss_cold | schematic, core extracted | match |
+| conversion gain, pins to I, differential | at least 24 dB | 28.79 dB | ss_hot | schematic, core extracted | top |
+| lesser of I and Q conversion gain | at least 24 dB | 28.79 dB | ss_hot | schematic, core extracted | top |
+| LNA noise figure at 1575.42 MHz | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core extracted | noise |
+| LNA noise figure, drawn core on its own | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core extracted | noise (lna_core.toml) |
+| S11 at 1575.42 MHz | at most -10 dB | -24.0 dB | ss_hot | schematic, core extracted | match |
 | I/Q gain imbalance, 30 mismatch samples | at most 0.5 dB | 0.18 dB | tt, sample 12 | schematic | iq |
-| LNA current after trim, distance from 3.0 mA | at most 5 % | 2.66 % | tt, 1.32 V | schematic, core extracted | trim |
-| LNA current after trim, 30 mismatch samples | at most 5 % | 3.10 % | tt, 1.08 V, sample 16 | schematic, core extracted | trim |
-| LNA current before trim, code 13, distance from 3.0 mA (reported) | no limit | up to 18.1 % | the four corners, 27 C | schematic, core extracted | trim |
-| fused code held at 1.08 and 1.32 V against 1.2 V | at most 2.5 % | 2.06 % | ff_hot | schematic, core extracted | trim |
-| bias core running after a 10 us supply ramp | at most 2 us | 0.07 us | ss_hot | schematic | startup |
-| total power, at typical | at most 9 mW | 6.94 mW | tt | schematic, core extracted | top |
+| LNA current after trim, distance from 3.0 mA | at most 5 % | 2.95 % | tt, 1.08 V | schematic, core extracted | trim |
+| LNA current after trim, 30 mismatch samples | at most 5 % | 3.07 % | tt, 1.08 V, sample 3 | schematic, core extracted | trim |
+| LNA current before trim, code 13, distance from 3.0 mA (reported) | no limit | up to 18.5 % | the four corners, 27 C | schematic, core extracted | trim |
+| fused code held at 1.08 and 1.32 V against 1.2 V | at most 2.5 % | 2.39 % | ff_hot | schematic, core extracted | trim |
+| bias core running after a 10 us supply ramp | at most 2 us | 0.08 us | ss_hot | schematic | startup |
+| total power, at typical | at most 9 mW | 6.86 mW | tt | schematic, core extracted | top |
 | common-mode loop phase margin | at least 45 deg | 58.7 deg | ff_hot | schematic | cmfb |
-| M1 Vds at the fused code | at least 0.3 V | 0.308 V | ss_cold | schematic, core extracted | match |
-| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.176 V | ff_hot | schematic, core extracted | top |
+| M1 Vds at the fused code | at least 0.3 V | 0.325 V | ss_cold | schematic, core extracted | match |
+| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.175 V | ff_hot | schematic, core extracted | top |
 | IF common-mode error, 30 mismatch samples | at most 24 mV | 4.9 mV | tt, sample 16 | schematic | cmfb |
-| model against transistors on conversion gain | at most 1 dB | 0.146 dB | ff_hot | model | model |
-| input 1 dB compression point (stretch, unmet) | at least -25 dBm | -41.56 dBm | tt | model | model |
-| noise figure of the front end with the mixer estimate (no limit) | | 3.12 dB | ss_hot | model on schematic runs | make noise-estimate |
+| model against transistors on conversion gain | at most 1 dB | 0.162 dB | ss_cold | model | model |
+| input 1 dB compression point (stretch, unmet) | at least -25 dBm | -41.69 dBm | tt | model | model |
+| noise figure of the front end with the mixer estimate (no limit) | | 3.03 dB | ss_hot | model on schematic runs | make noise-estimate |
 
 The top bench at each corner, after the in-deck trim:
 
 | corner | I gain (dB) | Q gain (dB) | power (mW) | vdd_lna (mA) | vdd_mix (mA) | vdd_bias (mA) | fused code | switch margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30.21 | 30.21 | 6.94 | 3.031 | 2.502 | 0.251 | 13 | 0.260 |
-| ss_cold | 28.96 | 28.96 | 4.32 | 2.221 | 1.602 | 0.177 | 19 | 0.335 |
-| ss_hot | 28.85 | 28.85 | 6.96 | 3.631 | 2.528 | 0.289 | 19 | 0.301 |
-| ff_hot | 30.01 | 30.01 | 10.44 | 3.929 | 3.645 | 0.331 | 6 | 0.176 |
+| tt | 30.07 | 30.07 | 6.86 | 2.972 | 2.501 | 0.248 | 12 | 0.259 |
+| ss_cold | 28.90 | 28.90 | 4.32 | 2.221 | 1.601 | 0.177 | 19 | 0.334 |
+| ss_hot | 28.79 | 28.79 | 6.96 | 3.631 | 2.527 | 0.288 | 19 | 0.301 |
+| ff_hot | 30.03 | 30.03 | 10.50 | 3.980 | 3.644 | 0.331 | 6 | 0.175 |
 
 The model beside the transistors at each corner, from the same run:
 
 | corner | model gain (dB) | transistor gain (dB) | apart (dB) | model P1dB (dBm) | model I/Q imbalance, mean + 3 sigma (dB) |
 |---|---|---|---|---|---|
-| tt | 30.22 | 30.21 | 0.009 | -41.56 | 0.27 |
-| ss_cold | 29.09 | 28.96 | 0.134 | -39.84 | 0.39 |
-| ss_hot | 28.91 | 28.85 | 0.062 | -40.95 | 0.20 |
-| ff_hot | 29.86 | 30.01 | 0.146 | -41.06 | 0.20 |
+| tt | 30.11 | 30.07 | 0.037 | -41.69 | 0.27 |
+| ss_cold | 29.07 | 28.90 | 0.162 | -40.87 | 0.39 |
+| ss_hot | 28.89 | 28.79 | 0.091 | -41.14 | 0.20 |
+| ff_hot | 29.91 | 30.03 | 0.127 | -41.22 | 0.20 |
 
 The power limit applies at typical. At ff_hot the supply is 1.32 V and the
 constant-gm currents rise with temperature, which is why that corner draws
-10.4 mW.
+10.5 mW.
 
 ### Compression
 
@@ -223,15 +222,14 @@ static curve falls 1 dB under the line. The model's P1dB is the lesser of its
 cubic point and the input level at which its own IF reaches that level. The
 model's IF peaks at 0.45 to 0.55 V differential before the cubic term folds
 it, under the clipping level at every corner, so the cubic point sets the
-model's P1dB everywhere (model, run by `make model-decks`,
-doc/records/model_decks.txt).
+model's P1dB everywhere (model, CI run of e7bcc14).
 
 | corner | IF clipping level, I (mV peak differential) | cubic point (dBm) | IF limit (dBm) | model P1dB (dBm) |
 |---|---|---|---|---|
-| tt | 936 | -41.56 | not reached | -41.56 |
-| ss_cold | 1177 | -39.84 | not reached | -39.84 |
-| ss_hot | 1009 | -40.95 | not reached | -40.95 |
-| ff_hot | 669 | -41.06 | not reached | -41.06 |
+| tt | 936 | -41.69 | not reached | -41.69 |
+| ss_cold | 1177 | -40.87 | not reached | -40.87 |
+| ss_hot | 1009 | -41.14 | not reached | -41.14 |
+| ff_hot | 669 | -41.22 | not reached | -41.22 |
 
 ## Python model
 
@@ -252,16 +250,18 @@ mismatch seeds. Each deck trims the part in the deck, prints the drive it ran
 at and measures nothing from a part that the trim refused or whose blocks
 draw under half their typical current.
 
-At tt the stages are an LNA gain of 14.55 dB from the pins to the tank, a Cc divider of -0.51 dB (1058 fF onto 63 fF of gate), and a mixer gain of 16.17 dB on I (2.90 mS effective transconductance into 3525 ohm a side, -0.15 dB of IF pole, +0.06 dB LO-edge term), 16.19 dB on Q.
+At tt the stages are an LNA gain of 14.42 dB from the pins to the tank, a Cc divider of -0.51 dB (1058 fF onto 63 fF of gate), and a mixer gain of 16.20 dB on I (2.90 mS effective transconductance into 3525 ohm a side, -0.15 dB of IF pole, +0.08 dB LO-edge term), 16.21 dB on Q (model, CI run of e7bcc14).
 
 ## Plots
 
 Each plot is made by `make plots` (bodlyn/plots.py, with matplotlib, which
 .ci/run installs) from the runs named in its caption, which go to
-build/plots. The runs take about an hour, most of it the two top transients
-of the top and model benches. On the tree of this datasheet those runs
-printed the same figures at tt as the CI run (S11 -22.83 dB, NF 1.529 dB,
-gain 30.21 dB, trimmed current within 3.10 % over the 30 samples).
+build/plots. The match and noise plot and the layout were remade on the tree
+of the CI run of e7bcc14 (`python3 -m bodlyn.plots --only match_noise` after
+its runs, and `make layout-plot`), and their runs printed the same figures at
+tt as that CI run (S11 -32.40 dB, NF 1.523 dB). The trim, IF and gain plots
+are from the tree of commit 842ab76, before the PCSNIM cap and the vcas
+resistor were changed, when tt fused code 13. They were not run again.
 
 ![S11 and noise figure](plots/match_noise.png)
 
@@ -270,11 +270,11 @@ extracted. The runs are `signoff sim signoff/bodlyn.toml match noise --corner
 tt --out build/plots/match_noise`, and each bench's own deck from that run is
 then rerun in ngspice with its spot frequency swept from 1.40 to 1.75 GHz. The
 script fails when a swept curve misses the run's printed figure at 1575.42 MHz
-by more than 0.3 dB. The dashed lines are the limits. S11 stays under -12.7 dB
-over the whole span, but its minimum (-40 dB) sits at 1.52 GHz, about 55 MHz
-below the carrier, because the extracted core carries more gate and source
-capacitance than the wire estimates that the match was centred with. The noise
-figure is 1.52 to 1.70 dB over the span.
+by more than 0.3 dB. The dashed lines are the limits. S11 stays under -12 dB
+over the whole span. Its minimum (about -36 dB) lies near 1.56 GHz, a little
+below the carrier at tt, because the PCSNIM cap is sized for the least worst
+S11 over the corners and the crossings (doc/records/match_centre.txt) rather
+than for tt alone. The noise figure is 1.5 to 1.7 dB over the span.
 
 ![Trim over mismatch](plots/trim_mismatch.png)
 
@@ -312,21 +312,21 @@ The last column is the worst corner of the CI run, or the bench named.
 
 | figure | line | budget | simulated |
 |---|---|---|---|
-| conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.85 dB ss_hot, 30.21 dB tt |
-| LNA NF | cascade | 2.7 dB at ss_hot | 1.72 dB ss_hot |
-| front-end NF | LNA with the mixer estimate | | 3.12 dB ss_hot, 2.49 dB tt (make noise-estimate) |
-| S11 | | -20 dB tt, -12 dB worst | -22.8 dB tt, -18.9 dB ss_cold |
+| conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.79 dB ss_hot, 30.07 dB tt |
+| LNA NF | cascade | 2.7 dB at ss_hot | 1.70 dB ss_hot, 1.71 dB ff_hot |
+| front-end NF | LNA with the mixer estimate | | 3.03 dB ss_hot, 2.45 dB tt (make noise-estimate) |
+| S11 | | -20 dB tt, -12 dB worst | -32.4 dB tt, -24.0 dB ss_hot; -24.6 dB worst of the twelve crossings (make crossings) |
 | I/Q imbalance | | sigma 0.15 dB | sigma 0.051 dB, worst of 30 0.18 dB |
 | trim | half step at nominal | 1.1 % (1.3 % at +20 % untrimmed) | step 1/46 |
-| | fused code held from 1.08 to 1.32 V | 2.5 % | 2.06 % ff_hot |
-| | over 30 mismatch samples at tt | 4.3 % | 3.10 % worst, trimmed sigma 0.57 % at 1.2 V against 4.3 % untrimmed |
-| start-up | | 0.5 us | 0.07 us ss_hot |
-| power at tt | LNA 3.0, mixers 2.4, loops 0.15, bias and trim 0.2 mA | 6.9 mW | 6.94 mW |
+| | fused code held from 1.08 to 1.32 V | 2.5 % | 2.39 % ff_hot |
+| | over 30 mismatch samples at tt | 4.3 % | 3.07 % worst |
+| start-up | | 0.5 us | 0.08 us ss_hot |
+| power at tt | LNA 3.0, mixers 2.4, loops 0.15, bias and trim 0.2 mA | 6.9 mW | 6.86 mW |
 | common-mode loop | unity gain 3 to 10 MHz | 60 deg tt | 60.3 deg tt, 58.7 deg ff_hot |
-| headroom, ss_cold 1.08 V | M1 Vds at the fused code 19 | 0.3 V | 0.308 V |
-| switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.176 V ff_hot |
+| headroom, ss_cold 1.08 V | M1 Vds at the fused code 19 | 0.3 V | 0.325 V |
+| switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.175 V ff_hot |
 | | common-mode error, worst of 30 at tt | within the 26 mV that ff_hot leaves | 4.9 mV |
-| P1dB (model, stretch) | IF swing at compression over the gain | about -45 dBm tt | -41.6 dBm model, -43.2 dBm transistors, tt |
+| P1dB (model, stretch) | IF swing at compression over the gain | about -45 dBm tt | -41.7 dBm model tt |
 
 The trim reads the LNA's own current at the vdd_lna pin, so no replica error
 enters its budget. The half step, the supply line and the mirror's step error
@@ -336,7 +336,7 @@ under mismatch add to 1.3 + 2.5 + 0.5 = 4.3 % against the 5 % limit.
 
 ![LNA core layout](plots/lna_core_layout.png)
 
-The drawn LNA core is 100.2 um x 17.9 um (1790 um2) and carries 164 fF of
+The drawn LNA core is 100.2 um x 17.9 um (1790 um2) and carries 163 fF of
 extracted wiring capacitance. The input pair is one row in the order ABBA BAAB
 with a dummy at each end, so both sides share one centroid. The PCSNIM
 capacitors are placed at the two ends, the gate feeds under the row, and MB
