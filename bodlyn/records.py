@@ -416,6 +416,8 @@ ATTEMPT_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 ATTEMPT_BENCHES = ("model", "match", "noise", "mixer_noise", "iq", "cmfb")
 ATTEMPT_SAMPLED = ("iq", "cmfb")
 ATTEMPT_JOBS = 2
+# fewer levels than make p1db, around the compression points that the designs reach
+ATTEMPT_LEVELS_DBM = (-65, -50, -44, -41, -38, -35, -32, -29)
 NF_GROWTH_DB = 0.2
 STRETCH_ROWS = ("p1db", "trim_spread")
 TT_ROWS = ("function_tt", "power")
@@ -430,10 +432,7 @@ def design_runs(tree):
     (calls, outputs): signoff sim judges a row at every corner it is given, also a row that the specification holds at
     tt alone, so the top bench at tt runs in a call of its own, and TT_ROWS are read from that call only.
     """
-    code, text = run(["make", "layout"], cwd=tree)
-    if code:
-        raise RuntimeError(f"make layout failed in {tree}:\n{text}")
-    levels = ",".join(str(level) for level in P1DB_LEVELS_DBM)
+    levels = ",".join(str(level) for level in ATTEMPT_LEVELS_DBM)
     others = [corner for corner in ATTEMPT_CORNERS if corner != "tt"]
     calls = (["signoff", "sim", "signoff/bodlyn.toml", *ATTEMPT_BENCHES, "--corner", ",".join(ATTEMPT_CORNERS),
               "--samples", "0", "--out", "sim", "-j", str(ATTEMPT_JOBS)],
@@ -468,7 +467,7 @@ def design_figures(tree):
     points = {}
     for branch in ("i", "q"):
         curve = {level: gains[level][f"gain_{branch}_db"] for level in gains if f"gain_{branch}_db" in gains[level]}
-        if len(curve) == len(P1DB_LEVELS_DBM):
+        if len(curve) == len(ATTEMPT_LEVELS_DBM):
             try:
                 points[branch] = compression_point(curve)[0]
             except ValueError as error:
@@ -509,8 +508,9 @@ def p1db_attempts(out):
     """The product and each P1dB attempt in a copy: model, rows, noise cascade and transistor P1dB."""
     shutil.rmtree(out, ignore_errors=True)
     designs = [("Product", None)] + [(f"Attempt {index}", patch) for index, patch in enumerate(ATTEMPT_PATCHES, 1)]
-    def run_design(design):
-        title, patch = design
+    # copy, patch and draw each design in turn, since layouts drawn side by side failed
+    prepared = []
+    for title, patch in designs:
         tree = out / title.lower().replace(" ", "_")
         print(f"p1db attempts: {title} in {tree.relative_to(ROOT)}", flush=True)
         copy_tree(tree)
@@ -520,6 +520,13 @@ def p1db_attempts(out):
             if code:
                 raise RuntimeError(f"{patch} does not apply:\n{text}")
             about = (ROOT / patch).read_text().split("\n\n")[0].splitlines()
+        code, text = run(["make", "layout"], cwd=tree)
+        if code:
+            raise RuntimeError(f"make layout failed in {tree}:\n{text}")
+        prepared.append((tree, about))
+
+    def run_design(prepared_design):
+        tree, about = prepared_design
         calls, outputs = design_runs(tree)
         figures_by_corner, transistor_p1db = design_figures(tree)
         verdicts = row_verdicts("\n".join(outputs[:2]), skipped=TT_ROWS)
@@ -530,10 +537,9 @@ def p1db_attempts(out):
 
     # run the designs side by side, each with ATTEMPT_JOBS cores
     with ThreadPoolExecutor(len(designs)) as pool:
-        done = list(pool.map(run_design, designs))
+        done = list(pool.map(run_design, prepared))
     calls = done[0][0]
     results = {title: found for (title, _), (_, found) in zip(designs, done)}
-    levels = ",".join(str(level) for level in P1DB_LEVELS_DBM)
     lines = ["Design attempts at the P1dB stretch row (the model, against its limit of -25 dBm), each beside the product, "
              "run by `make p1db-attempts`. Each design is a copy of the tree with its patch applied (patch -p1), in "
              f"{out.relative_to(ROOT)}/NAME, where `make layout` is run and then:", "",
@@ -541,7 +547,7 @@ def p1db_attempts(out):
              "The first call gives the model (its P1dB is the lesser of the cubic and IF clipping limits) and the rows of the "
              "other benches at the four corners, the second the top bench away from tt, the third the top bench at tt and the "
              "rows over 30 mismatch samples there, the fourth the transistors' P1dB at tt (top "
-             f"from {P1DB_LEVELS_DBM[0]} to {P1DB_LEVELS_DBM[-1]} dBm). signoff sim judges every row at each corner it runs, also "
+             f"from {ATTEMPT_LEVELS_DBM[0]} to {ATTEMPT_LEVELS_DBM[-1]} dBm at {len(ATTEMPT_LEVELS_DBM)} levels). signoff sim judges every row at each corner it runs, also "
              f"the rows that the specification holds at tt alone ({', '.join(TT_ROWS)}), so those are read from the third call "
              "only. The cascaded NF is the noise estimate of `make noise-estimate` "
              "from the first call's noise and mixer_noise runs. Trim and start-up are not run, because no design changes the "
