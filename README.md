@@ -127,9 +127,9 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 Records are rerun when the circuit they measure changes, and some were last run
 before the PCSNIM cap and the vcas resistor were changed: sim_cost.txt and
 model_decks.txt compare two decks or two benches on one tree (9.4 um cap,
-41 kOhm vcas resistor), and level_check.txt, dead_core.txt and p1db.txt are
-from the tree of commit 842ab76. The other records are from the current
-circuit.
+41 kOhm vcas resistor), and level_check.txt, dead_core.txt and p1db.txt were
+written at commits d32f141, 12fe15b and a5df964. The other records are from
+the current circuit.
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst and
 the design notes doc/design_notes.md.
