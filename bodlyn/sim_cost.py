@@ -488,7 +488,7 @@ def write_record():
 
 CI_START = "## CI runs"
 CI_LINE = re.compile(r"^CI wall time: (\d+) s$", re.M)
-VERDICT_LINE = re.compile(r"^SIGNOFF (PASS|OPEN|FAIL|ERROR|PARTIAL) (\S+)", re.M)
+VERDICT_LINE = re.compile(r"^SIGNOFF (PASS|OPEN|FAIL|ERROR|PARTIAL) ([^\s:]+)", re.M)
 PYTEST_LINE = re.compile(r"^=+ (\d+ passed[^=]*?) in [\d.]+s =+$", re.M)
 
 

@@ -150,7 +150,7 @@ CI_LOG = """signoff/pending:
 signoff run signoff/mixer.toml: exit 0
 SIGNOFF OPEN mixer (not signed off): 1 passed; open: spec
 signoff run signoff/lna_core.toml: exit 0
-SIGNOFF PASS lna_core (signed off)
+SIGNOFF PASS lna_core: 6 passed; not applicable: lef
 CI wall time: 3512 s
 """
 
