@@ -164,7 +164,7 @@ def test_ci_summary_of_a_known_log():
 
 
 @pytest.mark.parametrize("cut", ["CI wall time: 3512 s\n", "SIGNOFF OPEN mixer (not signed off): 1 passed; open: spec\n"
-                                 "signoff run signoff/lna_core.toml: exit 0\nSIGNOFF PASS lna_core (signed off)\n",
+                                 "signoff run signoff/lna_core.toml: exit 0\nSIGNOFF PASS lna_core: 6 passed; not applicable: lef\n",
                                  "============================= 289 passed in 5.27s ==============================\n"])
 def test_ci_summary_of_a_cut_log_fails(cut):
     with pytest.raises(ValueError):
