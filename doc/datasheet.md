@@ -141,7 +141,7 @@ tt, 1.2 V, 27 C.
 | conversion gain, model against transistors | 0.037 dB apart | model | model |
 | I/Q gain imbalance, model, mean plus 3 sigma of 30 mismatch samples | 0.27 dB | model | model |
 | input 1 dB compression point, model | -41.7 dBm | model | model |
-| input 1 dB compression point, transistors | -43.2 dBm | schematic, core extracted | top (make p1db) |
+| input 1 dB compression point, transistors | -43.4 dBm | schematic, core extracted | top (make p1db-attempts) |
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the mixer noise is an estimate. It comes from .noise on one
@@ -203,17 +203,17 @@ constant-gm currents rise with temperature, which is why that corner draws
 
 ### Compression
 
-The input 1 dB compression point is -41.6 dBm at tt on the model and
--43.2 dBm on the transistors (make p1db, the top bench swept from -65 to
--30 dBm, doc/records/p1db.txt). The specification's stretch row asks for
--25 dBm, which this design does not reach, and the row stays in
-signoff/pending as unmet. The mixer transconductor sets the limit, because it
-compresses at about 67 mV differential at its gate. With 28 to 32 dB of gain
-from the pins, a -25 dBm input would also need about 1.2 V peak differential
-at the IF, which a 1.08 V supply can't give. The model's point lies 1.7 dB
-above the transistors' at tt. Its compression is the third-order term of the
-LNA and of the mixer with its switches held, each fitted from a block sweep,
-so whatever compresses only with the LO running is not in it.
+The input 1 dB compression point is -41.7 dBm at tt on the model (CI run of
+e7bcc14) and -43.4 dBm on the transistors (the top bench swept at tt in
+`make p1db-attempts`, doc/records/p1db_attempts.txt). The specification's
+stretch row asks for -25 dBm, which this design does not reach, and the row
+stays in signoff/pending as unmet. Three design attempts (a degenerated
+transconductor, gain moved from the tank to R_L, and both at 26 dB) reach
+about -39.5 dBm on the model and -40.5 to -41.5 dBm on the transistors at tt,
+each by giving up about as much conversion gain, and each raises the front
+end's cascaded NF by 0.7 to 1.3 dB, so none is kept. With 24 dB or more of
+gain from the pins, a -25 dBm input would also need more IF swing than a
+1.08 V supply gives.
 
 The model also takes the IF's own clipping from its load deck. Opposite DC
 currents are stepped into the IF pins with the LO running, and the clipping

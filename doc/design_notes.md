@@ -207,6 +207,22 @@ cause and the fix. Figures are from schematic runs at the corner named.
   points before `noise`, so the spectrum plot is not `noise1`. The plot script
   selects the previous plot after `noise` instead.
 
+## Compression
+
+- **No attempt reaches the stretch row.** Three designs were tried against
+  the -25 dBm P1dB row (doc/records/p1db_attempts.txt, `make p1db-attempts`):
+  a transconductor degenerated at the same current, gain moved from the tank
+  to R_L, and both together at the least gain that keeps 26 dB. Each gains
+  about as many dB of P1dB as it loses of conversion gain, because what
+  compresses first is the current the switches carry after the bleed, which
+  the IF common mode fixes at 0.195 vdd over R_L, not the transconductor's
+  own gm. Each also raises the front end's cascaded NF by 0.7 to 1.3 dB
+  against the 0.2 dB allowed, because the mixer's noise then counts against
+  less gain. None is kept. A scratch deck of the mixer alone, not a recorded
+  run, showed that a lower R_L (3.3 kOhm) moves the compression at the gate
+  by 2 dB for 1.4 dB less gain without the NF penalty of a lower tank gain.
+  That direction was not tried as an attempt.
+
 ## Model
 
 - **Model read 0.6 to 0.7 dB high on conversion gain.** The first model took
