@@ -179,6 +179,22 @@ cause and the fix. Figures are from schematic runs at the corner named.
   with the hold. At a maximum step of 8 ps in place of 16 ps they converge,
   and at tt the commuted current then reads 0.2 % higher, so the 16 ps runs
   were not converged to that level either.
+- **Switching deck still stopped at ss_cold.** A clean-clone CI run of
+  e9a58af failed on model_agreement: the switching deck at ss_cold stopped on
+  a timestep too small in a sense source's branch at 0.08 to 0.16 ps, for two
+  of the four RF phases. Its .op met a singular matrix in the sense chains
+  of the Q common-mode loop on the first Newton steps and ended on gmin
+  stepping, and the transient could not take its first step from there. The
+  failure was not intermittent in the deck itself: it came back in every one
+  of six copies with the source resistor moved by up to 0.3 % and the hold
+  capacitors by up to 3 %. A tighter pivot (pivrel 1e-2) and the KLU solver
+  each passed, but still met singular matrices; 1 pS from every node to
+  ground (.option rshunt=1e12) removed every singular-matrix warning and
+  passed in all six copies and at the four corners, moving the commuted
+  transconductance and the gate ratios by 1e-5 at most. The four model decks
+  now carry it. Runs kept in no file; the model bench at tt and ss_cold with
+  it gave model_agreement 0.0377 dB and 0.1624 dB, as in the CI run of
+  e7bcc14.
 - **Sign-off runs one configuration at a time.** The macro's run is bound by
   its model benches, which leave cores idle near the end, while the drawn
   core's and the four blocks' runs waited behind it. `make signoff` now
