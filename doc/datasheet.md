@@ -211,7 +211,8 @@ stays in signoff/pending as unmet. Three design attempts (a degenerated
 transconductor, gain moved from the tank to R_L, and both at 26 dB) reach
 about -39.5 dBm on the model and -40.5 to -41.5 dBm on the transistors at tt,
 each by giving up about as much conversion gain, and each raises the front
-end's cascaded NF by 0.7 to 1.3 dB, so none is kept. With 24 dB or more of
+end's cascaded NF by 0.7 to 1.3 dB, so none is kept. The best of them, taken
+at its worst corner, is -39.40 dBm on the model (attempt 2). With 24 dB or more of
 gain from the pins, a -25 dBm input would also need more IF swing than a
 1.08 V supply gives.
 
@@ -256,12 +257,13 @@ At tt the stages are an LNA gain of 14.42 dB from the pins to the tank, a Cc div
 
 Each plot is made by `make plots` (bodlyn/plots.py, with matplotlib, which
 .ci/run installs) from the runs named in its caption, which go to
-build/plots. The match and noise plot and the layout were remade on the tree
-of the CI run of e7bcc14 (`python3 -m bodlyn.plots --only match_noise` after
-its runs, and `make layout-plot`), and their runs printed the same figures at
-tt as that CI run (S11 -32.40 dB, NF 1.523 dB). The trim, IF and gain plots
-are from the tree of commit 842ab76, before the PCSNIM cap and the vcas
-resistor were changed, when tt fused code 13. They were not run again.
+build/plots. Every plot was made on the tree of commit e66ee1c, whose
+circuit is the one signed off: the runs of `make plot-runs` (the trim run with
+-j 2 in place of -j 3), then `python3 -m bodlyn.plots --runs build/plots
+--model-run build/plots/model/spec/model/tt` and `make layout-plot`, after
+`make p1db` had rerun doc/records/p1db.txt. The runs printed the same figures
+at tt as the CI run of e7bcc14 (S11 -32.40 dB, NF 1.523 dB, gain 30.07 dB,
+fused code 12).
 
 ![S11 and noise figure](plots/match_noise.png)
 
@@ -294,7 +296,7 @@ linear rule that the picker applies from code 13.
 
 Differential I and Q outputs over one IF period at the end of the top
 transient at tt, -65 dBm, schematic with the core extracted. The outputs are
-29 mV peak for 0.90 mV peak at the pins, and Q leads I by 90 degrees. The run is
+30 mV peak for 0.94 mV peak at the pins, and Q leads I by 90 degrees. The run is
 `signoff sim signoff/bodlyn.toml top --corner tt --out build/plots/top`.
 
 ![Gain against input level](plots/gain_level.png)
