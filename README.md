@@ -23,7 +23,7 @@ devices, sized from gm/ID tables swept on the kit.
 ## Results
 
 <!-- results: written by python3 -m bodlyn.results -->
-Run: `bash .ci/run on a clean clone of commit e7bcc14 with CI=true and no HOME (make ci: gm/ID tables, layout and extraction, unit tests, then signoff run on every configuration in signoff/ side by side)`.
+Run: `bash .ci/run on a clean clone of commit 720b491 with CI=true and no HOME (make ci: gm/ID tables, layout and extraction, unit tests, then signoff run on every configuration in signoff/ side by side)`.
 
 The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF PASS, and the drawn LNA
 core's (signoff/lna_core.toml) in SIGNOFF PASS. The core is drawn and extracted; every
@@ -34,7 +34,7 @@ parts not built yet, are listed in `signoff/pending`.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 30.067 | dB | tt | 30.067 | 30.067 | met on the schematic | schematic, core extracted |
-| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.788 | dB | ss_hot | 28.788 | 30.067 | met on the schematic | schematic, core extracted |
+| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.789 | dB | ss_hot | 28.789 | 30.067 | met on the schematic | schematic, core extracted |
 | Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.794 | dB | ss_hot | 28.794 | 30.068 | met on the schematic | schematic, core extracted |
 | LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.712 | dB | ff_hot | 1.2625 | 1.712 | met on the schematic | schematic, core extracted |
 | S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -23.975 | dB | ss_hot | -32.4 | -23.975 | met on the schematic | schematic, core extracted |
@@ -44,12 +44,12 @@ parts not built yet, are listed in `signoff/pending`.
 | Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0.0775 | us | ss_hot | 0 | 0.0775 | met on the schematic | schematic |
 | Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.8647 | mW | tt | 6.8647 | 6.8647 | met on the schematic | schematic, core extracted |
 | Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 58.7 | deg | ff_hot | 58.7 | 66.244 | met on the schematic | schematic |
-| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.16227 | dB | ss_cold | 0.037202 | 0.16227 | met on the schematic | model, against schematic, core extracted |
+| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.16201 | dB | ss_cold | 0.03675 | 0.16201 | met on the schematic | model, against schematic, core extracted |
 | Input 1 dB compression point (model) | at least -25 | -41.685 | dBm | tt | -41.685 | -40.871 | missed on the schematic (stretch) | model, against schematic, core extracted |
 | LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 2.388 | % | ff_hot temp=27 | 1.984 | 2.388 | met on the schematic | schematic, core extracted |
 | LNA bias current after trim at 27 C, distance from target, over 30 fixed-seed mismatch samples at typical (transistors) | at most 5 | 3.073 | % | tt temp=27 vdd=1.08 sample 3 | 0.06163 | 3.073 | met on the schematic | schematic, core extracted |
 | Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.32455 | V | ss_cold | 0.32455 | 0.59889 | met on the schematic | schematic, core extracted |
-| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17482 | V | ff_hot | 0.17482 | 0.3339 | met on the schematic | schematic, core extracted |
+| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17486 | V | ff_hot | 0.17486 | 0.33393 | met on the schematic | schematic, core extracted |
 | IF common mode's distance from 0.805 vdd over 30 fixed-seed mismatch samples at typical (transistors) | at most 24 | 4.9192 | mV | tt sample 16 | 0.15054 | 4.9192 | met on the schematic | schematic |
 
 The drawn core on its own, extracted (1790 um2, 163 fF of wiring capacitance):
@@ -73,12 +73,12 @@ of a held switch):
 
 | corner | I gain (dB) | Q gain (dB) | power (mW) | LNA (mA) | mixers (mA) | bias (mA) | fused code | switch margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot | 30.03 | 30.03 | 10.5 | 3.98 | 3.644 | 0.3311 | 6 | 0.1748 |
+| ff_hot | 30.03 | 30.03 | 10.5 | 3.98 | 3.644 | 0.3311 | 6 | 0.1749 |
 | ss_cold | 28.9 | 28.9 | 4.32 | 2.221 | 1.601 | 0.1771 | 19 | 0.3339 |
 | ss_hot | 28.79 | 28.79 | 6.962 | 3.631 | 2.527 | 0.2882 | 19 | 0.3006 |
 | tt | 30.07 | 30.07 | 6.865 | 2.972 | 2.501 | 0.2477 | 12 | 0.2588 |
 
-That CI run took 756 s of wall time on 8 cores.
+That CI run took 860 s of wall time on 8 cores.
 <!-- end of results -->
 
 ## Getting started
