@@ -500,6 +500,11 @@ def keep_attempt(verdicts, nf_by_corner, product_nf_by_corner, rows=ATTEMPT_ROWS
     return not reasons, reasons
 
 
+def cascade_nf(figures_by_corner):
+    """{corner: cascaded NF} of a design, for the corners that gave one."""
+    return {corner: found["cascade_nf_db"] for corner, found in figures_by_corner.items() if "cascade_nf_db" in found}
+
+
 def cell(found, name, digits=2):
     return f"{found[name]:.{digits}f}" if name in found else "no figure"
 
@@ -554,7 +559,7 @@ def p1db_attempts(out):
              "bias core, the trim mirror or the LNA current. Every figure is from the schematic with the LNA core extracted.", "",
              f"An attempt is kept only where every row holds at the four corners and its cascaded NF is at most {NF_GROWTH_DB} dB "
              "over the product's at each corner.", ""]
-    product_nf = {corner: found["cascade_nf_db"] for corner, found in results["Product"][2].items() if "cascade_nf_db" in found}
+    product_nf = cascade_nf(results["Product"][2])
     best = []
     for title, (tree, about, figures_by_corner, transistor_p1db, verdicts) in results.items():
         lines += [f"## {title}", "", *about, "",
@@ -574,8 +579,7 @@ def p1db_attempts(out):
         if len(model_p1db) == len(ATTEMPT_CORNERS):
             best.append((min(model_p1db), title, transistor_p1db))
         if title != "Product":
-            kept, reasons = keep_attempt(verdicts, {corner: found["cascade_nf_db"] for corner, found in figures_by_corner.items()
-                                                    if "cascade_nf_db" in found}, product_nf)
+            kept, reasons = keep_attempt(verdicts, cascade_nf(figures_by_corner), product_nf)
             lines += ["Kept: yes, every row holds and the cascaded NF stays within its margin." if kept
                       else "Kept: no: " + "; ".join(reasons) + ".", ""]
     lines.append("## Best figure")
