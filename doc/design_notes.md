@@ -192,7 +192,7 @@ cause and the fix. Figures are from schematic runs at the corner named.
   ground (.option rshunt=1e12) removed every singular-matrix warning and
   passed in all six copies and at the four corners, moving the commuted
   transconductance and the gate ratios by 1e-5 at most. The four model decks
-  now carry it. Runs kept in no file; the model bench at tt and ss_cold with
+  take it, with their nodesets, from one include, bench/model_op.spice. Runs kept in no file; the model bench at tt and ss_cold with
   it gave model_agreement 0.0377 dB and 0.1624 dB, as in the CI run of
   e7bcc14.
 - **Sign-off runs one configuration at a time.** The macro's run is bound by
