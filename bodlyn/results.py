@@ -11,43 +11,71 @@ from . import crossings, figures
 ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by python3 -m bodlyn.results -->"
 END = "<!-- end of results -->"
-DRAWN = "lna_core"
-UNDRAWN = ("mixer", "cmfb", "bias_core", "trim_mirror")
+DRAWN = ("lna_core", "mixer")
+UNDRAWN = ("cmfb", "bias_core", "trim_mirror")
+LEAVES = ("lna_core", "mixer", "cmfb", "bias_core", "trim_mirror")
+NAMES = {"lna_core": "core", "mixer": "mixers", "cmfb": "loops", "bias_core": "bias core", "trim_mirror": "trim mirror"}
+HOLDS = {"bodlyn": LEAVES, "lna": ("lna_core",), "lna_core": ("lna_core",), "mixer": ("mixer",), "cmfb": ("cmfb",),
+         "bias_core": ("bias_core",), "trim_mirror": ("trim_mirror",)}
 TOP_COLUMNS = (("gain_i_db", "I gain (dB)"), ("gain_q_db", "Q gain (dB)"), ("power_mw", "power (mW)"),
                ("i_lna_ma", "LNA (mA)"), ("i_mix_ma", "mixers (mA)"), ("i_bias_ma", "bias (mA)"),
                ("trim_code", "fused code"), ("sw_margin_v", "switch margin (V)"))
 
 
 def configuration(path, root=ROOT):
-    """The configuration's kind, specs, benches and cells, with its included files."""
+    """The configuration's kind, specs, benches, cells and library, with its included files."""
     config = crossings.load(root / path, root)
-    return {"kind": config.get("kind"), **{key: config.get(key, []) for key in ("spec", "bench", "cell")}}
+    found = {"kind": config.get("kind"), **{key: config.get(key, []) for key in ("spec", "bench", "cell")}}
+    found["library"] = config.get("library", {})
+    return found
 
 
-def holds_core(bench, root=ROOT):
-    """Whether a bench simulates the drawn core: its deck includes the LNA, or its command lists the core."""
+def drawn_cells(config):
+    """The leaves that the configuration simulates from a layout: a [[cell]] layout, else the [library] default."""
+    default = config.get("library", {}).get("layout", "")
+    listed = config.get("library", {}).get("cells", [])
+    entries = {cell["name"]: cell for cell in config["cell"] if "name" in cell}
+    drawn = set()
+    for name in set(listed) | set(entries):
+        if entries.get(name, {}).get("layout", default):
+            drawn.add(name)
+    return drawn
+
+
+def held(bench, root=ROOT):
+    """The leaves a bench simulates: its command's cells, or the blocks its deck includes."""
     if "command" in bench:
         cells = bench.get("cell", [])
-        return DRAWN in ([cells] if isinstance(cells, str) else cells)
+        return set([cells] if isinstance(cells, str) else cells)
     deck = (root / bench["deck"]).read_text()
-    return bool(re.search(r"^\s*\.include\s+\S*(bodlyn|lna|lna_core)\.spice", deck, flags=re.M | re.I))
+    found = set()
+    for name in re.findall(r"^\s*\.include\s+\S*?(\w+)\.spice", deck, flags=re.M | re.I):
+        found.update(HOLDS.get(name.lower(), ()))
+    return found
+
+
+def netlist_kind(cells, drawn):
+    """What a bench holding these leaves simulates: the schematic, every leaf extracted, or some of them."""
+    extracted = [NAMES[name] for name in LEAVES if name in cells and name in drawn]
+    if not extracted:
+        return "schematic"
+    if set(cells) <= set(drawn):
+        return "extracted"
+    words = extracted[0] if len(extracted) == 1 else ", ".join(extracted[:-1]) + " and " + extracted[-1]
+    return f"schematic, {words} extracted"
 
 
 def netlists(config, root=ROOT):
     """{row's about text: what the row's figures were simulated on}."""
-    drawn = config["kind"] == "analog" or any(cell.get("name") == DRAWN and cell.get("layout") for cell in config["cell"])
+    drawn = drawn_cells(config)
     benches = {bench["name"]: bench for bench in config["bench"]}
     found = {}
     for spec in config["spec"]:
         bench = spec["figure"].split(".")[0]
         if bench not in benches:
             kind = "no bench yet"
-        elif config["kind"] == "analog":
-            kind = "extracted core"
-        elif drawn and holds_core(benches[bench], root):
-            kind = "schematic, core extracted"
         else:
-            kind = "schematic"
+            kind = netlist_kind(held(benches[bench], root), drawn)
         if bench in benches and spec["about"].endswith("(model)"):
             kind = f"model, against {kind}"
         found[spec["about"]] = kind
@@ -101,27 +129,37 @@ def undrawn_table(build, names=UNDRAWN):
     return lines
 
 
+def drawn_tables(build, root=ROOT, names=DRAWN):
+    """Each drawn block's own sign-off: verdict, area, wiring capacitance and its row, extracted."""
+    lines = []
+    for name in names:
+        report = verdict(build / name)
+        area, wiring = report["figures"][f"{name}.area_um2"], report["figures"][f"{name}.wiring_fF"]
+        lines += [f"signoff/{name}.toml, SIGNOFF {report['verdict']} ({area:.0f} um2, {wiring:.0f} fF of wiring capacitance):", "",
+                  *marked((build / name / "spec" / "table.md").read_text(),
+                          netlists(configuration(f"signoff/{name}.toml", root), root)), ""]
+    return lines
+
+
 def section(build, run_name, wall_seconds, root=ROOT):
-    macro, core = build / "bodlyn", build / DRAWN
-    macro_report, core_report = verdict(macro), verdict(core)
-    area = core_report["figures"][f"{DRAWN}.area_um2"]
-    wiring = core_report["figures"][f"{DRAWN}.wiring_fF"]
+    macro = build / "bodlyn"
+    macro_report = verdict(macro)
+    drawn = " and ".join(NAMES[name] for name in DRAWN)
     lines = [
         START,
         f"Run: `{run_name}`.",
         "",
-        f"The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF {macro_report['verdict']}, and the drawn LNA",
-        f"core's (signoff/lna_core.toml) in SIGNOFF {core_report['verdict']}. The core is drawn and extracted; every",
-        "other block is simulated from its SPICE netlist with estimated wire loads, so the macro's rows are",
-        "schematic figures, with the extracted core wherever the bench holds the LNA. Rows that are not met, and",
-        "parts not built yet, are listed in `signoff/pending`.",
+        f"The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF {macro_report['verdict']}. The LNA core and the",
+        f"mixer are drawn, and every bench that holds them simulates their extractions ({drawn} extracted in the",
+        "Netlist column). The common-mode loops, the bias core and the trim mirror are simulated from their SPICE",
+        "netlists with estimated wire loads, as is the wiring between blocks. Rows that are not met, and parts not",
+        "built yet, are listed in `signoff/pending`.",
         "",
         *marked((macro / "spec" / "table.md").read_text(), netlists(configuration("signoff/bodlyn.toml", root), root)),
         "",
-        f"The drawn core on its own, extracted ({area:.0f} um2, {wiring:.0f} fF of wiring capacitance):",
+        "The drawn blocks on their own, each with DRC, LVS and its row on its extraction:",
         "",
-        *marked((core / "spec" / "table.md").read_text(), netlists(configuration("signoff/lna_core.toml", root), root)),
-        "",
+        *drawn_tables(build, root),
         "The blocks not drawn yet have configurations of their own, each with its row on the schematic until",
         "the block is drawn:",
         "",
@@ -140,7 +178,7 @@ def section(build, run_name, wall_seconds, root=ROOT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("build", help="the run's sign-off folder, such as build/signoff, holding bodlyn and lna_core")
+    parser.add_argument("build", help="the run's sign-off folder, such as build/signoff, with a folder for each configuration")
     parser.add_argument("--run", required=True, help="the run's name, as the README should give it")
     parser.add_argument("--wall", required=True, help="the CI run's wall time in seconds")
     args = parser.parse_args(argv)

@@ -83,3 +83,42 @@ def test_an_undrawn_block_without_its_report_or_row_fails(tmp_path):
     report(tmp_path / "mixer", "OPEN", [{"name": "iq_imbalance", "text": "no layout yet"}])
     with pytest.raises(ValueError, match="no row run on the schematic"):
         results.undrawn_table(tmp_path, ("mixer",))
+
+
+def test_drawn_leaves_come_from_cell_entries_over_the_library_default():
+    config = {"library": {"cells": ["mixer", "cmfb", "bias_core"], "layout": "build/gds/{cell}.gds"},
+              "cell": [{"name": "mixer", "extracted": "build/pex/mixer.spice"}, {"name": "cmfb", "layout": ""},
+                       {"name": "bias_core", "layout": ""}]}
+    assert results.drawn_cells(config) == {"mixer"}
+    config["library"]["layout"] = ""
+    assert results.drawn_cells(config) == set()
+    config["cell"][0]["layout"] = "build/gds/mixer.gds"
+    assert results.drawn_cells(config) == {"mixer"}
+
+
+@pytest.mark.parametrize("cells, drawn, kind", [
+    ({"lna_core", "mixer", "cmfb"}, {"lna_core", "mixer"}, "schematic, core and mixers extracted"),
+    ({"mixer", "lna_core", "cmfb"}, {"mixer"}, "schematic, mixers extracted"),
+    ({"mixer"}, {"mixer", "lna_core"}, "extracted"),
+    ({"cmfb", "bias_core"}, {"mixer", "lna_core"}, "schematic"),
+    ({"lna_core", "mixer", "cmfb", "bias_core"}, {"lna_core", "mixer", "bias_core"},
+     "schematic, core, mixers and bias core extracted"),
+])
+def test_netlist_kind_names_the_extracted_leaves(cells, drawn, kind):
+    assert results.netlist_kind(cells, drawn) == kind
+
+
+def test_a_deck_holds_the_blocks_it_includes(tmp_path):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench/iq.sp").write_text("IQ\n.include ../ip/mixer.spice\n.include ../ip/cmfb.spice\n.include network.spice\n.end\n")
+    (tmp_path / "bench/top.sp").write_text("Top\n.include ../ip/bodlyn.spice\n.end\n")
+    assert results.held({"deck": "bench/iq.sp"}, tmp_path) == {"mixer", "cmfb"}
+    assert results.held({"deck": "bench/top.sp"}, tmp_path) == set(results.LEAVES)
+    assert results.held({"command": "x", "cell": "trim_mirror"}, tmp_path) == {"trim_mirror"}
+
+
+def test_a_drawn_block_without_its_area_fails(tmp_path):
+    (tmp_path / "mixer").mkdir()
+    (tmp_path / "mixer/report.json").write_text(json.dumps({"verdict": "PASS", "figures": {"mixer.wiring_fF": 90.0}}))
+    with pytest.raises(KeyError, match="area_um2"):
+        results.drawn_tables(tmp_path, names=("mixer",))
