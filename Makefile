@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts plot-runs plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts pin-caps plot-runs plots clean
 
 all: gmid
 
@@ -88,6 +88,9 @@ sim-cost: merged-check
 
 p1db-attempts:
 	$(PYTHON) -m bodlyn.records p1db_attempts
+
+pin-caps: layout
+	$(PYTHON) -m bodlyn.records pin_caps
 
 .PHONY: crossings
 crossings:

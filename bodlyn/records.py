@@ -1,5 +1,5 @@
-"""Recorded runs outside CI: the top bench's drive level and compression, the noise cascade, the dead-core benches
-and the model bench against its Python-built decks."""
+"""Recorded runs outside CI: the top bench's drive level and compression, the noise cascade, the dead-core benches,
+the model bench against its Python-built decks and the drawn mixer's pin capacitances."""
 
 import argparse
 import math
@@ -595,10 +595,42 @@ def p1db_attempts(out):
     return True, lines
 
 
+PIN_FIGURES = (("lo_p_on_ff", "lo_p, its switches held on"), ("lo_p_off_ff", "lo_p, its switches held off"),
+               ("lo_n_on_ff", "lo_n, its switches held on"), ("lo_n_off_ff", "lo_n, its switches held off"),
+               ("if_ff", "if_p and if_n, each, driven differentially"))
+
+
+def pin_caps(out):
+    """The drawn mixer's pin capacitances at the four corners, from its extraction."""
+    shutil.rmtree(out, ignore_errors=True)
+    argv = ["signoff", "sim", "signoff/mixer.toml", "pins", "--corner", ",".join(NOISE_CORNERS),
+            "--out", str(out.relative_to(ROOT)), "-j", "2"]
+    code, text = run(argv)
+    found = {corner: printed(out / "spec" / "pins" / corner / "run.log") for corner in NOISE_CORNERS}
+    lines = [f"Pin capacitances of the drawn mixer (extracted, with its loop and the bias core on their schematics), "
+             f"run by `make pin-caps`: {' '.join(argv)}", "",
+             "Each LO pin is held high or low through 1 Mohm and driven by a unit AC current at 1571.328 MHz; its",
+             "capacitance is the imaginary part of the pin's admittance over omega. The IF pair is driven",
+             "differentially at 4.092 MHz, so that the common-mode loop stays out, and the figure is per pin to",
+             "ground, with the loop's sense strings on the pins. The IF load of the bench is left off.", "",
+             "| pin | " + " | ".join(NOISE_CORNERS) + " | largest |", "|---" * (len(NOISE_CORNERS) + 2) + "|"]
+    passed = code == 0
+    for name, title in PIN_FIGURES:
+        values = [found[corner].get(name) for corner in NOISE_CORNERS]
+        if None in values:
+            passed = False
+        cells = [f"{value:.1f} fF" if value is not None else "no figure" for value in values]
+        largest = f"{max(values):.1f} fF" if None not in values else "no figure"
+        lines.append(f"| {title} | " + " | ".join(cells) + f" | {largest} |")
+    lines.append("")
+    lines += ["PASS: every pin at every corner"] if passed else [f"FAIL: signoff sim exited {code} or a figure is missing", "", text.strip()]
+    return passed, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre", "model_decks",
-                                           "merged_core", "p1db_attempts"))
+                                           "merged_core", "p1db_attempts", "pin_caps"))
     parser.add_argument("--jobs", type=int, default=3, help="cores for merged_core's runs")
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
@@ -606,7 +638,8 @@ def main(argv=None):
         passed, lines = merged_core(out, args.jobs)
     else:
         passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
-                         "match_centre": match_centre, "model_decks": model_decks, "p1db_attempts": p1db_attempts}[args.record](out)
+                         "match_centre": match_centre, "model_decks": model_decks, "p1db_attempts": p1db_attempts,
+                         "pin_caps": pin_caps}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")
