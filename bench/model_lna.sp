@@ -49,52 +49,26 @@ xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 .include model_control.spice
 
 if alive = 1
-  * read the gate capacitances at the operating point
-  let cc_i = @c.xdut.xmix_i.xcc_p.c1[capacitance]
-  let c_wire_i = @c.xdut.xmix_i.xw_gate_p.c1[capacitance]
-  let cgg_i = @n.xdut.xmix_i.xm_p.nsg13_lv_nmos[cgg]
-  let cgsol_i = @n.xdut.xmix_i.xm_p.nsg13_lv_nmos[cgsol]
-  let cgdol_i = @n.xdut.xmix_i.xm_p.nsg13_lv_nmos[cgdol]
-  let cgd_i = @n.xdut.xmix_i.xm_p.nsg13_lv_nmos[cgd]
-  print cc_i c_wire_i cgg_i cgsol_i cgdol_i cgd_i
-  let cc_q = @c.xdut.xmix_q.xcc_p.c1[capacitance]
-  let c_wire_q = @c.xdut.xmix_q.xw_gate_p.c1[capacitance]
-  let cgg_q = @n.xdut.xmix_q.xm_p.nsg13_lv_nmos[cgg]
-  let cgsol_q = @n.xdut.xmix_q.xm_p.nsg13_lv_nmos[cgsol]
-  let cgdol_q = @n.xdut.xmix_q.xm_p.nsg13_lv_nmos[cgdol]
-  let cgd_q = @n.xdut.xmix_q.xm_p.nsg13_lv_nmos[cgd]
-  print cc_q c_wire_q cgg_q cgsol_q cgdol_q cgd_q
-
   * drive the RF port at the carrier
   * $& gives six digits, which hold 1575.42 MHz exactly; a carrier with more digits would be rounded.
   ac lin 1 $&frf $&frf
 
-  * pins and tank against the source
+  * pins, tank and each mixer's gate against the source
+  * Only ports and the gates' labelled nets are read, because extraction renames the mixer's devices.
   let pins = (v(rf_p) - v(rf_n)) / v(src)
   let tank = (v(xdut.lna_p) - v(xdut.lna_n)) / v(src)
+  let gate_i = (v(xdut.xmix_i.gate_p) - v(xdut.xmix_i.gate_n)) / v(src)
+  let gate_q = (v(xdut.xmix_q.gate_p) - v(xdut.xmix_q.gate_n)) / v(src)
   let pins_re = real(pins)
   let pins_im = imag(pins)
   let tank_re = real(tank)
   let tank_im = imag(tank)
+  let gate_i_re = real(gate_i)
+  let gate_i_im = imag(gate_i)
+  let gate_q_re = real(gate_q)
+  let gate_q_im = imag(gate_q)
   print pins_re pins_im tank_re tank_im
-
-  * tank to gate and gate to tail of each mixer
-  let gate_i = v(xdut.xmix_i.gate_p) - v(xdut.xmix_i.gate_n)
-  let gate_q = v(xdut.xmix_q.gate_p) - v(xdut.xmix_q.gate_n)
-  let divider_i = gate_i / (v(xdut.lna_p) - v(xdut.lna_n))
-  let divider_q = gate_q / (v(xdut.lna_p) - v(xdut.lna_n))
-  let tail_gain_i = (v(xdut.xmix_i.tail_p) - v(xdut.xmix_i.tail_n)) / gate_i
-  let tail_gain_q = (v(xdut.xmix_q.tail_p) - v(xdut.xmix_q.tail_n)) / gate_q
-  let divider_i_re = real(divider_i)
-  let divider_i_im = imag(divider_i)
-  let divider_q_re = real(divider_q)
-  let divider_q_im = imag(divider_q)
-  let tail_gain_i_re = real(tail_gain_i)
-  let tail_gain_i_im = imag(tail_gain_i)
-  let tail_gain_q_re = real(tail_gain_q)
-  let tail_gain_q_im = imag(tail_gain_q)
-  print divider_i_re divider_i_im divider_q_re divider_q_im
-  print tail_gain_i_re tail_gain_i_im tail_gain_q_re tail_gain_q_im
+  print gate_i_re gate_i_im gate_q_re gate_q_im
 
   * drive the IF outputs with opposite currents, near DC and at the IF
   alterparam rf_ac = 0

@@ -1,5 +1,6 @@
 """Behavioural model of the receive chain."""
 
+import cmath
 import math
 
 import numpy as np
@@ -24,18 +25,17 @@ def lna_gain(tank, pins):
 
 # coupling onto the mixer gate
 
-def gate_capacitance(cgg, cgsol, cgdol, cgd, tail_gain, wiring):
-    """Gate node capacitance: the device, its Miller share through the tail node, and the wire.
+def coupling_divider(gate, tank):
+    """Voltage ratio from the tank to a mixer's gate, from two AC phasors.
 
-    The tail node swings against the gate (tail_gain is v(tail)/v(gate), negative in its real
-    part), so the drain overlap adds to the gate capacitance.
+    The AC run holds Cc, the gate's own and Miller capacitance, R_b and the wiring, so no device
+    value is read.
     """
-    miller = -(cgd + cgdol) * tail_gain.real
-    return cgg + cgsol + cgdol + miller + wiring
-
-
-def coupling_divider(cc, c_gate):
-    return cc / (cc + c_gate)
+    if not (cmath.isfinite(gate) and cmath.isfinite(tank)):
+        raise ModelError(f"a gate of {gate!r} over a tank of {tank!r} is not a finite ratio")
+    if tank == 0:
+        raise ModelError("the tank carries no signal")
+    return abs(gate / tank)
 
 
 # mixer
@@ -131,9 +131,8 @@ def source_amplitude(parameters, level_dbm):
 def chain(parameters, branch="i"):
     """Small-signal stage gains of one branch: LNA, divider, mixer."""
     mixer = parameters[f"mixer_{branch}"]
-    divider = coupling_divider(mixer["cc"], mixer["c_gate"])
     z_if = if_impedance(mixer["r_if"], mixer["c_if"])
-    return parameters["lna"]["gain"], divider, mixer_gain(mixer["gm_eff"], mixer["fundamental"], z_if)
+    return parameters["lna"]["gain"], mixer["divider"], mixer_gain(mixer["gm_eff"], mixer["fundamental"], z_if)
 
 
 def if_amplitude(parameters, level_dbm, branch="i"):

@@ -168,6 +168,12 @@ def phasors(log, names):
     return {name: phasor(found, name) for name in names}
 
 
+def dividers(log):
+    """Tank to gate of each mixer, from the AC phasors of the LNA run."""
+    ac = phasors(log, ["tank"] + [f"gate_{branch}" for branch in BRANCHES])
+    return {branch: model.coupling_divider(ac[f"gate_{branch}"], ac["tank"]) for branch in BRANCHES}
+
+
 def tone_amplitude(plot, positive, negative, frf, current=False):
     time = plot["time"].real
     kind = "i" if current else "v"
@@ -310,10 +316,8 @@ def collect(folder, logs):
     drive = common_drive(logs)
     frf, tlo = drive["frf"], drive["tlo"]
     lna_log, mixer_log = logs["lna"], logs["mixer"]
-    ac = phasors(lna_log, ["pins", "tank"] + [f"{kind}_{branch}" for kind in ("divider", "tail_gain", "z_dc", "z_if")
-                                             for branch in BRANCHES])
-    caps = printed(lna_log, [f"{name}_{branch}" for name in ("cc", "c_wire", "cgg", "cgsol", "cgdol", "cgd")
-                             for branch in BRANCHES])
+    ac = phasors(lna_log, ["pins", "tank"] + [f"{kind}_{branch}" for kind in ("z_dc", "z_if") for branch in BRANCHES])
+    divider = dividers(lna_log)
     if (count := run_count(logs["switching"], "switching", len(RF_PHASES))) != len(RF_PHASES):
         raise BenchError(f"the switching run reports {count} phases, not {len(RF_PHASES)}")
     run_count(logs["load"], "load", 2)
@@ -347,13 +351,9 @@ def collect(folder, logs):
 
         gates, transconductances = sweep(folder, "mixer", mixer_count, mixer_stage)
         _, mixer_k = model.cubic_fit(gates, transconductances)
-        c_gate = model.gate_capacitance(caps[f"cgg_{branch}"], caps[f"cgsol_{branch}"], caps[f"cgdol_{branch}"],
-                                        caps[f"cgd_{branch}"], ac[f"tail_gain_{branch}"], caps[f"c_wire_{branch}"])
         gm_eff = abs(held[f"gm_{branch}"])
         found[f"mixer_{branch}"] = {
-            "cc": caps[f"cc_{branch}"],
-            "c_gate": c_gate,
-            "divider_ac": abs(ac[f"divider_{branch}"]),
+            "divider": divider[branch],
             "divider_switched": switched[branch],
             "gm_eff": gm_eff,
             "r_if": switched_resistance(folder, branch, tlo),
@@ -390,10 +390,7 @@ def report(found):
         mixer = found[f"mixer_{branch}"]
         tag = f"mixer_{branch}"
         lines |= {
-            f"cc_{branch}_ff": mixer["cc"] * 1e15,
-            f"c_gate_{branch}_ff": mixer["c_gate"] * 1e15,
-            f"divider_{branch}_db": 20 * math.log10(model.coupling_divider(mixer["cc"], mixer["c_gate"])),
-            f"divider_{branch}_ac_db": 20 * math.log10(mixer["divider_ac"]),
+            f"divider_{branch}_db": 20 * math.log10(mixer["divider"]),
             f"divider_{branch}_switched_db": 20 * math.log10(mixer["divider_switched"]),
             f"gm_eff_{branch}_ms": mixer["gm_eff"] * 1e3,
             f"r_if_{branch}_ohm": mixer["r_if"],

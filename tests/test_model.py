@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -15,7 +16,7 @@ MODEL_DECKS = ("model_lna.sp", "model_mixer.sp", "model_switching.sp", "model_lo
 
 
 def chain_parameters(gm_q=1e-3):
-    mixer = {"cc": 1e-12, "c_gate": 0.0, "gm_eff": 1e-3, "fundamental": 4 / math.pi, "r_if": 1000.0, "c_if": 0.0, "k": -10.0}
+    mixer = {"divider": 1.0, "gm_eff": 1e-3, "fundamental": 4 / math.pi, "r_if": 1000.0, "c_if": 0.0, "k": -10.0}
     return {
         "source_ohm": 50.0,
         "lna": {"gain": 5.0, "pins_ratio": 2.0, "k": 0.0},
@@ -33,16 +34,27 @@ def test_lna_gain_is_tank_over_pins():
         model.lna_gain(1, 0)
 
 
-def test_gate_capacitance_adds_miller_share():
-    # 20 + 5 + 5 fF of device, (1 + 5) fF times 2 through the tail, 10 fF of wire
-    value = model.gate_capacitance(20e-15, 5e-15, 5e-15, 1e-15, -2 + 1j, 10e-15)
-    assert value == pytest.approx(52e-15)
-    assert model.gate_capacitance(20e-15, 5e-15, 5e-15, 1e-15, 2 + 1j, 10e-15) == pytest.approx(28e-15)
+def test_coupling_divider_is_gate_over_tank():
+    tank = -3 + 4j
+    assert model.coupling_divider(0.95 * tank * complex(math.cos(0.2), math.sin(0.2)), tank) == pytest.approx(0.95)
+    assert model.coupling_divider(tank, 2 * tank) == pytest.approx(0.5)
+    assert model.coupling_divider(2 * tank, tank) == pytest.approx(2)
 
 
-def test_coupling_divider():
-    assert model.coupling_divider(1e-12, 50e-15) == pytest.approx(0.952381, rel=1e-6)
-    assert model.coupling_divider(1e-12, 1e-12) == pytest.approx(0.5)
+@pytest.mark.parametrize("gate, tank", [(1, 0), (complex("nan"), 1), (1, complex(math.inf, 0))])
+def test_coupling_divider_refuses_a_bad_phasor(gate, tank):
+    with pytest.raises(model.ModelError):
+        model.coupling_divider(gate, tank)
+
+
+@pytest.mark.parametrize("divider_i, divider_q", [(0.9, 0.8), (0.8, 0.9)])
+def test_each_branch_takes_its_own_divider(divider_i, divider_q):
+    parameters = chain_parameters()
+    parameters["mixer_i"] = dict(parameters["mixer_i"], divider=divider_i)
+    parameters["mixer_q"] = dict(parameters["mixer_q"], divider=divider_q)
+    for branch, divider in (("i", divider_i), ("q", divider_q)):
+        expected = 20 * math.log10(5 * divider * 2 / math.pi)
+        assert model.conversion_gain_db(*model.chain(parameters, branch)) == pytest.approx(expected, abs=1e-9)
 
 
 def test_ideal_commutation_gives_four_over_pi():
@@ -286,6 +298,38 @@ def test_missing_or_garbled_log_fails(log):
         model_bench.phasors(log, ["pins"])
 
 
+AC_LOG = """tank_re = -3
+tank_im = 4
+gate_i_re = -2.7
+gate_i_im = 3.6
+gate_q_re = 3.2
+gate_q_im = 2.4
+"""
+
+
+def test_dividers_read_gate_over_tank():
+    assert model_bench.dividers(AC_LOG) == {"i": pytest.approx(0.9), "q": pytest.approx(0.8)}
+    swapped = AC_LOG.replace("gate_i", "gate_x").replace("gate_q", "gate_i").replace("gate_x", "gate_q")
+    assert model_bench.dividers(swapped) == {"i": pytest.approx(0.8), "q": pytest.approx(0.9)}
+
+
+@pytest.mark.parametrize("log", [
+    AC_LOG.replace("gate_q_im = 2.4", ""),
+    AC_LOG.replace("tank_re = -3", ""),
+    AC_LOG.replace("gate_i_re = -2.7", "gate_i_re = -2.7e"),
+    AC_LOG.replace("gate_i_re = -2.7", "gate_i_re = nan"),
+    "",
+])
+def test_dividers_fail_on_a_missing_or_garbled_phasor(log):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.dividers(log)
+
+
+def test_dividers_fail_on_a_dead_tank():
+    with pytest.raises(model.ModelError):
+        model_bench.dividers(AC_LOG.replace("tank_re = -3", "tank_re = 0").replace("tank_im = 4", "tank_im = 0"))
+
+
 def test_alive(capsys):
     assert model_bench.alive(LOG, "lna")
     assert not model_bench.alive(LOG.replace("trim_ok = 1", "trim_ok = 0"), "lna")
@@ -439,6 +483,41 @@ def test_alive_guard_of_the_decks_is_half_typical():
     text = (ROOT / "bench" / "model_control.spice").read_text()
     for name, value in typical.CURRENTS_MA.items():
         assert f"({name} ge {value / 2:g})" in text
+
+
+MIXER_LABELLED = {"rf_p", "rf_n", "lo_p", "lo_n", "if_p", "if_n", "vbp", "ib", "vdd", "vss", "gate_p", "gate_n", "tail_p", "tail_n"}
+
+
+def mixer_reads(text):
+    """(names read inside a mixer instance, lines with a device probe) of a deck's text, comments left out."""
+    names, probes = set(), []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        names |= set(re.findall(r"xdut\.xmix_[iq]\.([\w.]+)", line, re.IGNORECASE))
+        if "@" in line:
+            probes.append(line.strip())
+    return names, probes
+
+
+def test_mixer_reads_find_devices_and_inner_nets():
+    names, probes = mixer_reads("* @c.x.c1 in a comment\nlet a = @n.xdut.xmix_q.xm_p.nsg13_lv_nmos[cgg]\n"
+                                "write a.raw v(xdut.xmix_i.gate_p) v(xdut.XMIX_I.bias_p1)\n")
+    assert names == {"xm_p.nsg13_lv_nmos", "gate_p", "bias_p1"}
+    assert probes == ["let a = @n.xdut.xmix_q.xm_p.nsg13_lv_nmos[cgg]"]
+
+
+@pytest.mark.parametrize("name", MODEL_DECKS + ("model_op.spice", "model_control.spice"))
+def test_model_decks_read_only_labelled_nets_of_the_mixer(name):
+    print(f"scanning {name} for reads inside the mixer")
+    names, probes = mixer_reads((ROOT / "bench" / name).read_text())
+    assert names <= MIXER_LABELLED, sorted(names - MIXER_LABELLED)
+    assert not probes
+
+
+def test_model_decks_read_the_gates():
+    names = set().union(*(mixer_reads((ROOT / "bench" / name).read_text())[0] for name in MODEL_DECKS))
+    assert {"gate_p", "gate_n"} <= names
 
 
 def switching_raws(folder, commuted, gate, theta=0.7, cut=0):
