@@ -313,3 +313,16 @@ cause and the fix. Figures are from schematic runs at the corner named.
   on its top transient stopped it at three corners. bodlyn/kit.py now runs
   ngspice with no time-out of its own, so the sign-off tool's bench time-out
   is the only one.
+- **Model read the mixer's devices by name.** Its LNA run took Cc, the gate's
+  wire load and the transconductor's gate capacitances from @ probes of xcc_p,
+  xw_gate_p and xm_p, and built the coupling divider from their sum.
+  Extraction renames those devices and drops the wire loads. Against a copy of
+  the mixer without its wire loads, the old LNA run reported "no such device"
+  for xw_gate_p and left its wire capacitance empty. The divider is now the
+  gate phasor over the tank phasor in the same AC run, which reads only the
+  labelled gate nets and holds Cc, the Miller share, R_b and the wiring as
+  simulated. At tt it reads -0.551 dB against -0.505 dB from the capacitance
+  sum, and the gain error to the transistors falls from 0.036 dB to 0.010 dB
+  (model bench at tt on aae47bb and 4d3b528, schematic mixer). The new LNA run
+  against the mixer without wire loads gives no warning and a divider of
+  -0.482 dB.
