@@ -317,8 +317,8 @@ cause and the fix. Figures are from schematic runs at the corner named.
   wire load and the transconductor's gate capacitances from @ probes of xcc_p,
   xw_gate_p and xm_p, and built the coupling divider from their sum.
   Extraction renames those devices and drops the wire loads. Against a copy of
-  the mixer without its wire loads, the old LNA run reported "no such device"
-  for xw_gate_p and left its wire capacitance empty. The divider is now the
+  the mixer without its wire loads, the old LNA run logged "no such device"
+  for xw_gate_p, an error on which the model bench stops. The divider is now the
   gate phasor over the tank phasor in the same AC run, which reads only the
   labelled gate nets and holds Cc, the Miller share, R_b and the wiring as
   simulated. At tt it reads -0.551 dB against -0.505 dB from the capacitance
