@@ -2,27 +2,10 @@
 
 import argparse
 import math
-import os
-import sys
 from pathlib import Path
 
-import gdstk
-
-# layer, datatype
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
+                  VIA4, Drawing, kit_cells, snap)
 
 # Input pair order along the row, A for M1 (p side) and B for M2 (n side).
 # ABBA BAAB puts both sides on one centroid with equal second moments, and the
@@ -104,68 +87,6 @@ def mirror_axis(order):
     """The row's centre line, between the outer edges of the two dummies."""
     right = UNIT_X + (len(order) - 1) * UNIT_STEP + UNIT_WIDTH + GAP + DUMMY_WIDTH
     return (DUMMY_X + right) / 2
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Drawing:
-    def __init__(self, name):
-        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.top = self.library.new_cell(name)
-        self.devices = {}
-        self.tracks = {}
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                                     layer=layer[0], datatype=layer[1]))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, layer, x, y):
-        self.square(layer, x, y, 0.19)
-
-    def label(self, layer, text, x0, y0, x1, y1):
-        pin = PIN[layer]
-        self.rect(pin, x0, y0, x1, y1)
-        self.top.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
-                                 layer=pin[0], texttype=pin[1]))
-
-    def place(self, kind, x, y, rotation=0, x_reflection=False):
-        self.top.add(gdstk.Reference(self.devices[kind], (snap(x), snap(y)),
-                                     rotation=rotation, x_reflection=x_reflection))
-
-    def on_track(self, name, x):
-        self.tracks.setdefault(name, []).append(x)
-
-
-def kit_cells(specs):
-    """Each device from the kit's PCell library, copied into a gdstk cell."""
-    root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-    sys.path[:0] = [str(root), str(root / "pycell4klayout-api/source/python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cells = {}
-    for name, (pcell, params) in specs.items():
-        device = layout.create_cell(pcell, "SG13_dev", params)
-        cell = gdstk.Cell(f"lna_core_{name}")
-        for index in layout.layer_indexes():
-            info = layout.get_info(index)
-            shapes = device.begin_shapes_rec(index)
-            while not shapes.at_end():
-                shape = shapes.shape()
-                if shape.is_box() or shape.is_polygon() or shape.is_path():
-                    polygon = shape.polygon.transformed(shapes.trans())
-                    points = [(point.x * 0.001, point.y * 0.001) for point in polygon.each_point_hull()]
-                    cell.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
-                shapes.next()
-        cells[name] = cell
-    return cells
 
 
 def gate_bar(drawing, x, y, fingers, height, top=False):
@@ -290,9 +211,7 @@ def draw_row(order=ORDER):
     specs["ring_v"] = ("ptap1", {"w": "0.6u", "l": f"{snap(RING_TOP - RING_BOTTOM - 0.6 - 2 * RING_GAP):.3f}u"})
 
     drawing = Drawing("lna_core")
-    drawing.devices = kit_cells(specs)
-    for cell in drawing.devices.values():
-        drawing.library.add(cell)
+    drawing.use(kit_cells(specs, "lna_core"))
 
     # input pair between two dummies
     draw_dummy(drawing, DUMMY_X)

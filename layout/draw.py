@@ -1,0 +1,108 @@
+# Layout primitives
+
+import os
+import sys
+from pathlib import Path
+
+import gdstk
+
+# layer, datatype
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2), TOPMETAL1: (126, 2)}
+
+# the metals bottom up, with the via above each
+STACK = [(METAL1, VIA1), (METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4), (METAL5, TOPVIA1), (TOPMETAL1, None)]
+VIA = 0.19
+PAD = 0.4
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.top = self.library.new_cell(name)
+        self.devices = {}
+        self.tracks = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                     layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, layer, x, y):
+        self.square(layer, x, y, VIA)
+
+    def via_stack(self, x, y, bottom, top):
+        """Vias from one metal up to another, with a pad on each metal between."""
+        metals = [metal for metal, _ in STACK]
+        low, high = metals.index(bottom), metals.index(top)
+        for level in range(low, high):
+            metal, via = STACK[level]
+            if level > low:
+                self.square(metal, x, y, 0.62 if via == TOPVIA1 else PAD)
+            self.square(via, x, y, 0.42 if via == TOPVIA1 else VIA)
+
+    def label(self, layer, text, x0, y0, x1, y1):
+        pin = PIN[layer]
+        self.rect(pin, x0, y0, x1, y1)
+        self.top.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                                 layer=pin[0], texttype=pin[1]))
+
+    def place(self, kind, x, y, rotation=0, x_reflection=False):
+        self.top.add(gdstk.Reference(self.devices[kind], (snap(x), snap(y)),
+                                     rotation=rotation, x_reflection=x_reflection))
+
+    def on_track(self, name, x):
+        self.tracks.setdefault(name, []).append(x)
+
+    def use(self, cells):
+        self.devices = cells
+        for cell in cells.values():
+            self.library.add(cell)
+
+
+def kit_cells(specs, prefix):
+    """Each device from the kit's PCell library, copied into a gdstk cell named with the prefix."""
+    root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+    sys.path[:0] = [str(root), str(root / "pycell4klayout-api/source/python")]
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = {}
+    for name, (pcell, params) in specs.items():
+        device = layout.create_cell(pcell, "SG13_dev", params)
+        cell = gdstk.Cell(f"{prefix}_{name}")
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            shapes = device.begin_shapes_rec(index)
+            while not shapes.at_end():
+                shape = shapes.shape()
+                if shape.is_box() or shape.is_polygon() or shape.is_path():
+                    polygon = shape.polygon.transformed(shapes.trans())
+                    points = [(point.x * 0.001, point.y * 0.001) for point in polygon.each_point_hull()]
+                    cell.add(gdstk.Polygon(points, layer=info.layer, datatype=info.datatype))
+                shapes.next()
+        cells[name] = cell
+    return cells
