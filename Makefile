@@ -14,13 +14,18 @@ all: gmid
 gmid:
 	$(PYTHON) -m bodlyn.gmid --process tt --temp 27 --out build/gmid
 
-# drawn LNA core, and its extraction with merged fingers that the benches simulate
+# drawn blocks, and their extractions with merged fingers that the benches simulate
+DRAWN := lna_core mixer
+
 layout:
-	$(PYTHON) layout/lna_core.py --out build/gds/lna_core.gds
-	$(PYTHON) layout/extract.py build/gds/lna_core.gds --out build/pex/lna_core.spice
+	for cell in $(DRAWN); do \
+	  $(PYTHON) layout/$$cell.py --out build/gds/$$cell.gds && \
+	  $(PYTHON) layout/extract.py build/gds/$$cell.gds --out build/pex/$$cell.spice || exit 1; \
+	done
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
+	$(PYTHON) layout/plot.py build/gds/mixer.gds doc/plots/mixer_layout.png 600 670
 
 # unit tests of the measurements, the raw reader and the trim picker
 test:

@@ -51,13 +51,4 @@ xrl_n vdd if_n vss rppd w=2u l=33.7u b=0
 xb_p tail_p vbp vdd vdd sg13_lv_pmos w=60u l=0.26u ng=12 ; gm/ID 7.4 at 558 uA, L 0.26 for 10 kOhm against the switches
 xb_n tail_n vbp vdd vdd sg13_lv_pmos w=60u l=0.26u ng=12
 
-* estimate the wiring
-xw_gate_p gate_p vss cparasitic c=10f
-xw_gate_n gate_n vss cparasitic c=10f
-xw_tail_p tail_p vss cparasitic c=10f
-xw_tail_n tail_n vss cparasitic c=10f
-xw_lo_p lo_p vss cparasitic c=20f
-xw_lo_n lo_n vss cparasitic c=20f
-xw_if_p if_p vss cparasitic c=20f
-xw_if_n if_n vss cparasitic c=20f
 .ends mixer

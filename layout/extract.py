@@ -1,4 +1,4 @@
-"""LNA core extraction with merged fingers"""
+"""Extraction of a drawn cell with merged fingers"""
 
 import argparse
 import os
@@ -113,10 +113,12 @@ def mend(text, cell, ground):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell", default="lna_core")
+    parser.add_argument("--cell", help="top cell (default: the GDS file's name)")
     parser.add_argument("--ground", default="vss")
-    parser.add_argument("--out", type=Path, default=Path("build/pex/lna_core.spice"))
+    parser.add_argument("--out", type=Path, help="netlist (default: build/pex/CELL.spice)")
     args = parser.parse_args(argv)
+    args.cell = args.cell or args.gds.stem
+    args.out = args.out or Path("build/pex") / f"{args.cell}.spice"
     print(f"extract: {args.gds} with Magic, merged fingers", flush=True)
     text = run_magic(args.gds, args.cell, args.out.parent / f"{args.cell}_work")
     netlist, loose = mend(text, args.cell, args.ground)

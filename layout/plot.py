@@ -1,4 +1,4 @@
-# LNA core layout picture
+# Layout picture
 
 import os
 import sys
@@ -9,6 +9,7 @@ import klayout.lay as lay
 
 def main():
     gds, png = sys.argv[1], sys.argv[2]
+    width, height = (int(size) for size in sys.argv[3:5]) if len(sys.argv) > 4 else (1600, 320)
     colours = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
     # load with the kit's layer colours, every level shown
@@ -26,7 +27,7 @@ def main():
             layer.visible = False
 
     Path(png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(png, 1600, 320)
+    view.save_image(png, width, height)
     print(f"wrote {png}: {Path(png).stat().st_size // 1024} kB")
 
 

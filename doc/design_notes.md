@@ -64,6 +64,25 @@ cause and the fix. Figures are from schematic runs at the corner named.
   the strap drawn from a fixed offset missed it. The strap now starts from
   the PCell's own TopMetal1 edge.
 
+## Mixer layout
+
+- **LVS refused the schematic's wire loads.** The estimated loads (xw_gate_p
+  and the other cparasitic lines) are ideal elements, which no layout can
+  match. They were removed from the mixer, whose drawing now carries its own
+  wiring.
+- **p to n coupling in the first drawing.** With each row on its own tail
+  tracks, tail_p and tail_n sat side by side in three places (10.2 fF between
+  them), and the gate channel put gate_n between gate_p and ib, so the gates
+  carried 21.6 and 26.0 fF. The transconductors and the switches now share one
+  pair of tail tracks with vss between and beside them, and the gate channel
+  reads vss, gate_p, ib, gate_n, vss. The tails couple by 1.1 fF and carry
+  30.3 and 29.7 fF, the gates 25.1 and 25.4 fF (all from the extraction of
+  make layout).
+- **DRC M2.b and V2.b on the shared tail_p track.** A switch source stub and
+  a transconductor drain stub of tail_p landed 0.28 um apart and left a
+  notch. Stubs of one net that land closer than 0.45 um are now bridged on
+  Metal2 and share one Via2.
+
 ## Mixer and common-mode loop
 
 - **Gate-bias replica mismatch.** A plain 1:30 replica would be about
