@@ -15,13 +15,11 @@ gmid:
 	$(PYTHON) -m bodlyn.gmid --process tt --temp 27 --out build/gmid
 
 # drawn blocks, and their extractions with merged fingers that the benches simulate
-DRAWN := lna_core mixer
-
 layout:
-	for cell in $(DRAWN); do \
-	  $(PYTHON) layout/$$cell.py --out build/gds/$$cell.gds && \
-	  $(PYTHON) layout/extract.py build/gds/$$cell.gds --out build/pex/$$cell.spice || exit 1; \
-	done
+	$(PYTHON) layout/lna_core.py --out build/gds/lna_core.gds
+	$(PYTHON) layout/extract.py build/gds/lna_core.gds --out build/pex/lna_core.spice
+	$(PYTHON) layout/mixer.py --out build/gds/mixer.gds
+	$(PYTHON) layout/extract.py build/gds/mixer.gds --out build/pex/mixer.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
