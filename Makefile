@@ -14,13 +14,16 @@ all: gmid
 gmid:
 	$(PYTHON) -m bodlyn.gmid --process tt --temp 27 --out build/gmid
 
-# drawn LNA core, and its extraction with merged fingers that the benches simulate
+# drawn blocks, and their extractions with merged fingers that the benches simulate
 layout:
 	$(PYTHON) layout/lna_core.py --out build/gds/lna_core.gds
 	$(PYTHON) layout/extract.py build/gds/lna_core.gds --out build/pex/lna_core.spice
+	$(PYTHON) layout/mixer.py --out build/gds/mixer.gds
+	$(PYTHON) layout/extract.py build/gds/mixer.gds --out build/pex/mixer.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
+	$(PYTHON) layout/plot.py build/gds/mixer.gds doc/plots/mixer_layout.png 600 670
 
 # unit tests of the measurements, the raw reader and the trim picker
 test:
