@@ -35,23 +35,47 @@ cifqn if_qn 0 2p
 xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 + vdd_lna vdd_mix vdd_bias 0 bodlyn
 
+* copy each switch held on at the operating point
+* Extraction renames the switches, so twins on the bench read their thresholds. Each twin
+* sits on unit-gain copies of its switch's gate, drain and labelled tail, so it loads nothing
+* and sees the drawn mixer's own bias, which a schematic deck apart would not.
+* A tail that loses its label is left floating, and the operating point then fails.
+* The twins leave the circuit before the transient, because they slowed it by 6 to 7 %.
+.subckt switch_twin drain gate source
+edrain twin_d 0 drain 0 1
+egate twin_g 0 gate 0 1
+esource twin_s 0 source 0 1
+xswitch twin_d twin_g twin_s 0 sg13_lv_nmos w=18u l=0.13u ng=6 mm_ok=0 ; xs1 to xs4 of the mixer, no mismatch draw of its own
+.ends switch_twin
+.param switch_twins=1
+.if (switch_twins == 1)
+xtwin_i1 if_ip lo_ip xdut.xmix_i.tail_p switch_twin
+xtwin_i4 if_in lo_ip xdut.xmix_i.tail_n switch_twin
+xtwin_q2 if_qn lo_qn xdut.xmix_q.tail_p switch_twin
+xtwin_q3 if_qp lo_qn xdut.xmix_q.tail_n switch_twin
+.endif
+
 * start the operating point near the running core
 .nodeset v(xdut.xbias.vn)=0.31 v(xdut.xbias.vp)=0.73 v(xdut.vcas)=1.0 v(xdut.ib)=0.57
 
 .control
 .include trim_control.spice
 
-* read the threshold of each switch held on at the corner's operating point
-let vth_i1 = @n.xdut.xmix_i.xs1.nsg13_lv_nmos[vth]
-let vth_i4 = @n.xdut.xmix_i.xs4.nsg13_lv_nmos[vth]
-let vth_q2 = @n.xdut.xmix_q.xs2.nsg13_lv_nmos[vth]
-let vth_q3 = @n.xdut.xmix_q.xs3.nsg13_lv_nmos[vth]
+* read the threshold of each held switch through its twin
+let vth_i1 = @n.xtwin_i1.xswitch.nsg13_lv_nmos[vth]
+let vth_i4 = @n.xtwin_i4.xswitch.nsg13_lv_nmos[vth]
+let vth_q2 = @n.xtwin_q2.xswitch.nsg13_lv_nmos[vth]
+let vth_q3 = @n.xtwin_q3.xswitch.nsg13_lv_nmos[vth]
 print vth_i1 vth_i4 vth_q2 vth_q3
 
 * Run no transient for a part that the trim refused, so top.raw is never written.
 if $trim_ok = 0
   echo "in-deck trim refused the part: no figure"
 else
+  * take the twins out
+  alterparam switch_twins = 0
+  reset
+
   save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) i(vlna) i(vmix) i(vbias) v(vdd_lna)
 
   * settle 0.08 us, then one IF period for the DFT
