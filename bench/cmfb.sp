@@ -40,6 +40,16 @@ cif_n if_n 0 2p
 ikick_p 0 if_p pulse(0 100u 100n 1n 1n 20n 1)
 ikick_n 0 if_n pulse(0 100u 100n 1n 1n 20n 1)
 
+* copy the amplifier device that drives vbp
+* Extraction renames xmb, so a twin on the bench reads its Vdsat. The twin sits on unit-gain
+* copies of the labelled nets amp, ref and tail, so it loads nothing and sees the drawn loop's
+* own bias. It draws no mismatch, so in a mismatch sample it reads the nominal device there.
+* A net that loses its label is left floating, and the operating point then fails.
+eamp_d twin_d 0 xcm.amp 0 1
+eamp_g twin_g 0 xcm.ref 0 1
+eamp_s twin_s 0 xcm.tail 0 1
+xamp_twin twin_d twin_g twin_s 0 sg13_lv_nmos w=2u l=8u ng=1 mm_ok=0 ; xmb of the loop
+
 * start the bias core near its running state
 .nodeset v(xbias.vn)=0.31 v(xbias.vp)=0.73 v(vcas)=0.89
 
@@ -54,8 +64,8 @@ print i_mix_ma i_cmfb_ma i_bias_ma
 let alive = (i_mix_ma gt 0.6) and (i_cmfb_ma gt 0.016) and (i_bias_ma gt 0.055)
 
 * read the amplifier device that drives vbp
-let amp_vds_v = @n.xcm.xmb.nsg13_lv_nmos[vds]
-let amp_vdsat_v = @n.xcm.xmb.nsg13_lv_nmos[vdss]
+let amp_vds_v = v(xcm.amp) - v(xcm.tail)
+let amp_vdsat_v = @n.xamp_twin.nsg13_lv_nmos[vdss]
 let amp_headroom_v = amp_vds_v - amp_vdsat_v
 print amp_vds_v amp_vdsat_v amp_headroom_v
 
