@@ -40,7 +40,7 @@ xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 * sits on unit-gain copies of its switch's gate, drain and labelled tail, so it loads nothing
 * and sees the drawn mixer's own bias, which a schematic deck apart would not.
 * A tail that loses its label is left floating, and the operating point then fails.
-* The twins leave the circuit before the transient, because they slowed it by 6 to 7 %.
+* The transient runs without the twins.
 .subckt switch_twin drain gate source
 edrain twin_d 0 drain 0 1
 egate twin_g 0 gate 0 1
