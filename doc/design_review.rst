@@ -181,8 +181,14 @@ the core.
        a schematic operating point in a deck of its own or give way to node
        voltages. Each bench runs once on the extracted block before the
        block's layout key is set.
-     - Open: done with each block's drawing. The LNA core's benches read
-       only its ports.
+     - Open: done with each block's drawing. The LNA core's and the mixer's
+       benches read only their ports and labelled nets: top takes the switch
+       thresholds from bench-side twins on lo, if and the labelled tails, and
+       the model takes its coupling divider from the gate and tank phasors.
+       Every bench ran once at tt on the extracted mixer before its layout key
+       was set in signoff/bodlyn.toml. The cmfb bench reads the loop's nets
+       amp, ref and tail, and the .nodeset lines on the bias core stay, until
+       those blocks are drawn.
    * - 19
      - The start-up fault stops biting once the bias core is drawn, because
        its patch edits the schematic only.
