@@ -31,6 +31,8 @@ quit -noprompt
 """
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
 LEAK_OHMS = "1e15"
+FOLD_FF = 0.05
+SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
 
 
 def flatten(gds, cell, flat):
@@ -71,10 +73,41 @@ def joined_lines(text):
     return lines
 
 
+def femtofarads(value):
+    """A capacitance as Magic writes it (0.0308f, 1.2p, 0) in fF."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpn]?)", value, flags=re.I)
+    if not match:
+        raise ValueError(f"capacitance {value!r} is not a number")
+    return float(match[1]) * (SCALE[match[2].lower()] if match[2] else 1e15)
+
+
+def fold(capacitors, ground, least=FOLD_FF):
+    """Capacitor lines with each coupling under `least` fF moved to ground at both its ends.
+
+    A coupling capacitor adds a matrix entry that a grounded one does not, and the hundreds
+    of tiny ones cost about a third of a top transient's time. Each net keeps its total.
+    """
+    grounded, kept = {}, []
+    for words in capacitors:
+        first, second, value = words[1], words[2], femtofarads(words[3])
+        if value == 0:
+            continue
+        if ground in (first, second):
+            net = second if first == ground else first
+            grounded[net] = grounded.get(net, 0.0) + value
+        elif value < least:
+            for net in (first, second):
+                grounded[net] = grounded.get(net, 0.0) + value
+        else:
+            kept.append(f"{words[0]} {first} {second} {value:.6g}f")
+    kept += [f"Cg{index} {net} {ground} {value:.6g}f" for index, (net, value) in enumerate(sorted(grounded.items()))]
+    return kept
+
+
 def mend(text, cell, ground):
-    """Set pre_layout=0 on every MOS and give each capacitor-only net a leak to ground."""
+    """Set pre_layout=0 on every MOS, fold the tiny couplings to ground and give each capacitor-only net a leak to ground."""
     lines, inside, ports = joined_lines(text), False, []
-    device_nets, capacitor_nets, body = set(), set(), []
+    device_nets, capacitor_nets, body, capacitors = set(), set(), [], []
     for line in lines:
         words = line.split()
         if not words or line.startswith("*"):
@@ -91,7 +124,9 @@ def mend(text, cell, ground):
         nets = [word for word in words[1:] if "=" not in word]
         if head[0] == "c":
             capacitor_nets.update(nets[:2])
-        elif head[0] == "x":
+            capacitors.append(words)
+            continue
+        if head[0] == "x":
             device_nets.update(nets[:-1])
             if MOS.match(nets[-1]):
                 words = [word for word in words if not word.lower().startswith("pre_layout=")] + ["pre_layout=0"]
@@ -102,6 +137,8 @@ def mend(text, cell, ground):
         raise RuntimeError(f"Magic's netlist holds no .subckt {cell}")
     if ground not in ports:
         raise RuntimeError(f"{cell} has no port {ground} to tie floating nets to")
+
+    body += fold(capacitors, ground)
 
     # Tie metal that only capacitors reach, or .op is singular.
     loose = sorted(capacitor_nets - device_nets - set(ports) - {"0"})

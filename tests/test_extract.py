@@ -43,7 +43,46 @@ def test_netlist_keeps_ports_and_capacitors():
     lines = netlist.splitlines()
     assert lines[1] == ".subckt lna_core ib vcas d_p g_p s_p vss"
     assert lines[-1] == ".ends lna_core"
-    assert sum(line.startswith("C") for line in lines) == 4
+    assert "C1 a_254_n1400# a_1_n5# 0.1f" in lines
+    assert sum(line.startswith("C") for line in lines) == 5
+
+
+def totals(lines):
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Cc":
+            for net in words[1:3]:
+                found[net] = found.get(net, 0.0) + extract.femtofarads(words[3])
+    return found
+
+
+def test_tiny_couplings_fold_to_ground_and_each_net_keeps_its_total():
+    capacitors = [line.split() for line in MAGIC.splitlines() if line.startswith("C")]
+    folded = extract.fold(capacitors, "vss")
+    print("\n".join(folded))
+    assert "C1 a_254_n1400# a_1_n5# 0.1f" in folded
+    assert "Cg3 s_p vss 0.03084f" in folded and "Cg1 a_254_n1400# vss 0.03084f" in folded
+    assert not [line for line in folded if "s_p a_254_n1400#" in line]
+    before, after = totals(" ".join(words) for words in capacitors), totals(folded)
+    for net in before:
+        if net != "vss":
+            assert after[net] == pytest.approx(before[net]), net
+
+
+def test_a_coupling_at_the_fold_line_stays_and_zero_values_go():
+    folded = extract.fold([["C0", "a", "b", "0.05f"], ["C1", "a", "vss", "0"], ["C2", "b", "a", "1.5p"]], "vss")
+    assert folded == ["C0 a b 0.05f", "C2 b a 1500f"]
+
+
+@pytest.mark.parametrize("value, femtofarads", [("0.03084f", 0.03084), ("1.2p", 1200), ("5a", 0.005), ("2e-15", 2), ("0", 0)])
+def test_capacitance_units(value, femtofarads):
+    assert extract.femtofarads(value) == pytest.approx(femtofarads)
+
+
+def test_a_garbled_capacitance_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        extract.femtofarads("0.1ff")
 
 
 def test_missing_cell_or_ground_fails():

@@ -83,6 +83,20 @@ cause and the fix. Figures are from schematic runs at the corner named.
   notch. Stubs of one net that land closer than 0.45 um are now bridged on
   Metal2 and share one Via2.
 
+- **The extracted mixer made the top transient 40 % slower.** Side by side at
+  tt, the top transient took 274 s with the mixers extracted against 185 s on
+  their schematics, for about the same number of time points. The merged
+  fingers leave as many MOS as the schematic has, and merging R_b's segments
+  back to four a side changed nothing (258 s), but the 394 capacitors of each
+  mixer's extraction, 240 of them under 0.05 fF (2 fF in all), each add a
+  matrix entry. layout/extract.py now moves every coupling under 0.05 fF to
+  ground at both its ends, so each net keeps its total, and drops the zero
+  values; the mixer keeps 162 capacitors and the core 41 of 81. The top
+  transient at tt then took 190 s against 258 s for the unfolded netlist run
+  beside it, and moved the gain by 0.002 dB; S11 and NF at tt moved by
+  0.0002 dB and 0.0001 dB (signoff sim top, match and noise at tt on the
+  folded and unfolded extractions).
+
 ## Mixer and common-mode loop
 
 - **Gate-bias replica mismatch.** A plain 1:30 replica would be about
