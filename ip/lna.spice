@@ -16,11 +16,12 @@ XLs1 s_p vss inductor l=2.4n
 XLs2 s_n vss inductor l=2.4n
 
 * tank
-* 8 nH with 0.5 pF across and about 0.27 pF a side of loads resonates at 1575 MHz.
+* 8 nH with 0.48 pF across and about 0.31 pF a side of loads, the drawn mixers' gates
+* among them, resonates at 1575 MHz.
 * The rppd across sets 370 ohm a side (tank Q 4.6), so MIM at +-10 % costs under 1 dB.
 XLd1 vdd out_p inductor l=8n
 XLd2 vdd out_n inductor l=8n
-XCtank out_p out_n cap_cmim w=18.2u l=18.2u
+XCtank out_p out_n cap_cmim w=17.8u l=17.8u
 XRq out_p out_n vss rppd w=2u l=10.2u b=0
 
 * supply decoupling

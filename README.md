@@ -111,8 +111,8 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make trim` | the trim procedure on the transistors at one corner, with its fuse map | |
 | `make level-check` | the top bench at -65 and -71 dBm at tt; the gains must agree within 0.1 dB | doc/records/level_check.txt |
 | `make dead-core` | the iq, cmfb and mixer_noise benches in a copy whose bias core is held off; none may print its figure | doc/records/dead_core.txt |
-| `make layout` | draws the LNA core into build/gds/lna_core.gds and extracts it with merged fingers into build/pex/lna_core.spice, the netlist that every bench simulates (make ci runs it before the sign-off) | |
-| `make layout-plot` | the picture of the drawn core | doc/plots/lna_core_layout.png |
+| `make layout` | draws the LNA core and the mixer into build/gds/ and extracts each with merged fingers into build/pex/, the netlists that every bench simulates (make ci runs it before the sign-off) | |
+| `make layout-plot` | the pictures of the drawn core and mixer | doc/plots/lna_core_layout.png, doc/plots/mixer_layout.png |
 | `make crossings` | each block's shortest bench at twelve crossings of process, supply, temperature and passives on the drawn core, and a part whose in-deck trim must refuse | doc/records/crossings.txt |
 | `make match-centre` | S11 at the four corners and the twelve crossings for each PCSNIM cap side, drawn and extracted in a copy | doc/records/match_centre.txt |
 | `make model` | the model's block decks (bench/model_*.sp) and the top transient at one corner (CORNER=tt by default); prints gain_db, gain_transistor_db, gain_error_db and p1db_dbm with its two limits | |
@@ -120,6 +120,7 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make p1db` | the top bench at tt from -65 dBm up past the transistors' 1 dB compression point | doc/records/p1db.txt |
 | `make merged-check` | match, noise and top at the four corners on the merged extraction and on signoff's own | doc/records/merged_core.txt |
 | `make sim-cost` | the top transient at tt timed beside the old deck, the settle at the four corners, and each loosening of its tolerances | doc/records/sim_cost.txt |
+| `make pin-caps` | each LO pin's input capacitance, held on and held off, and the IF pair's, on the drawn mixer extracted at the four corners | doc/records/pin_caps.txt |
 | `make noise-estimate` | the LNA's .noise and the mixer's noise estimate (switches held, scaled by pi/2) at each corner, cascaded into the front end's NF | doc/records/noise_cascade.txt |
 | `make p1db-attempts` | the product and each P1dB design attempt (doc/records/p1db_attempt_N.patch) in a copy: the model and the rows at the four corners, 30 mismatch samples at tt, the noise cascade and the transistors' P1dB at tt | doc/records/p1db_attempts.txt |
 | `make plots` | the datasheet's plots from runs at tt with the core extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |

@@ -41,6 +41,16 @@ cause and the fix. Figures are from schematic runs at the corner named.
 - **MB and M1 Vds differ by 37 mV.** DIBL in the cascode leaves a small
   difference, which the MB:M1 ratio of 1:16.4 absorbs.
 
+- **The drawn mixers detuned the tank.** Each drawn mixer puts 25 fF on its
+  gates, where the schematic had a 10 fF estimate, and 6 fF on its RF inputs,
+  and Cc carries nearly all of it onto the tank, about 40 fF a side with both
+  mixers. With the 18.2 um tank cap the LNA's gain from the pins to the tank
+  fell from 13.42 to 12.95 dB at ss_cold and from 14.49 to 14.02 dB at ss_hot
+  (noise bench, schematic mixers against extracted ones). The tank cap is now
+  17.8 um, which gives 13.48, 14.55, 14.26 and 14.43 dB at ss_cold, ss_hot,
+  tt and ff_hot, S11 -24.4 dB at worst (ss_hot) against -23.8 dB, and the same
+  NF (signoff sim noise match at the four corners on the extracted mixers).
+
 ## LNA core layout
 
 - **DRC at the gate feeds (pSD.b, EXTB.b, EXTB.c, Sal.b).** The rppd PCell's
