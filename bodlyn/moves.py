@@ -2,10 +2,15 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
 from . import figures
+
+ROOT = Path(__file__).resolve().parent.parent
+START = "<!-- moves: written by python3 -m bodlyn.moves -->"
+END = "<!-- end of moves -->"
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 # name, title, unit, the move that needs a design note
@@ -92,6 +97,24 @@ def table(before, after, corners=CORNERS):
     return lines, marked
 
 
+def compact(before, after, corners=CORNERS):
+    """Markdown lines: a row a corner, each figure as before -> after."""
+    lines = ["| corner | " + " | ".join(f"{title} ({unit})" for _, title, unit, _ in FIGURES) + " |",
+             "|---" * (len(FIGURES) + 1) + "|"]
+    for corner in corners:
+        cells = [f"{before[corner][name]:.4g} -> {after[corner][name]:.4g}" for name, *_ in FIGURES]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def readme_section(text, lines):
+    """The README's text with the section between the markers replaced by the lines."""
+    if START not in text or END not in text:
+        raise ValueError("README.md has no moves section to fill")
+    new = "\n".join([START, *lines, END])
+    return re.sub(re.escape(START) + ".*?" + re.escape(END), lambda match: new, text, flags=re.S)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--before", required=True, type=Path, help="the macro's sign-off folder of the run before")
@@ -99,9 +122,15 @@ def main(argv=None):
     parser.add_argument("--before-noise", required=True, type=Path, help="the noise cascade record before")
     parser.add_argument("--after-noise", required=True, type=Path, help="the noise cascade record after")
     parser.add_argument("--title", required=True, help="the record's first line")
+    parser.add_argument("--readme", action="store_true", help="also write the compact table into README.md")
     args = parser.parse_args(argv)
     print(f"moves: reading {args.before} and {args.after}", file=sys.stderr)
-    lines, marked = table(run_figures(args.before, args.before_noise), run_figures(args.after, args.after_noise))
+    before, after = run_figures(args.before, args.before_noise), run_figures(args.after, args.after_noise)
+    lines, marked = table(before, after)
+    if args.readme:
+        readme = ROOT / "README.md"
+        readme.write_text(readme_section(readme.read_text(), compact(before, after)))
+        print("moves: wrote the compact table into README.md", file=sys.stderr)
     iq = (worst_sample(args.before, "iq_imbalance"), worst_sample(args.after, "iq_imbalance"))
     print(args.title)
     print()

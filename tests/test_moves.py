@@ -71,3 +71,18 @@ def test_a_garbled_record_fails(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text("a;b\n1;2\n")
     with pytest.raises(ValueError, match="not a table"):
         moves.row_values(tmp_path, "model_agreement")
+
+
+def test_compact_rows_give_before_then_after():
+    before = {"tt": {name: 1.0 for name, *_ in moves.FIGURES}}
+    after = {"tt": {name: 2.0 for name, *_ in moves.FIGURES}}
+    lines = moves.compact(before, after, ("tt",))
+    assert lines[2].startswith("| tt | 1 -> 2 | 1 -> 2 |")
+    assert lines[0].count("|") == len(moves.FIGURES) + 2
+
+
+def test_readme_section_is_replaced_between_its_markers():
+    text = f"intro\n{moves.START}\nold\n{moves.END}\nrest\n"
+    assert moves.readme_section(text, ["new"]) == f"intro\n{moves.START}\nnew\n{moves.END}\nrest\n"
+    with pytest.raises(ValueError, match="no moves section"):
+        moves.readme_section("no markers", ["new"])
