@@ -20,6 +20,19 @@ SWITCH_NETS = {"A": ("if_p", "lo_p", "tail_p"), "B": ("if_n", "lo_n", "tail_p"),
 BLEED_NETS = {"A": ("tail_p", "vbp", "vdd"), "B": ("tail_n", "vbp", "vdd")}
 LOAD_NETS = {"A": "if_p", "B": "if_n"}
 
+# The flipped switch units start with a drain strip. With them and the centre
+# dummy, every strip facing another across a gap has its swapped pair facing
+# the swapped strip. Flipping B as well would do that too, but Magic then
+# merges xs2's fingers with an end strip on tail_p, and tail_p carries 2.7 um2
+# more drain area than tail_n.
+SWITCH_FLIPPED = "D"
+
+# the gap of the switch row that each tail's bleed riser drops through, by the unit on its left
+TAIL_GAPS = {"tail_p": 0, "tail_n": 2}
+
+# the source strip of each switch unit that takes its tail stub, away from the other tail's stubs
+SWITCH_TAPS = {"A": "inner", "B": "outer", "C": "inner", "D": "outer"}
+
 # Each unit is half a schematic device. The replica PCell is one string of six
 # 1.78 um fingers; its inner strips join only neighbouring fingers, so they are
 # six devices in series. R_b is one feed of twelve 40 um segments a side, which
@@ -48,42 +61,65 @@ CC_SIDE = 26.5
 
 GAP = 0.34
 TRACK = 0.3
+TAIL_TRACK = 0.2
+RISER = 0.2
 STEP = 0.6
 STUB = 0.2
 CLEAR = 1.1
 
 # Rows bottom up: transconductors with the replicas, switches, bleed PMOS under
-# its n-well tie, loads. Channels of M3 tracks lie between the rows, each given
-# by its first track centre, the step to the next and its nets in that order.
-# The transconductors and the switches share the tail tracks, which vss tracks
-# keep apart, and M4 risers join them to the bleed channel's.
+# its n-well tie, loads. Channels of M3 tracks lie between the rows, each a list
+# of (net, centre) pairs. The tail channel carries only the tails, narrow and
+# spaced, and the switches face it with their sources alone; their gates are
+# contacted from the top, where the LO and IF tracks lie between vss shields.
 GM_Y = 0.0
+TAIL_P_Y = GM_Y + 2.7
+TAIL_SPACING = 1.4
+SWITCH_Y = TAIL_P_Y + TAIL_SPACING + 0.7
+TOP_Y = SWITCH_Y + 3.0 + 1.1
 CHANNELS = {
-    "gate": (GM_Y - 1.0, -STEP, ["vss", "gate_p", "ib", "gate_n", "vss"]),
-    "switch": (GM_Y + 2.0 + STEP, STEP, ["vss", "tail_n", "vss", "tail_p", "vss", "lo_p", "lo_n"]),
+    "gate": [(net, GM_Y - 1.0 - STEP * index) for index, net in enumerate(["vss", "gate_p", "ib", "gate_n", "vss"])],
+    "tail": [("tail_p", TAIL_P_Y), ("tail_n", TAIL_P_Y + TAIL_SPACING)],
+    "top": [(net, TOP_Y + STEP * index)
+            for index, net in enumerate(["vss", "lo_p", "lo_n", "vss", "if_p", "if_n", "vss"])],
 }
+CHANNELS["bleed"] = [("vbp", CHANNELS["top"][-1][1] + STEP)]
+WIDTHS = {"tail": TAIL_TRACK}
+
+# The tails change places at x = 0, so that each runs half its length beside
+# the transconductors and half beside the switches; tail_n crosses on M4.
+TWISTED = {"tail"}
+CROSSING = 0.8
 
 
 def last_track(channel):
-    first, step, nets = CHANNELS[channel]
-    return first + step * (len(nets) - 1)
+    return CHANNELS[channel][-1][1]
 
 
-SWITCH_Y = last_track("switch") + CLEAR
-CHANNELS["if"] = (SWITCH_Y + 3.0 + STEP, STEP, ["if_p", "if_n"])
-CHANNELS["bleed"] = (last_track("if") + 2 * STEP, STEP, ["tail_n", "vbp", "tail_p"])
 BLEED_Y = last_track("bleed") + CLEAR
 NTAP_Y = BLEED_Y + 6.0
 LOAD_Y = NTAP_Y + 3.5
 
-LABELS = {"gate_p": "gate", "gate_n": "gate", "ib": "gate", "tail_p": "switch", "tail_n": "switch",
-          "lo_p": "switch", "lo_n": "switch", "if_p": "if", "if_n": "if", "vbp": "bleed"}
-TAIL_RISER = {"tail_p": -7.5, "tail_n": 7.5}
+LABELS = {"gate_p": "gate", "gate_n": "gate", "ib": "gate", "tail_p": "tail", "tail_n": "tail",
+          "lo_p": "top", "lo_n": "top", "if_p": "top", "if_n": "top", "vbp": "bleed"}
 TIE_X = 13.6
 FEED_X = 15.1
 CC_GAP = 2.0
 CC_TOP = -4.0
 GATE_TAB = {"gate_p": -4.0, "gate_n": 4.0}
+
+# Stubs of these nets run on to the farther track of the pair, so that both
+# phases cross the same tracks.
+PAIRED = {"top": {"lo_p": "lo_n", "lo_n": "lo_n", "if_p": "if_n", "if_n": "if_n"}}
+
+
+def swap(net):
+    """The net's image under the circuit's p/n swap."""
+    if net.endswith("_p"):
+        return net[:-2] + "_n"
+    if net.endswith("_n"):
+        return net[:-2] + "_p"
+    return net
 
 
 def centroid(order, letter):
@@ -116,10 +152,11 @@ def origins(widths, gap=GAP):
     return edges
 
 
-def track_y(channel, net, near=0.0):
-    """Centre of the net's track in a channel, the nearest one to y = near if there are several."""
-    first, step, nets = CHANNELS[channel]
-    ys = [round(first + step * index, 3) for index, name in enumerate(nets) if name == net]
+def track_y(channel, net, near=0.0, x=None):
+    """Centre of the net's track in a channel at x, the nearest one to y = near if there are several."""
+    if channel in TWISTED and x is not None and x > 0:
+        net = swap(net)
+    ys = [round(y, 3) for name, y in CHANNELS[channel] if name == net]
     if not ys:
         raise ValueError(f"channel {channel} has no track {net}")
     return min(ys, key=lambda y: abs(y - near))
@@ -143,10 +180,13 @@ class Mixer(Drawing):
         self.landings = {}
 
     def stub(self, x, y, channel, net):
-        """M2 from a Via1 at y to the net's track in a channel."""
-        track = track_y(channel, net, y)
-        low, high = sorted((y, track))
+        """M2 from a Via1 at y to the net's track in a channel, on to its pair's track where the pair is set."""
+        track = track_y(channel, net, y, x)
+        far = track_y(channel, PAIRED.get(channel, {}).get(net, net), y, x)
+        end = max((track, far), key=lambda value: abs(value - y))
+        low, high = sorted((y, end))
         self.via(VIA1, x, y)
+        self.pad(x, y)
         self.rect(METAL2, x - STUB / 2, low - 0.145, x + STUB / 2, high + 0.145)
         self.on_track((channel, net), x)
 
@@ -159,108 +199,172 @@ class Mixer(Drawing):
             self.via(VIA2, x, track)
         landings.append(x)
 
-    def riser(self, x, net, channels, top=None):
+    def pad(self, x, y):
+        """Metal1 around a Via1 on a PCell strip, which is too narrow to enclose it."""
+        self.rect(METAL1, x - 0.11, y - 0.15, x + 0.11, y + 0.15)
+
+    def riser(self, x, net, channels, top=None, bottom=None, width=0.3):
         """M4 through the channels, with a Via3 onto the net's track in each."""
-        ys = [track_y(channel, net) for channel in channels] + ([top] if top is not None else [])
+        ys = [track_y(channel, net, x=x) for channel in channels] + [end for end in (top, bottom) if end is not None]
         for channel in channels:
-            self.via(VIA3, x, track_y(channel, net))
+            self.via(VIA3, x, track_y(channel, net, x=x))
             self.on_track((channel, net), x)
-        self.rect(METAL4, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+        self.rect(METAL4, x - width / 2, min(ys) - 0.15, x + width / 2, max(ys) + 0.15)
 
 
-def gate_bar(drawing, x, y, fingers, reach=()):
-    """Poly strap under the finger ends with a contact on each finger, under a Metal1 bar."""
+def gate_bar(drawing, x, y, fingers, reach=(), top=None):
+    """Poly strap across the finger ends with a contact on each finger, under a Metal1 bar; returns its span and centre line."""
     first, last = x + fingers[0], x + fingers[-1]
-    drawing.rect(GATPOLY, first - 0.15, y - 0.50, last + 0.15, y - 0.18)
+    line = y - 0.34 if top is None else y + top + 0.34
+    drawing.rect(GATPOLY, first - 0.15, line - 0.16, last + 0.15, line + 0.16)
     for finger in fingers:
-        drawing.square(CONT, x + finger, y - 0.34, 0.16)
+        drawing.square(CONT, x + finger, line, 0.16)
     left = min([first - 0.13] + [x + strip - 0.11 for strip in reach])
     right = max([last + 0.13] + [x + strip + 0.11 for strip in reach])
-    drawing.rect(METAL1, left, y - 0.47, right, y - 0.21)
-    return first - 0.13, last + 0.13
+    drawing.rect(METAL1, left, line - 0.13, right, line + 0.13)
+    return first - 0.13, last + 0.13, line
 
 
-def draw_unit(drawing, kind, x, y, nets, gate, below, above=None, tie_y=None):
-    """One unit: each strip to its net's track above or below, or on Metal1 up to the n-well tie."""
+def draw_unit(drawing, kind, x, y, nets, gate, below, above, gate_above=False, tie_y=None, joined=(), join_top=False):
+    """One unit: each strip to its net's track above or below, up to the n-well tie, or onto a Metal2 bar.
+
+    Returns the strips of the nets in joined, which the caller bars together."""
     strips, fingers, _, height = outline(drawing.devices[kind])
     drawing.place(kind, x, y)
-    joined = [strip for strip, net in zip(strips, nets) if net == gate]
-    bar = gate_bar(drawing, x, y, fingers, joined)
-    down = CHANNELS[below][2]
+    tied = [strip for strip, net in zip(strips, nets) if net == gate]
+    left, right, line = gate_bar(drawing, x, y, fingers, tied, height if gate_above else None)
+    down = {net for net, _ in CHANNELS[below]} if below else set(joined)
+    barred = []
     for strip, net in zip(strips, nets):
         centre = x + strip
         if net is None:
             continue
-
-        # Widen the PCell's 0.16 um strip, which is too narrow to enclose Via1.
-        drawing.rect(METAL1, centre - 0.11, y, centre + 0.11, y + height)
         if net == gate:
-            drawing.rect(METAL1, centre - 0.11, y - 0.47, centre + 0.11, y)
+            drawing.rect(METAL1, centre - 0.11, y - 0.47, centre + 0.11, y + height)
+        elif net in joined:
+            bar_y = y + height - 0.25 if join_top else y + 0.25
+            drawing.via(VIA1, centre, bar_y)
+            drawing.pad(centre, bar_y)
+            barred.append(centre)
         elif net in down:
-            drawing.via(VIA1, centre, y + 0.25)
-            drawing.stub(centre, y + 0.75, below, net)
+            drawing.stub(centre, y + 0.25, below, net)
         elif tie_y is not None and net == "vdd":
-            drawing.rect(METAL1, centre - 0.11, y + height, centre + 0.11, tie_y)
+            drawing.rect(METAL1, centre - 0.08, y + height, centre + 0.08, tie_y)
         else:
-            drawing.via(VIA1, centre, y + height - 0.25)
-            drawing.stub(centre, y + height - 0.75, above, net)
+            drawing.stub(centre, y + height - 0.25, above, net)
 
-    # gate stubs where no strip goes down
+    # gate stubs where no strip leaves on the gate's side
     for strip, net in zip(strips, nets):
-        if net not in down and net != gate and bar[0] + 0.1 <= x + strip <= bar[1] - 0.1:
-            drawing.stub(x + strip, y - 0.34, below, gate)
+        inside = left + 0.1 <= x + strip <= right - 0.1
+        if not inside or net == gate or (net in joined and join_top == gate_above):
+            continue
+        if gate_above and net in down:
+            drawing.stub(x + strip, line, above, gate)
+        elif not gate_above and (net not in down or net in joined):
+            drawing.stub(x + strip, line, below, gate)
+    return barred
 
 
-def draw_dummy(drawing, kind, x, y, below, tie_y=None):
-    """Every strip and the gate on one Metal1 block, down to vss or up to the n-well tie."""
+def draw_dummy(drawing, kind, x, y, channel, gate_above=False, tie_y=None):
+    """Every strip and the gate on one Metal1 block, to the channel's vss or up to the n-well tie."""
     _, fingers, width, height = outline(drawing.devices[kind])
     drawing.place(kind, x, y)
-    gate_bar(drawing, x, y, fingers)
-    drawing.rect(METAL1, x + 0.04, y - 0.47, x + width - 0.04, tie_y if tie_y is not None else y + height)
+    gate_bar(drawing, x, y, fingers, top=height if gate_above else None)
+    bottom, top = (y, y + height + 0.47) if gate_above else (y - 0.47, y + height)
+    drawing.rect(METAL1, x + 0.04, bottom, x + width - 0.04, tie_y if tie_y is not None else top)
     if tie_y is None:
-        drawing.stub(x + width / 2, y - 0.34, below, "vss")
+        drawing.stub(x + width / 2, y + height + 0.34 if gate_above else y - 0.34, channel, "vss")
 
 
-def units(drawing, kind, order, nets, letters="AB"):
-    """Each letter of a checked order as a unit, with its drain and source on alternate strips."""
+def units(drawing, kind, order, nets, letters="AB", flipped=""):
+    """Each letter of a checked order as a unit, its source on the even strips, or on the odd ones if flipped."""
     check_order(order, letters)
     count = len(outline(drawing.devices[kind])[0])
     drawn = []
     for letter in order:
         drain, gate, source = nets[letter]
-        drawn.append((kind, [source if strip % 2 == 0 else drain for strip in range(count)], gate))
+        strips = [source if strip % 2 == 0 else drain for strip in range(count)]
+        drawn.append((kind, list(reversed(strips)) if letter in flipped else strips, gate))
     return drawn
 
 
-def row(drawing, dummy, placed, y, **wiring):
-    """Units between two dummies, centred on x = 0; the right half mirrors the left."""
-    kinds = [dummy] + [kind for kind, _, _ in placed] + [dummy]
+def row(drawing, dummy, placed, y, centre=False, **wiring):
+    """Units between two dummies, centred on x = 0, with one more dummy at the centre if asked; the right half mirrors the left.
+
+    Returns the left edges of the units and the joined strips of each unit."""
+    half = len(placed) // 2
+    kinds = [dummy] + [kind for kind, _, _ in placed[:half]] + ([dummy] if centre else []) \
+        + [kind for kind, _, _ in placed[half:]] + [dummy]
     widths = [outline(drawing.devices[kind])[2] for kind in kinds]
     xs = origins(widths)
-    draw_dummy(drawing, dummy, xs[0], y, wiring["below"], wiring.get("tie_y"))
-    draw_dummy(drawing, dummy, xs[-1], y, wiring["below"], wiring.get("tie_y"))
-    for index, (x, (kind, nets, gate)) in enumerate(zip(xs[1:-1], placed)):
-        if index >= len(placed) / 2:
+    channel = wiring["above"] if wiring.get("gate_above") else wiring["below"]
+    dummies = [xs[0], xs[-1]] + ([xs[half + 1]] if centre else [])
+    for x in dummies:
+        draw_dummy(drawing, dummy, x, y, channel, wiring.get("gate_above", False), wiring.get("tie_y"))
+    edges = xs[1:half + 1] + xs[half + 1 + centre:-1]
+    barred = []
+    for index, (x, (kind, nets, gate)) in enumerate(zip(edges, placed)):
+        if index >= half:
             nets = list(reversed(nets))
-        draw_unit(drawing, kind, x, y, nets, gate, **wiring)
-    return xs[0], xs[-1] + widths[-1]
+        barred.append(draw_unit(drawing, kind, x, y, nets, gate, **wiring))
+    return edges, barred
+
+
+def bar(drawing, strips, y, tap):
+    """Metal2 across a unit's strips of one net, reaching the tap."""
+    low, high = min(strips + [tap]), max(strips + [tap])
+    drawing.rect(METAL2, low - 0.1, y - 0.145, high + 0.1, y + 0.145)
+
+
+def tap(strips, which):
+    """The unit's outer or inner strip of a joined net, by distance from the row's centre."""
+    ordered = sorted(strips, key=abs, reverse=True)
+    return ordered[0] if which == "outer" else ordered[-1]
 
 
 def draw_rows(drawing):
     """Transconductors with the replica strings at their centre, switches, and the bleed PMOS under its n-well tie."""
+    tails = ("tail_p", "tail_n")
     pair = units(drawing, "gm", TRANSCONDUCTOR, TRANSCONDUCTOR_NETS)
     middle = len(pair) // 2
     replica = ("replica", ["ib"] + [None] * 5 + ["vss"], "ib")
-    row(drawing, "gm_dummy", pair[:middle] + [replica, replica] + pair[middle:], GM_Y, below="gate", above="switch")
+    placed = pair[:middle] + [replica, replica] + pair[middle:]
+    _, barred = row(drawing, "gm_dummy", placed, GM_Y, below="gate", above="tail", joined=tails, join_top=True)
+    bar_y = GM_Y + outline(drawing.devices["gm"])[3] - 0.25
+    for (_, nets, _), strips in zip(placed, barred):
+        if strips:
+            x = tap(strips, "inner")
+            bar(drawing, strips, bar_y, x)
+            drawing.stub(x, bar_y, "tail", nets[1])
 
-    row(drawing, "switch_dummy", units(drawing, "switch", SWITCHES, SWITCH_NETS, "ABCD"), SWITCH_Y,
-        below="switch", above="if")
+    # bar each switch unit's sources and take one stub down to its tail
+    switches, barred = row(drawing, "switch_dummy", units(drawing, "switch", SWITCHES, SWITCH_NETS, "ABCD", SWITCH_FLIPPED),
+                           SWITCH_Y, centre=True, below=None, above="top", gate_above=True, joined=tails)
+    for letter, strips in zip(SWITCHES, barred):
+        x = tap(strips, SWITCH_TAPS[letter])
+        bar(drawing, strips, SWITCH_Y + 0.25, x)
+        drawing.stub(x, SWITCH_Y + 0.25, "tail", SWITCH_NETS[letter][2])
 
-    left, right = row(drawing, "bleed_dummy", units(drawing, "bleed", BLEED, BLEED_NETS), BLEED_Y,
-                      below="bleed", tie_y=NTAP_Y + 0.5)
+    bleed = units(drawing, "bleed", BLEED, BLEED_NETS)
+    edges, barred = row(drawing, "bleed_dummy", bleed, BLEED_Y, below="bleed", above=None, tie_y=NTAP_Y + 0.5,
+                        joined=tails)
+    width = outline(drawing.devices["bleed_dummy"])[2]
+    left, right = edges[0] - GAP - width, edges[-1] + outline(drawing.devices["bleed"])[2] + GAP + width
     drawing.place("ntap", left, NTAP_Y)
     drawing.rect(NWELL, left - 1.0, BLEED_Y - 1.0, right + 1.0, NTAP_Y + 1.8)
     drawing.label(METAL1, "vdd", -0.5, NTAP_Y + 0.2, 0.5, NTAP_Y + 0.8)
+
+    # bar each bleed unit's drains and drop its tail on M4 through a gap of the switch row
+    switch_width = outline(drawing.devices["switch"])[2]
+    for index, (letter, strips) in enumerate(zip(BLEED, barred)):
+        net = BLEED_NETS[letter][0]
+        first = TAIL_GAPS[net]
+        x = switches[first] + switch_width + GAP / 2
+        if index >= len(BLEED) // 2:
+            x = switches[len(SWITCHES) - 1 - first] - GAP / 2
+        bar(drawing, strips, BLEED_Y + 0.25, x)
+        drawing.via_stack(x, BLEED_Y + 0.25, METAL2, METAL4)
+        drawing.riser(x, net, ["tail"], top=BLEED_Y + 0.25, width=RISER)
 
 
 def draw_loads(drawing):
@@ -286,7 +390,7 @@ def draw_loads(drawing):
         to_if, to_vdd = places[0] + LOAD_WIDTH / 2, places[-1] + LOAD_WIDTH / 2
         drawing.rect(METAL1, to_vdd - 0.5, NTAP_Y + 0.5, to_vdd + 0.5, head)
         drawing.via_stack(to_if, head, METAL1, METAL4)
-        drawing.riser(to_if, LOAD_NETS[letter], ["if"], top=head)
+        drawing.riser(to_if, LOAD_NETS[letter], ["top"], top=head, bottom=track_y("top", "if_p"))
 
 
 def feed_origins():
@@ -335,8 +439,7 @@ def ring_box():
 
 
 def vss_tracks():
-    return [(channel, first + step * index) for channel, (first, step, nets) in CHANNELS.items()
-            for index, net in enumerate(nets) if net == "vss"]
+    return [(channel, y) for channel, tracks in CHANNELS.items() for net, y in tracks if net == "vss"]
 
 
 def tie_span():
@@ -368,15 +471,39 @@ def draw_ring(drawing, box):
 
 
 def draw_tracks(drawing):
-    """Each signal track symmetric about x = 0 over its taps, the label at its middle."""
+    """Each signal track symmetric about x = 0 over its own taps and its twin's, the label at its middle."""
     for (channel, net), taps in sorted(drawing.tracks.items()):
         if net == "vss":
             continue
-        y = track_y(channel, net)
+        y, width = track_y(channel, net), WIDTHS.get(channel, TRACK)
+        taps = taps + drawing.tracks.get((channel, swap(net)), [])
         reach = max(abs(x) for x in taps) + 0.25
-        drawing.rect(METAL3, -reach, y - TRACK / 2, reach, y + TRACK / 2)
+        if channel in TWISTED:
+            draw_twist(drawing, channel, net, reach, width)
+            continue
+        drawing.rect(METAL3, -reach, y - width / 2, reach, y + width / 2)
         if LABELS.get(net) == channel:
-            drawing.label(METAL3, net, -0.3, y - TRACK / 2, 0.3, y + TRACK / 2)
+            drawing.label(METAL3, net, -0.3, y - width / 2, 0.3, y + width / 2)
+
+
+def draw_twist(drawing, channel, net, reach, width):
+    """A track that changes level at x = 0: the p net on M3 alone, the n net over it on M4."""
+    left, right = track_y(channel, net, x=-1.0), track_y(channel, net, x=1.0)
+    if net.endswith("_p"):
+        drawing.rect(METAL3, -reach, left - width / 2, width / 2, left + width / 2)
+        drawing.rect(METAL3, -width / 2, min(left, right) - width / 2, width / 2, max(left, right) + width / 2)
+        drawing.rect(METAL3, -width / 2, right - width / 2, reach, right + width / 2)
+    else:
+        middle = (left + right) / 2
+        drawing.rect(METAL3, -reach, left - width / 2, -CROSSING + 0.145, left + width / 2)
+        drawing.rect(METAL3, CROSSING - 0.145, right - width / 2, reach, right + width / 2)
+        for x, y in ((-CROSSING, left), (CROSSING, right)):
+            drawing.via(VIA3, x, y)
+            low, high = sorted((y, middle))
+            drawing.rect(METAL4, x - RISER / 2, low - 0.15, x + RISER / 2, high + 0.15)
+        drawing.rect(METAL4, -CROSSING - RISER / 2, middle - RISER / 2, CROSSING + RISER / 2, middle + RISER / 2)
+    if LABELS.get(net) == channel:
+        drawing.label(METAL3, net, -2.3, left - width / 2, -1.7, left + width / 2)
 
 
 def draw_mixer():
@@ -401,10 +528,6 @@ def draw_mixer():
     draw_feeds(drawing)
     draw_couplers(drawing, bottom)
     draw_ring(drawing, box)
-
-    # join the tails of the bleed channel to the switch channel
-    for net, x in TAIL_RISER.items():
-        drawing.riser(x, net, ["bleed", "switch"])
     draw_tracks(drawing)
     return drawing
 

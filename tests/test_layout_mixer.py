@@ -68,12 +68,75 @@ def test_origins_are_mirror_images():
 
 
 def test_tracks_pick_the_nearest_of_their_net():
-    gate = layout.CHANNELS["gate"]
-    lowest = gate[0] + gate[1] * (len(gate[2]) - 1)
-    assert layout.track_y("gate", "vss", near=0.0) == pytest.approx(gate[0])
-    assert layout.track_y("gate", "vss", near=-10.0) == pytest.approx(lowest)
+    ys = [y for net, y in layout.CHANNELS["gate"] if net == "vss"]
+    assert layout.track_y("gate", "vss", near=0.0) == pytest.approx(max(ys))
+    assert layout.track_y("gate", "vss", near=-10.0) == pytest.approx(min(ys))
     with pytest.raises(ValueError):
         layout.track_y("gate", "if_p")
+
+
+def test_tails_change_levels_at_the_centre():
+    low, high = layout.track_y("tail", "tail_p", x=-5.0), layout.track_y("tail", "tail_n", x=-5.0)
+    assert low < high
+    assert layout.track_y("tail", "tail_p", x=5.0) == pytest.approx(high)
+    assert layout.track_y("tail", "tail_n", x=5.0) == pytest.approx(low)
+    assert layout.track_y("top", "lo_p", x=5.0) == layout.track_y("top", "lo_p", x=-5.0)
+
+
+def runs(nets):
+    """The groups of tracks between vss shields."""
+    groups, group = [], []
+    for net in nets + ["vss"]:
+        if net == "vss":
+            if group:
+                groups.append(group)
+            group = []
+        else:
+            group.append(net)
+    return groups
+
+
+def test_shielded_runs_read_the_same_after_the_swap():
+    """Each run of tracks between shields, swapped, is itself read the other way."""
+    for name in ("top", "gate"):
+        nets = [net for net, _ in layout.CHANNELS[name]]
+        print(f"{name}: {nets}")
+        assert nets[0] == nets[-1] == "vss"
+        for group in runs(nets):
+            assert [layout.swap(net) for net in group] == list(reversed(group))
+    assert runs(["vss", "lo_p", "vss", "lo_n", "lo_p", "vss"]) == [["lo_p"], ["lo_n", "lo_p"]]
+
+
+def switch_half():
+    """Strip nets of the switch row's left half, dummies as vss, the centre dummy included."""
+    strips = [["vss"]]
+    for letter in layout.SWITCHES[:len(layout.SWITCHES) // 2]:
+        drain, _, source = layout.SWITCH_NETS[letter]
+        unit = [source, drain, source, drain]
+        strips.append(list(reversed(unit)) if letter in layout.SWITCH_FLIPPED else unit)
+    return strips + [["vss"]]
+
+
+def test_switch_neighbours_are_p_n_symmetric():
+    """Strips that face each other across a gap of the switch row pair off with their swapped images."""
+    half = switch_half()
+    facing = sorted(tuple(sorted((left[-1], right[0]))) for left, right in zip(half, half[1:]))
+    print(f"facing strips: {facing}")
+    swapped = sorted(tuple(sorted((layout.swap(a), layout.swap(b)))) for a, b in facing)
+    assert facing == swapped
+    assert ("tail_p", "vss") in facing and ("tail_n", "vss") in facing
+
+
+def test_unflipped_switch_row_is_not_symmetric():
+    """Without the flipped units the end dummy faces a tail that the centre does not mirror."""
+    flipped, layout.SWITCH_FLIPPED = layout.SWITCH_FLIPPED, ""
+    try:
+        half = switch_half()
+    finally:
+        layout.SWITCH_FLIPPED = flipped
+    facing = sorted(tuple(sorted((left[-1], right[0]))) for left, right in zip(half, half[1:]))
+    swapped = sorted(tuple(sorted((layout.swap(a), layout.swap(b)))) for a, b in facing)
+    assert facing != swapped
 
 
 def test_feeds_and_couplers_mirror_about_the_axis():

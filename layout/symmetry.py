@@ -1,0 +1,136 @@
+# p/n symmetry of an extraction
+
+import argparse
+import re
+import sys
+from itertools import combinations
+from pathlib import Path
+
+SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
+VALUE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnu])?f?$", re.I)
+INTERNAL = "(internal)"
+
+
+def farads(text):
+    """A SPICE capacitance in fF; a bare number is in farads."""
+    match = VALUE.match(text.strip())
+    if not match:
+        raise ValueError(f"unreadable capacitance {text!r}")
+    number, unit = float(match.group(1)), (match.group(2) or "").lower()
+    if not unit:
+        return number * 1e15
+    if unit == "meg":
+        raise ValueError(f"unreadable capacitance {text!r}")
+    return number * SCALE[unit]
+
+
+def swap(net):
+    """The net's image under the circuit's p/n swap; a net without a side is its own image."""
+    if net.endswith("_p"):
+        return net[:-2] + "_n"
+    if net.endswith("_n"):
+        return net[:-2] + "_p"
+    return net
+
+
+def couplings(path, cell=None):
+    """Capacitance between each unordered pair of nets in fF, with nets other than ports lumped together."""
+    text = Path(path).read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports, inside, pairs, read = None, False, {}, 0
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and (cell is None or words[1] == cell) and ports is None:
+            ports, inside = set(words[2:]), True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head[0] != "c":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"{path}:{number}: capacitor line without a value: {line!r}")
+        first, second = (net if net in ports else INTERNAL for net in words[1:3])
+        if words[1] == words[2] or first == second:
+            continue
+        key = tuple(sorted((first, second)))
+        pairs[key] = pairs.get(key, 0.0) + farads(words[3])
+        read += 1
+    if ports is None:
+        raise ValueError(f"{path}: no .subckt{' ' + cell if cell else ''}")
+    if not read:
+        raise ValueError(f"{path}: no capacitor between two nets")
+    return pairs, ports
+
+
+def totals(pairs):
+    """Each net's whole capacitance, to every other net."""
+    total = {}
+    for (first, second), value in pairs.items():
+        total[first] = total.get(first, 0.0) + value
+        total[second] = total.get(second, 0.0) + value
+    return total
+
+
+def asymmetries(pairs, absolute=0.2, relative=0.05):
+    """Net pairs whose coupling differs from their swapped pair's by more than either limit, each once."""
+    nets = sorted({net for pair in pairs for net in pair})
+    found, seen = [], set()
+    for first, second in combinations(nets, 2):
+        key = tuple(sorted((first, second)))
+        image = tuple(sorted((swap(first), swap(second))))
+        if key == image or image in seen:
+            continue
+        seen.add(key)
+        value, mirror = pairs.get(key, 0.0), pairs.get(image, 0.0)
+        difference = abs(value - mirror)
+        if difference > absolute or difference > relative * max(value, mirror):
+            found.append((key, value, image, mirror))
+    return sorted(found, key=lambda row: -abs(row[1] - row[3]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="list the couplings of an extracted netlist that break its p/n symmetry")
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--cell")
+    parser.add_argument("--absolute", type=float, default=0.2, help="fF")
+    parser.add_argument("--relative", type=float, default=0.05)
+    parser.add_argument("--floor", type=float, default=0.0,
+                        help="fF; pairs whose couplings are both below it are not listed")
+    args = parser.parse_args(argv)
+    try:
+        pairs, _ = couplings(args.netlist, args.cell)
+    except (OSError, ValueError) as error:
+        print(f"symmetry: {error}", file=sys.stderr)
+        return 2
+
+    # list the pairs off their images
+    found = [row for row in asymmetries(pairs, args.absolute, args.relative) if max(row[1], row[3]) >= args.floor]
+    print(f"symmetry: {args.netlist}, {len(pairs)} coupled pairs, nets other than ports lumped as {INTERNAL}")
+    for (first, second), value, (image_first, image_second), mirror in found:
+        print(f"  {first:>10} {second:<10} {value:8.3f} fF   {image_first:>10} {image_second:<10} {mirror:8.3f} fF"
+              f"   off by {value - mirror:+.3f} fF")
+
+    # give each side's whole capacitance beside its image's
+    total = totals(pairs)
+    print("totals")
+    for net in sorted(total):
+        if swap(net) != net and net.endswith("_p"):
+            image = swap(net)
+            print(f"  {net:>10} {total[net]:8.3f} fF   {image:>10} {total.get(image, 0.0):8.3f} fF"
+                  f"   off by {total[net] - total.get(image, 0.0):+.3f} fF")
+    print(f"symmetry: {len(found)} pairs off by more than {args.absolute} fF or {args.relative:.0%}")
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
