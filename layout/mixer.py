@@ -76,7 +76,7 @@ GM_Y = 0.0
 TAIL_P_Y = GM_Y + 2.7
 TAIL_SPACING = 1.4
 SWITCH_Y = TAIL_P_Y + TAIL_SPACING + 0.7
-TOP_Y = SWITCH_Y + 3.0 + 1.1
+TOP_Y = SWITCH_Y + 3.0 + 0.8
 CHANNELS = {
     "gate": [(net, GM_Y - 1.0 - STEP * index) for index, net in enumerate(["vss", "gate_p", "ib", "gate_n", "vss"])],
     "tail": [("tail_p", TAIL_P_Y), ("tail_n", TAIL_P_Y + TAIL_SPACING)],
@@ -96,12 +96,13 @@ def last_track(channel):
     return CHANNELS[channel][-1][1]
 
 
-BLEED_Y = last_track("bleed") + CLEAR
+BLEED_Y = last_track("bleed") + 0.9
 NTAP_Y = BLEED_Y + 6.0
 LOAD_Y = NTAP_Y + 3.5
 
 LABELS = {"gate_p": "gate", "gate_n": "gate", "ib": "gate", "tail_p": "tail", "tail_n": "tail",
           "lo_p": "top", "lo_n": "top", "if_p": "top", "if_n": "top", "vbp": "bleed"}
+BLEED_BAR = 0.25
 TIE_X = 13.6
 FEED_X = 15.1
 CC_GAP = 2.0
@@ -225,7 +226,7 @@ def gate_bar(drawing, x, y, fingers, reach=(), top=None):
     return first - 0.13, last + 0.13, line
 
 
-def draw_unit(drawing, kind, x, y, nets, gate, below, above, gate_above=False, tie_y=None, joined=(), join_top=False):
+def draw_unit(drawing, kind, x, y, nets, gate, below, above, gate_above=False, tie_y=None, joined=(), join_y=0.25):
     """One unit: each strip to its net's track above or below, up to the n-well tie, or onto a Metal2 bar.
 
     Returns the strips of the nets in joined, which the caller bars together."""
@@ -242,9 +243,8 @@ def draw_unit(drawing, kind, x, y, nets, gate, below, above, gate_above=False, t
         if net == gate:
             drawing.rect(METAL1, centre - 0.11, y - 0.47, centre + 0.11, y + height)
         elif net in joined:
-            bar_y = y + height - 0.25 if join_top else y + 0.25
-            drawing.via(VIA1, centre, bar_y)
-            drawing.pad(centre, bar_y)
+            drawing.via(VIA1, centre, y + join_y)
+            drawing.pad(centre, y + join_y)
             barred.append(centre)
         elif net in down:
             drawing.stub(centre, y + 0.25, below, net)
@@ -256,7 +256,7 @@ def draw_unit(drawing, kind, x, y, nets, gate, below, above, gate_above=False, t
     # gate stubs where no strip leaves on the gate's side
     for strip, net in zip(strips, nets):
         inside = left + 0.1 <= x + strip <= right - 0.1
-        if not inside or net == gate or (net in joined and join_top == gate_above):
+        if not inside or net == gate or (net in joined and (join_y > height / 2) == gate_above):
             continue
         if gate_above and net in down:
             drawing.stub(x + strip, line, above, gate)
@@ -329,8 +329,9 @@ def draw_rows(drawing):
     middle = len(pair) // 2
     replica = ("replica", ["ib"] + [None] * 5 + ["vss"], "ib")
     placed = pair[:middle] + [replica, replica] + pair[middle:]
-    _, barred = row(drawing, "gm_dummy", placed, GM_Y, below="gate", above="tail", joined=tails, join_top=True)
-    bar_y = GM_Y + outline(drawing.devices["gm"])[3] - 0.25
+    bar_y = outline(drawing.devices["gm"])[3] - 0.25
+    _, barred = row(drawing, "gm_dummy", placed, GM_Y, below="gate", above="tail", joined=tails, join_y=bar_y)
+    bar_y += GM_Y
     for (_, nets, _), strips in zip(placed, barred):
         if strips:
             x = tap(strips, "inner")
@@ -347,7 +348,7 @@ def draw_rows(drawing):
 
     bleed = units(drawing, "bleed", BLEED, BLEED_NETS)
     edges, barred = row(drawing, "bleed_dummy", bleed, BLEED_Y, below="bleed", above=None, tie_y=NTAP_Y + 0.5,
-                        joined=tails)
+                        joined=tails, join_y=BLEED_BAR)
     width = outline(drawing.devices["bleed_dummy"])[2]
     left, right = edges[0] - GAP - width, edges[-1] + outline(drawing.devices["bleed"])[2] + GAP + width
     drawing.place("ntap", left, NTAP_Y)
@@ -362,9 +363,9 @@ def draw_rows(drawing):
         x = switches[first] + switch_width + GAP / 2
         if index >= len(BLEED) // 2:
             x = switches[len(SWITCHES) - 1 - first] - GAP / 2
-        bar(drawing, strips, BLEED_Y + 0.25, x)
-        drawing.via_stack(x, BLEED_Y + 0.25, METAL2, METAL4)
-        drawing.riser(x, net, ["tail"], top=BLEED_Y + 0.25, width=RISER)
+        bar(drawing, strips, BLEED_Y + BLEED_BAR, x)
+        drawing.via_stack(x, BLEED_Y + BLEED_BAR, METAL2, METAL4)
+        drawing.riser(x, net, ["tail"], top=BLEED_Y + BLEED_BAR, width=RISER)
 
 
 def draw_loads(drawing):

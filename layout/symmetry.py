@@ -9,6 +9,9 @@ from pathlib import Path
 SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
 VALUE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnu])?f?$", re.I)
 INTERNAL = "(internal)"
+MOS = re.compile(r"\bsg13_(lv|hv)_(nmos|pmos)\b", re.I)
+DIMENSION = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([mpnu]?)$", re.I)
+METRES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 def farads(text):
@@ -44,6 +47,7 @@ def couplings(path, cell=None):
             lines.append(line)
 
     ports, inside, pairs, read = None, False, {}, 0
+    diffusion = {}
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -54,6 +58,9 @@ def couplings(path, cell=None):
             continue
         if head == ".ends":
             inside = False
+            continue
+        if inside and head[0] == "x" and MOS.search(line):
+            add_diffusion(diffusion, words, path, number)
             continue
         if not inside or head[0] != "c":
             continue
@@ -69,7 +76,27 @@ def couplings(path, cell=None):
         raise ValueError(f"{path}: no .subckt{' ' + cell if cell else ''}")
     if not read:
         raise ValueError(f"{path}: no capacitor between two nets")
-    return pairs, ports
+    return pairs, ports, diffusion
+
+
+def add_diffusion(diffusion, words, path, number):
+    """Add a MOS line's drain and source area (um2) and perimeter (um), times its M, to their nets."""
+    values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    try:
+        count = float(values.get("m", "1"))
+        for net, area, perimeter in ((words[1], "ad", "pd"), (words[3], "as", "ps")):
+            old = diffusion.get(net, (0.0, 0.0))
+            diffusion[net] = (old[0] + length(values[area], 2) * count, old[1] + length(values[perimeter], 1) * count)
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{path}:{number}: MOS line without a readable ad, as, pd or ps: {error}")
+
+
+def length(text, power):
+    """A SPICE length (power 1, in um) or area (power 2, in um2)."""
+    match = DIMENSION.match(text)
+    if not match:
+        raise ValueError(f"unreadable size {text!r}")
+    return float(match.group(1)) * METRES[match.group(2).lower()] * 10.0 ** (6 * power)
 
 
 def totals(pairs):
@@ -108,7 +135,7 @@ def main(argv=None):
                         help="fF; pairs whose couplings are both below it are not listed")
     args = parser.parse_args(argv)
     try:
-        pairs, _ = couplings(args.netlist, args.cell)
+        pairs, _, diffusion = couplings(args.netlist, args.cell)
     except (OSError, ValueError) as error:
         print(f"symmetry: {error}", file=sys.stderr)
         return 2
@@ -128,8 +155,22 @@ def main(argv=None):
             image = swap(net)
             print(f"  {net:>10} {total[net]:8.3f} fF   {image:>10} {total.get(image, 0.0):8.3f} fF"
                   f"   off by {total[net] - total.get(image, 0.0):+.3f} fF")
-    print(f"symmetry: {len(found)} pairs off by more than {args.absolute} fF or {args.relative:.0%}")
-    return 1 if found else 0
+
+    # compare the drain and source diffusion that the MOS lines give each side
+    unequal = 0
+    if diffusion:
+        print("diffusion")
+    for net in sorted(diffusion):
+        if swap(net) != net and net.endswith("_p"):
+            (area, perimeter), (image_area, image_perimeter) = diffusion[net], diffusion.get(swap(net), (0.0, 0.0))
+            off = (abs(area - image_area) > args.relative * max(area, image_area)
+                   or abs(perimeter - image_perimeter) > args.relative * max(perimeter, image_perimeter))
+            unequal += off
+            print(f"  {net:>10} {area:8.2f} um2 {perimeter:7.1f} um   {swap(net):>10} {image_area:8.2f} um2 "
+                  f"{image_perimeter:7.1f} um{'   unequal' if off else ''}")
+    print(f"symmetry: {len(found)} pairs off by more than {args.absolute} fF or {args.relative:.0%}, "
+          f"{unequal} sides with unequal diffusion")
+    return 1 if found or unequal else 0
 
 
 if __name__ == "__main__":

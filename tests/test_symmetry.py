@@ -75,6 +75,25 @@ def test_mirror_lists_the_same_pairs_the_other_way(capsys):
     assert totals(out)["lo_p"] == pytest.approx(5.35)
 
 
+def test_diffusion_is_summed_over_the_merged_fingers(capsys):
+    _, _, diffusion = symmetry.couplings(CASES / "symmetry_skewed.spice")
+    assert diffusion["tail_p"] == (pytest.approx(6.12), pytest.approx(40.08))
+    assert diffusion["tail_n"] == (pytest.approx(3.42), pytest.approx(20.28))
+    assert diffusion["if_p"] == diffusion["if_n"] == (pytest.approx(3.42), pytest.approx(20.28))
+    symmetry.main([str(CASES / "symmetry_mirror.spice")])
+    out = capsys.readouterr().out
+    assert "1 sides with unequal diffusion" in out
+    assert [line.split()[0] for line in out.splitlines() if line.endswith("unequal")] == ["tail_p"]
+
+
+def test_mos_line_without_its_areas_fails(tmp_path):
+    netlist = tmp_path / "bare.spice"
+    netlist.write_text(".subckt mixer tail_p tail_n vss\nX0 tail_p tail_n vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                       "C0 tail_p vss 1f\n.ends\n")
+    with pytest.raises(ValueError, match="ad, as"):
+        symmetry.couplings(netlist)
+
+
 def test_wide_limits_list_nothing(capsys):
     assert symmetry.main([str(CASES / "symmetry_skewed.spice"), "--absolute", "3", "--relative", "1"]) == 0
     assert listed(capsys.readouterr().out) == []

@@ -1,6 +1,8 @@
 * The skewed extraction with every p and n net swapped
 .subckt mixer lo_n lo_p tail_n tail_p if_n if_p vss
-X0 if_n lo_n tail_n vss sg13_lv_nmos w=3u l=0.13u M=6
+X0 if_n lo_n tail_n vss sg13_lv_pmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.13u M=6
+X1 tail_p lo_p if_p vss sg13_lv_pmos ad=0.57p pd=3.38u
++ as=0.57p ps=3.38u w=3u l=0.13u M=6
 C0 lo_n vss 4.1f
 C1 lo_p vss 1.7e-15
 C2 lo_n lo_p 1.9f

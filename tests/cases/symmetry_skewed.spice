@@ -1,6 +1,8 @@
 * Extraction with the LO pair loaded unequally, for the symmetry listing
 .subckt mixer lo_p lo_n tail_p tail_n if_p if_n vss
-X0 if_p lo_p tail_p vss sg13_lv_nmos w=3u l=0.13u M=6
+X0 if_p lo_p tail_p vss sg13_lv_nmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.13u M=6
+X1 tail_n lo_n if_n vss sg13_lv_nmos ad=0.57p pd=3.38u
++ as=0.57p ps=3.38u w=3u l=0.13u M=6
 C0 lo_p vss 4.1f
 C1 lo_n vss 1.7e-15
 C2 lo_p lo_n 1.9f
