@@ -21,11 +21,9 @@ BLEED_NETS = {"A": ("tail_p", "vbp", "vdd"), "B": ("tail_n", "vbp", "vdd")}
 LOAD_NETS = {"A": "if_p", "B": "if_n"}
 
 # The flipped switch units start with a drain strip. With them and the centre
-# dummy, every strip facing another across a gap has its swapped pair facing
-# the swapped strip. Flipping B as well would do that too, but Magic then
-# merges xs2's fingers with an end strip on tail_p, and tail_p carries 2.7 um2
-# more drain area than tail_n.
-SWITCH_FLIPPED = "D"
+# dummy, the strips that face each other across a gap pair off under the LO
+# and IF swap and under the tail and IF swap alike.
+SWITCH_FLIPPED = "BD"
 
 # the gap of the switch row that each tail's bleed riser drops through, by the unit on its left
 TAIL_GAPS = {"tail_p": 0, "tail_n": 2}
@@ -74,7 +72,10 @@ CLEAR = 1.1
 # contacted from the top, where the LO and IF tracks lie between vss shields.
 GM_Y = 0.0
 TAIL_P_Y = GM_Y + 2.7
-TAIL_SPACING = 1.4
+# Magic keeps the areas of one finger for each merged device, and which finger
+# it keeps moves with the geometry. At this spacing the tails and IFs get equal
+# drain areas; check the symmetry listing's diffusion block after any change.
+TAIL_SPACING = 1.8
 SWITCH_Y = TAIL_P_Y + TAIL_SPACING + 0.7
 TOP_Y = SWITCH_Y + 3.0 + 0.8
 CHANNELS = {

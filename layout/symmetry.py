@@ -27,13 +27,12 @@ def farads(text):
     return number * SCALE[unit]
 
 
-def swap(net):
-    """The net's image under the circuit's p/n swap; a net without a side is its own image."""
-    if net.endswith("_p"):
-        return net[:-2] + "_n"
-    if net.endswith("_n"):
-        return net[:-2] + "_p"
-    return net
+def swap(net, stems=None):
+    """The net's image under the p/n swap of the named stems (every stem if None); any other net is its own."""
+    stem, side = net[:-2], net[-2:]
+    if side not in ("_p", "_n") or (stems is not None and stem not in stems):
+        return net
+    return stem + ("_n" if side == "_p" else "_p")
 
 
 def couplings(path, cell=None):
@@ -108,13 +107,13 @@ def totals(pairs):
     return total
 
 
-def asymmetries(pairs, absolute=0.2, relative=0.05):
+def asymmetries(pairs, absolute=0.2, relative=0.05, stems=None):
     """Net pairs whose coupling differs from their swapped pair's by more than either limit, each once."""
     nets = sorted({net for pair in pairs for net in pair})
     found, seen = [], set()
     for first, second in combinations(nets, 2):
         key = tuple(sorted((first, second)))
-        image = tuple(sorted((swap(first), swap(second))))
+        image = tuple(sorted((swap(first, stems), swap(second, stems))))
         if key == image or image in seen:
             continue
         seen.add(key)
@@ -133,6 +132,7 @@ def main(argv=None):
     parser.add_argument("--relative", type=float, default=0.05)
     parser.add_argument("--floor", type=float, default=0.0,
                         help="fF; pairs whose couplings are both below it are not listed")
+    parser.add_argument("--swap", help="comma-separated stems to swap, such as lo,if (default: every p/n pair)")
     args = parser.parse_args(argv)
     try:
         pairs, _, diffusion = couplings(args.netlist, args.cell)
@@ -141,8 +141,10 @@ def main(argv=None):
         return 2
 
     # list the pairs off their images
-    found = [row for row in asymmetries(pairs, args.absolute, args.relative) if max(row[1], row[3]) >= args.floor]
-    print(f"symmetry: {args.netlist}, {len(pairs)} coupled pairs, nets other than ports lumped as {INTERNAL}")
+    stems = set(args.swap.split(",")) if args.swap else None
+    found = [row for row in asymmetries(pairs, args.absolute, args.relative, stems) if max(row[1], row[3]) >= args.floor]
+    print(f"symmetry: {args.netlist}, {len(pairs)} coupled pairs, nets other than ports lumped as {INTERNAL}, "
+          f"swapping {args.swap or 'every p/n pair'}")
     for (first, second), value, (image_first, image_second), mirror in found:
         print(f"  {first:>10} {second:<10} {value:8.3f} fF   {image_first:>10} {image_second:<10} {mirror:8.3f} fF"
               f"   off by {value - mirror:+.3f} fF")

@@ -94,6 +94,16 @@ def test_mos_line_without_its_areas_fails(tmp_path):
         symmetry.couplings(netlist)
 
 
+def test_swap_of_some_stems_only():
+    assert symmetry.swap("lo_p", {"lo", "if"}) == "lo_n"
+    assert symmetry.swap("tail_p", {"lo", "if"}) == "tail_p"
+    pairs, _, _ = symmetry.couplings(CASES / "symmetry_skewed.spice")
+    # the LO phases alone swapped: tail_p meets lo_p at 1.5 fF but lo_n not at all
+    rows = symmetry.asymmetries(pairs, stems={"lo"})
+    assert (("lo_n", "tail_p"), 0.0, ("lo_p", "tail_p"), pytest.approx(1.5)) in rows
+    assert all("if_p" not in key and "if_n" not in key for key, _, _, _ in rows if "lo_p" not in key and "lo_n" not in key)
+
+
 def test_wide_limits_list_nothing(capsys):
     assert symmetry.main([str(CASES / "symmetry_skewed.spice"), "--absolute", "3", "--relative", "1"]) == 0
     assert listed(capsys.readouterr().out) == []
