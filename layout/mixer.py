@@ -21,9 +21,11 @@ BLEED_NETS = {"A": ("tail_p", "vbp", "vdd"), "B": ("tail_n", "vbp", "vdd")}
 LOAD_NETS = {"A": "if_p", "B": "if_n"}
 
 # The flipped switch units start with a drain strip. With them and the centre
-# dummy, the strips that face each other across a gap pair off under the LO
-# and IF swap and under the tail and IF swap alike.
-SWITCH_FLIPPED = "BD"
+# dummy, every strip facing another across a gap has its swapped pair facing
+# the swapped strip. Flipping B as well pairs them off under the circuit's own
+# swaps too, but it put tail_p beside tail_n at B and C, and the top transient
+# lost 0.1 dB with the offset no better.
+SWITCH_FLIPPED = "D"
 
 # the gap of the switch row that each tail's bleed riser drops through, by the unit on its left
 TAIL_GAPS = {"tail_p": 0, "tail_n": 2}
@@ -75,7 +77,7 @@ TAIL_P_Y = GM_Y + 2.7
 # Magic keeps the areas of one finger for each merged device, and which finger
 # it keeps moves with the geometry. At this spacing the tails and IFs get equal
 # drain areas; check the symmetry listing's diffusion block after any change.
-TAIL_SPACING = 1.8
+TAIL_SPACING = 1.4
 SWITCH_Y = TAIL_P_Y + TAIL_SPACING + 0.7
 TOP_Y = SWITCH_Y + 3.0 + 0.8
 CHANNELS = {
