@@ -82,6 +82,49 @@ cause and the fix. Figures are from schematic runs at the corner named.
   a transconductor drain stub of tail_p landed 0.28 um apart and left a
   notch. Stubs of one net that land closer than 0.45 um are now bridged on
   Metal2 and share one Via2.
+- **Conversion gain lost on the tails.** With the first drawing the top
+  transient at tt gave 29.09 dB against 30.07 dB on the schematic (extracted
+  mixer in both I and Q). The tails carried 30.3 and 29.7 fF, because each ran
+  the width of the transconductor row between vss shields and again beside vbp
+  in the bleed channel. The bleeding leaves the switches about 50 uA, so the
+  tail impedance is high and this capacitance shunts the RF current. The tails
+  now have a channel of their own with 0.2 um tracks and no shields, each unit's
+  tail strips are barred with one stub, and each bleed unit drops one M4 riser
+  through a gap of the switch row. The tails carry 17.9 and 17.8 fF and the top
+  transient gives 29.48 dB. About 11 fF of each tail is the kit's own strips
+  (the bleed drains beside their sources, the switch sources beside their
+  drains), which no routing removes, so the tails stay above 15 fF and the gain
+  stays 0.59 dB short of the schematic.
+- **IF offset from the LO pair's unequal load.** With the LO running the
+  first drawing gave 1.38 mV (I) and 1.76 mV (Q) of differential IF offset at
+  tt, against 0.003 mV on the schematic. The switch channel read vss, tail_n,
+  vss, tail_p, vss, lo_p, lo_n, so lo_p carried 9.6 fF and lo_n 6.5 fF. The
+  switch gates are now contacted from the top, the LO pair and the IF pair each
+  lie between vss shields, the stubs of both phases run on to the farther track
+  so that they cross the same tracks, and each track is as long as its twin.
+  lo_p and lo_n carry 10.83 and 10.77 fF, and the offset is -0.24 mV (I) and
+  -0.08 mV (Q). That is well inside the 1 % of the IF swing that the model
+  bench's load run allows, but the I offset is still above 0.2 mV. You can list
+  the couplings that break the p/n swap with
+  `python3 layout/symmetry.py build/pex/mixer.spice`.
+- **A p/n-symmetric extraction still left 0.23 mV.** Replacing each coupling
+  of the extraction by the mean of it and its swapped pair's left the offset at
+  -0.23 mV (I), and removing the LO's capacitors removed it (0.003 mV). The swap
+  of every p/n pair is not a symmetry of the Gilbert cell. Averaging over the
+  cell's own swaps as well (LO with IF, tails with IF) brought the offset to
+  0.007 mV. What remains breaks the LO and IF swap. The switch row's gaps put
+  tail_p beside if_p and tail_n beside if_n, so tail_p meets if_p with 2.65 fF
+  and if_n with 2.10 fF. Flipping the B switches as well pairs the gaps off
+  under both swaps, but it put tail_p beside tail_n and gave 29.38 dB with
+  -0.28 mV, so the row keeps D alone flipped (`symmetry.py --swap lo,if` lists
+  the pairs).
+- **Merged fingers' drain areas follow the finger that Magic keeps.** Magic
+  gives a merged device the areas of one of its fingers, and an end finger
+  carries 1.02 um2 against 0.57 um2 for an inner one. With the B switches
+  flipped it kept an end finger for xs2 and gave tail_p 24.0 um2 of drain
+  against 21.3 um2 on tail_n, and the offset was -0.29 mV. Which finger it
+  keeps also moved with the tail spacing. The symmetry listing compares the
+  diffusion of each side, and the drawn tails and IFs now get equal areas.
 
 ## Mixer and common-mode loop
 
