@@ -65,7 +65,6 @@ TAIL_TRACK = 0.2
 RISER = 0.2
 STEP = 0.6
 STUB = 0.2
-CLEAR = 1.1
 
 # Rows bottom up: transconductors with the replicas, switches, bleed PMOS under
 # its n-well tie, loads. Channels of M3 tracks lie between the rows, each a list
