@@ -125,13 +125,16 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make p1db-attempts` | the product and each P1dB design attempt (doc/records/p1db_attempt_N.patch) in a copy: the model and the rows at the four corners, 30 mismatch samples at tt, the noise cascade and the transistors' P1dB at tt | doc/records/p1db_attempts.txt |
 | `make plots` | the datasheet's plots from runs at tt with the core extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
 
-Records are rerun when the circuit they measure changes. Two were last run
-before the PCSNIM cap and the vcas resistor were changed: sim_cost.txt and
-model_decks.txt compare two decks or two benches on one tree (9.4 um cap,
-41 kOhm vcas resistor). The other records are from the current circuit
-(p1db_attempts.txt was rerun on commit 2027d28, after the model decks took
-their node shunt, and level_check.txt, dead_core.txt and p1db.txt on e66ee1c,
-the same circuit).
+Records are rerun when the circuit they measure changes. With the mixer
+drawn (and the tank cap moved to 17.8 um for its gate load), noise_cascade.txt,
+pin_caps.txt, level_check.txt, dead_core.txt and p1db.txt were rerun on this
+tree. The others are from the tree before the mixer was drawn, with the
+schematic mixers and the 18.2 um tank: match_centre.txt, crossings.txt,
+merged_core.txt and p1db_attempts.txt (whose attempt patches hold the 18.2 um
+tank in their context), and from before the PCSNIM cap and the vcas resistor
+were changed, sim_cost.txt and model_decks.txt. Those last two run old decks
+that probe the mixer's switches and capacitors by schematic names, which the
+drawn mixer no longer has, and were not rerun.
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst and
 the design notes doc/design_notes.md.

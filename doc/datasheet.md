@@ -12,9 +12,11 @@ which netlist it was simulated on:
 
 | netlist | meaning |
 |---|---|
-| schematic, core extracted | the LNA core (input pair, PCSNIM capacitors, bias mirror, gate feeds) drawn and extracted by `make layout` with its fingers merged, every other block from its schematic with estimated wire loads |
+| schematic, core and mixers extracted | the LNA core (input pair, PCSNIM capacitors, bias mirror, gate feeds) and both mixers drawn and extracted by `make layout` with their fingers merged, every other block from its schematic with estimated wire loads, as is the wiring between blocks |
+| schematic, mixers extracted | a bench that holds mixers but no LNA: the mixers extracted, the common-mode loops and the bias core from their schematics |
+| schematic, core extracted | a record made before the mixer was drawn: the LNA core extracted, every other block from its schematic |
 | schematic | every block from its schematic with estimated wire loads |
-| model | the Python model, with parameters from block runs at the same corner (schematic, core extracted) |
+| model | the Python model, with parameters from block runs at the same corner (schematic, core and mixers extracted) |
 
 ## Pins
 
@@ -344,6 +346,25 @@ with a dummy at each end, so both sides share one centroid. The PCSNIM
 capacitors are placed at the two ends, the gate feeds under the row, and MB
 with its cascode under the row's centre, inside a ptap ring on vss. The picture
 is made by `make layout-plot` from the GDS that `make layout` draws.
+
+## Layout of the mixer
+
+![Mixer layout](plots/mixer_layout.png)
+
+One mixer cell, placed as I and as Q, is drawn MIXER_SIZE and carries MIXER_WIRING of
+extracted wiring capacitance. From the bottom up it holds the two Cc capacitors,
+mirror images about the cell's axis with the RF inputs entering at mirror
+positions; the transconductor row, xm_p and xm_n in the order ABBA with dummies
+at both ends and the replica strings at its centre; the tails' own channel; the
+switch quad as one row in the order xs1 xs2 xs3 xs4 xs4 xs3 xs2 xs1, so that
+each switch and each LO phase shares one centroid, with its gates contacted
+from the top between the shielded LO and IF pairs; the bleed PMOS in the order
+ABBA in one n-well; and the R_L pair interdigitated as ABBA. The R_b feeds run
+in two mirrored columns of twelve 40 um segments at the sides. Each tail carries
+17.8 to 17.9 fF and each LO pin 10.8 fF of wiring, the two sides within 0.11 fF of each other.
+The picture is made by `make layout-plot` from the GDS that `make layout` draws,
+and `python3 layout/symmetry.py build/pex/mixer.spice` lists the couplings that
+differ between the p and n sides.
 
 ## Block summary
 
