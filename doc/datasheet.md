@@ -351,7 +351,7 @@ is made by `make layout-plot` from the GDS that `make layout` draws.
 
 ![Mixer layout](plots/mixer_layout.png)
 
-One mixer cell, placed as I and as Q, is drawn MIXER_SIZE and carries MIXER_WIRING of
+One mixer cell, placed as I and as Q, is drawn 67.9 um x 76.2 um (5172 um2) and carries 287 fF of
 extracted wiring capacitance. From the bottom up it holds the two Cc capacitors,
 mirror images about the cell's axis with the RF inputs entering at mirror
 positions; the transconductor row, xm_p and xm_n in the order ABBA with dummies
