@@ -185,10 +185,10 @@ the core.
        benches read only their ports and labelled nets: top takes the switch
        thresholds from bench-side twins on lo, if and the labelled tails, and
        the model takes its coupling divider from the gate and tank phasors.
-       Every bench ran once at tt on the extracted mixer before its layout key
-       was set in signoff/bodlyn.toml. The cmfb bench reads the loop's nets
-       amp, ref and tail, and the .nodeset lines on the bias core stay, until
-       those blocks are drawn.
+       Every bench of the macro ran once at tt with signoff sim on the
+       extracted mixer and logged no warning of a missing node or device. The
+       cmfb bench reads the loop's nets amp, ref and tail, and the .nodeset
+       lines on the bias core stay, until those blocks are drawn.
    * - 19
      - The start-up fault stops biting once the bias core is drawn, because
        its patch edits the schematic only.
