@@ -46,6 +46,11 @@ cif_qn if_qn 0 2p
 * start the bias core near its running state
 .nodeset v(xbias.vn)=0.31 v(xbias.vp)=0.73 v(vcas)=0.89
 
+* shunt every node with 1 pS
+* The extracted R_b segments and the loops' sense strings left .op singular in a
+* mismatch sample at ss_cold, where gmin stepping then failed.
+.option rshunt=1e12
+
 .control
 op
 

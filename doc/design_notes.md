@@ -293,6 +293,17 @@ cause and the fix. Figures are from schematic runs at the corner named.
   tt), and still moved the gain by -0.015 dB.
   trtol 10 moves it by 0.012 dB at most and takes 10 % fewer timepoints.
 
+- **The iq deck stopped at ss_cold with the mixers drawn.** In the clean-clone
+  CI run of 0933f7b the model bench gave no value at ss_cold, because its iq
+  block run for mismatch sample 5 stopped on "Transient op failed, timestep
+  too small". Its .op met singular matrices on the inner nodes of the
+  extracted R_b segments and on the loop's sense strings, and both gmin
+  steppings failed. With `.option rshunt=1e12` in bench/iq.sp the same deck
+  met no singular matrix and gave 0.126 dB, and the iq row over 30 samples at
+  tt moved from 0.13201 to 0.13198 dB (signoff sim signoff/mixer.toml iq at
+  tt). The cmfb bench keeps no shunt, so that a twin whose net lost its label
+  still fails its operating point.
+
 ## Mixer noise estimate and plots
 
 - **The held mixer's noise at the IF is the wrong figure to scale.** At
