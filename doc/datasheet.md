@@ -14,22 +14,30 @@ which netlist it was simulated on:
 |---|---|
 | schematic, core and mixers extracted | the LNA core (input pair, PCSNIM capacitors, bias mirror, gate feeds) and both mixers drawn and extracted by `make layout` with their fingers merged, every other block from its schematic with estimated wire loads, as is the wiring between blocks |
 | schematic, mixers extracted | a bench that holds mixers but no LNA: the mixers extracted, the common-mode loops and the bias core from their schematics |
-| schematic, core extracted | a record made before the mixer was drawn: the LNA core extracted, every other block from its schematic |
+| schematic, core extracted | the LNA core extracted and every other block from its schematic, as in the trim bench (which holds no mixer), in the LNA core's own configuration (lna_core.toml) and in the records and plots made before the mixer was drawn |
 | schematic | every block from its schematic with estimated wire loads |
 | model | the Python model, with parameters from block runs at the same corner (schematic, core and mixers extracted) |
 
 ## Pins
 
-| pin | direction | function |
-|---|---|---|
-| rf_p, rf_n | in | differential RF input, after the off-chip gate inductors |
-| lo_ip, lo_in, lo_qp, lo_qn | in | rail-to-rail LO at 1571.328 MHz, Q lagging I by 90 degrees |
-| if_ip, if_in, if_qp, if_qn | out | I and Q outputs at 4.092 MHz, common mode 0.805 vdd |
-| t4 .. t0 | in | trim code, t4 the most significant bit, held at vdd for 1 and at vss for 0 |
-| vdd_lna | supply | LNA alone, and the test pin of the trim |
-| vdd_mix | supply | both mixers with their common-mode loops |
-| vdd_bias | supply | bias core and trim mirror |
-| vss | supply | ground |
+| pin | direction | function | capacitance |
+|---|---|---|---|
+| rf_p, rf_n | in | differential RF input, after the off-chip gate inductors | |
+| lo_ip, lo_in, lo_qp, lo_qn | in | rail-to-rail LO at 1571.328 MHz, Q lagging I by 90 degrees | 58.4 fF held on, 42.4 fF held off |
+| if_ip, if_in, if_qp, if_qn | out | I and Q outputs at 4.092 MHz, common mode 0.805 vdd | 80.7 fF each |
+| t4 .. t0 | in | trim code, t4 the most significant bit, held at vdd for 1 and at vss for 0 | |
+| vdd_lna | supply | LNA alone, and the test pin of the trim | |
+| vdd_mix | supply | both mixers with their common-mode loops | |
+| vdd_bias | supply | bias core and trim mirror | |
+| vss | supply | ground | |
+
+The capacitances are those of the drawn mixer (schematic, mixers extracted),
+each the largest over the four corners, from `make pin-caps`
+(doc/records/pin_caps.txt). An LO pin is measured at 1571.328 MHz while it
+is held high, with its switches on, and while it is held low. The IF figure is
+per pin to vss at 4.092 MHz with the pair driven differentially and the IF
+load left off. The macro's netlist adds an estimated wire load of 30 fF on
+each LO pin and 20 fF on each IF pin, which these figures leave out.
 
 ## Operating conditions
 
@@ -70,6 +78,12 @@ duty cycle and edges of about 60 ps, through 50 ohm. lo_in and lo_qn are the
 complements of lo_ip and lo_qp, and the Q pair lags the I pair by 90 degrees.
 The LO power comes from your driver, not from the macro.
 
+Your driver must charge each LO pin's capacitance, up to 58.4 fF with the
+switches on, from 0 to 1.2 V once every cycle of 1571.328 MHz. That is a
+charge of C V = 58.4 fF x 1.2 V = 70 fC a cycle and a power of
+C V^2 f = 58.4 fF x (1.2 V)^2 x 1571.328 MHz = 132 uW a pin, or 0.53 mW for
+the four pins, before the wire load.
+
 ### IF load
 
 Each IF output is specified into 2 pF to vss and nothing else. The common-mode
@@ -109,9 +123,10 @@ code 12, a slow one about code 19 and a fast one about code 6.
 
 ## Performance
 
-The figures in this section are from the CI run of commit e7bcc14 (`bash
+The figures in this section are from the CI run of commit 0933f7b (`bash
 .ci/run`, which runs `signoff run` on every configuration in signoff/),
-except where a row names a make target, whose record is in doc/records. A row's bench is the one that signoff runs for it, and
+except where a row names a make target, whose record is in doc/records, or
+names an earlier run. A row's bench is the one that signoff runs for it, and
 you can repeat one at a corner with `signoff sim signoff/bodlyn.toml BENCH
 --corner CORNER`. RF is driven at -65 dBm available from 50 ohm through the
 fixed off-chip network.
@@ -122,37 +137,42 @@ tt, 1.2 V, 27 C.
 
 | figure | value | netlist | bench |
 |---|---|---|---|
-| fused trim code | 12 | schematic, core extracted | top, match, noise |
-| conversion gain, pins to I and to Q, differential | 30.07 dB | schematic, core extracted | top |
-| S11 at 1575.42 MHz | -32.4 dB | schematic, core extracted | match |
-| LNA noise figure, 50 ohm source at 290 K, tank as output | 1.52 dB | schematic, core extracted | noise |
-| M1 Vds at the fused code | 0.458 V | schematic, core extracted | match |
-| switch Vth - Vgd of a held switch over the IF swing | 0.259 V | schematic, core extracted | top |
-| total power with the LO running | 6.86 mW | schematic, core extracted | top |
-| supply currents, vdd_lna / vdd_mix / vdd_bias | 2.972 / 2.501 / 0.248 mA | schematic, core extracted | top |
+| fused trim code | 12 | schematic, core and mixers extracted | top, match, noise |
+| conversion gain, pins to I and to Q, differential | 29.66 dB | schematic, core and mixers extracted | top |
+| S11 at 1575.42 MHz | -33.5 dB | schematic, core and mixers extracted | match |
+| LNA noise figure, 50 ohm source at 290 K, tank as output | 1.52 dB | schematic, core and mixers extracted | noise |
+| M1 Vds at the fused code | 0.458 V | schematic, core and mixers extracted | match |
+| switch Vth - Vgd of a held switch over the IF swing | 0.259 V | schematic, core and mixers extracted | top |
+| total power with the LO running | 6.87 mW | schematic, core and mixers extracted | top |
+| supply currents, vdd_lna / vdd_mix / vdd_bias | 2.972 / 2.502 / 0.248 mA | schematic, core and mixers extracted | top |
 | LNA current at code 13, 1.08 / 1.2 / 1.32 V | 2.972 / 3.034 / 3.084 mA | schematic, core extracted | trim |
-| I/Q gain imbalance, worst of 30 mismatch samples | 0.18 dB | schematic | iq |
-| mixer AC gain at 4.092 MHz, switches held, 30 mismatch samples | 21.0 to 21.3 dB | schematic | iq |
-| common-mode loop phase margin, unity gain | 60.3 deg, 3.9 MHz | schematic | cmfb |
-| IF common mode | 0.967 V (0.806 vdd) | schematic | cmfb |
-| IF common-mode error, worst of 30 mismatch samples | 4.9 mV | schematic | cmfb |
+| I/Q gain imbalance, worst of 30 mismatch samples | 0.13 dB | schematic, mixers extracted | iq |
+| mixer AC gain at 4.092 MHz, switches held, 30 mismatch samples | 20.9 to 21.3 dB | schematic, mixers extracted | iq |
+| common-mode loop phase margin, unity gain | 60.3 deg, 3.9 MHz | schematic, mixers extracted | cmfb |
+| IF common mode | 0.967 V (0.806 vdd) | schematic, mixers extracted | cmfb |
+| IF common-mode error, worst of 30 mismatch samples | 8.1 mV | schematic, mixers extracted | cmfb |
 | bias core running after a 10 us supply ramp | at the ramp's end | schematic | startup |
-| mixer noise at the tank, input-referred, estimate (see below) | 7.25 nV/rtHz | schematic | mixer_noise (make noise-estimate) |
-| noise figure of the front end, one channel, LNA with the mixer estimate | 2.45 dB | model on schematic runs | noise, mixer_noise (make noise-estimate) |
-| conversion gain, model | 30.11 dB | model | model |
-| conversion gain, model against transistors | 0.037 dB apart | model | model |
-| I/Q gain imbalance, model, mean plus 3 sigma of 30 mismatch samples | 0.27 dB | model | model |
-| input 1 dB compression point, model | -41.7 dBm | model | model |
-| input 1 dB compression point, transistors | -43.4 dBm | schematic, core extracted | top (make p1db-attempts) |
+| mixer noise at the tank, input-referred, estimate (see below) | 7.33 nV/rtHz | schematic, mixers extracted | mixer_noise (make noise-estimate) |
+| noise figure of the front end, one channel, LNA with the mixer estimate | 2.49 dB | model | noise, mixer_noise (make noise-estimate) |
+| conversion gain, model | 29.64 dB | model | model |
+| conversion gain, model against transistors | 0.022 dB apart | model | model |
+| I/Q gain imbalance, model, mean plus 3 sigma of 30 mismatch samples | 0.21 dB | model | model |
+| input 1 dB compression point, model | -41.4 dBm | model | model |
+| input 1 dB compression point, transistors, before the mixer was drawn | -43.4 dBm | schematic, core extracted | top (make p1db on commit e66ee1c) |
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the mixer noise is an estimate. It comes from .noise on one
 mixer with its switches held and driven from the tank's real part. The held
-mixer's noise floor at the tank (4.62 nV/rtHz at tt, read at 300 MHz, where
+mixer's noise floor at the tank (4.67 nV/rtHz at tt, read at 300 MHz, where
 neither flicker nor the gate feed counts) is scaled by pi/2 to the switching
 mixer. The front-end noise figure cascades the LNA's own, from .noise, with
 that estimate for one channel, at the 290 K convention of the noise bench.
-doc/records/noise_cascade.txt holds the run at each corner.
+doc/records/noise_cascade.txt holds the run at each corner, made with the
+LNA core and the mixers extracted.
+
+The transistor P1dB has not been rerun since the mixer was drawn. Its record
+(doc/records/p1db.txt) is from commit e66ee1c, with the schematic mixers and
+the 18.2 um tank cap, when the top bench gave 30.07 dB at tt.
 
 ### At the worst corner
 
@@ -161,43 +181,48 @@ mismatch samples at tt where the row says so.
 
 | figure | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
-| conversion gain, pins to I, differential | at least 24 dB | 28.79 dB | ss_hot | schematic, core extracted | top |
-| lesser of I and Q conversion gain | at least 24 dB | 28.79 dB | ss_hot | schematic, core extracted | top |
-| LNA noise figure at 1575.42 MHz | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core extracted | noise |
+| conversion gain, pins to I, differential | at least 24 dB | 28.59 dB | ss_hot | schematic, core and mixers extracted | top |
+| lesser of I and Q conversion gain | at least 24 dB | 28.58 dB | ss_hot | schematic, core and mixers extracted | top |
+| LNA noise figure at 1575.42 MHz | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core and mixers extracted | noise |
 | LNA noise figure, drawn core on its own | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core extracted | noise (lna_core.toml) |
-| S11 at 1575.42 MHz | at most -10 dB | -24.0 dB | ss_hot | schematic, core extracted | match |
-| I/Q gain imbalance, 30 mismatch samples | at most 0.5 dB | 0.18 dB | tt, sample 12 | schematic | iq |
+| S11 at 1575.42 MHz | at most -10 dB | -24.4 dB | ss_hot | schematic, core and mixers extracted | match |
+| I/Q gain imbalance, 30 mismatch samples | at most 0.5 dB | 0.13 dB | tt, sample 20 | schematic, mixers extracted | iq |
 | LNA current after trim, distance from 3.0 mA | at most 5 % | 2.95 % | tt, 1.08 V | schematic, core extracted | trim |
 | LNA current after trim, 30 mismatch samples | at most 5 % | 3.07 % | tt, 1.08 V, sample 3 | schematic, core extracted | trim |
 | LNA current before trim, code 13, distance from 3.0 mA (reported) | no limit | up to 18.5 % | the four corners, 27 C | schematic, core extracted | trim |
 | fused code held at 1.08 and 1.32 V against 1.2 V | at most 2.5 % | 2.39 % | ff_hot | schematic, core extracted | trim |
 | bias core running after a 10 us supply ramp | at most 2 us | 0.08 us | ss_hot | schematic | startup |
-| total power, at typical | at most 9 mW | 6.86 mW | tt | schematic, core extracted | top |
-| common-mode loop phase margin | at least 45 deg | 58.7 deg | ff_hot | schematic | cmfb |
-| M1 Vds at the fused code | at least 0.3 V | 0.325 V | ss_cold | schematic, core extracted | match |
-| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.175 V | ff_hot | schematic, core extracted | top |
-| IF common-mode error, 30 mismatch samples | at most 24 mV | 4.9 mV | tt, sample 16 | schematic | cmfb |
-| model against transistors on conversion gain | at most 1 dB | 0.162 dB | ss_cold | model | model |
-| input 1 dB compression point (stretch, unmet) | at least -25 dBm | -41.69 dBm | tt | model | model |
-| noise figure of the front end with the mixer estimate (no limit) | | 3.03 dB | ss_hot | model on schematic runs | make noise-estimate |
+| total power, at typical | at most 9 mW | 6.87 mW | tt | schematic, core and mixers extracted | top |
+| common-mode loop phase margin | at least 45 deg | 58.8 deg | ff_hot | schematic, mixers extracted | cmfb |
+| M1 Vds at the fused code | at least 0.3 V | 0.325 V | ss_cold | schematic, core and mixers extracted | match |
+| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.176 V | ff_hot | schematic, core and mixers extracted | top |
+| IF common-mode error, 30 mismatch samples | at most 24 mV | 8.1 mV | tt, sample 26 | schematic, mixers extracted | cmfb |
+| model against transistors on conversion gain, worst of tt, ss_hot and ff_hot | at most 1 dB | 0.182 dB | ff_hot | model | model |
+| input 1 dB compression point, worst of tt, ss_hot and ff_hot (stretch, unmet) | at least -25 dBm | -41.38 dBm | tt | model | model |
+| noise figure of the front end with the mixer estimate (no limit) | | 3.03 dB | ss_hot | model | make noise-estimate |
+
+The model bench did not finish at ss_cold in this run. ngspice stopped in
+one of its iq block runs there (timestep too small in the transient's
+operating point) before the bench gave any figure, so the model bench's two
+rows above are the worst of the other three corners.
 
 The top bench at each corner, after the in-deck trim:
 
 | corner | I gain (dB) | Q gain (dB) | power (mW) | vdd_lna (mA) | vdd_mix (mA) | vdd_bias (mA) | fused code | switch margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30.07 | 30.07 | 6.86 | 2.972 | 2.501 | 0.248 | 12 | 0.259 |
-| ss_cold | 28.90 | 28.90 | 4.32 | 2.221 | 1.601 | 0.177 | 19 | 0.334 |
-| ss_hot | 28.79 | 28.79 | 6.96 | 3.631 | 2.527 | 0.288 | 19 | 0.301 |
-| ff_hot | 30.03 | 30.03 | 10.50 | 3.980 | 3.644 | 0.331 | 6 | 0.175 |
+| tt | 29.66 | 29.66 | 6.87 | 2.972 | 2.502 | 0.248 | 12 | 0.259 |
+| ss_cold | 28.74 | 28.74 | 4.32 | 2.222 | 1.602 | 0.177 | 19 | 0.334 |
+| ss_hot | 28.59 | 28.58 | 6.96 | 3.631 | 2.528 | 0.288 | 19 | 0.301 |
+| ff_hot | 29.56 | 29.56 | 10.50 | 3.980 | 3.645 | 0.331 | 6 | 0.176 |
 
 The model beside the transistors at each corner, from the same run:
 
 | corner | model gain (dB) | transistor gain (dB) | apart (dB) | model P1dB (dBm) | model I/Q imbalance, mean + 3 sigma (dB) |
 |---|---|---|---|---|---|
-| tt | 30.11 | 30.07 | 0.037 | -41.69 | 0.27 |
-| ss_cold | 29.07 | 28.90 | 0.162 | -40.87 | 0.39 |
-| ss_hot | 28.89 | 28.79 | 0.091 | -41.14 | 0.20 |
-| ff_hot | 29.91 | 30.03 | 0.127 | -41.22 | 0.20 |
+| tt | 29.64 | 29.66 | 0.022 | -41.38 | 0.21 |
+| ss_cold | not run | not run | not run | not run | not run |
+| ss_hot | 28.62 | 28.59 | 0.034 | -40.98 | 0.15 |
+| ff_hot | 29.37 | 29.56 | 0.182 | -40.86 | 0.14 |
 
 The power limit applies at typical. At ff_hot the supply is 1.32 V and the
 constant-gm currents rise with temperature, which is why that corner draws
@@ -205,67 +230,80 @@ constant-gm currents rise with temperature, which is why that corner draws
 
 ### Compression
 
-The input 1 dB compression point is -41.7 dBm at tt on the model (CI run of
-e7bcc14) and -43.4 dBm on the transistors (the top bench swept at tt in
-`make p1db-attempts`, doc/records/p1db_attempts.txt). The specification's
-stretch row asks for -25 dBm, which this design does not reach, and the row
-stays in signoff/pending as unmet. Three design attempts (a degenerated
-transconductor, gain moved from the tank to R_L, and both at 26 dB) reach
-about -39.5 dBm on the model and -40.5 to -41.5 dBm on the transistors at tt,
-each by giving up about as much conversion gain, and each raises the front
-end's cascaded NF by 0.7 to 1.3 dB, so none is kept. The best of them, taken
-at its worst corner, is -39.40 dBm on the model (attempt 2). With 24 dB or more of
-gain from the pins, a -25 dBm input would also need more IF swing than a
-1.08 V supply gives.
+The input 1 dB compression point is -41.4 dBm at tt on the model (CI run of
+commit 0933f7b). On the transistors it was -43.4 dBm at tt, from the top
+bench swept by `make p1db` on commit e66ee1c, before the mixer was drawn
+(doc/records/p1db.txt). The specification's stretch row asks for -25 dBm,
+which this design does not reach, and the row stays in signoff/pending as
+unmet. Three design attempts (a degenerated transconductor, gain moved from
+the tank to R_L, and both at 26 dB) were run before the mixer was drawn, with
+the schematic mixers and the 18.2 um tank cap (`make p1db-attempts`,
+doc/records/p1db_attempts.txt). They reach about -39.5 dBm on the model and
+-40.5 to -41.5 dBm on the transistors at tt, each by giving up about as much
+conversion gain, and each raises the front end's cascaded NF by 0.7 to
+1.3 dB, so none is kept. The best of them, taken at its worst corner, is
+-39.40 dBm on the model (attempt 2). With 24 dB or more of gain from the
+pins, a -25 dBm input would also need more IF swing than a 1.08 V supply
+gives.
 
 The model also takes the IF's own clipping from its load deck. Opposite DC
 currents are stepped into the IF pins with the LO running, and the clipping
 level is the R_IF line's amplitude where the fundamental of a sine on that
 static curve falls 1 dB under the line. The model's P1dB is the lesser of its
-cubic point and the input level at which its own IF reaches that level. The
-model's IF peaks at 0.45 to 0.55 V differential before the cubic term folds
-it, under the clipping level at every corner, so the cubic point sets the
-model's P1dB everywhere (model, CI run of e7bcc14).
+cubic point and the input level at which its own IF reaches that level. At
+tt, ss_hot and ff_hot the model's IF stays under the clipping level at every
+input level, so the cubic point sets the model's P1dB there (model, CI run of
+commit 0933f7b). In the CI run of commit e7bcc14 the model's IF peaked at
+0.45 to 0.55 V differential before the cubic term folded it.
 
 | corner | IF clipping level, I (mV peak differential) | cubic point (dBm) | IF limit (dBm) | model P1dB (dBm) |
 |---|---|---|---|---|
-| tt | 936 | -41.69 | not reached | -41.69 |
-| ss_cold | 1177 | -40.87 | not reached | -40.87 |
-| ss_hot | 1009 | -41.14 | not reached | -41.14 |
-| ff_hot | 669 | -41.22 | not reached | -41.22 |
+| tt | 921 | -41.38 | not reached | -41.38 |
+| ss_cold | not run | not run | not run | not run |
+| ss_hot | 995 | -40.98 | not reached | -40.98 |
+| ff_hot | 656 | -40.86 | not reached | -40.86 |
 
 ## Python model
 
 bodlyn/model.py models the chain one stage at a time: the LNA's voltage gain
-from the pins to the tank, the Cc divider onto the mixer gate, the mixer's
-switched conversion gain ((2/pi) gm R_L with the loss of finite LO edges and
-the IF pole of R_L with 2 pF), the noise cascade, each stage's third-order
-compression and the I/Q error. The model bench (`make model`, or `signoff
-sim signoff/bodlyn.toml model --corner CORNER`) trims the part, takes every
-parameter from block runs at that corner, writes them to parameters.json in
-its run folder and then runs the top transient at the same drive for the
+from the pins to the tank, the divider from the tank onto the mixer gate, the
+mixer's switched conversion gain ((2/pi) gm R_L with the loss of finite LO
+edges and the IF pole of R_L with 2 pF), the noise cascade, each stage's
+third-order compression and the I/Q error. The model bench (`make model`, or
+`signoff sim signoff/bodlyn.toml model --corner CORNER`) trims the part, takes
+every parameter from block runs at that corner, writes them to parameters.json
+in its run folder and then runs the top transient at the same drive for the
 transistor side. Its block runs are plain decks in bench/ on the drive of
-bench/drive.spice, which the top bench shares: the LNA alone
-(model_lna.sp), one mixer with the LO held (model_mixer.sp), the switching
-quad with the LO running (model_switching.sp), the IF load and its clipping
-with the LO running (model_load.sp), and the iq bench over the same 30 fixed
-mismatch seeds. Each deck trims the part in the deck, prints the drive it ran
-at and measures nothing from a part that the trim refused or whose blocks
-draw under half their typical current.
+bench/drive.spice, which the top bench shares: the LNA alone (model_lna.sp),
+one mixer with the LO held (model_mixer.sp), the switching quad with the LO
+running (model_switching.sp), the IF load and its clipping with the LO running
+(model_load.sp), and the iq bench over the same 30 fixed mismatch seeds. Each
+deck trims the part in the deck, prints the drive it ran at and measures
+nothing from a part that the trim refused or whose blocks draw under half
+their typical current.
 
-At tt the stages are an LNA gain of 14.42 dB from the pins to the tank, a Cc divider of -0.51 dB (1058 fF onto 63 fF of gate), and a mixer gain of 16.20 dB on I (2.90 mS effective transconductance into 3525 ohm a side, -0.15 dB of IF pole, +0.08 dB LO-edge term), 16.21 dB on Q (model, CI run of e7bcc14).
+The divider is the ratio of each mixer's gate phasor to the tank phasor in
+the AC run of model_lna.sp. That run holds Cc, the gate's own and Miller
+capacitance, R_b and the wiring, so no device value is read.
+
+At tt the stages are an LNA gain of 14.29 dB from the pins to the tank, a
+divider of -0.64 dB onto the gate, and a mixer gain of 16.00 dB on I
+(2.84 mS effective transconductance into 3519 ohm a side, -0.15 dB of IF
+pole, +0.10 dB LO-edge term) and 16.02 dB on Q (model, CI run of commit
+0933f7b).
 
 ## Plots
 
 Each plot is made by `make plots` (bodlyn/plots.py, with matplotlib, which
-.ci/run installs) from the runs named in its caption, which go to
-build/plots. Every plot was made on the tree of commit e66ee1c, whose
-circuit is the one signed off: the runs of `make plot-runs` (the trim run with
--j 2 in place of -j 3), then `python3 -m bodlyn.plots --runs build/plots
---model-run build/plots/model/spec/model/tt` and `make layout-plot`, after
-`make p1db` had rerun doc/records/p1db.txt. The runs printed the same figures
-at tt as the CI run of e7bcc14 (S11 -32.40 dB, NF 1.523 dB, gain 30.07 dB,
-fused code 12).
+.ci/run installs) from the runs named in its caption, which go to build/plots.
+Every plot in this section was made on the tree of commit e66ee1c, before the
+mixer was drawn, and none has been remade since. Those runs hold the schematic
+mixers and the 18.2 um tank cap, so the plots show that circuit and not the
+one in the tables above. They were made from the runs of `make plot-runs` (the
+trim run with -j 2 in place of -j 3), then `python3 -m bodlyn.plots --runs
+build/plots --model-run build/plots/model/spec/model/tt`, after `make p1db`
+had rerun doc/records/p1db.txt. The runs printed the same figures at tt as the
+CI run of e7bcc14 (S11 -32.40 dB, NF 1.523 dB, gain 30.07 dB, fused code 12).
 
 ![S11 and noise figure](plots/match_noise.png)
 
@@ -312,25 +350,26 @@ swept by `make p1db` (doc/records/p1db.txt).
 
 ## Budgets against the simulation
 
-The last column is the worst corner of the CI run, or the bench named.
+The last column is the worst corner of the CI run of commit 0933f7b, or the
+bench or record named.
 
 | figure | line | budget | simulated |
 |---|---|---|---|
-| conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.79 dB ss_hot, 30.07 dB tt |
+| conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.59 dB ss_hot, 29.66 dB tt |
 | LNA NF | cascade | 2.7 dB at ss_hot | 1.70 dB ss_hot, 1.71 dB ff_hot |
-| front-end NF | LNA with the mixer estimate | | 3.03 dB ss_hot, 2.45 dB tt (make noise-estimate) |
-| S11 | | -20 dB tt, -12 dB worst | -32.4 dB tt, -24.0 dB ss_hot; -24.6 dB worst of the twelve crossings (make crossings) |
-| I/Q imbalance | | sigma 0.15 dB | sigma 0.051 dB, worst of 30 0.18 dB |
+| front-end NF | LNA with the mixer estimate | | 3.03 dB ss_hot, 2.49 dB tt (make noise-estimate) |
+| S11 | | -20 dB tt, -12 dB worst | -33.5 dB tt, -24.4 dB ss_hot; -24.6 dB worst of the twelve crossings (make crossings, before the mixer was drawn) |
+| I/Q imbalance | | sigma 0.15 dB | sigma 0.066 dB, worst of 30 0.13 dB |
 | trim | half step at nominal | 1.1 % (1.3 % at +20 % untrimmed) | step 1/46 |
 | | fused code held from 1.08 to 1.32 V | 2.5 % | 2.39 % ff_hot |
 | | over 30 mismatch samples at tt | 4.3 % | 3.07 % worst |
 | start-up | | 0.5 us | 0.08 us ss_hot |
-| power at tt | LNA 3.0, mixers 2.4, loops 0.15, bias and trim 0.2 mA | 6.9 mW | 6.86 mW |
-| common-mode loop | unity gain 3 to 10 MHz | 60 deg tt | 60.3 deg tt, 58.7 deg ff_hot |
+| power at tt | LNA 3.0, mixers 2.4, loops 0.15, bias and trim 0.2 mA | 6.9 mW | 6.87 mW |
+| common-mode loop | unity gain 3 to 10 MHz | 60 deg tt | 60.3 deg tt, 58.8 deg ff_hot |
 | headroom, ss_cold 1.08 V | M1 Vds at the fused code 19 | 0.3 V | 0.325 V |
-| switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.175 V ff_hot |
-| | common-mode error, worst of 30 at tt | within the 26 mV that ff_hot leaves | 4.9 mV |
-| P1dB (model, stretch) | IF swing at compression over the gain | about -45 dBm tt | -41.7 dBm model tt |
+| switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.176 V ff_hot |
+| | common-mode error, worst of 30 at tt | within the 26 mV that ff_hot leaves | 8.1 mV |
+| P1dB (model, stretch) | IF swing at compression over the gain | about -45 dBm tt | -41.4 dBm model tt |
 
 The trim reads the LNA's own current at the vdd_lna pin, so no replica error
 enters its budget. The half step, the supply line and the mirror's step error
@@ -340,7 +379,7 @@ under mismatch add to 1.3 + 2.5 + 0.5 = 4.3 % against the 5 % limit.
 
 ![LNA core layout](plots/lna_core_layout.png)
 
-The drawn LNA core is 100.2 um x 17.9 um (1790 um2) and carries 163 fF of
+The drawn LNA core is 100.2 um x 17.9 um (1790 um2) and carries 164 fF of
 extracted wiring capacitance. The input pair is one row in the order ABBA BAAB
 with a dummy at each end, so both sides share one centroid. The PCSNIM
 capacitors are placed at the two ends, the gate feeds under the row, and MB
@@ -371,7 +410,14 @@ differ between the p and n sides.
 | block | current at tt | main sizes |
 |---|---|---|
 | LNA | 1.5 mA a side | input pair 4 x 32 um / 0.13 um a side, gm/ID 12.5, drawn in common centroid; Ls 2.4 nH, Ld 8 nH, Cex 115 fF |
-| mixer, each | 1.21 mA | transconductor 16 um / 0.26 um, gm/ID 7; switches 18 um / 0.13 um; R_L 4.4 kohm; bleed about 530 uA a side |
+| mixer, each | 1.22 mA | transconductor 16 um / 0.26 um, gm/ID 7; switches 18 um / 0.13 um; R_L 4.4 kohm; bleed about 530 uA a side |
 | common-mode loop, each | 34 uA from vdd_mix | senses 0.745 of the IF common mode against 0.6 vdd, shared-tail pair, NMOS follower to vbp, 5.5 pF |
 | bias core | 111 uA from vdd_bias | beta multiplier K = 4, R_s 6.8 kohm, 10 uA a branch; vcas 1.03 V |
 | trim mirror | ib 92 uA at code 13 | units of 1 uA at L 4 um, PMOS 1:2 |
+
+The currents are from the CI run of commit 0933f7b at tt: the LNA from the
+top bench, and the mixer, its loop and the bias core from the cmfb bench,
+which holds one mixer extracted. vcas is the top bench's operating point.
+No bench of that run prints the bleed current or the trim mirror's ib, so
+those two are kept from earlier runs, made before the mixer was drawn, and
+were not rerun.
