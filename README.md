@@ -23,48 +23,55 @@ devices, sized from gm/ID tables swept on the kit.
 ## Results
 
 <!-- results: written by python3 -m bodlyn.results -->
-Run: `bash .ci/run on a clean clone of commit 720b491 with CI=true and no HOME (make ci: gm/ID tables, layout and extraction, unit tests, then signoff run on every configuration in signoff/ side by side)`.
+Run: `bash .ci/run on a clean clone of commit 679bffc with CI=true and no HOME (make ci: gm/ID tables, layout and extraction, unit tests, then signoff run on every configuration in signoff/ side by side)`.
 
-The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF PASS, and the drawn LNA
-core's (signoff/lna_core.toml) in SIGNOFF PASS. The core is drawn and extracted; every
-other block is simulated from its SPICE netlist with estimated wire loads, so the macro's rows are
-schematic figures, with the extracted core wherever the bench holds the LNA. Rows that are not met, and
-parts not built yet, are listed in `signoff/pending`.
+The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF PASS. The LNA core and the
+mixer are drawn, and every bench that holds them simulates their extractions (core and mixers extracted in the
+Netlist column). The common-mode loops, the bias core and the trim mirror are simulated from their SPICE
+netlists with estimated wire loads, as is the wiring between blocks. Rows that are not met, and parts not
+built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 30.067 | dB | tt | 30.067 | 30.067 | met on the schematic | schematic, core extracted |
-| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.789 | dB | ss_hot | 28.789 | 30.067 | met on the schematic | schematic, core extracted |
-| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.794 | dB | ss_hot | 28.794 | 30.068 | met on the schematic | schematic, core extracted |
-| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.712 | dB | ff_hot | 1.2625 | 1.712 | met on the schematic | schematic, core extracted |
-| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -23.975 | dB | ss_hot | -32.4 | -23.975 | met on the schematic | schematic, core extracted |
-| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.17758 | dB | tt sample 12 | 0.0042684 | 0.17758 | met on the schematic | schematic |
+| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 29.665 | dB | tt | 29.665 | 29.665 | met on the schematic | schematic, core and mixers extracted |
+| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.579 | dB | ss_hot | 28.579 | 29.665 | met on the schematic | schematic, core and mixers extracted |
+| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.586 | dB | ss_hot | 28.586 | 29.665 | met on the schematic | schematic, core and mixers extracted |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.714 | dB | ff_hot | 1.2645 | 1.714 | met on the schematic | schematic, core and mixers extracted |
+| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -24.361 | dB | ss_hot | -33.467 | -24.361 | met on the schematic | schematic, core and mixers extracted |
+| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.13198 | dB | tt sample 20 | 0.002986 | 0.13198 | met on the schematic | schematic, mixers extracted |
 | LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors) | at most 5 | 2.947 | % | tt temp=27 vdd=1.08 | 0.3275 | 2.947 | met on the schematic | schematic, core extracted |
 | LNA bias current before trim at 27 C, distance from target: reported, not a limit (transistors) | no limit | 0.9247 | % | tt temp=27 vdd=1.08 | 0.9247 | 18.53 | measured on the schematic (stretch) | schematic, core extracted |
 | Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0.0775 | us | ss_hot | 0 | 0.0775 | met on the schematic | schematic |
-| Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.8647 | mW | tt | 6.8647 | 6.8647 | met on the schematic | schematic, core extracted |
-| Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 58.7 | deg | ff_hot | 58.7 | 66.244 | met on the schematic | schematic |
-| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.16201 | dB | ss_cold | 0.03675 | 0.16201 | met on the schematic | model, against schematic, core extracted |
-| Input 1 dB compression point (model) | at least -25 | -41.685 | dBm | tt | -41.685 | -40.871 | missed on the schematic (stretch) | model, against schematic, core extracted |
+| Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.8655 | mW | tt | 6.8655 | 6.8655 | met on the schematic | schematic, core and mixers extracted |
+| Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 58.768 | deg | ff_hot | 58.768 | 66.278 | met on the schematic | schematic, mixers extracted |
+| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.18178 | dB | ff_hot | 0.021933 | 0.18178 | met on the schematic | model, against schematic, core and mixers extracted |
+| Input 1 dB compression point (model) | at least -25 | -41.382 | dBm | tt | -41.382 | -40.767 | missed on the schematic (stretch) | model, against schematic, core and mixers extracted |
 | LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 2.388 | % | ff_hot temp=27 | 1.984 | 2.388 | met on the schematic | schematic, core extracted |
 | LNA bias current after trim at 27 C, distance from target, over 30 fixed-seed mismatch samples at typical (transistors) | at most 5 | 3.073 | % | tt temp=27 vdd=1.08 sample 3 | 0.06163 | 3.073 | met on the schematic | schematic, core extracted |
-| Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.32455 | V | ss_cold | 0.32455 | 0.59889 | met on the schematic | schematic, core extracted |
-| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17486 | V | ff_hot | 0.17486 | 0.33393 | met on the schematic | schematic, core extracted |
-| IF common mode's distance from 0.805 vdd over 30 fixed-seed mismatch samples at typical (transistors) | at most 24 | 4.9192 | mV | tt sample 16 | 0.15054 | 4.9192 | met on the schematic | schematic |
+| Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.32455 | V | ss_cold | 0.32455 | 0.59889 | met on the schematic | schematic, core and mixers extracted |
+| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17564 | V | ff_hot | 0.17564 | 0.33413 | met on the schematic | schematic, core and mixers extracted |
+| IF common mode's distance from 0.805 vdd over 30 fixed-seed mismatch samples at typical (transistors) | at most 24 | 8.0902 | mV | tt sample 26 | 0.12562 | 8.0902 | met on the schematic | schematic, mixers extracted |
 
-The drawn core on its own, extracted (1790 um2, 163 fF of wiring capacitance):
+The drawn blocks on their own, each with DRC, LVS and its row on its extraction:
+
+signoff/lna_core.toml, SIGNOFF PASS (1790 um2, 164 fF of wiring capacitance):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K, drawn core extracted (transistors) | at most 3.8 | 1.712 | dB | ff_hot | 1.2625 | 1.712 | met | extracted core |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K, drawn core extracted (transistors) | at most 3.8 | 1.7122 | dB | ff_hot | 1.2628 | 1.7122 | met | schematic, core extracted |
+
+signoff/mixer.toml, SIGNOFF OPEN (5172 um2, 287 fF of wiring capacitance):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held, drawn mixer extracted (transistors) | at most 0.5 | 0.13198 | dB | tt sample 20 | 0.002986 | 0.13198 | met on the schematic | schematic, mixers extracted |
 
 The blocks not drawn yet have configurations of their own, each with its row on the schematic until
 the block is drawn:
 
 | configuration | verdict | row | on the schematic |
 |---|---|---|---|
-| signoff/mixer.toml | OPEN | iq_imbalance | 0.1775801 dB (at most 0.5) at tt sample 12; 30 values from 0.0042684 to 0.17758 |
-| signoff/cmfb.toml | OPEN | cmfb_stability | 58.70031 deg (at least 45) at ff_hot; 4 values from 58.7 to 66.244 |
+| signoff/cmfb.toml | OPEN | cmfb_stability | 58.76797 deg (at least 45) at ff_hot; 4 values from 58.768 to 66.278 |
 | signoff/bias_core.toml | OPEN | startup | 0.0775 us (at most 2) at ss_hot; 4 values from 0 to 0.0775 |
 | signoff/trim_mirror.toml | OPEN | trim | 2.947 % (at most 5) at tt temp=27 vdd=1.08; 12 values from 0.3275 to 2.947 |
 
@@ -73,13 +80,26 @@ of a held switch):
 
 | corner | I gain (dB) | Q gain (dB) | power (mW) | LNA (mA) | mixers (mA) | bias (mA) | fused code | switch margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot | 30.03 | 30.03 | 10.5 | 3.98 | 3.644 | 0.3311 | 6 | 0.1749 |
-| ss_cold | 28.9 | 28.9 | 4.32 | 2.221 | 1.601 | 0.1771 | 19 | 0.3339 |
-| ss_hot | 28.79 | 28.79 | 6.962 | 3.631 | 2.527 | 0.2882 | 19 | 0.3006 |
-| tt | 30.07 | 30.07 | 6.865 | 2.972 | 2.501 | 0.2477 | 12 | 0.2588 |
+| ff_hot | 29.56 | 29.56 | 10.5 | 3.98 | 3.645 | 0.3311 | 6 | 0.1756 |
+| ss_cold | 28.74 | 28.74 | 4.32 | 2.221 | 1.602 | 0.1771 | 19 | 0.3341 |
+| ss_hot | 28.59 | 28.58 | 6.963 | 3.631 | 2.528 | 0.2882 | 19 | 0.3009 |
+| tt | 29.67 | 29.66 | 6.865 | 2.972 | 2.502 | 0.2477 | 12 | 0.2594 |
 
-That CI run took 860 s of wall time on 8 cores.
+That CI run took 930 s of wall time on 8 cores.
 <!-- end of results -->
+
+## What drawing the mixer moved
+
+MOVES_TEXT
+
+<!-- moves: written by python3 -m bodlyn.moves -->
+| corner | I conversion gain (dB) | Q conversion gain (dB) | I/Q gain difference (dB) | switch margin, Vth - Vgd (V) | power (mW) | model against transistors (dB) | cascaded NF estimate (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 30.07 -> 29.67 | 30.07 -> 29.66 | 0.0019 -> 0.0008 | 0.2588 -> 0.2594 | 6.865 -> 6.865 | 0.03617 -> 0.02193 | 2.449 -> 2.49 |
+| ss_cold | 28.9 -> 28.74 | 28.9 -> 28.74 | 0.0018 -> 0.0024 | 0.3339 -> 0.3341 | 4.32 -> 4.32 | 0.1622 -> 0.1038 | 2.325 -> 2.33 |
+| ss_hot | 28.79 -> 28.59 | 28.79 -> 28.58 | 0.0061 -> 0.0065 | 0.3006 -> 0.3009 | 6.962 -> 6.963 | 0.09055 -> 0.0344 | 3.03 -> 3.034 |
+| ff_hot | 30.03 -> 29.56 | 30.03 -> 29.56 | 0.0019 -> 0.0016 | 0.1748 -> 0.1756 | 10.5 -> 10.5 | 0.1264 -> 0.1818 | 2.666 -> 2.723 |
+<!-- end of moves -->
 
 ## Getting started
 

@@ -158,7 +158,7 @@ tt, 1.2 V, 27 C.
 | conversion gain, model against transistors | 0.022 dB apart | model | model |
 | I/Q gain imbalance, model, mean plus 3 sigma of 30 mismatch samples | 0.21 dB | model | model |
 | input 1 dB compression point, model | -41.4 dBm | model | model |
-| input 1 dB compression point, transistors, before the mixer was drawn | -43.4 dBm | schematic, core extracted | top (make p1db on commit e66ee1c) |
+| input 1 dB compression point, transistors | -43.1 dBm | schematic, core and mixers extracted | top (make p1db) |
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the mixer noise is an estimate. It comes from .noise on one
@@ -170,9 +170,8 @@ that estimate for one channel, at the 290 K convention of the noise bench.
 doc/records/noise_cascade.txt holds the run at each corner, made with the
 LNA core and the mixers extracted.
 
-The transistor P1dB has not been rerun since the mixer was drawn. Its record
-(doc/records/p1db.txt) is from commit e66ee1c, with the schematic mixers and
-the 18.2 um tank cap, when the top bench gave 30.07 dB at tt.
+The transistor P1dB is from `make p1db` on the current circuit
+(doc/records/p1db.txt), whose top bench gives 29.67 dB at -65 dBm at tt.
 
 ### At the worst corner
 
@@ -231,9 +230,8 @@ constant-gm currents rise with temperature, which is why that corner draws
 ### Compression
 
 The input 1 dB compression point is -41.4 dBm at tt on the model (CI run of
-commit 0933f7b). On the transistors it was -43.4 dBm at tt, from the top
-bench swept by `make p1db` on commit e66ee1c, before the mixer was drawn
-(doc/records/p1db.txt). The specification's stretch row asks for -25 dBm,
+commit 0933f7b). On the transistors it is -43.1 dBm at tt, from the top
+bench swept by `make p1db` (doc/records/p1db.txt). The specification's stretch row asks for -25 dBm,
 which this design does not reach, and the row stays in signoff/pending as
 unmet. Three design attempts (a degenerated transconductor, gain moved from
 the tank to R_L, and both at 26 dB) were run before the mixer was drawn, with

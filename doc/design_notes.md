@@ -136,6 +136,19 @@ cause and the fix. Figures are from schematic runs at the corner named.
   keeps also moved with the tail spacing. The symmetry listing compares the
   diffusion of each side, and the drawn tails and IFs now get equal areas.
 
+- **Conversion gain 0.40 dB lower at tt and 0.48 dB at ff_hot with the mixers
+  drawn.** The CI runs of aae47bb (schematic mixers with estimated wire loads)
+  and 679bffc (both mixers extracted) give 30.07 against 29.67 dB at tt,
+  30.03 against 29.56 dB at ff_hot, and 28.79 against 28.58 dB at ss_hot,
+  where the gain row's worst lies. Two loads cause it. The tails carry 17.8
+  to 17.9 fF against the 10 fF estimate, and the gates 25 fF against 10 fF,
+  which Cc carries onto the tank. In the first drawing, removing only the tail
+  capacitors returned 1.07 dB at tt and removing only the gate and RF
+  capacitors 0.40 dB (top at tt on edited copies of the extraction). The tank
+  cap, moved to 17.8 um for the gate load, restores the LNA's gain at the slow
+  corners but not at tt and ff_hot, where the noise cascade record gives
+  14.29 against 14.42 dB and 14.47 against 14.65 dB from the pins to the tank.
+  Every row still holds, with 4.58 dB to spare on the gain row.
 - **The extracted mixer made the top transient 40 % slower.** Side by side at
   tt, the top transient took 274 s with the mixers extracted against 185 s on
   their schematics, for about the same number of time points. The merged
