@@ -90,7 +90,27 @@ That CI run took 930 s of wall time on 8 cores.
 
 ## What drawing the mixer moved
 
-MOVES_TEXT
+The table compares the macro's figures before the mixer was drawn (the
+clean-clone CI run of aae47bb: schematic mixers with estimated wire loads,
+18.2 um tank cap) with the same run of 679bffc (both mixers extracted, 17.8 um
+tank cap), each figure as before -> after. The cascaded NF estimate is from
+doc/records/noise_cascade.txt of each commit, and doc/records/mixer_drawn.txt
+gives every move. The worst of 30 mismatch samples of the I/Q imbalance went
+from 0.178 to 0.132 dB at tt.
+
+Only the conversion gain moved by more than 0.3 dB, at tt and ff_hot. The
+drawn tails carry 17.8 to 17.9 fF against the 10 fF estimate and the gates
+25 fF against 10 fF, both of which shunt RF current, and the tank cap was
+moved to 17.8 um for the gate load, which restores the slow corners, where the
+gain row's worst lies. doc/design_notes.md gives the causes and the runs that
+measured them. Each LO pin of a mixer presents 52 to 58 fF with its switches
+held on and 41 to 42 fF held off, and each IF pin 69 to 81 fF
+(doc/records/pin_caps.txt, `make pin-caps`).
+
+Side by side at tt, the top transient took 180 s with the mixers extracted and
+167 s on their schematics (`signoff sim signoff/bodlyn.toml top --corner tt`,
+both at once), after the extraction's couplings under 0.05 fF were folded to
+ground; unfolded, the extracted mixers had made it about 40 % slower.
 
 <!-- moves: written by python3 -m bodlyn.moves -->
 | corner | I conversion gain (dB) | Q conversion gain (dB) | I/Q gain difference (dB) | switch margin, Vth - Vgd (V) | power (mW) | model against transistors (dB) | cascaded NF estimate (dB) |

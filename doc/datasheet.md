@@ -123,7 +123,7 @@ code 12, a slow one about code 19 and a fast one about code 6.
 
 ## Performance
 
-The figures in this section are from the CI run of commit 0933f7b (`bash
+The figures in this section are from the CI run of commit 679bffc (`bash
 .ci/run`, which runs `signoff run` on every configuration in signoff/),
 except where a row names a make target, whose record is in doc/records, or
 names an earlier run. A row's bench is the one that signoff runs for it, and
@@ -183,7 +183,7 @@ mismatch samples at tt where the row says so.
 | conversion gain, pins to I, differential | at least 24 dB | 28.59 dB | ss_hot | schematic, core and mixers extracted | top |
 | lesser of I and Q conversion gain | at least 24 dB | 28.58 dB | ss_hot | schematic, core and mixers extracted | top |
 | LNA noise figure at 1575.42 MHz | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core and mixers extracted | noise |
-| LNA noise figure, drawn core on its own | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core extracted | noise (lna_core.toml) |
+| LNA noise figure, drawn core on its own | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core and mixers extracted | noise (lna_core.toml) |
 | S11 at 1575.42 MHz | at most -10 dB | -24.4 dB | ss_hot | schematic, core and mixers extracted | match |
 | I/Q gain imbalance, 30 mismatch samples | at most 0.5 dB | 0.13 dB | tt, sample 20 | schematic, mixers extracted | iq |
 | LNA current after trim, distance from 3.0 mA | at most 5 % | 2.95 % | tt, 1.08 V | schematic, core extracted | trim |
@@ -196,14 +196,9 @@ mismatch samples at tt where the row says so.
 | M1 Vds at the fused code | at least 0.3 V | 0.325 V | ss_cold | schematic, core and mixers extracted | match |
 | switch Vth - Vgd over the IF swing | at least 0.15 V | 0.176 V | ff_hot | schematic, core and mixers extracted | top |
 | IF common-mode error, 30 mismatch samples | at most 24 mV | 8.1 mV | tt, sample 26 | schematic, mixers extracted | cmfb |
-| model against transistors on conversion gain, worst of tt, ss_hot and ff_hot | at most 1 dB | 0.182 dB | ff_hot | model | model |
-| input 1 dB compression point, worst of tt, ss_hot and ff_hot (stretch, unmet) | at least -25 dBm | -41.38 dBm | tt | model | model |
+| model against transistors on conversion gain | at most 1 dB | 0.182 dB | ff_hot | model | model |
+| input 1 dB compression point (stretch, unmet) | at least -25 dBm | -41.38 dBm | tt | model | model |
 | noise figure of the front end with the mixer estimate (no limit) | | 3.03 dB | ss_hot | model | make noise-estimate |
-
-The model bench did not finish at ss_cold in this run. ngspice stopped in
-one of its iq block runs there (timestep too small in the transient's
-operating point) before the bench gave any figure, so the model bench's two
-rows above are the worst of the other three corners.
 
 The top bench at each corner, after the in-deck trim:
 
@@ -219,7 +214,7 @@ The model beside the transistors at each corner, from the same run:
 | corner | model gain (dB) | transistor gain (dB) | apart (dB) | model P1dB (dBm) | model I/Q imbalance, mean + 3 sigma (dB) |
 |---|---|---|---|---|---|
 | tt | 29.64 | 29.66 | 0.022 | -41.38 | 0.21 |
-| ss_cold | not run | not run | not run | not run | not run |
+| ss_cold | 28.85 | 28.74 | 0.104 | -40.77 | 0.33 |
 | ss_hot | 28.62 | 28.59 | 0.034 | -40.98 | 0.15 |
 | ff_hot | 29.37 | 29.56 | 0.182 | -40.86 | 0.14 |
 
@@ -230,7 +225,7 @@ constant-gm currents rise with temperature, which is why that corner draws
 ### Compression
 
 The input 1 dB compression point is -41.4 dBm at tt on the model (CI run of
-commit 0933f7b). On the transistors it is -43.1 dBm at tt, from the top
+commit 679bffc). On the transistors it is -43.1 dBm at tt, from the top
 bench swept by `make p1db` (doc/records/p1db.txt). The specification's stretch row asks for -25 dBm,
 which this design does not reach, and the row stays in signoff/pending as
 unmet. Three design attempts (a degenerated transconductor, gain moved from
@@ -249,15 +244,15 @@ currents are stepped into the IF pins with the LO running, and the clipping
 level is the R_IF line's amplitude where the fundamental of a sine on that
 static curve falls 1 dB under the line. The model's P1dB is the lesser of its
 cubic point and the input level at which its own IF reaches that level. At
-tt, ss_hot and ff_hot the model's IF stays under the clipping level at every
-input level, so the cubic point sets the model's P1dB there (model, CI run of
-commit 0933f7b). In the CI run of commit e7bcc14 the model's IF peaked at
+every corner the model's IF stays under the clipping level at every input
+level, so the cubic point sets the model's P1dB everywhere (model, CI run of
+commit 679bffc). In the CI run of commit e7bcc14 the model's IF peaked at
 0.45 to 0.55 V differential before the cubic term folded it.
 
 | corner | IF clipping level, I (mV peak differential) | cubic point (dBm) | IF limit (dBm) | model P1dB (dBm) |
 |---|---|---|---|---|
 | tt | 921 | -41.38 | not reached | -41.38 |
-| ss_cold | not run | not run | not run | not run |
+| ss_cold | 1164 | -40.77 | not reached | -40.77 |
 | ss_hot | 995 | -40.98 | not reached | -40.98 |
 | ff_hot | 656 | -40.86 | not reached | -40.86 |
 
@@ -288,7 +283,7 @@ At tt the stages are an LNA gain of 14.29 dB from the pins to the tank, a
 divider of -0.64 dB onto the gate, and a mixer gain of 16.00 dB on I
 (2.84 mS effective transconductance into 3519 ohm a side, -0.15 dB of IF
 pole, +0.10 dB LO-edge term) and 16.02 dB on Q (model, CI run of commit
-0933f7b).
+679bffc).
 
 ## Plots
 
@@ -348,7 +343,7 @@ swept by `make p1db` (doc/records/p1db.txt).
 
 ## Budgets against the simulation
 
-The last column is the worst corner of the CI run of commit 0933f7b, or the
+The last column is the worst corner of the CI run of commit 679bffc, or the
 bench or record named.
 
 | figure | line | budget | simulated |
@@ -413,7 +408,7 @@ differ between the p and n sides.
 | bias core | 111 uA from vdd_bias | beta multiplier K = 4, R_s 6.8 kohm, 10 uA a branch; vcas 1.03 V |
 | trim mirror | ib 92 uA at code 13 | units of 1 uA at L 4 um, PMOS 1:2 |
 
-The currents are from the CI run of commit 0933f7b at tt: the LNA from the
+The currents are from the CI run of commit 679bffc at tt: the LNA from the
 top bench, and the mixer, its loop and the bias core from the cmfb bench,
 which holds one mixer extracted. vcas is the top bench's operating point.
 No bench of that run prints the bleed current or the trim mirror's ib, so
