@@ -35,6 +35,26 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def centroid(order, letter):
+    """Mean position along a row of the units of one device."""
+    places = [index for index, unit in enumerate(order) if unit == letter]
+    if not places:
+        raise ValueError(f"no unit {letter} in {order!r}")
+    return sum(places) / len(places)
+
+
+def check_order(order, letters="AB"):
+    """Refuse an order whose devices differ in unit count or do not share one centroid."""
+    if set(order) - set(letters):
+        raise ValueError(f"order {order!r} holds a unit outside {letters}")
+    counts = {order.count(letter) for letter in letters}
+    if len(counts) != 1:
+        raise ValueError(f"order {order!r} has unequal devices")
+    centres = {letter: centroid(order, letter) for letter in letters}
+    if max(centres.values()) - min(centres.values()) > 1e-9:
+        raise ValueError(f"order {order!r} is not common-centroid: {centres}")
+
+
 class Drawing:
     def __init__(self, name):
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -79,6 +99,14 @@ class Drawing:
         self.devices = cells
         for cell in cells.values():
             self.library.add(cell)
+
+    def write(self, path):
+        """Write the GDS and give the top cell's width and height in um."""
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(path)
+        (left, bottom), (right, top) = self.top.bounding_box()
+        return right - left, top - bottom
 
 
 def kit_cells(specs, prefix):

@@ -2,10 +2,9 @@
 
 import argparse
 import math
-from pathlib import Path
 
 from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
-                  VIA4, Drawing, kit_cells, snap)
+                  VIA4, Drawing, centroid, check_order, kit_cells, snap)
 
 # Input pair order along the row, A for M1 (p side) and B for M2 (n side).
 # ABBA BAAB puts both sides on one centroid with equal second moments, and the
@@ -57,25 +56,6 @@ RING_BOTTOM = -11.9
 RING_GAP = 0.4
 FEED_Y = -7.0
 BIAS_Y = -10.15
-
-
-def centroid(order, letter):
-    """Mean position along the row of the units of one side."""
-    places = [index for index, unit in enumerate(order) if unit == letter]
-    if not places:
-        raise ValueError(f"no unit {letter} in {order!r}")
-    return sum(places) / len(places)
-
-
-def check_order(order):
-    """Refuse an order that is not a common-centroid pair of equal sides."""
-    if set(order) - set(SIDE):
-        raise ValueError(f"order {order!r} holds a unit that is neither A nor B")
-    if order.count("A") != order.count("B"):
-        raise ValueError(f"order {order!r} has unequal sides")
-    if abs(centroid(order, "A") - centroid(order, "B")) > 1e-9:
-        raise ValueError(f"order {order!r} is not common-centroid: "
-                         f"A at {centroid(order, 'A')}, B at {centroid(order, 'B')}")
 
 
 def unit_origins(order):
@@ -312,12 +292,8 @@ def main():
     parser = argparse.ArgumentParser(description="draw the LNA core")
     parser.add_argument("--out", default="build/gds/lna_core.gds")
     args = parser.parse_args()
-    drawing = draw_row()
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.library.write_gds(out)
-    box = drawing.top.bounding_box()
-    print(f"lna_core: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um, order {ORDER}, written to {out}")
+    width, height = draw_row().write(args.out)
+    print(f"lna_core: {width:.2f} x {height:.2f} um, order {ORDER}, written to {args.out}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 # Gilbert mixer layout
 
 import argparse
-from pathlib import Path
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2,
-                  VIA3, Drawing, kit_cells, snap)
+                  VIA3, Drawing, centroid, check_order, kit_cells, snap)
 
 # Unit orders along each row. A and B are the p and n sides; in the switch
 # row A to D are xs1 to xs4, so lo_p drives A and D and lo_n drives B and C.
@@ -123,26 +122,6 @@ def swap(net):
     if net.endswith("_n"):
         return net[:-2] + "_p"
     return net
-
-
-def centroid(order, letter):
-    """Mean position along the row of the units of one device."""
-    places = [index for index, unit in enumerate(order) if unit == letter]
-    if not places:
-        raise ValueError(f"no unit {letter} in {order!r}")
-    return sum(places) / len(places)
-
-
-def check_order(order, letters="AB"):
-    """Refuse an order whose devices differ in unit count or do not share one centroid."""
-    if set(order) - set(letters):
-        raise ValueError(f"order {order!r} holds a unit outside {letters}")
-    counts = {order.count(letter) for letter in letters}
-    if len(counts) != 1:
-        raise ValueError(f"order {order!r} has unequal devices")
-    centres = {letter: centroid(order, letter) for letter in letters}
-    if max(centres.values()) - min(centres.values()) > 1e-9:
-        raise ValueError(f"order {order!r} is not common-centroid: {centres}")
 
 
 def origins(widths, gap=GAP):
@@ -539,13 +518,9 @@ def main():
     parser = argparse.ArgumentParser(description="draw the Gilbert mixer")
     parser.add_argument("--out", default="build/gds/mixer.gds")
     args = parser.parse_args()
-    drawing = draw_mixer()
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.library.write_gds(out)
-    box = drawing.top.bounding_box()
-    print(f"mixer: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um, "
-          f"transconductors {TRANSCONDUCTOR}, switches {SWITCHES}, written to {out}")
+    width, height = draw_mixer().write(args.out)
+    print(f"mixer: {width:.2f} x {height:.2f} um, transconductors {TRANSCONDUCTOR}, switches {SWITCHES}, "
+          f"written to {args.out}")
 
 
 if __name__ == "__main__":

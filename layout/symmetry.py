@@ -6,25 +6,12 @@ import sys
 from itertools import combinations
 from pathlib import Path
 
-SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
-VALUE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnu])?f?$", re.I)
+from extract import femtofarads as farads, joined_lines
+
 INTERNAL = "(internal)"
 MOS = re.compile(r"\bsg13_(lv|hv)_(nmos|pmos)\b", re.I)
 DIMENSION = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([mpnu]?)$", re.I)
 METRES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-
-
-def farads(text):
-    """A SPICE capacitance in fF; a bare number is in farads."""
-    match = VALUE.match(text.strip())
-    if not match:
-        raise ValueError(f"unreadable capacitance {text!r}")
-    number, unit = float(match.group(1)), (match.group(2) or "").lower()
-    if not unit:
-        return number * 1e15
-    if unit == "meg":
-        raise ValueError(f"unreadable capacitance {text!r}")
-    return number * SCALE[unit]
 
 
 def swap(net, stems=None):
@@ -37,13 +24,7 @@ def swap(net, stems=None):
 
 def couplings(path, cell=None):
     """Capacitance between each unordered pair of nets in fF, with nets other than ports lumped together."""
-    text = Path(path).read_text()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(Path(path).read_text())
 
     ports, inside, pairs, read = None, False, {}, 0
     diffusion = {}
