@@ -11,9 +11,9 @@ from . import crossings, figures
 ROOT = Path(__file__).resolve().parent.parent
 START = "<!-- results: written by python3 -m bodlyn.results -->"
 END = "<!-- end of results -->"
-DRAWN = ("lna_core", "mixer")
-UNDRAWN = ("cmfb", "bias_core", "trim_mirror")
 LEAVES = ("lna_core", "mixer", "cmfb", "bias_core", "trim_mirror")
+DRAWN = LEAVES
+UNDRAWN = ()
 NAMES = {"lna_core": "core", "mixer": "mixers", "cmfb": "loops", "bias_core": "bias core", "trim_mirror": "trim mirror"}
 HOLDS = {"bodlyn": LEAVES, "lna": ("lna_core",), "lna_core": ("lna_core",), "mixer": ("mixer",), "cmfb": ("cmfb",),
          "bias_core": ("bias_core",), "trim_mirror": ("trim_mirror",)}
@@ -141,30 +141,44 @@ def drawn_tables(build, root=ROOT, names=DRAWN):
     return lines
 
 
-def section(build, run_name, wall_seconds, root=ROOT):
+def drawn_words(drawn):
+    """What the README says of the drawn leaves and of what stays schematic."""
+    names = [NAMES[name] for name in LEAVES if name in drawn]
+    if not names:
+        raise ValueError("no leaf is drawn")
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    if set(drawn) >= set(LEAVES):
+        return [f"Every leaf is drawn ({listed}), and every bench simulates their extractions with merged",
+                "fingers. Only the wiring between blocks keeps its estimated loads in ip/bodlyn.spice, since",
+                "the macro is not assembled."]
+    rest = [NAMES[name] for name in LEAVES if name not in drawn]
+    others = rest[0] if len(rest) == 1 else ", ".join(rest[:-1]) + " and " + rest[-1]
+    return [f"The {listed} are drawn, and every bench that holds them simulates their extractions ({listed}",
+            f"extracted in the Netlist column). The {others} are simulated from their SPICE netlists with",
+            "estimated wire loads, as is the wiring between blocks."]
+
+
+def section(build, run_name, wall_seconds, root=ROOT, drawn=DRAWN, undrawn=UNDRAWN):
     macro = build / "bodlyn"
     macro_report = verdict(macro)
-    drawn = " and ".join(NAMES[name] for name in DRAWN)
+    undrawn_lines = []
+    if undrawn:
+        undrawn_lines = ["The blocks not drawn yet have configurations of their own, each with its row on the schematic until",
+                         "the block is drawn:", "", *undrawn_table(build, undrawn), ""]
     lines = [
         START,
         f"Run: `{run_name}`.",
         "",
-        f"The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF {macro_report['verdict']}. The LNA core and the",
-        f"mixer are drawn, and every bench that holds them simulates their extractions ({drawn} extracted in the",
-        "Netlist column). The common-mode loops, the bias core and the trim mirror are simulated from their SPICE",
-        "netlists with estimated wire loads, as is the wiring between blocks. Rows that are not met, and parts not",
-        "built yet, are listed in `signoff/pending`.",
+        f"The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF {macro_report['verdict']}.",
+        *drawn_words(drawn),
+        "Rows that are not met, and parts not built yet, are listed in `signoff/pending`.",
         "",
         *marked((macro / "spec" / "table.md").read_text(), netlists(configuration("signoff/bodlyn.toml", root), root)),
         "",
         "The drawn blocks on their own, each with DRC, LVS and its row on its extraction:",
         "",
-        *drawn_tables(build, root),
-        "The blocks not drawn yet have configurations of their own, each with its row on the schematic until",
-        "the block is drawn:",
-        "",
-        *undrawn_table(build),
-        "",
+        *drawn_tables(build, root, drawn),
+        *undrawn_lines,
         "The top bench at each corner, from the same run, after the in-deck trim (switch margin is Vth - Vgd",
         "of a held switch):",
         "",

@@ -122,3 +122,13 @@ def test_a_drawn_block_without_its_area_fails(tmp_path):
     (tmp_path / "mixer/report.json").write_text(json.dumps({"verdict": "PASS", "figures": {"mixer.wiring_fF": 90.0}}))
     with pytest.raises(KeyError, match="area_um2"):
         results.drawn_tables(tmp_path, names=("mixer",))
+
+
+def test_words_follow_the_drawn_leaves():
+    every = " ".join(results.drawn_words(results.LEAVES))
+    assert every.startswith("Every leaf is drawn (core, mixers, loops, bias core and trim mirror)")
+    some = " ".join(results.drawn_words({"mixer", "lna_core"}))
+    assert some.startswith("The core and mixers are drawn")
+    assert "The loops, bias core and trim mirror are simulated from their SPICE netlists" in some
+    with pytest.raises(ValueError, match="no leaf"):
+        results.drawn_words(set())
