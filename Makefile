@@ -20,10 +20,13 @@ layout:
 	$(PYTHON) layout/extract.py build/gds/lna_core.gds --out build/pex/lna_core.spice
 	$(PYTHON) layout/mixer.py --out build/gds/mixer.gds
 	$(PYTHON) layout/extract.py build/gds/mixer.gds --out build/pex/mixer.spice
+	$(PYTHON) layout/bias_core.py --out build/gds/bias_core.gds
+	$(PYTHON) layout/extract.py build/gds/bias_core.gds --out build/pex/bias_core.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
 	$(PYTHON) layout/plot.py build/gds/mixer.gds doc/plots/mixer_layout.png 600 670
+	$(PYTHON) layout/plot.py build/gds/bias_core.gds doc/plots/bias_core_layout.png 1600 420
 
 # unit tests of the measurements, the raw reader and the trim picker
 test:
