@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import tempfile
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Drawing,
                   centroid, kit_cells, snap)
@@ -78,7 +79,7 @@ LANE_PITCH = 2.0
 ISLAND_X = -23.0
 LOOSE_X = 21.5
 
-# x of the M4 risers between the channels, and of the vdd riser up to the n-well tie
+# x of the M4 risers that join the upper and the lower channel
 RISERS = {"vn": 19.6, "vp": 20.2, "vcas": 20.8}
 
 
@@ -425,7 +426,15 @@ def main():
     parser = argparse.ArgumentParser(description="draw the bias core")
     parser.add_argument("--out", default="build/gds/bias_core.gds")
     args = parser.parse_args()
-    width, height = draw_bias_core().write(args.out)
+
+    # Give the kit's PCell library a temporary folder of its own. It writes each
+    # module it preprocesses there under a fixed name, and two drawings run at
+    # once (two fault builds) delete each other's files.
+    with tempfile.TemporaryDirectory(prefix="bias_core_") as folder:
+        tempfile.tempdir = folder
+        drawing = draw_bias_core()
+    tempfile.tempdir = None
+    width, height = drawing.write(args.out)
     print(f"bias_core: {width:.2f} x {height:.2f} um, K row {K_ROW}, sources {SOURCE_ROW}, written to {args.out}")
 
 
