@@ -436,3 +436,31 @@ cause and the fix. Figures are from schematic runs at the corner named.
   (model bench at tt on aae47bb and 4d3b528, schematic mixer). The new LNA run
   against the mixer without wire loads gives no warning and a divider of
   -0.482 dB.
+
+## Bias core layout
+
+- **Bent xrv simulated 6 % high.** Folded by the rppd PCell into twelve
+  12.92 um stripes (b = 11), xrv has 168.98 um of effective length in the
+  kit's model. Magic writes the folded resistor as one straight rppd with
+  l = 179.02 um and no bends, and layout/extract.py passes that on, so the
+  extracted core would simulate xrv 5.9 % high and raise vcas. xrv is drawn
+  straight, 169 um along x under the PMOS row, which is 170 um long anyway, so
+  the fold would have saved no area.
+- **DRC M1.d on the pull-up's strips.** xmpu's 0.15 um diffusion gives strips
+  only 0.26 um tall, and the Via1 pad left 0.07 um2 of Metal1 against the
+  0.09 um2 minimum. Strips under 0.5 um now get a pad 0.42 um tall.
+- **DRC LU.a in the pull-up's well.** With the n-well tie beside the 40 um
+  pull-up, the middle of its channel lay more than 20 um from any tie. The tie
+  now runs under xmpu and xmpa for their whole length.
+- **A fault build stopped in the kit's PCell library.** signoff runs the two
+  faults' `make layout` at once with -j 2. The PCell library writes each module
+  it preprocesses under a fixed name in the temporary folder and deletes it
+  after the import, so one build deleted the other's file and lna_core.py
+  stopped with FileNotFoundError. layout/bias_core.py now gives the library a
+  temporary folder of its own. lna_core.py and mixer.py still share the
+  system's folder, so the race can come back there.
+- **The start-up row stays open while the trim mirror is undrawn.** The
+  startup bench holds the trim mirror, which has no layout, so signoff reports
+  the drawn row as open and judges the extracted core with the mirror's
+  schematic under the name startup/schematic. That run reads 0 us at the four
+  corners, as the schematic does.
