@@ -463,4 +463,4 @@ cause and the fix. Figures are from schematic runs at the corner named.
   startup bench holds the trim mirror, which has no layout, so signoff reports
   the drawn row as open and judges the extracted core with the mirror's
   schematic under the name startup/schematic. That run reads 0 us at the four
-  corners, as the schematic does.
+  corners, against 0 to 0.0775 us on the schematic (0.0775 us at ss_hot).
