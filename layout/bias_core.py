@@ -265,7 +265,7 @@ def draw_dummy(drawing, kind, x, y, rail_y, up=True):
 
 
 def draw_row(drawing, order, kinds, nets, y, channel, rail, rail_y, up):
-    """A matched row centred on x = 0, the right half mirrored; returns the row's left and right active edges."""
+    """A matched row centred on x = 0, the right half mirrored."""
     widths = [drawing.shape(kinds[letter]).width for letter in order]
     edges = origins(widths)
     half = len(order) / 2
@@ -274,7 +274,6 @@ def draw_row(drawing, order, kinds, nets, y, channel, rail, rail_y, up):
             draw_dummy(drawing, kinds["D"], x, y, rail_y, up)
         else:
             draw_mos(drawing, kinds[letter], x, y, nets[letter], channel, rail, rail_y, up, mirrored=index >= half)
-    return edges[0], edges[-1] + widths[-1]
 
 
 def layout_heights(drawing):
@@ -296,16 +295,15 @@ def draw_rows(drawing, row_p, tie):
     kinds = {letter: "source" for letter in SOURCE_COUNTS} | {"D": "source_dummy"}
     nets = {letter: (drain, "vp", "vdd") for letter, drain in SOURCE_DRAINS.items()}
     check_row(SOURCE_ROW, SOURCE_COUNTS, SOURCE_PARTNERS)
-    sources = draw_row(drawing, SOURCE_ROW, kinds, nets, row_p, "upper", "vdd", tie + 0.5, up=False)
+    draw_row(drawing, SOURCE_ROW, kinds, nets, row_p, "upper", "vdd", tie + 0.5, up=False)
 
     check_row(K_ROW, K_COUNTS)
-    k_row = draw_row(drawing, K_ROW, {"A": "k_unit", "B": "k_unit", "D": "k_unit"}, K_NETS, ROW_N_Y, "lower", "vss",
-                     RAIL_Y + 0.3, up=True)
-    return sources, k_row
+    draw_row(drawing, K_ROW, {"A": "k_unit", "B": "k_unit", "D": "k_unit"}, K_NETS, ROW_N_Y, "lower", "vss",
+             RAIL_Y + 0.3, up=True)
 
 
 def draw_loose(drawing):
-    """Cascode, reference and start-up NMOS right of the K row; the PMOS load and pull-up left of it, over an n-well tie of their own."""
+    """Cascode, reference and start-up NMOS right of the K row, xmpa and xmpu in a well of their own left of it."""
     widths = [drawing.shape(name).width for name in NMOS_GROUP]
     for x, name in zip(origins(widths, LOOSE_GAP, LOOSE_X), NMOS_GROUP):
         draw_mos(drawing, name, x, ROW_N_Y, LOOSE[name], "lower", "vss", RAIL_Y + 0.3)
@@ -332,13 +330,13 @@ def draw_resistors(drawing, ring_bottom):
         if dummy:
             drawing.rect(METAL1, rs_x - 0.43, y - 0.65, rs_x + RS_LENGTH + 0.43, y - 0.35)
 
-    # left heads up to the rail, the right head of R_s up to its track
+    # take the left heads up to the rail and the right head of R_s up to its track
     drawing.rect(METAL1, rs_x - 0.43, lane[2] - 0.98, rs_x - 0.13, RAIL_Y + 0.43)
     head = rs_x + RS_LENGTH + 0.28
     drawing.via_stack(head, lane[1] - 0.5, METAL1, METAL4)
     drawing.riser(head, "rs", ["lower"], bottom=lane[1] - 0.5)
 
-    # xrv: vss head down to the ring, vr head up to its track
+    # take xrv's vss head down to the ring and its vr head up to its track
     rv_x = -RV_LENGTH / 2
     drawing.place("rv", rv_x, lane[3], rotation=-math.pi / 2)
     head = rv_x + RV_LENGTH + 0.28
@@ -358,7 +356,7 @@ def draw_tracks(drawing):
             drawing.label(METAL3, net, middle - 0.3, y - TRACK / 2, middle + 0.3, y + TRACK / 2)
 
 
-def draw_ring(drawing, box, rails):
+def draw_ring(drawing, box, rail_left):
     """Substrate ring on vss, with the rail under row N and the lower vss track joined to it."""
     left, bottom, right, top = box
     drawing.place("ring_h", left, top - 0.6)
@@ -371,7 +369,6 @@ def draw_ring(drawing, box, rails):
     drawing.rect(METAL1, right - 0.5, bottom + 0.1, right - 0.1, top - 0.1)
     drawing.label(METAL1, "vss", left + 1.0, bottom + 0.1, left + 2.0, bottom + 0.5)
 
-    rail_left, rail_right = rails
     drawing.place("rail", rail_left, RAIL_Y)
     drawing.rect(METAL1, left + 0.1, RAIL_Y + 0.17, right - 0.1, RAIL_Y + 0.43)
     y = drawing.track_y("lower", "vss")
@@ -391,7 +388,8 @@ def draw_bias_core():
     half = (sum(source_widths) + GAP * (len(SOURCE_ROW) - 1)) / 2
     vdd_x = -half - 1.5
     well_left, well_right = vdd_x - 1.5, half + 1.0
-    ring_left, ring_right = snap(min(well_left, -RV_LENGTH / 2 - 1.0) - 1.6), snap(max(well_right, RV_LENGTH / 2 + 1.0) + 1.6)
+    ring_left = snap(min(well_left, -RV_LENGTH / 2 - 1.0) - 1.6)
+    ring_right = snap(max(well_right, RV_LENGTH / 2 + 1.0) + 1.6)
     ring_top = snap(tie + 1.0 + 1.0 + 1.6)
     ring_bottom = snap(RAIL_Y - 1.0 - LANE_PITCH * 3 - 1.2 - 1.6)
     island = sum(drawing.shape(name).width for name in PMOS_GROUP) + LOOSE_GAP * (len(PMOS_GROUP) - 1)
@@ -407,7 +405,7 @@ def draw_bias_core():
     draw_rows(drawing, row_p, tie)
     draw_loose(drawing)
 
-    # n-well tie over row P, with vdd down to the lower channel
+    # tie the n-well over row P and take vdd down to the lower channel
     drawing.place("tie", well_left + 1.0, tie)
     drawing.rect(NWELL, well_left, row_p - 1.0, well_right, tie + 2.0)
     drawing.label(METAL1, "vdd", -0.5, tie + 0.2, 0.5, tie + 0.8)
@@ -417,7 +415,7 @@ def draw_bias_core():
     for net, x in RISERS.items():
         drawing.riser(x, net, ["upper", "lower"])
     draw_resistors(drawing, ring_bottom)
-    draw_ring(drawing, (ring_left, ring_bottom, ring_right, ring_top), (ring_left + 1.2, ring_right - 1.2))
+    draw_ring(drawing, (ring_left, ring_bottom, ring_right, ring_top), ring_left + 1.2)
     draw_tracks(drawing)
     return drawing
 
