@@ -20,10 +20,13 @@ layout:
 	$(PYTHON) layout/extract.py build/gds/lna_core.gds --out build/pex/lna_core.spice
 	$(PYTHON) layout/mixer.py --out build/gds/mixer.gds
 	$(PYTHON) layout/extract.py build/gds/mixer.gds --out build/pex/mixer.spice
+	$(PYTHON) layout/trim_mirror.py --out build/gds/trim_mirror.gds
+	$(PYTHON) layout/extract.py build/gds/trim_mirror.gds --out build/pex/trim_mirror.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
 	$(PYTHON) layout/plot.py build/gds/mixer.gds doc/plots/mixer_layout.png 600 670
+	$(PYTHON) layout/plot.py build/gds/trim_mirror.gds doc/plots/trim_mirror_layout.png 900 500
 
 # unit tests of the measurements, the raw reader and the trim picker
 test:

@@ -134,3 +134,32 @@ def kit_cells(specs, prefix):
                 shapes.next()
         cells[name] = cell
     return cells
+
+
+def grid_centroid(table, letter):
+    """Mean column and row of the units of one device in a table of equal rows."""
+    places = [(column, row) for row, line in enumerate(table) for column, unit in enumerate(line) if unit == letter]
+    if not places:
+        raise ValueError(f"no unit {letter} in the table")
+    return sum(column for column, _ in places) / len(places), sum(row for _, row in places) / len(places)
+
+
+def check_grid(table, counts, spare="."):
+    """Refuse a table whose devices miss their unit counts or whose centroids are off the table's centre.
+
+    Spare places may hold dummies anywhere; every other letter must be a key of counts."""
+    widths = {len(line) for line in table}
+    if not table or len(widths) != 1 or 0 in widths:
+        raise ValueError("table rows are empty or of unequal length")
+    found = set("".join(table)) - {spare}
+    if found - set(counts):
+        raise ValueError(f"table holds units {sorted(found - set(counts))} of no device")
+    for letter, count in counts.items():
+        placed = sum(line.count(letter) for line in table)
+        if placed != count:
+            raise ValueError(f"device {letter} has {placed} units, not {count}")
+    centre = ((widths.pop() - 1) / 2, (len(table) - 1) / 2)
+    for letter in counts:
+        column, row = grid_centroid(table, letter)
+        if abs(column - centre[0]) > 1e-9 or abs(row - centre[1]) > 1e-9:
+            raise ValueError(f"device {letter} has its centroid at ({column:.3f}, {row:.3f}), not at {centre}")
