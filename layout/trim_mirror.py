@@ -2,7 +2,7 @@
 
 import argparse
 
-from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Drawing, check_grid,
+from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Drawing, check_grid,
                   kit_cells, snap)
 
 # Mirror array, one letter a column of switch, mirror unit and cascode, tiers
@@ -115,6 +115,22 @@ def output_x(place):
     return (place - middle) * OUTPUT_PITCH - OUTLINES["output"][2] / 2
 
 
+def check_outlines(devices):
+    """Refuse PCells whose strips, fingers or active area differ from OUTLINES, which the wiring is drawn from."""
+    for kind, (strips, fingers, width, height) in OUTLINES.items():
+        def centres(layer):
+            return sorted({round((box[0][0] + box[1][0]) / 2, 3) for box in (polygon.bounding_box()
+                           for polygon in devices[kind].polygons if (polygon.layer, polygon.datatype) == layer)})
+
+        (left, bottom), (right, top) = max(
+            (polygon.bounding_box() for polygon in devices[kind].polygons
+             if (polygon.layer, polygon.datatype) == ACTIV),
+            key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+        found = (tuple(centres(METAL1)), tuple(centres(GATPOLY)), round(right - left, 3), round(top - bottom, 3))
+        if found != (strips, fingers, width, height):
+            raise ValueError(f"PCell {kind} has the outline {found}, not {OUTLINES[kind]}")
+
+
 class Mirror(Drawing):
     def pad(self, x, y):
         """Metal1 around a Via1 on a PCell strip, which is too narrow to enclose it.
@@ -156,7 +172,7 @@ def gate_bar(drawing, x, y, kind, top=False, reach=None):
 
 def dummy(drawing, kind, x, y, top=False, tie=None):
     """A unit with its strips and gate on one Metal1 block; returns the gate bar's centre line."""
-    _, fingers, width, height = OUTLINES[kind]
+    _, _, width, height = OUTLINES[kind]
     drawing.place(kind, x, y)
     line = gate_bar(drawing, x, y, kind, top)
     bottom, upper = (y, y + height + 0.47) if top else (y - 0.47, y + height)
@@ -332,6 +348,7 @@ def draw_tracks(drawing):
 def draw_trim_mirror():
     drawing = Mirror("trim_mirror")
     devices = kit_cells(DEVICES, "trim_mirror")
+    check_outlines(devices)
 
     # size the ring and the n-well ties from the array
     left, bottom, right, top = array_box()

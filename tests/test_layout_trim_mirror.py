@@ -2,6 +2,7 @@ import importlib.util
 import re
 from pathlib import Path
 
+import gdstk
 import pytest
 from draw import check_grid, grid_centroid
 
@@ -148,3 +149,24 @@ def test_fault_patch_rewires_a_bit_four_unit():
     tier, column = (int(value) for value in re.search(r"\(tier, column\) == \((\d+), (\d+)\)", text).groups())
     print(f"fault moves tier {tier}, column {column} ({layout.MIRROR[tier][column]}) to bit 3")
     assert layout.MIRROR[tier][column] == "4"
+
+
+def drawn_outlines(shift=0.0):
+    """Bare gdstk cells with the strips, fingers and active area of OUTLINES, the last strip moved by shift."""
+    cells = {}
+    for kind, (strips, fingers, width, height) in layout.OUTLINES.items():
+        cell = gdstk.Cell(kind)
+        cell.add(gdstk.rectangle((0, 0), (width, height), layer=1, datatype=0))
+        for index, strip in enumerate(strips):
+            centre = strip + (shift if index == len(strips) - 1 else 0.0)
+            cell.add(gdstk.rectangle((centre - 0.08, 0), (centre + 0.08, height), layer=8, datatype=0))
+        for finger in fingers:
+            cell.add(gdstk.rectangle((finger - 0.2, -0.18), (finger + 0.2, height + 0.18), layer=5, datatype=0))
+        cells[kind] = cell
+    return cells
+
+
+def test_outlines_check_refuses_a_moved_strip():
+    layout.check_outlines(drawn_outlines())
+    with pytest.raises(ValueError):
+        layout.check_outlines(drawn_outlines(shift=0.05))

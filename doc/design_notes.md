@@ -436,3 +436,62 @@ cause and the fix. Figures are from schematic runs at the corner named.
   (model bench at tt on aae47bb and 4d3b528, schematic mixer). The new LNA run
   against the mixer without wire loads gives no warning and a divider of
   -0.482 dB.
+
+## Trim mirror layout
+
+The mirror is drawn by layout/trim_mirror.py as an array of 3 tiers by 29
+columns between dummy columns. Each column is one unit stack: switch, mirror
+unit and cascode in three rows of their own, joined by straight Metal2, so each
+stack is one column. The order table `MIRROR` gives the leg of every column.
+The bit 0 unit alone sets the grid: it can only have its centroid at the centre
+if it sits on the centre place, so both sides of the grid are odd. The fixed
+leg has 33 units, so it takes three places that sum to zero beside its
+point-symmetric pairs, and three dummy columns fill their mirror images.
+`check_grid` in layout/draw.py refuses a table whose legs miss their unit counts
+or whose centroids leave the centre in either direction, and the drawing
+calls it before it places anything. The PMOS output is four rows of
+ODOODOODOODOODO (xmpd on D, xmpo on O) between dummies, each with its n-well
+tie over it.
+
+The merged extraction folds the 252 stack units and the 120 PMOS fingers into
+28 instances: the 21 legs, xmpd and xmpo, xrb, and four groups of dummies.
+Magic warns "device missing 1 terminal" on the 43 dummy devices, because their
+drain and source lie on one Metal1 block. Every terminal of a dummy is on a
+rail, so the warning is expected.
+
+| item | value |
+|---|---|
+| size | 179.9 x 100.4 um |
+| area (signoff) | 18069 um2 |
+| wiring (signoff) | 2129 fF |
+| instances after merging | 28 |
+
+- **DRC M1.d on the unit strips.** The 0.5 um source and drain strips of the
+  switch and mirror units, with a 0.3 um pad around their Via1, stayed under
+  the 0.09 um2 area of Metal1 in 168 places. The pads are 0.44 um tall now.
+- **DRC M4.d and Pin.f_M4 on the t0 riser.** Bit 0 lies in the middle tier
+  alone, so its riser met one track and was a 0.3 um square with its label
+  sticking out. Every riser is at least 0.6 um long.
+- **DRC LU.b in the middle tier.** With only the ring around the array, 71
+  devices of the middle tier lay more than 20 um from a substrate tie. A ptap
+  strip now lies under the vss track of each inner joint.
+
+The trim row on the extracted mirror with the drawn LNA core and the bias
+core's schematic (`signoff run signoff/trim_mirror.toml`), against all three
+schematics (`signoff sim signoff/trim_mirror.toml trim --schematic`), error
+in % at 27 C:
+
+| corner | code | 1.08 V | 1.2 V | 1.32 V | schematic 1.08 / 1.2 / 1.32 V |
+|---|---|---|---|---|---|
+| tt | 12 | 2.944 | 0.929 | 0.721 | 2.947 / 0.932 / 0.719 |
+| ss_cold | 19 | 2.462 | 0.488 | 1.156 | 2.464 / 0.489 / 1.154 |
+| ss_hot | 19 | 2.462 | 0.488 | 1.156 | 2.464 / 0.489 / 1.154 |
+| ff_hot | 6 | 2.066 | 0.329 | 2.064 | 2.068 / 0.327 / 2.063 |
+
+The macro's rows from the same bench, run with `signoff sim` on a copy of
+signoff/bodlyn.toml that gives the mirror its layout, are trim_supply 2.387 %
+at ff_hot (2.388 % on the schematics) and trim_mismatch 2.999 % worst of 30
+samples at tt (3.072 % on the schematics). The samples draw the merged devices
+in another order than the schematic's, so the two worst cases are different
+parts. The startup bench gives 0 us at tt on the extracted mirror, with the
+same 250.59 uA supply current as on the schematic.
