@@ -453,8 +453,9 @@ calls it before it places anything. The PMOS output is four rows of
 ODOODOODOODOODO (xmpd on D, xmpo on O) between dummies, each with its n-well
 tie over it.
 
-The merged extraction folds the 252 stack units and the 120 PMOS fingers into
-28 instances: the 21 legs, xmpd and xmpo, xrb, and four groups of dummies.
+The merged extraction folds the 252 stack units, the 120 PMOS fingers and the
+dummies into 28 instances: three for each of the seven legs, xmpd, xmpo, xrb
+and four groups of dummies.
 Magic warns "device missing 1 terminal" on the 43 dummy devices, because their
 drain and source lie on one Metal1 block. Every terminal of a dummy is on a
 rail, so the warning is expected.
