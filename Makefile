@@ -20,10 +20,13 @@ layout:
 	$(PYTHON) layout/extract.py build/gds/lna_core.gds --out build/pex/lna_core.spice
 	$(PYTHON) layout/mixer.py --out build/gds/mixer.gds
 	$(PYTHON) layout/extract.py build/gds/mixer.gds --out build/pex/mixer.spice
+	$(PYTHON) layout/cmfb.py --out build/gds/cmfb.gds
+	$(PYTHON) layout/extract.py build/gds/cmfb.gds --out build/pex/cmfb.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
 	$(PYTHON) layout/plot.py build/gds/mixer.gds doc/plots/mixer_layout.png 600 670
+	$(PYTHON) layout/plot.py build/gds/cmfb.gds doc/plots/cmfb_layout.png 900 340
 
 # unit tests of the measurements, the raw reader and the trim picker
 test:

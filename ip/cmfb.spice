@@ -105,12 +105,15 @@ xmb amp ref tail vss sg13_lv_nmos w=2u l=8u ng=1
 * xmfr rang after a common-mode kick and held the IF 0.1 V high at ff_hot.
 xpa load gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ; Vsg 0.65 V near the bleed's, 8 um2 for 0.8 mV sigma(Vth)
 xpb amp gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1
-xmfr vdd load gate vss sg13_lv_nmos w=20u l=0.5u ng=1 ; same as xmf
+xmfr vdd load gate vss sg13_lv_nmos w=20u l=0.5u ng=4 ; same as xmf
 
 * shift amp down to the bleed gates
 * The bleed wants vbp near 0.41 V at ss_hot, too low for a pair whose gates sit at
 * 0.6 vdd, so a follower lifts the pair's drains by one Vgs.
-xmf vdd amp vbp vss sg13_lv_nmos w=20u l=0.5u ng=1 ; 10 uA at gm/ID 25, pole above 100 MHz on the bleed gates
+* Both followers are drawn as four 5 um fingers, so they are written with ng=4.
+* The kit's model gives the narrower fingers about 37 mV more Vgs than one 20 um
+* finger, which lifts the pair's drains and takes 1.6 dB off the loop gain at tt.
+xmf vdd amp vbp vss sg13_lv_nmos w=20u l=0.5u ng=4 ; 10 uA at gm/ID 25, pole above 100 MHz on the bleed gates
 
 * compensate against vdd
 * The cap goes to vdd so that a supply step moves vbp with the bleed sources.

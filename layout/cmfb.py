@@ -75,11 +75,11 @@ PORT_Y = RES_Y + RES_LENGTH + LINK_FIRST + LINK_STEP * LINK_LEVELS
 CHANNELS = {name: [(net, snap(base + STEP * index)) for index, net in enumerate(nets)]
             for (name, nets), base in zip(CHANNEL_NETS.items(), (LOW_Y, AMP_Y, RES_CHANNEL_Y))}
 
-# nets joined across channels by M4 risers left of the rows
-RISERS = {"tail": ["low", "amp"], "gate": ["low", "amp"], "load": ["low", "amp"], "amp": ["low", "amp"],
-          "vdd": ["low", "res"]}
-RISER_X = -30.5
-RISER_STEP = 0.8
+# M4 risers that join a net's tracks across channels, each placed among its
+# taps to keep the tracks short: the load node's wiring alone cost 1.9 deg of
+# phase margin with the risers gathered left of the rows.
+RISERS = {"tail": (-12.9, ["low", "amp"]), "gate": (-3.4, ["low", "amp"]), "load": (-0.9, ["low", "amp"]),
+          "amp": (0.9, ["low", "amp"]), "vdd": (-33.7, ["low", "res"])}
 
 # PMOS mirror in its own n-well, the followers outside it
 PMOS_ORDER = "DABD"
@@ -420,8 +420,8 @@ def draw_loop():
     draw_loads(drawing)
     draw_mirror(drawing)
     draw_cap(drawing)
-    for index, (net, channels) in enumerate(RISERS.items()):
-        drawing.riser(RISER_X - RISER_STEP * index, net, channels)
+    for net, (x, channels) in RISERS.items():
+        drawing.riser(x, net, channels)
     draw_ring(drawing, box)
     draw_tracks(drawing)
     return drawing
