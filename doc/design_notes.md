@@ -436,3 +436,28 @@ cause and the fix. Figures are from schematic runs at the corner named.
   (model bench at tt on aae47bb and 4d3b528, schematic mixer). The new LNA run
   against the mixer without wire loads gives no warning and a divider of
   -0.482 dB.
+
+## Common-mode loop layout
+
+- **DRC M1.d at the error pair's gate bars.** Each 1u/8u unit has a single
+  finger, so its Metal1 gate bar came out 0.26 um long and under the 0.09 um2
+  minimum area. A bar over one finger is now drawn 0.6 um long.
+- **DRC LU.b at the error pair.** The pair sat more than 20 um from the
+  substrate ring. A ptap strip now lies under the vss track of the channel
+  below the pair, tied to that track at both ends.
+- **DRC V1.c1 at the ptap strip's vias.** The ptap1 PCell's Metal1 is too
+  narrow to enclose a Via1 with its end cap. A 0.4 um Metal1 square is drawn
+  under each via.
+- **Phase margin 57.9 deg at tt on the first extraction.** The risers that join
+  tail, gate, load and amp across the channels were gathered to the left of the
+  rows, so the tracks ran up to 30 um past their taps. Removing each net's
+  capacitors from a copy of the extraction showed that the load node alone cost
+  1.9 deg. Each riser now sits among its own taps, which gives 58.9 deg at tt.
+- **Loop gain 1.6 dB lower on the extraction.** The followers xmf and xmfr are
+  drawn as four 5 um fingers, and the kit's model gives such a finger about
+  37 mV more Vgs at the same current than one 20 um finger. This lifted the
+  pair's drains by the same amount (amp at 0.882 V against 0.845 V at tt). The
+  schematic now writes both followers with ng=4, so it describes the drawn
+  devices. With the drawn mixer, the phase margin on the schematic at tt went
+  from 60.3 to 60.9 deg. The remaining 2.0 deg to the extraction is wiring,
+  because the extraction with its capacitors removed gives 61.0 deg.
