@@ -75,9 +75,9 @@ PORT_Y = RES_Y + RES_LENGTH + LINK_FIRST + LINK_STEP * LINK_LEVELS
 CHANNELS = {name: [(net, snap(base + STEP * index)) for index, net in enumerate(nets)]
             for (name, nets), base in zip(CHANNEL_NETS.items(), (LOW_Y, AMP_Y, RES_CHANNEL_Y))}
 
-# M4 risers that join a net's tracks across channels, each placed among its
-# taps to keep the tracks short: the load node's wiring alone cost 1.9 deg of
-# phase margin with the risers gathered left of the rows.
+# M4 risers that join a net's tracks across channels. Each sits among its own
+# taps, because with all of them left of the rows the load node's wiring alone
+# cost 1.9 deg of phase margin.
 RISERS = {"tail": (-12.9, ["low", "amp"]), "gate": (-3.4, ["low", "amp"]), "load": (-0.9, ["low", "amp"]),
           "amp": (0.9, ["low", "amp"]), "vdd": (-33.7, ["low", "res"])}
 
