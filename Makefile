@@ -24,12 +24,15 @@ layout:
 	$(PYTHON) layout/extract.py build/gds/bias_core.gds --out build/pex/bias_core.spice
 	$(PYTHON) layout/trim_mirror.py --out build/gds/trim_mirror.gds
 	$(PYTHON) layout/extract.py build/gds/trim_mirror.gds --out build/pex/trim_mirror.spice
+	$(PYTHON) layout/cmfb.py --out build/gds/cmfb.gds
+	$(PYTHON) layout/extract.py build/gds/cmfb.gds --out build/pex/cmfb.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/lna_core.gds doc/plots/lna_core_layout.png
 	$(PYTHON) layout/plot.py build/gds/mixer.gds doc/plots/mixer_layout.png 600 670
 	$(PYTHON) layout/plot.py build/gds/bias_core.gds doc/plots/bias_core_layout.png 1600 420
 	$(PYTHON) layout/plot.py build/gds/trim_mirror.gds doc/plots/trim_mirror_layout.png 900 500
+	$(PYTHON) layout/plot.py build/gds/cmfb.gds doc/plots/cmfb_layout.png 900 340
 
 # unit tests of the measurements, the raw reader and the trim picker
 test:
