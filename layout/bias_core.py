@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import tempfile
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Drawing,
                   centroid, kit_cells, snap)
@@ -425,13 +424,7 @@ def main():
     parser.add_argument("--out", default="build/gds/bias_core.gds")
     args = parser.parse_args()
 
-    # Give the kit's PCell library a temporary folder of its own. It writes each
-    # module it preprocesses there under a fixed name, and two drawings run at
-    # once (two fault builds) delete each other's files.
-    with tempfile.TemporaryDirectory(prefix="bias_core_") as folder:
-        tempfile.tempdir = folder
-        drawing = draw_bias_core()
-    tempfile.tempdir = None
+    drawing = draw_bias_core()
     width, height = drawing.write(args.out)
     print(f"bias_core: {width:.2f} x {height:.2f} um, K row {K_ROW}, sources {SOURCE_ROW}, written to {args.out}")
 

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -111,6 +112,19 @@ class Drawing:
 
 def kit_cells(specs, prefix):
     """Each device from the kit's PCell library, copied into a gdstk cell named with the prefix."""
+    # Give the PCell library a temporary folder of its own. It preprocesses each of its
+    # modules into a file of a fixed name there, and two drawings run at once (two fault
+    # builds side by side) delete each other's files.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix=f"{prefix}_pcells_") as folder:
+        tempfile.tempdir = folder
+        try:
+            return _kit_cells(specs, prefix)
+        finally:
+            tempfile.tempdir = saved
+
+
+def _kit_cells(specs, prefix):
     root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [str(root), str(root / "pycell4klayout-api/source/python")]
     import klayout.db as db
