@@ -53,7 +53,7 @@ def level_check(out):
             raise RuntimeError(f"no gain at {level} dBm; signoff sim exited {code}:\n{text}")
         gains[level] = found[0]
     passed, lines = compare_levels(gains)
-    return passed, [f"Top bench drive level check at tt (the LNA core and the mixers extracted), run by `make level-check`: {' '.join(argv)}", "", *lines]
+    return passed, [f"Top bench drive level check at tt (every leaf extracted), run by `make level-check`: {' '.join(argv)}", "", *lines]
 
 
 def compare_levels(gains):
@@ -76,7 +76,7 @@ def p1db(out):
     argv = ["signoff", "sim", "signoff/bodlyn.toml", "top", "--corner", "tt", "--at", f"prf_dbm={levels}",
             "--out", str(out.relative_to(ROOT)), "-j", "2"]
     code, text = run(argv)
-    lines = [f"Transistor 1 dB compression of the top bench at tt (the LNA core and the mixers extracted), run by `make p1db`: {' '.join(argv)}",
+    lines = [f"Transistor 1 dB compression of the top bench at tt (every leaf extracted), run by `make p1db`: {' '.join(argv)}",
              "", "| input (dBm) | gain_i_db | gain_q_db |", "|---|---|---|"]
     gains = sweep_gains(out / "spec" / "top")
     for level in P1DB_LEVELS_DBM:
@@ -139,7 +139,7 @@ def noise_cascade(out):
     argv = ["signoff", "sim", "signoff/bodlyn.toml", "noise", "mixer_noise", "--corner", ",".join(NOISE_CORNERS),
             "--out", str(out.relative_to(ROOT)), "-j", "1"]
     code, text = run(argv)
-    lines = [f"Front end noise cascade (the LNA core and the mixers extracted, the other blocks on their schematics), run by `make noise-estimate`: "
+    lines = [f"Front end noise cascade (every leaf extracted), run by `make noise-estimate`: "
              f"{' '.join(argv)}", "",
              "The mixer's noise is an estimate. ngspice has no periodic noise analysis, so .noise runs on one mixer",
              "with its switches held, driven from the tank's real part. The held input-referred noise at the tank",
@@ -251,7 +251,7 @@ def dead_core(out):
     argv = ["signoff", "sim", "signoff/bodlyn.toml", "iq", "cmfb", "mixer_noise", "--corner", "tt", "--samples", "0",
             "--out", "sim", "-j", "1"]
     code, text = run(argv, cwd=out)
-    lines = [f"Dead-core check at tt (the mixers extracted, the other blocks on their schematics), run by `make dead-core`: tests/cases/core_held_off.patch "
+    lines = [f"Dead-core check at tt (every leaf extracted), run by `make dead-core`: tests/cases/core_held_off.patch "
              f"applied to a copy, make layout there, then {' '.join(argv)}", ""]
     passed = True
     for bench, figure in (("iq", "imbalance_db"), ("cmfb", "phase_margin_deg"), ("mixer_noise", "held_nv")):
