@@ -610,7 +610,7 @@ def pin_caps(out):
             "--out", str(out.relative_to(ROOT)), "-j", "2"]
     code, text = run(argv)
     found = {corner: printed(out / "spec" / "pins" / corner / "run.log") for corner in NOISE_CORNERS}
-    lines = [f"Pin capacitances of the drawn mixer (extracted, with its loop and the bias core on their schematics), "
+    lines = [f"Pin capacitances of the drawn mixer (every leaf extracted), "
              f"run by `make pin-caps`: {' '.join(argv)}", "",
              "Each LO pin is held high or low through 1 Mohm and driven by a unit AC current at 1571.328 MHz; its",
              "capacitance is the imaginary part of the pin's admittance over omega. The IF pair is driven",

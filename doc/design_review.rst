@@ -181,21 +181,25 @@ the core.
        a schematic operating point in a deck of its own or give way to node
        voltages. Each bench runs once on the extracted block before the
        block's layout key is set.
-     - Open: done with each block's drawing. The LNA core's and the mixer's
-       benches read only their ports and labelled nets: top takes the switch
-       thresholds from bench-side twins on lo, if and the labelled tails, and
-       the model takes its coupling divider from the gate and tank phasors.
-       Every bench of the macro ran once at tt with signoff sim on the
-       extracted mixer and logged no warning of a missing node or device. The
-       cmfb bench reads the loop's nets amp, ref and tail, and the .nodeset
-       lines on the bias core stay, until those blocks are drawn.
+     - Every block's benches read only its ports and labelled nets: top takes
+       the switch thresholds from bench-side twins on lo, if and the mixer's
+       labelled tails, the model takes its coupling divider from the gate and
+       tank phasors, the cmfb bench reads the loop's labelled nets amp, ref
+       and tail, and the .nodeset lines reach the bias core's labelled vn, vp,
+       g and x. With each block drawn, every bench that holds it ran once at tt
+       with signoff sim on its extraction and logged no warning of a missing
+       node or device; the CI run with all five leaves extracted ran every
+       bench at the four corners.
    * - 19
      - The start-up fault stops biting once the bias core is drawn, because
        its patch edits the schematic only.
      - serious
      - The fault is drawn into the bias core's layout script as well, and is
        listed in both configurations that hold the core.
-     - Open: done with the bias core's drawing.
+     - tests/faults/startup_fault.patch moves xmsn's gate to vp in
+       ip/bias_core.spice and in layout/bias_core.py, and its build redraws
+       and re-extracts; it is listed in signoff/bodlyn.toml and
+       signoff/bias_core.toml, and fails the startup row in both.
    * - 20
      - The model's P1dB cannot see the IF limit that binds, because its
        mixer level run holds the IF at AC ground.

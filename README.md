@@ -151,8 +151,8 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make trim` | the trim procedure on the transistors at one corner, with its fuse map | |
 | `make level-check` | the top bench at -65 and -71 dBm at tt; the gains must agree within 0.1 dB | doc/records/level_check.txt |
 | `make dead-core` | the iq, cmfb and mixer_noise benches in a copy whose bias core is held off; none may print its figure | doc/records/dead_core.txt |
-| `make layout` | draws the LNA core and the mixer into build/gds/ and extracts each with merged fingers into build/pex/, the netlists that every bench simulates (make ci runs it before the sign-off) | |
-| `make layout-plot` | the pictures of the drawn core and mixer | doc/plots/lna_core_layout.png, doc/plots/mixer_layout.png |
+| `make layout` | draws every leaf (LNA core, mixer, common-mode loop, bias core and trim mirror) into build/gds/ and extracts each with merged fingers into build/pex/, the netlists that every bench simulates (make ci runs it before the sign-off) | |
+| `make layout-plot` | the pictures of the five drawn leaves | doc/plots/lna_core_layout.png, mixer_layout.png, cmfb_layout.png, bias_core_layout.png, trim_mirror_layout.png |
 | `make crossings` | each block's shortest bench at twelve crossings of process, supply, temperature and passives on the drawn core, and a part whose in-deck trim must refuse | doc/records/crossings.txt |
 | `make match-centre` | S11 at the four corners and the twelve crossings for each PCSNIM cap side, drawn and extracted in a copy | doc/records/match_centre.txt |
 | `make model` | the model's block decks (bench/model_*.sp) and the top transient at one corner (CORNER=tt by default); prints gain_db, gain_transistor_db, gain_error_db and p1db_dbm with its two limits | |
@@ -195,10 +195,10 @@ the design notes doc/design_notes.md.
 | folder | contents |
 |---|---|
 | ip/ | one block a file: lna_core, lna, inductors, mixer, cmfb, bias_core, trim_mirror and the top bodlyn |
-| layout/ | the drawing script of lna_core, its extraction with merged fingers (extract.py) and its picture script; the GDS and the netlist go to build/ |
+| layout/ | a drawing script for each leaf on the shared primitives of draw.py, the extraction with merged fingers (extract.py), the symmetry listing and the picture script; the GDS and the netlists go to build/ |
 | bench/ | ngspice testbenches, the off-chip input network, the shared drive (drive.spice), the in-deck trim (trim_pins.spice, trim_control.spice) and the model's block decks |
 | bodlyn/ | Python: gm/ID sweep, raw reader, tone measurement, trim procedure, the chain's model (model.py) and its bench (model_bench.py), recorded runs, plots |
-| signoff/ | the configurations (the macro, the drawn LNA core and the four blocks not drawn yet), the locked limits and the open list |
+| signoff/ | the configurations (the macro and each of the five drawn leaves), the locked limits and the open list |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
 | doc/ | datasheet, design review, design notes and recorded runs |
 

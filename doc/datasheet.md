@@ -398,6 +398,51 @@ The picture is made by `make layout-plot` from the GDS that `make layout` draws,
 and `python3 layout/symmetry.py build/pex/mixer.spice` lists the couplings that
 differ between the p and n sides.
 
+## Layout of the common-mode loop
+
+![Common-mode loop layout](plots/cmfb_layout.png)
+
+One loop cell, placed beside each mixer, is drawn 169.8 um x 64.5 um
+(10943 um2) and carries 366 fF of extracted wiring capacitance. Every resistor
+is one 10 kOhm rppd unit in a single row of 67: a dummy at each end, the
+20-unit reference divider, the two 13-unit sense strings alternating p and n
+unit by unit, and the 19-unit string from sense to vss. Under the row sit the
+error pair xma/xmb as two 1 um x 8 um units a side in the order ABBA with
+dummies, the PMOS mirror xpa/xpb between dummies in its own n-well with the
+followers xmf and xmfr on either side, and the 17 ib mirror units in one row
+(BDTBRRRDDBRDBDTRB), in which every device has its centroid on the row's
+centre. The 5.5 pF compensation MIM is placed beside the amplifier. The nets
+amp, ref, tail and sense are labelled, and the cmfb bench reads the first
+three.
+
+## Layout of the bias core
+
+![Bias core layout](plots/bias_core_layout.png)
+
+The bias core is drawn 177.5 um x 45.2 um (8015 um2) and carries 384 fF of
+extracted wiring capacitance. The eleven PMOS sources (36 um / 3 um units) are
+one row in the order DIRQEABCFQRID with xm4 at its centre and the two-unit
+sources centred on it. The K = 4 pair is one row DBBABBD, so xm1's unit sits
+among xm2's four on one centroid. R_s lies between two dummies, and xrv is
+drawn straight along the PMOS row, because Magic extracts a folded rppd as one
+straight resistor about 6 % long. The regulated cascode, xmv and the start-up
+devices are placed beside the K row, apart from the matched rows. The nets vn,
+vp, g, x and s are labelled, which the benches' .nodeset lines reach.
+
+## Layout of the trim mirror
+
+![Trim mirror layout](plots/trim_mirror_layout.png)
+
+The trim mirror is drawn 179.9 um x 100.4 um (18069 um2) and carries 2129 fF
+of extracted wiring capacitance. Its 84 unit stacks (switch, 0.5 um / 4 um
+mirror unit and cascode, one column each) fill an array of 3 tiers by 29
+columns between dummy columns. Each leg (the 20 reference units, the fixed 33
+and the bits of 1 to 16 units) has its centroid on the array's centre in both
+directions, so every code still steps by one unit under a linear gradient.
+Above the array, the PMOS output is four rows of ODOODOODOODOODO (xmpd on D,
+xmpo on O, 1:2) between dummies. The merged extraction folds the 252 stack
+units, the 120 PMOS fingers and the dummies into 28 instances.
+
 ## Block summary
 
 | block | current at tt | main sizes |

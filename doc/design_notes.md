@@ -456,14 +456,8 @@ cause and the fix. Figures are from schematic runs at the corner named.
   faults' `make layout` at once with -j 2. The PCell library writes each module
   it preprocesses under a fixed name in the temporary folder and deletes it
   after the import, so one build deleted the other's file and lna_core.py
-  stopped with FileNotFoundError. layout/bias_core.py now gives the library a
-  temporary folder of its own. lna_core.py and mixer.py still share the
-  system's folder, so the race can come back there.
-- **The start-up row stays open while the trim mirror is undrawn.** The
-  startup bench holds the trim mirror, which has no layout, so signoff reports
-  the drawn row as open and judges the extracted core with the mirror's
-  schematic under the name startup/schematic. That run reads 0 us at the four
-  corners, against 0 to 0.0775 us on the schematic (0.0775 us at ss_hot).
+  stopped with FileNotFoundError. layout/draw.py now gives the library a
+  temporary folder of its own for every drawing.
 
 ## Trim mirror layout
 
@@ -524,6 +518,7 @@ samples at tt (3.072 % on the schematics). The samples draw the merged devices
 in another order than the schematic's, so the two worst cases are different
 parts. The startup bench gives 0 us at tt on the extracted mirror, with the
 same 250.59 uA supply current as on the schematic.
+
 ## Common-mode loop layout
 
 - **DRC M1.d at the error pair's gate bars.** Each 1u/8u unit has a single
