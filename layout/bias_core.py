@@ -4,7 +4,7 @@ import argparse
 import math
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Drawing,
-                  centroid, kit_cells, snap)
+                  centroid, kit_cells, snap, ring_cells)
 
 # Units along the K row: A is xm1, B the four units of xm2, D a dummy.
 K_ROW = "DBBABBD"
@@ -357,16 +357,8 @@ def draw_tracks(drawing):
 
 def draw_ring(drawing, box, rail_left):
     """Substrate ring on vss, with the rail under row N and the lower vss track joined to it."""
+    drawing.ring(box)
     left, bottom, right, top = box
-    drawing.place("ring_h", left, top - 0.6)
-    drawing.place("ring_h", left, bottom)
-    drawing.place("ring_v", left, bottom + 1.0)
-    drawing.place("ring_v", right - 0.6, bottom + 1.0)
-    drawing.rect(METAL1, left + 0.1, top - 0.5, right - 0.1, top - 0.1)
-    drawing.rect(METAL1, left + 0.1, bottom + 0.1, right - 0.1, bottom + 0.5)
-    drawing.rect(METAL1, left + 0.1, bottom + 0.1, left + 0.5, top - 0.1)
-    drawing.rect(METAL1, right - 0.5, bottom + 0.1, right - 0.1, top - 0.1)
-    drawing.label(METAL1, "vss", left + 1.0, bottom + 0.1, left + 2.0, bottom + 0.5)
 
     drawing.place("rail", rail_left, RAIL_Y)
     drawing.rect(METAL1, left + 0.1, RAIL_Y + 0.17, right - 0.1, RAIL_Y + 0.43)
@@ -396,8 +388,7 @@ def draw_bias_core():
         "island_tap": ("ntap1", {"w": f"{snap(island + ISLAND_LEAD + 0.5):.3f}u", "l": "1u"}),
         "tie": ("ntap1", {"w": f"{snap(well_right - well_left - 2.0):.3f}u", "l": "1u"}),
         "rail": ("ptap1", {"w": f"{snap(ring_right - ring_left - 2.4):.3f}u", "l": "0.6u"}),
-        "ring_h": ("ptap1", {"w": f"{snap(ring_right - ring_left):.3f}u", "l": "0.6u"}),
-        "ring_v": ("ptap1", {"w": "0.6u", "l": f"{snap(ring_top - ring_bottom - 2.0):.3f}u"}),
+        **ring_cells((ring_left, ring_bottom, ring_right, ring_top)),
     }, "bias_core"))
 
     drawing.use(devices)

@@ -3,7 +3,7 @@
 import argparse
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2,
-                  VIA3, Drawing, centroid, check_order, kit_cells, snap)
+                  VIA3, Drawing, centroid, check_order, kit_cells, snap, ring_cells)
 
 
 def chain(start, nodes, end):
@@ -375,16 +375,8 @@ def ring_box():
 
 def draw_ring(drawing, box):
     """Substrate ring on vss, with every vss track tied to its left side."""
-    left, bottom, right, top = box
-    drawing.place("ring_h", left, top - 0.6)
-    drawing.place("ring_h", left, bottom)
-    drawing.place("ring_v", left, bottom + 1.0)
-    drawing.place("ring_v", right - 0.6, bottom + 1.0)
-    drawing.rect(METAL1, left + 0.1, top - 0.5, right - 0.1, top - 0.1)
-    drawing.rect(METAL1, left + 0.1, bottom + 0.1, right - 0.1, bottom + 0.5)
-    drawing.rect(METAL1, left + 0.1, bottom + 0.1, left + 0.5, top - 0.1)
-    drawing.rect(METAL1, right - 0.5, bottom + 0.1, right - 0.1, top - 0.1)
-    drawing.label(METAL1, "vss", left + 1.0, bottom + 0.1, left + 2.0, bottom + 0.5)
+    drawing.ring(box)
+    left = box[0]
     for channel, tracks in CHANNELS.items():
         for net, y in tracks:
             if net == "vss":
@@ -409,8 +401,7 @@ def draw_loop():
     left, bottom, right, top = box
     devices = kit_cells(DEVICES, "cmfb")
     devices.update(kit_cells({
-        "ring_h": ("ptap1", {"w": f"{snap(right - left):.3f}u", "l": "0.6u"}),
-        "ring_v": ("ptap1", {"w": "0.6u", "l": f"{snap(top - bottom - 2.0):.3f}u"}),
+        **ring_cells((left, bottom, right, top)),
         "tie": ("ptap1", {"w": f"{2 * TIE_HALF:.3f}u", "l": "0.6u"}),
     }, "cmfb"))
     drawing.use(devices)

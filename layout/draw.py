@@ -30,6 +30,7 @@ STACK = [(METAL1, VIA1), (METAL2, VIA2), (METAL3, VIA3), (METAL4, VIA4), (METAL5
 VIA = 0.19
 PAD = 0.4
 GRID = 0.005
+RING = 0.6
 
 
 def snap(value):
@@ -89,6 +90,19 @@ class Drawing:
         self.top.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                                  layer=pin[0], texttype=pin[1]))
 
+    def ring(self, box):
+        """Substrate ring on vss around the box: the ring_h and ring_v ptap strips under a Metal1 frame."""
+        left, bottom, right, top = box
+        self.place("ring_h", left, top - RING)
+        self.place("ring_h", left, bottom)
+        self.place("ring_v", left, bottom + 1.0)
+        self.place("ring_v", right - RING, bottom + 1.0)
+        self.rect(METAL1, left + 0.1, top - 0.5, right - 0.1, top - 0.1)
+        self.rect(METAL1, left + 0.1, bottom + 0.1, right - 0.1, bottom + 0.5)
+        self.rect(METAL1, left + 0.1, bottom + 0.1, left + 0.5, top - 0.1)
+        self.rect(METAL1, right - 0.5, bottom + 0.1, right - 0.1, top - 0.1)
+        self.label(METAL1, "vss", left + 1.0, bottom + 0.1, left + 2.0, bottom + 0.5)
+
     def place(self, kind, x, y, rotation=0, x_reflection=False):
         self.top.add(gdstk.Reference(self.devices[kind], (snap(x), snap(y)),
                                      rotation=rotation, x_reflection=x_reflection))
@@ -108,6 +122,13 @@ class Drawing:
         self.library.write_gds(path)
         (left, bottom), (right, top) = self.top.bounding_box()
         return right - left, top - bottom
+
+
+def ring_cells(box):
+    """The ptap strips of a substrate ring around the box, for kit_cells."""
+    left, bottom, right, top = box
+    return {"ring_h": ("ptap1", {"w": f"{snap(right - left):.3f}u", "l": f"{RING}u"}),
+            "ring_v": ("ptap1", {"w": f"{RING}u", "l": f"{snap(top - bottom - 2.0):.3f}u"})}
 
 
 def kit_cells(specs, prefix):

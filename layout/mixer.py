@@ -3,7 +3,7 @@
 import argparse
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2,
-                  VIA3, Drawing, centroid, check_order, kit_cells, snap)
+                  VIA3, Drawing, centroid, check_order, kit_cells, snap, ring_cells)
 
 # Unit orders along each row. A and B are the p and n sides; in the switch
 # row A to D are xs1 to xs4, so lo_p drives A and D and lo_n drives B and C.
@@ -431,16 +431,8 @@ def tie_span():
 
 def draw_ring(drawing, box):
     """Substrate ring on vss, a tie beside each side of the rows, and the vss tracks across."""
+    drawing.ring(box)
     left, bottom, right, top = box
-    drawing.place("ring_h", left, top - 0.6)
-    drawing.place("ring_h", left, bottom)
-    drawing.place("ring_v", left, bottom + 1.0)
-    drawing.place("ring_v", right - 0.6, bottom + 1.0)
-    drawing.rect(METAL1, left + 0.1, top - 0.5, right - 0.1, top - 0.1)
-    drawing.rect(METAL1, left + 0.1, bottom + 0.1, right - 0.1, bottom + 0.5)
-    drawing.rect(METAL1, left + 0.1, bottom + 0.1, left + 0.5, top - 0.1)
-    drawing.rect(METAL1, right - 0.5, bottom + 0.1, right - 0.1, top - 0.1)
-    drawing.label(METAL1, "vss", left + 1.0, bottom + 0.1, left + 2.0, bottom + 0.5)
 
     tie_bottom, tie_top = tie_span()
     for x in (-TIE_X, TIE_X):
@@ -499,8 +491,7 @@ def draw_mixer():
     tie_bottom, tie_top = tie_span()
     devices.update(kit_cells({
         "ntap": ("ntap1", {"w": f"{snap(sum(bleed) + GAP * (len(bleed) - 1)):.3f}u", "l": "1u"}),
-        "ring_h": ("ptap1", {"w": f"{snap(right - left):.3f}u", "l": "0.6u"}),
-        "ring_v": ("ptap1", {"w": "0.6u", "l": f"{snap(top - bottom - 2.0):.3f}u"}),
+        **ring_cells((left, bottom, right, top)),
         "tie": ("ptap1", {"w": "0.6u", "l": f"{snap(tie_top - tie_bottom):.3f}u"}),
     }, "mixer"))
     drawing.use(devices)

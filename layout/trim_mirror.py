@@ -3,7 +3,7 @@
 import argparse
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Drawing, check_grid,
-                  kit_cells, snap)
+                  kit_cells, snap, ring_cells)
 
 # Mirror array, one letter a column of switch, mirror unit and cascode, tiers
 # bottom up. R is the reference, F the fixed 33 units, 0 to 4 the bits and a
@@ -297,16 +297,9 @@ def draw_resistor(drawing):
 
 def draw_ring(drawing):
     """Substrate ring on vss around the array, with the vss tracks across it."""
-    left, bottom, right, top = array_box()
-    drawing.place("ring_h", left, top - RING)
-    drawing.place("ring_h", left, bottom)
-    drawing.place("ring_v", left, bottom + 1.0)
-    drawing.place("ring_v", right - RING, bottom + 1.0)
-    drawing.rect(METAL1, left + 0.1, top - 0.5, right - 0.1, top - 0.1)
-    drawing.rect(METAL1, left + 0.1, bottom + 0.1, right - 0.1, bottom + 0.5)
-    drawing.rect(METAL1, left + 0.1, bottom + 0.1, left + 0.5, top - 0.1)
-    drawing.rect(METAL1, right - 0.5, bottom + 0.1, right - 0.1, top - 0.1)
-    drawing.label(METAL1, "vss", left + 1.0, bottom + 0.1, left + 2.0, bottom + 0.5)
+    box = array_box()
+    drawing.ring(box)
+    left, bottom, right, top = box
 
     # Tie the substrate under each inner joint's vss track too, or the middle
     # tier lies more than 20 um from a tie (LU.b).
@@ -354,8 +347,7 @@ def draw_trim_mirror():
     left, bottom, right, top = array_box()
     tie_width = output_x(len(OUTPUT[0])) + OUTLINES["output"][2] - output_x(-1)
     devices.update(kit_cells({
-        "ring_h": ("ptap1", {"w": f"{snap(right - left):.3f}u", "l": f"{RING}u"}),
-        "ring_v": ("ptap1", {"w": f"{RING}u", "l": f"{snap(top - bottom - 2.0):.3f}u"}),
+        **ring_cells((left, bottom, right, top)),
         "strip": ("ptap1", {"w": f"{snap(right - left - 2 * (RING + 0.4)):.3f}u", "l": f"{RING}u"}),
         "tie": ("ntap1", {"w": f"{snap(tie_width):.3f}u", "l": f"{TIE_HEIGHT}u"}),
     }, "trim_mirror"))
