@@ -22,6 +22,9 @@ FIGURES = (("gain_i_db", "I conversion gain", "dB", 0.3),
            ("model_agreement_db", "model against transistors", "dB", 0.3),
            ("cascade_nf_db", "cascaded NF estimate", "dB", 0.3))
 POWER_SHARE = 0.01
+# a row's move that needs a design note, by its unit; other units by 1 % of the figure
+ROW_LINES = {"dB": 0.3, "V": 0.010, "mV": 10.0}
+ROW_SHARE = 0.01
 
 
 def top_figures(run, corner):
@@ -69,6 +72,47 @@ def run_figures(run, record, corners=CORNERS):
             raise KeyError(f"no model agreement or cascaded NF at {corner}")
         found[corner] = top_figures(run, corner) | {"model_agreement_db": agreement[corner], "cascade_nf_db": noise[corner]}
     return found
+
+
+def rows_by_place(run):
+    """{(row, where): (value, unit)} of a run's spec/values.csv, each row's samples folded into the greatest."""
+    path = Path(run) / "spec" / "values.csv"
+    with path.open() as table:
+        lines = list(csv.DictReader(table))
+    if not lines or not {"row", "where", "value", "unit"} <= set(lines[0]):
+        raise ValueError(f"{path} is not a table of row, where, value and unit")
+    found = {}
+    for line in lines:
+        where = re.sub(r"\s*sample \d+$", " worst sample", line["where"])
+        value = float(line["value"])
+        key = (line["row"], where)
+        if key not in found or value > found[key][0]:
+            found[key] = (value, line["unit"])
+    return found
+
+
+def row_notable(unit, before, after):
+    """Whether a row's figure moved by more than 0.3 dB, 10 mV, or 1 % of its size in any other unit."""
+    if unit in ROW_LINES:
+        return abs(after - before) > ROW_LINES[unit]
+    return abs(after - before) > ROW_SHARE * max(abs(before), abs(after))
+
+
+def row_table(before_run, after_run):
+    """Markdown lines: every row at every place in both runs, before, after and the move, with the moves over their line marked."""
+    before, after = rows_by_place(before_run), rows_by_place(after_run)
+    missing = sorted(set(before) ^ set(after))
+    if missing:
+        raise KeyError(f"rows not in both runs: {', '.join(f'{row} at {where}' for row, where in missing)}")
+    lines = ["| row | where | before | after | move |", "|---|---|---|---|---|"]
+    marked = []
+    for key in sorted(before):
+        (old, unit), (new, _) = before[key], after[key]
+        flag = row_notable(unit, old, new)
+        if flag:
+            marked.append((*key, new - old, unit))
+        lines.append(f"| {key[0]} ({unit}) | {key[1]} | {old:.5g} | {new:.5g} | {new - old:+.4g}{' (over its line)' if flag else ''} |")
+    return lines, marked
 
 
 def worst_sample(run, row):
@@ -144,6 +188,20 @@ def main(argv=None):
             print(f"- {title} at {corner}: {move:+.4f} {unit}")
     else:
         print("No figure moved by more than 0.3 dB, 10 mV or 1 % of power.")
+
+    # every row of the sign-off
+    lines, marked = row_table(args.before, args.after)
+    print()
+    print("Every row of the macro's sign-off at each place, the samples of a row as their greatest:")
+    print()
+    print("\n".join(lines))
+    print()
+    if marked:
+        print("Rows that moved by more than 0.3 dB, 10 mV or 1 %:")
+        for row, where, move, unit in marked:
+            print(f"- {row} at {where}: {move:+.4g} {unit}")
+    else:
+        print("No row moved by more than 0.3 dB, 10 mV or 1 %.")
     return 0
 
 

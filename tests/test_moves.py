@@ -86,3 +86,52 @@ def test_readme_section_is_replaced_between_its_markers():
     assert moves.readme_section(text, ["new"]) == f"intro\n{moves.START}\nnew\n{moves.END}\nrest\n"
     with pytest.raises(ValueError, match="no moves section"):
         moves.readme_section("no markers", ["new"])
+
+
+def values(folder, lines):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return folder
+
+
+@pytest.mark.parametrize("first, second", [("0.12", "0.31"), ("0.31", "0.12")])
+def test_samples_fold_into_their_greatest_in_either_order(tmp_path, first, second):
+    run = values(tmp_path / "run", [f"iq_imbalance,tt sample 1,{first},dB,x", f"iq_imbalance,tt sample 2,{second},dB,x",
+                                    "trim,tt temp=27 vdd=1.08,2.9,%,x"])
+    found = moves.rows_by_place(run)
+    assert found[("iq_imbalance", "tt worst sample")] == (0.31, "dB")
+    assert found[("trim", "tt temp=27 vdd=1.08")] == (2.9, "%")
+
+
+@pytest.mark.parametrize("unit, before, after, flagged", [
+    ("dB", 28.0, 28.31, True), ("dB", 28.31, 28.0, True), ("dB", 28.0, 28.2, False),
+    ("V", 0.175, 0.164, True), ("V", 0.164, 0.175, True), ("V", 0.175, 0.170, False),
+    ("mV", 8.0, 19.0, True), ("mV", 19.0, 8.0, True), ("mV", 8.0, 12.0, False),
+    ("deg", 60.0, 59.0, True), ("deg", 59.0, 60.0, True), ("deg", 60.0, 59.5, False),
+    ("us", 0.0, 0.0775, True), ("us", 0.0, 0.0, False),
+])
+def test_row_moves_over_their_line_are_marked_either_way(unit, before, after, flagged):
+    assert moves.row_notable(unit, before, after) is flagged
+
+
+def test_row_table_gives_after_less_before(tmp_path):
+    before = values(tmp_path / "before", ["gain,tt,30.0,dB,x", "cmfb_stability,tt,60.3,deg,x"])
+    after = values(tmp_path / "after", ["gain,tt,29.5,dB,x", "cmfb_stability,tt,60.2,deg,x"])
+    lines, marked = moves.row_table(before, after)
+    assert "| gain (dB) | tt | 30 | 29.5 | -0.5 (over its line) |" in lines
+    assert "| cmfb_stability (deg) | tt | 60.3 | 60.2 | -0.1 |" in lines
+    assert marked == [("gain", "tt", pytest.approx(-0.5), "dB")]
+
+
+def test_a_row_in_one_run_only_or_a_garbled_table_fails(tmp_path):
+    before = values(tmp_path / "before", ["gain,tt,30.0,dB,x", "nf,tt,1.5,dB,x"])
+    after = values(tmp_path / "after", ["gain,tt,29.5,dB,x"])
+    with pytest.raises(KeyError, match="nf at tt"):
+        moves.row_table(before, after)
+    garbled = tmp_path / "garbled"
+    (garbled / "spec").mkdir(parents=True)
+    (garbled / "spec" / "values.csv").write_text("row;where;value\ngain;tt;30\n")
+    with pytest.raises(ValueError, match="not a table"):
+        moves.rows_by_place(garbled)
+    with pytest.raises(FileNotFoundError):
+        moves.rows_by_place(tmp_path / "nothing")
