@@ -23,34 +23,35 @@ devices, sized from gm/ID tables swept on the kit.
 ## Results
 
 <!-- results: written by python3 -m bodlyn.results -->
-Run: `bash .ci/run on a clean clone of commit 679bffc with CI=true and no HOME (make ci: gm/ID tables, layout and extraction, unit tests, then signoff run on every configuration in signoff/ side by side)`.
+Run: `bash .ci/run on a clean clone of commit baeab62 with CI=true and no HOME (make ci: gm/ID tables, layout and extraction, unit tests, then signoff run on every configuration in signoff/ side by side)`.
 
-The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF PASS. The LNA core and the
-mixer are drawn, and every bench that holds them simulates their extractions (core and mixers extracted in the
-Netlist column). The common-mode loops, the bias core and the trim mirror are simulated from their SPICE
-netlists with estimated wire loads, as is the wiring between blocks. Rows that are not met, and parts not
-built yet, are listed in `signoff/pending`.
+The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF PASS.
+Every leaf is drawn (core, mixers, loops, bias core and trim mirror), and every bench simulates their extractions with merged
+fingers. Only the wiring between blocks keeps its estimated loads in ip/bodlyn.spice, since
+the macro is not assembled.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 29.665 | dB | tt | 29.665 | 29.665 | met on the schematic | schematic, core and mixers extracted |
-| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.579 | dB | ss_hot | 28.579 | 29.665 | met on the schematic | schematic, core and mixers extracted |
-| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.586 | dB | ss_hot | 28.586 | 29.665 | met on the schematic | schematic, core and mixers extracted |
-| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.714 | dB | ff_hot | 1.2645 | 1.714 | met on the schematic | schematic, core and mixers extracted |
-| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -24.361 | dB | ss_hot | -33.467 | -24.361 | met on the schematic | schematic, core and mixers extracted |
-| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.13198 | dB | tt sample 20 | 0.002986 | 0.13198 | met on the schematic | schematic, mixers extracted |
-| LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors) | at most 5 | 2.947 | % | tt temp=27 vdd=1.08 | 0.3275 | 2.947 | met on the schematic | schematic, core extracted |
-| LNA bias current before trim at 27 C, distance from target: reported, not a limit (transistors) | no limit | 0.9247 | % | tt temp=27 vdd=1.08 | 0.9247 | 18.53 | measured on the schematic (stretch) | schematic, core extracted |
-| Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0.0775 | us | ss_hot | 0 | 0.0775 | met on the schematic | schematic |
-| Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.8655 | mW | tt | 6.8655 | 6.8655 | met on the schematic | schematic, core and mixers extracted |
-| Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 58.768 | deg | ff_hot | 58.768 | 66.278 | met on the schematic | schematic, mixers extracted |
-| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.18178 | dB | ff_hot | 0.021933 | 0.18178 | met on the schematic | model, against schematic, core and mixers extracted |
-| Input 1 dB compression point (model) | at least -25 | -41.382 | dBm | tt | -41.382 | -40.767 | missed on the schematic (stretch) | model, against schematic, core and mixers extracted |
-| LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 2.388 | % | ff_hot temp=27 | 1.984 | 2.388 | met on the schematic | schematic, core extracted |
-| LNA bias current after trim at 27 C, distance from target, over 30 fixed-seed mismatch samples at typical (transistors) | at most 5 | 3.073 | % | tt temp=27 vdd=1.08 sample 3 | 0.06163 | 3.073 | met on the schematic | schematic, core extracted |
-| Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.32455 | V | ss_cold | 0.32455 | 0.59889 | met on the schematic | schematic, core and mixers extracted |
-| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17564 | V | ff_hot | 0.17564 | 0.33413 | met on the schematic | schematic, core and mixers extracted |
-| IF common mode's distance from 0.805 vdd over 30 fixed-seed mismatch samples at typical (transistors) | at most 24 | 8.0902 | mV | tt sample 26 | 0.12562 | 8.0902 | met on the schematic | schematic, mixers extracted |
+| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 29.66 | dB | tt | 29.66 | 29.66 | met | extracted |
+| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.575 | dB | ss_hot | 28.575 | 29.66 | met | extracted |
+| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.583 | dB | ss_hot | 28.583 | 29.662 | met | extracted |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.714 | dB | ff_hot | 1.2645 | 1.714 | met | extracted |
+| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -24.362 | dB | ss_hot | -33.466 | -24.362 | met | extracted |
+| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.19668 | dB | tt sample 20 | 0.0050992 | 0.19668 | met | extracted |
+| LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors) | at most 5 | 2.944 | % | tt temp=27 vdd=1.08 | 0.3309 | 2.944 | met | extracted |
+| LNA bias current before trim at 27 C, distance from target: reported, not a limit (transistors) | no limit | 0.9217 | % | tt temp=27 vdd=1.08 | 0.9217 | 18.54 | measured (stretch) | extracted |
+| Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0 | us | tt | 0 | 0 | met | extracted |
+| Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.8655 | mW | tt | 6.8655 | 6.8655 | met | extracted |
+| Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 57.487 | deg | ff_hot | 57.487 | 65.027 | met | extracted |
+| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.18016 | dB | ff_hot | 0.021394 | 0.18016 | met | model, against extracted |
+| Input 1 dB compression point (model) | at least -25 | -41.381 | dBm | tt | -41.381 | -40.76 | missed (stretch) | model, against extracted |
+| LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 2.387 | % | ff_hot temp=27 | 1.984 | 2.387 | met | extracted |
+| LNA bias current after trim at 27 C, distance from target, over 30 fixed-seed mismatch samples at typical (transistors) | at most 5 | 3.089 | % | tt temp=27 vdd=1.08 sample 21 | 0.176 | 3.089 | met | extracted |
+| Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.32455 | V | ss_cold | 0.32455 | 0.59889 | met | extracted |
+| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17641 | V | ff_hot | 0.17641 | 0.33403 | met | extracted |
+| IF common mode's distance from 0.805 vdd over 30 fixed-seed mismatch samples at typical (transistors) | at most 24 | 7.1752 | mV | tt sample 20 | 0.31152 | 7.1752 | met | extracted |
+| IF common mode 380 to 480 ns after a common-mode kick, distance from its operating point (transistors) | at most 0.5 | 0.027825 | mV | ss_cold | 0.016515 | 0.027825 | met | extracted |
 
 The drawn blocks on their own, each with DRC, LVS and its row on its extraction:
 
@@ -58,67 +59,83 @@ signoff/lna_core.toml, SIGNOFF PASS (1790 um2, 164 fF of wiring capacitance):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K, drawn core extracted (transistors) | at most 3.8 | 1.7122 | dB | ff_hot | 1.2628 | 1.7122 | met | schematic, core extracted |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K, drawn core extracted (transistors) | at most 3.8 | 1.714 | dB | ff_hot | 1.2645 | 1.714 | met | extracted |
 
-signoff/mixer.toml, SIGNOFF OPEN (5172 um2, 287 fF of wiring capacitance):
+signoff/mixer.toml, SIGNOFF PASS (5172 um2, 287 fF of wiring capacitance):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held, drawn mixer extracted (transistors) | at most 0.5 | 0.13198 | dB | tt sample 20 | 0.002986 | 0.13198 | met on the schematic | schematic, mixers extracted |
+| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held, drawn mixer extracted (transistors) | at most 0.5 | 0.19668 | dB | tt sample 20 | 0.0050992 | 0.19668 | met | extracted |
 
-The blocks not drawn yet have configurations of their own, each with its row on the schematic until
-the block is drawn:
+signoff/cmfb.toml, SIGNOFF PASS (10943 um2, 366 fF of wiring capacitance):
 
-| configuration | verdict | row | on the schematic |
-|---|---|---|---|
-| signoff/cmfb.toml | OPEN | cmfb_stability | 58.76797 deg (at least 45) at ff_hot; 4 values from 58.768 to 66.278 |
-| signoff/bias_core.toml | OPEN | startup | 0.0775 us (at most 2) at ss_hot; 4 values from 0 to 0.0775 |
-| signoff/trim_mirror.toml | OPEN | trim | 2.947 % (at most 5) at tt temp=27 vdd=1.08; 12 values from 0.3275 to 2.947 |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Phase margin of the mixer's common-mode loop (transistors, AC loop gain), drawn loop extracted | at least 45 | 57.487 | deg | ff_hot | 57.487 | 65.027 | met | extracted |
+| IF common mode 380 to 480 ns after a common-mode kick, distance from its operating point, drawn loop extracted (transistors) | at most 0.5 | 0.027825 | mV | ss_cold | 0.016515 | 0.027825 | met | extracted |
+
+signoff/bias_core.toml, SIGNOFF PASS (8015 um2, 384 fF of wiring capacitance):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Bias core running after the end of a 10 us supply ramp (transistors), drawn core extracted | at most 2 | 0 | us | tt | 0 | 0 | met | extracted |
+
+signoff/trim_mirror.toml, SIGNOFF PASS (18069 um2, 2129 fF of wiring capacitance):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors), drawn mirror extracted | at most 5 | 2.944 | % | tt temp=27 vdd=1.08 | 0.3309 | 2.944 | met | extracted |
 
 The top bench at each corner, from the same run, after the in-deck trim (switch margin is Vth - Vgd
 of a held switch):
 
 | corner | I gain (dB) | Q gain (dB) | power (mW) | LNA (mA) | mixers (mA) | bias (mA) | fused code | switch margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot | 29.56 | 29.56 | 10.5 | 3.98 | 3.645 | 0.3311 | 6 | 0.1756 |
-| ss_cold | 28.74 | 28.74 | 4.32 | 2.221 | 1.602 | 0.1771 | 19 | 0.3341 |
-| ss_hot | 28.59 | 28.58 | 6.963 | 3.631 | 2.528 | 0.2882 | 19 | 0.3009 |
-| tt | 29.67 | 29.66 | 6.865 | 2.972 | 2.502 | 0.2477 | 12 | 0.2594 |
+| ff_hot | 29.55 | 29.55 | 10.5 | 3.98 | 3.645 | 0.3311 | 6 | 0.1764 |
+| ss_cold | 28.74 | 28.74 | 4.32 | 2.221 | 1.602 | 0.1771 | 19 | 0.334 |
+| ss_hot | 28.58 | 28.57 | 6.963 | 3.631 | 2.528 | 0.2882 | 19 | 0.301 |
+| tt | 29.66 | 29.66 | 6.865 | 2.972 | 2.502 | 0.2477 | 12 | 0.2595 |
 
-That CI run took 930 s of wall time on 8 cores.
+That CI run took 794 s of wall time on 8 cores.
 <!-- end of results -->
 
-## What drawing the mixer moved
+## What drawing the loop, the bias core and the trim mirror moved
 
-The table compares the macro's figures before the mixer was drawn (the
-clean-clone CI run of aae47bb: schematic mixers with estimated wire loads,
-18.2 um tank cap) with the same run of 679bffc (both mixers extracted, 17.8 um
-tank cap), each figure as before -> after. The cascaded NF estimate is from
-doc/records/noise_cascade.txt of each commit, and doc/records/mixer_drawn.txt
-gives every move. The worst of 30 mismatch samples of the I/Q imbalance went
-from 0.178 to 0.132 dB at tt.
+The table compares the macro's figures with the core and the mixers drawn and
+the other three leaves on their schematics (`signoff run signoff/bodlyn.toml
+-j 2` on commit 508255f) with the clean-clone CI run of baeab62, in which every
+leaf is extracted, each figure as before -> after. The cascaded NF estimate is
+from doc/records/noise_cascade.txt of each commit, and
+doc/records/leaves_drawn.txt gives every row of the sign-off at every corner.
 
-Only the conversion gain moved by more than 0.3 dB, at tt and ff_hot. The
-drawn tails carry 17.8 to 17.9 fF against the 10 fF estimate and the gates
-25 fF against 10 fF, both of which shunt RF current, and the tank cap was
-moved to 17.8 um for the gate load, which restores the slow corners, where the
-gain row's worst lies. doc/design_notes.md gives the causes and the runs that
-measured them. Each LO pin of a mixer presents 52 to 58 fF with its switches
-held on and 41 to 42 fF held off, and each IF pin 69 to 81 fF
-(doc/records/pin_caps.txt, `make pin-caps`).
+No conversion gain, switch margin, power or NF moved by more than 0.01 dB,
+1 mV or 0.1 %. The rows that moved by more than 1 % are the loop's phase
+margin, 1.3 to 1.4 deg lower at every corner (57.5 deg worst at ff_hot), from
+the drawn loop's wiring, and the start-up at ss_hot, which fell from 0.078 us
+to 0 (running at the ramp's end). The worst of 30 samples of the I/Q imbalance
+rose from 0.132 to 0.197 dB and of the IF common-mode error fell from 8.1 to
+7.2 mV. The extractions hold other devices in another order than the
+schematics, so each fixed seed draws another part, while the mean over the 30
+samples moved little (0.053 to 0.060 dB and 2.7 to 2.6 mV).
+doc/design_notes.md gives the causes. Each
+IF pin of a mixer now presents 76 to 88 fF with its drawn loop's sense string
+(doc/records/pin_caps.txt, `make pin-caps`), and each LO pin 51 to 58 fF with
+its switches held on and 41 to 42 fF held off.
 
-Side by side at tt, the top transient took 180 s with the mixers extracted and
-167 s on their schematics (`signoff sim signoff/bodlyn.toml top --corner tt`,
-both at once), after the extraction's couplings under 0.05 fF were folded to
-ground; unfolded, the extracted mixers had made it about 40 % slower.
+Side by side at tt, the top transient took 165 s with every leaf extracted and
+150 s with the loop, the bias core and the trim mirror on their schematics
+(`signoff sim signoff/bodlyn.toml top --corner tt`, both at once), about 10 %
+more. The merged extraction keeps the new leaves small: 81 instances for the
+loop (67 of them its rppd units), 23 for the bias core and 28 for the trim
+mirror's 372 units and fingers.
 
 <!-- moves: written by python3 -m bodlyn.moves -->
 | corner | I conversion gain (dB) | Q conversion gain (dB) | I/Q gain difference (dB) | switch margin, Vth - Vgd (V) | power (mW) | model against transistors (dB) | cascaded NF estimate (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 30.07 -> 29.67 | 30.07 -> 29.66 | 0.0019 -> 0.0008 | 0.2588 -> 0.2594 | 6.865 -> 6.865 | 0.03617 -> 0.02193 | 2.449 -> 2.49 |
-| ss_cold | 28.9 -> 28.74 | 28.9 -> 28.74 | 0.0018 -> 0.0024 | 0.3339 -> 0.3341 | 4.32 -> 4.32 | 0.1622 -> 0.1038 | 2.325 -> 2.33 |
-| ss_hot | 28.79 -> 28.59 | 28.79 -> 28.58 | 0.0061 -> 0.0065 | 0.3006 -> 0.3009 | 6.962 -> 6.963 | 0.09055 -> 0.0344 | 3.03 -> 3.034 |
-| ff_hot | 30.03 -> 29.56 | 30.03 -> 29.56 | 0.0019 -> 0.0016 | 0.1748 -> 0.1756 | 10.5 -> 10.5 | 0.1264 -> 0.1818 | 2.666 -> 2.723 |
+| tt | 29.67 -> 29.66 | 29.66 -> 29.66 | 0.0004 -> 0.0016 | 0.2594 -> 0.2595 | 6.865 -> 6.865 | 0.02175 -> 0.02139 | 2.49 -> 2.49 |
+| ss_cold | 28.74 -> 28.74 | 28.74 -> 28.74 | 0.0021 -> 0.0036 | 0.3341 -> 0.334 | 4.32 -> 4.32 | 0.1041 -> 0.104 | 2.33 -> 2.33 |
+| ss_hot | 28.59 -> 28.58 | 28.58 -> 28.57 | 0.0062 -> 0.008 | 0.3009 -> 0.301 | 6.963 -> 6.963 | 0.03482 -> 0.03468 | 3.034 -> 3.035 |
+| ff_hot | 29.56 -> 29.55 | 29.56 -> 29.55 | 0.0015 -> 0.002 | 0.1756 -> 0.1764 | 10.5 -> 10.5 | 0.1815 -> 0.1802 | 2.723 -> 2.724 |
 <!-- end of moves -->
 
 ## Getting started
@@ -165,16 +182,16 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make p1db-attempts` | the product and each P1dB design attempt (doc/records/p1db_attempt_N.patch) in a copy: the model and the rows at the four corners, 30 mismatch samples at tt, the noise cascade and the transistors' P1dB at tt | doc/records/p1db_attempts.txt |
 | `make plots` | the datasheet's plots from runs at tt with the core extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
 
-Records are rerun when the circuit they measure changes. With the mixer
-drawn (and the tank cap moved to 17.8 um for its gate load), noise_cascade.txt,
-pin_caps.txt, level_check.txt, dead_core.txt and p1db.txt were rerun on this
-tree. The others are from the tree before the mixer was drawn, with the
-schematic mixers and the 18.2 um tank: match_centre.txt, crossings.txt,
-merged_core.txt and p1db_attempts.txt (whose attempt patches hold the 18.2 um
-tank in their context), and from before the PCSNIM cap and the vcas resistor
-were changed, sim_cost.txt and model_decks.txt. Those last two run old decks
-that probe the mixer's switches and capacitors by schematic names, which the
-drawn mixer no longer has, and were not rerun.
+Records are rerun when the circuit they measure changes. With every leaf
+drawn, noise_cascade.txt, pin_caps.txt, level_check.txt, dead_core.txt and
+p1db.txt were rerun on this tree, and mixer_drawn.txt gives the moves of the
+drawing before that. The others are older. match_centre.txt, crossings.txt,
+merged_core.txt and p1db_attempts.txt are from the tree before the mixer was
+drawn, with the schematic mixers and the 18.2 um tank (the attempt patches
+hold that tank in their context). sim_cost.txt and model_decks.txt are from
+before the PCSNIM cap and the vcas resistor were changed. Those last two run
+old decks that probe the mixer's switches and capacitors by schematic names,
+which the drawn mixer no longer has, and were not rerun.
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst and
 the design notes doc/design_notes.md.

@@ -12,11 +12,11 @@ which netlist it was simulated on:
 
 | netlist | meaning |
 |---|---|
-| schematic, core and mixers extracted | the LNA core (input pair, PCSNIM capacitors, bias mirror, gate feeds) and both mixers drawn and extracted by `make layout` with their fingers merged, every other block from its schematic with estimated wire loads, as is the wiring between blocks |
-| schematic, mixers extracted | a bench that holds mixers but no LNA: the mixers extracted, the common-mode loops and the bias core from their schematics |
-| schematic, core extracted | the LNA core extracted and every other block from its schematic, as in the trim bench (which holds no mixer), in the LNA core's own configuration (lna_core.toml) and in the records and plots made before the mixer was drawn |
+| extracted | every leaf the bench holds (LNA core, mixers, common-mode loops, bias core, trim mirror) drawn and extracted by `make layout` with its fingers merged; only the wiring between blocks keeps its estimated loads, since the macro is not assembled |
+| schematic, core and mixers extracted | the LNA core and both mixers extracted, the loops, the bias core and the trim mirror from their schematics (records and plots made before those three were drawn) |
+| schematic, core extracted | the LNA core extracted and every other block from its schematic (records and plots made before the mixer was drawn) |
 | schematic | every block from its schematic with estimated wire loads |
-| model | the Python model, with parameters from block runs at the same corner (schematic, core and mixers extracted) |
+| model | the Python model, with parameters from block runs at the same corner (extracted) |
 
 ## Pins
 
@@ -123,7 +123,7 @@ code 12, a slow one about code 19 and a fast one about code 6.
 
 ## Performance
 
-The figures in this section are from the CI run of commit 679bffc (`bash
+The figures in this section are from the CI run of commit baeab62 (`bash
 .ci/run`, which runs `signoff run` on every configuration in signoff/),
 except where a row names a make target, whose record is in doc/records, or
 names an earlier run. A row's bench is the one that signoff runs for it, and
@@ -137,28 +137,29 @@ tt, 1.2 V, 27 C.
 
 | figure | value | netlist | bench |
 |---|---|---|---|
-| fused trim code | 12 | schematic, core and mixers extracted | top, match, noise |
-| conversion gain, pins to I and to Q, differential | 29.66 dB | schematic, core and mixers extracted | top |
-| S11 at 1575.42 MHz | -33.5 dB | schematic, core and mixers extracted | match |
-| LNA noise figure, 50 ohm source at 290 K, tank as output | 1.52 dB | schematic, core and mixers extracted | noise |
-| M1 Vds at the fused code | 0.458 V | schematic, core and mixers extracted | match |
-| switch Vth - Vgd of a held switch over the IF swing | 0.259 V | schematic, core and mixers extracted | top |
-| total power with the LO running | 6.87 mW | schematic, core and mixers extracted | top |
-| supply currents, vdd_lna / vdd_mix / vdd_bias | 2.972 / 2.502 / 0.248 mA | schematic, core and mixers extracted | top |
-| LNA current at code 13, 1.08 / 1.2 / 1.32 V | 2.972 / 3.034 / 3.084 mA | schematic, core extracted | trim |
-| I/Q gain imbalance, worst of 30 mismatch samples | 0.13 dB | schematic, mixers extracted | iq |
-| mixer AC gain at 4.092 MHz, switches held, 30 mismatch samples | 20.9 to 21.3 dB | schematic, mixers extracted | iq |
-| common-mode loop phase margin, unity gain | 60.3 deg, 3.9 MHz | schematic, mixers extracted | cmfb |
-| IF common mode | 0.967 V (0.806 vdd) | schematic, mixers extracted | cmfb |
-| IF common-mode error, worst of 30 mismatch samples | 8.1 mV | schematic, mixers extracted | cmfb |
-| bias core running after a 10 us supply ramp | at the ramp's end | schematic | startup |
-| mixer noise at the tank, input-referred, estimate (see below) | 7.33 nV/rtHz | schematic, mixers extracted | mixer_noise (make noise-estimate) |
+| fused trim code | 12 | extracted | top, match, noise |
+| conversion gain, pins to I and to Q, differential | 29.66 dB | extracted | top |
+| S11 at 1575.42 MHz | -33.5 dB | extracted | match |
+| LNA noise figure, 50 ohm source at 290 K, tank as output | 1.52 dB | extracted | noise |
+| M1 Vds at the fused code | 0.458 V | extracted | match |
+| switch Vth - Vgd of a held switch over the IF swing | 0.260 V | extracted | top |
+| total power with the LO running | 6.87 mW | extracted | top |
+| supply currents, vdd_lna / vdd_mix / vdd_bias | 2.972 / 2.502 / 0.248 mA | extracted | top |
+| LNA current at code 13, 1.08 / 1.2 / 1.32 V | 2.972 / 3.034 / 3.084 mA | extracted | trim |
+| I/Q gain imbalance, worst of 30 mismatch samples | 0.20 dB | extracted | iq |
+| mixer AC gain at 4.092 MHz, switches held, 30 mismatch samples | 20.9 to 21.3 dB | extracted | iq |
+| common-mode loop phase margin, unity gain | 58.9 deg, 3.8 MHz | extracted | cmfb |
+| IF common mode | 0.967 V (0.806 vdd) | extracted | cmfb |
+| IF common-mode error, worst of 30 mismatch samples | 7.2 mV | extracted | cmfb |
+| IF common mode 380 to 480 ns after a 0.39 V common-mode kick, distance from its operating point | 0.017 mV | extracted | cmfb |
+| bias core running after a 10 us supply ramp | at the ramp's end | extracted | startup |
+| mixer noise at the tank, input-referred, estimate (see below) | 7.34 nV/rtHz | extracted | mixer_noise (make noise-estimate) |
 | noise figure of the front end, one channel, LNA with the mixer estimate | 2.49 dB | model | noise, mixer_noise (make noise-estimate) |
 | conversion gain, model | 29.64 dB | model | model |
-| conversion gain, model against transistors | 0.022 dB apart | model | model |
-| I/Q gain imbalance, model, mean plus 3 sigma of 30 mismatch samples | 0.21 dB | model | model |
+| conversion gain, model against transistors | 0.021 dB apart | model | model |
+| I/Q gain imbalance, model, mean plus 3 sigma of 30 mismatch samples | 0.24 dB | model | model |
 | input 1 dB compression point, model | -41.4 dBm | model | model |
-| input 1 dB compression point, transistors | -43.1 dBm | schematic, core and mixers extracted | top (make p1db) |
+| input 1 dB compression point, transistors | -43.15 dBm | extracted | top (make p1db) |
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the mixer noise is an estimate. It comes from .noise on one
@@ -167,11 +168,11 @@ mixer's noise floor at the tank (4.67 nV/rtHz at tt, read at 300 MHz, where
 neither flicker nor the gate feed counts) is scaled by pi/2 to the switching
 mixer. The front-end noise figure cascades the LNA's own, from .noise, with
 that estimate for one channel, at the 290 K convention of the noise bench.
-doc/records/noise_cascade.txt holds the run at each corner, made with the
-LNA core and the mixers extracted.
+doc/records/noise_cascade.txt holds the run at each corner, made with every
+leaf extracted.
 
 The transistor P1dB is from `make p1db` on the current circuit
-(doc/records/p1db.txt), whose top bench gives 29.67 dB at -65 dBm at tt.
+(doc/records/p1db.txt), whose top bench gives 29.66 dB at -65 dBm at tt.
 
 ### At the worst corner
 
@@ -180,43 +181,44 @@ mismatch samples at tt where the row says so.
 
 | figure | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
-| conversion gain, pins to I, differential | at least 24 dB | 28.59 dB | ss_hot | schematic, core and mixers extracted | top |
-| lesser of I and Q conversion gain | at least 24 dB | 28.58 dB | ss_hot | schematic, core and mixers extracted | top |
-| LNA noise figure at 1575.42 MHz | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core and mixers extracted | noise |
-| LNA noise figure, drawn core on its own | at most 3.8 dB | 1.71 dB | ff_hot | schematic, core and mixers extracted | noise (lna_core.toml) |
-| S11 at 1575.42 MHz | at most -10 dB | -24.4 dB | ss_hot | schematic, core and mixers extracted | match |
-| I/Q gain imbalance, 30 mismatch samples | at most 0.5 dB | 0.13 dB | tt, sample 20 | schematic, mixers extracted | iq |
-| LNA current after trim, distance from 3.0 mA | at most 5 % | 2.95 % | tt, 1.08 V | schematic, core extracted | trim |
-| LNA current after trim, 30 mismatch samples | at most 5 % | 3.07 % | tt, 1.08 V, sample 3 | schematic, core extracted | trim |
-| LNA current before trim, code 13, distance from 3.0 mA (reported) | no limit | up to 18.5 % | the four corners, 27 C | schematic, core extracted | trim |
-| fused code held at 1.08 and 1.32 V against 1.2 V | at most 2.5 % | 2.39 % | ff_hot | schematic, core extracted | trim |
-| bias core running after a 10 us supply ramp | at most 2 us | 0.08 us | ss_hot | schematic | startup |
-| total power, at typical | at most 9 mW | 6.87 mW | tt | schematic, core and mixers extracted | top |
-| common-mode loop phase margin | at least 45 deg | 58.8 deg | ff_hot | schematic, mixers extracted | cmfb |
-| M1 Vds at the fused code | at least 0.3 V | 0.325 V | ss_cold | schematic, core and mixers extracted | match |
-| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.176 V | ff_hot | schematic, core and mixers extracted | top |
-| IF common-mode error, 30 mismatch samples | at most 24 mV | 8.1 mV | tt, sample 26 | schematic, mixers extracted | cmfb |
-| model against transistors on conversion gain | at most 1 dB | 0.182 dB | ff_hot | model | model |
+| conversion gain, pins to I, differential | at least 24 dB | 28.58 dB | ss_hot | extracted | top |
+| lesser of I and Q conversion gain | at least 24 dB | 28.58 dB | ss_hot | extracted | top |
+| LNA noise figure at 1575.42 MHz | at most 3.8 dB | 1.71 dB | ff_hot | extracted | noise |
+| LNA noise figure, drawn core on its own | at most 3.8 dB | 1.71 dB | ff_hot | extracted | noise (lna_core.toml) |
+| S11 at 1575.42 MHz | at most -10 dB | -24.4 dB | ss_hot | extracted | match |
+| I/Q gain imbalance, 30 mismatch samples | at most 0.5 dB | 0.20 dB | tt, sample 20 | extracted | iq |
+| LNA current after trim, distance from 3.0 mA | at most 5 % | 2.94 % | tt, 1.08 V | extracted | trim |
+| LNA current after trim, 30 mismatch samples | at most 5 % | 3.09 % | tt, 1.08 V, sample 21 | extracted | trim |
+| LNA current before trim, code 13, distance from 3.0 mA (reported) | no limit | up to 18.5 % | the four corners, 27 C | extracted | trim |
+| fused code held at 1.08 and 1.32 V against 1.2 V | at most 2.5 % | 2.39 % | ff_hot | extracted | trim |
+| bias core running after a 10 us supply ramp | at most 2 us | at the ramp's end | every corner | extracted | startup |
+| total power, at typical | at most 9 mW | 6.87 mW | tt | extracted | top |
+| common-mode loop phase margin | at least 45 deg | 57.5 deg | ff_hot | extracted | cmfb |
+| M1 Vds at the fused code | at least 0.3 V | 0.325 V | ss_cold | extracted | match |
+| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.176 V | ff_hot | extracted | top |
+| IF common-mode error, 30 mismatch samples | at most 24 mV | 7.2 mV | tt, sample 20 | extracted | cmfb |
+| IF common mode after a common-mode kick | at most 0.5 mV | 0.028 mV | ss_cold | extracted | cmfb |
+| model against transistors on conversion gain | at most 1 dB | 0.180 dB | ff_hot | model | model |
 | input 1 dB compression point (stretch, unmet) | at least -25 dBm | -41.38 dBm | tt | model | model |
-| noise figure of the front end with the mixer estimate (no limit) | | 3.03 dB | ss_hot | model | make noise-estimate |
+| noise figure of the front end with the mixer estimate (no limit) | | 3.04 dB | ss_hot | model | make noise-estimate |
 
 The top bench at each corner, after the in-deck trim:
 
 | corner | I gain (dB) | Q gain (dB) | power (mW) | vdd_lna (mA) | vdd_mix (mA) | vdd_bias (mA) | fused code | switch margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 29.66 | 29.66 | 6.87 | 2.972 | 2.502 | 0.248 | 12 | 0.259 |
-| ss_cold | 28.74 | 28.74 | 4.32 | 2.222 | 1.602 | 0.177 | 19 | 0.334 |
-| ss_hot | 28.59 | 28.58 | 6.96 | 3.631 | 2.528 | 0.288 | 19 | 0.301 |
-| ff_hot | 29.56 | 29.56 | 10.50 | 3.980 | 3.645 | 0.331 | 6 | 0.176 |
+| tt | 29.66 | 29.66 | 6.87 | 2.972 | 2.502 | 0.248 | 12 | 0.260 |
+| ss_cold | 28.74 | 28.74 | 4.32 | 2.221 | 1.602 | 0.177 | 19 | 0.334 |
+| ss_hot | 28.58 | 28.57 | 6.96 | 3.631 | 2.528 | 0.288 | 19 | 0.301 |
+| ff_hot | 29.55 | 29.55 | 10.50 | 3.980 | 3.645 | 0.331 | 6 | 0.176 |
 
 The model beside the transistors at each corner, from the same run:
 
 | corner | model gain (dB) | transistor gain (dB) | apart (dB) | model P1dB (dBm) | model I/Q imbalance, mean + 3 sigma (dB) |
 |---|---|---|---|---|---|
-| tt | 29.64 | 29.66 | 0.022 | -41.38 | 0.21 |
-| ss_cold | 28.85 | 28.74 | 0.104 | -40.77 | 0.33 |
-| ss_hot | 28.62 | 28.59 | 0.034 | -40.98 | 0.15 |
-| ff_hot | 29.37 | 29.56 | 0.182 | -40.86 | 0.14 |
+| tt | 29.64 | 29.66 | 0.021 | -41.38 | 0.24 |
+| ss_cold | 28.85 | 28.74 | 0.104 | -40.76 | 0.35 |
+| ss_hot | 28.62 | 28.58 | 0.035 | -40.98 | 0.18 |
+| ff_hot | 29.37 | 29.55 | 0.180 | -40.87 | 0.17 |
 
 The power limit applies at typical. At ff_hot the supply is 1.32 V and the
 constant-gm currents rise with temperature, which is why that corner draws
@@ -225,7 +227,7 @@ constant-gm currents rise with temperature, which is why that corner draws
 ### Compression
 
 The input 1 dB compression point is -41.4 dBm at tt on the model (CI run of
-commit 679bffc). On the transistors it is -43.1 dBm at tt, from the top
+commit baeab62). On the transistors it is -43.15 dBm at tt, from the top
 bench swept by `make p1db` (doc/records/p1db.txt). The specification's stretch row asks for -25 dBm,
 which this design does not reach, and the row stays in signoff/pending as
 unmet. Three design attempts (a degenerated transconductor, gain moved from
@@ -246,15 +248,15 @@ static curve falls 1 dB under the line. The model's P1dB is the lesser of its
 cubic point and the input level at which its own IF reaches that level. At
 every corner the model's IF stays under the clipping level at every input
 level, so the cubic point sets the model's P1dB everywhere (model, CI run of
-commit 679bffc). In the CI run of commit e7bcc14 the model's IF peaked at
+commit baeab62). In the CI run of commit e7bcc14 the model's IF peaked at
 0.45 to 0.55 V differential before the cubic term folded it.
 
 | corner | IF clipping level, I (mV peak differential) | cubic point (dBm) | IF limit (dBm) | model P1dB (dBm) |
 |---|---|---|---|---|
-| tt | 921 | -41.38 | not reached | -41.38 |
-| ss_cold | 1164 | -40.77 | not reached | -40.77 |
-| ss_hot | 995 | -40.98 | not reached | -40.98 |
-| ff_hot | 656 | -40.86 | not reached | -40.86 |
+| tt | 923 | -41.38 | not reached | -41.38 |
+| ss_cold | 1165 | -40.76 | not reached | -40.76 |
+| ss_hot | 997 | -40.98 | not reached | -40.98 |
+| ff_hot | 659 | -40.87 | not reached | -40.87 |
 
 ## Python model
 
@@ -282,8 +284,8 @@ capacitance, R_b and the wiring, so no device value is read.
 At tt the stages are an LNA gain of 14.29 dB from the pins to the tank, a
 divider of -0.64 dB onto the gate, and a mixer gain of 16.00 dB on I
 (2.84 mS effective transconductance into 3519 ohm a side, -0.15 dB of IF
-pole, +0.10 dB LO-edge term) and 16.02 dB on Q (model, CI run of commit
-679bffc).
+pole, +0.10 dB LO-edge term) and 16.01 dB on Q (model, CI run of commit
+baeab62).
 
 ## Plots
 
@@ -343,25 +345,25 @@ swept by `make p1db` (doc/records/p1db.txt).
 
 ## Budgets against the simulation
 
-The last column is the worst corner of the CI run of commit 679bffc, or the
+The last column is the worst corner of the CI run of commit baeab62, or the
 bench or record named.
 
 | figure | line | budget | simulated |
 |---|---|---|---|
-| conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.59 dB ss_hot, 29.66 dB tt |
+| conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.58 dB ss_hot, 29.66 dB tt |
 | LNA NF | cascade | 2.7 dB at ss_hot | 1.70 dB ss_hot, 1.71 dB ff_hot |
-| front-end NF | LNA with the mixer estimate | | 3.03 dB ss_hot, 2.49 dB tt (make noise-estimate) |
+| front-end NF | LNA with the mixer estimate | | 3.04 dB ss_hot, 2.49 dB tt (make noise-estimate) |
 | S11 | | -20 dB tt, -12 dB worst | -33.5 dB tt, -24.4 dB ss_hot; -24.6 dB worst of the twelve crossings (make crossings, before the mixer was drawn) |
-| I/Q imbalance | | sigma 0.15 dB | sigma 0.066 dB, worst of 30 0.13 dB |
+| I/Q imbalance | | sigma 0.15 dB | sigma 0.077 dB, worst of 30 0.20 dB |
 | trim | half step at nominal | 1.1 % (1.3 % at +20 % untrimmed) | step 1/46 |
 | | fused code held from 1.08 to 1.32 V | 2.5 % | 2.39 % ff_hot |
-| | over 30 mismatch samples at tt | 4.3 % | 3.07 % worst |
-| start-up | | 0.5 us | 0.08 us ss_hot |
+| | over 30 mismatch samples at tt | 4.3 % | 3.09 % worst |
+| start-up | | 0.5 us | at the ramp's end, every corner |
 | power at tt | LNA 3.0, mixers 2.4, loops 0.15, bias and trim 0.2 mA | 6.9 mW | 6.87 mW |
-| common-mode loop | unity gain 3 to 10 MHz | 60 deg tt | 60.3 deg tt, 58.8 deg ff_hot |
+| common-mode loop | unity gain 3 to 10 MHz | 60 deg tt | 58.9 deg tt, 57.5 deg ff_hot |
 | headroom, ss_cold 1.08 V | M1 Vds at the fused code 19 | 0.3 V | 0.325 V |
 | switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.176 V ff_hot |
-| | common-mode error, worst of 30 at tt | within the 26 mV that ff_hot leaves | 8.1 mV |
+| | common-mode error, worst of 30 at tt | within the 26 mV that ff_hot leaves | 7.2 mV |
 | P1dB (model, stretch) | IF swing at compression over the gain | about -45 dBm tt | -41.4 dBm model tt |
 
 The trim reads the LNA's own current at the vdd_lna pin, so no replica error
@@ -453,9 +455,9 @@ units, the 120 PMOS fingers and the dummies into 28 instances.
 | bias core | 111 uA from vdd_bias | beta multiplier K = 4, R_s 6.8 kohm, 10 uA a branch; vcas 1.03 V |
 | trim mirror | ib 92 uA at code 13 | units of 1 uA at L 4 um, PMOS 1:2 |
 
-The currents are from the CI run of commit 679bffc at tt: the LNA from the
-top bench, and the mixer, its loop and the bias core from the cmfb bench,
-which holds one mixer extracted. vcas is the top bench's operating point.
+The currents are from the CI run of commit baeab62 at tt, every leaf
+extracted: the LNA from the top bench, and the mixer, its loop and the bias
+core from the cmfb bench. vcas (1.03 V) is the top bench's operating point.
 No bench of that run prints the bleed current or the trim mirror's ib, so
 those two are kept from earlier runs, made before the mixer was drawn, and
 were not rerun.

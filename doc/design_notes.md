@@ -543,3 +543,31 @@ same 250.59 uA supply current as on the schematic.
   devices. With the drawn mixer, the phase margin on the schematic at tt went
   from 60.3 to 60.9 deg. The remaining 2.0 deg to the extraction is wiring,
   because the extraction with its capacitors removed gives 61.0 deg.
+
+## Every leaf drawn
+
+These moves are from doc/records/leaves_drawn.txt, which compares
+`signoff run signoff/bodlyn.toml` on commit 508255f (core and mixers
+extracted, the other leaves on their schematics) with the clean-clone CI run
+of baeab62 (every leaf extracted).
+
+- **Loop phase margin 1.3 to 1.4 deg lower.** 60.3 to 58.9 deg at tt and
+  58.8 to 57.5 deg at ff_hot. The drawn loop's wiring costs about 2 deg at tt
+  (the extraction with its capacitors removed gives 61.0 deg), and writing the
+  followers with ng=4, as drawn, gave back 0.6 deg on the schematic. The row
+  keeps 12.5 deg over its 45 deg line, so nothing was changed.
+- **Start-up at ss_hot from 0.078 us to 0.** On the schematics the ramped
+  core came within 5 % of the forced copy 78 ns after the ramp's end. With the
+  core and the mirror drawn it is there at the ramp's end at every corner. The
+  cause was not traced further, since both figures lie far inside 2 us.
+- **Trim error at ff_hot and 1.2 V from 0.3275 to 0.3309 %.** This is over
+  1 % of the figure only because the figure is small. It is 0.003 points of
+  the 5 % limit, from the merged mirror's devices.
+- **I/Q imbalance and common-mode error under mismatch.** The worst of 30
+  samples went from 0.132 to 0.197 dB and from 8.1 to 7.2 mV. Neither is over
+  its line. The extracted loop and bias core hold other devices, in another
+  order, than their schematics, so a fixed seed draws another part; the mean
+  over the samples moved from 0.053 to 0.060 dB and from 2.7 to 2.6 mV.
+- **Transient cost.** Side by side at tt the top transient took 165 s with
+  every leaf extracted and 150 s with the three new leaves on their
+  schematics. Merging keeps the new leaves at 81, 23 and 28 instances.
