@@ -4,7 +4,7 @@ import argparse
 import math
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Drawing,
-                  centroid, kit_cells, snap, ring_cells)
+                  centroid, kit_cells, snap, ring_cells, origins)
 
 # Units along the K row: A is xm1, B the four units of xm2, D a dummy.
 K_ROW = "DBBABBD"
@@ -121,17 +121,6 @@ class Shape:
         self.width = self.right - self.left
 
 
-def origins(widths, gap=GAP, start=None):
-    """Left edges of units side by side, centred on x = 0 unless a start is given."""
-    total = sum(widths) + gap * (len(widths) - 1)
-    x = -total / 2 if start is None else start
-    edges = []
-    for width in widths:
-        edges.append(snap(x))
-        x += width + gap
-    return edges
-
-
 class BiasCore(Drawing):
     def __init__(self, name):
         super().__init__(name)
@@ -148,9 +137,6 @@ class BiasCore(Drawing):
         if net not in self.channels[channel]:
             raise ValueError(f"channel {channel} has no track {net}")
         return self.channels[channel][net]
-
-    def pad(self, x, y):
-        self.rect(METAL1, x - 0.11, y - 0.15, x + 0.11, y + 0.15)
 
     def stub(self, x, y, channel, net):
         """M2 from a Via1 at y to the net's track, with a Via2 onto it."""

@@ -2,8 +2,8 @@
 
 import argparse
 
-from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2,
-                  VIA3, Drawing, centroid, check_order, kit_cells, snap, ring_cells)
+from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2,
+                  VIA3, Drawing, centroid, check_order, kit_cells, snap, ring_cells, origins, outline)
 
 
 def chain(start, nodes, end):
@@ -103,28 +103,6 @@ def track_y(channel, net):
     raise ValueError(f"channel {channel} has no track {net}")
 
 
-def origins(widths, gap=GAP):
-    """Left edges of units side by side, centred on x = 0."""
-    total = sum(widths) + gap * (len(widths) - 1)
-    edges, x = [], -total / 2
-    for width in widths:
-        edges.append(snap(x))
-        x += width + gap
-    return edges
-
-
-def outline(cell):
-    """Strip centres, finger centres, width and height of a MOS PCell."""
-    def centres(layer):
-        return sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                       for p in cell.polygons if (p.layer, p.datatype) == layer})
-
-    (left, bottom), (right, top) = max(
-        (p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == ACTIV),
-        key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
-    return centres(METAL1), centres(GATPOLY), right - left, top - bottom
-
-
 def check_mirror(order=MIRROR, counts=MIRROR_COUNTS):
     """Refuse a mirror row with the wrong unit counts or a device off the row's centre."""
     if sorted(order) != sorted(letter for letter, count in counts.items() for _ in range(count)):
@@ -172,9 +150,6 @@ class Loop(Drawing):
     def __init__(self, name):
         super().__init__(name)
         self.spans = {}
-
-    def pad(self, x, y):
-        self.rect(METAL1, x - 0.11, y - 0.15, x + 0.11, y + 0.15)
 
     def stub(self, x, y, channel, net):
         """M2 from a Via1 at y to the net's track in a channel."""

@@ -31,6 +31,7 @@ VIA = 0.19
 PAD = 0.4
 GRID = 0.005
 RING = 0.6
+GAP = 0.34
 
 
 def snap(value):
@@ -90,6 +91,10 @@ class Drawing:
         self.top.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
                                  layer=pin[0], texttype=pin[1]))
 
+    def pad(self, x, y):
+        """Metal1 around a Via1 on a PCell strip, which is too narrow to enclose it."""
+        self.rect(METAL1, x - 0.11, y - 0.15, x + 0.11, y + 0.15)
+
     def ring(self, box):
         """Substrate ring on vss around the box: the ring_h and ring_v ptap strips under a Metal1 frame."""
         left, bottom, right, top = box
@@ -122,6 +127,29 @@ class Drawing:
         self.library.write_gds(path)
         (left, bottom), (right, top) = self.top.bounding_box()
         return right - left, top - bottom
+
+
+def origins(widths, gap=GAP, start=None):
+    """Left edges of units side by side, centred on x = 0 unless a start is given."""
+    total = sum(widths) + gap * (len(widths) - 1)
+    x = -total / 2 if start is None else start
+    edges = []
+    for width in widths:
+        edges.append(snap(x))
+        x += width + gap
+    return edges
+
+
+def outline(cell):
+    """Strip centres, finger centres, width and height of a MOS PCell."""
+    def centres(layer):
+        return sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
+                       for p in cell.polygons if (p.layer, p.datatype) == layer})
+
+    (left, bottom), (right, top) = max(
+        (p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == ACTIV),
+        key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+    return centres(METAL1), centres(GATPOLY), right - left, top - bottom
 
 
 def ring_cells(box):

@@ -2,8 +2,8 @@
 
 import argparse
 
-from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2,
-                  VIA3, Drawing, centroid, check_order, kit_cells, snap, ring_cells)
+from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2,
+                  VIA3, Drawing, centroid, check_order, kit_cells, snap, ring_cells, origins, outline)
 
 # Unit orders along each row. A and B are the p and n sides; in the switch
 # row A to D are xs1 to xs4, so lo_p drives A and D and lo_n drives B and C.
@@ -124,16 +124,6 @@ def swap(net):
     return net
 
 
-def origins(widths, gap=GAP):
-    """Left edges of units side by side with one gap between them, centred on x = 0."""
-    total = sum(widths) + gap * (len(widths) - 1)
-    edges, x = [], -total / 2
-    for width in widths:
-        edges.append(snap(x))
-        x += width + gap
-    return edges
-
-
 def track_y(channel, net, near=0.0, x=None):
     """Centre of the net's track in a channel at x, the nearest one to y = near if there are several."""
     if channel in TWISTED and x is not None and x > 0:
@@ -142,18 +132,6 @@ def track_y(channel, net, near=0.0, x=None):
     if not ys:
         raise ValueError(f"channel {channel} has no track {net}")
     return min(ys, key=lambda y: abs(y - near))
-
-
-def outline(cell):
-    """Strip centres, finger centres, width and height of a MOS PCell."""
-    def centres(layer):
-        return sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3)
-                       for p in cell.polygons if (p.layer, p.datatype) == layer})
-
-    (left, bottom), (right, top) = max(
-        (p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == ACTIV),
-        key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
-    return centres(METAL1), centres(GATPOLY), right - left, top - bottom
 
 
 class Mixer(Drawing):
@@ -180,10 +158,6 @@ class Mixer(Drawing):
         else:
             self.via(VIA2, x, track)
         landings.append(x)
-
-    def pad(self, x, y):
-        """Metal1 around a Via1 on a PCell strip, which is too narrow to enclose it."""
-        self.rect(METAL1, x - 0.11, y - 0.15, x + 0.11, y + 0.15)
 
     def riser(self, x, net, channels, top=None, bottom=None, width=0.3):
         """M4 through the channels, with a Via3 onto the net's track in each."""
