@@ -180,7 +180,7 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make pin-caps` | each LO pin's input capacitance, held on and held off, and the IF pair's, on the drawn mixer extracted at the four corners | doc/records/pin_caps.txt |
 | `make noise-estimate` | the LNA's .noise and the mixer's noise estimate (switches held, scaled by pi/2) at each corner, cascaded into the front end's NF | doc/records/noise_cascade.txt |
 | `make p1db-attempts` | the product and each P1dB design attempt (doc/records/p1db_attempt_N.patch) in a copy: the model and the rows at the four corners, 30 mismatch samples at tt, the noise cascade and the transistors' P1dB at tt | doc/records/p1db_attempts.txt |
-| `make plots` | the datasheet's plots from runs at tt with the core extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
+| `make plots` | the datasheet's plots from runs at tt with every leaf extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
 
 Records are rerun when the circuit they measure changes. With every leaf
 drawn, noise_cascade.txt, pin_caps.txt, level_check.txt, dead_core.txt and

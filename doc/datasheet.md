@@ -291,19 +291,15 @@ baeab62).
 
 Each plot is made by `make plots` (bodlyn/plots.py, with matplotlib, which
 .ci/run installs) from the runs named in its caption, which go to build/plots.
-Every plot in this section was made on the tree of commit e66ee1c, before the
-mixer was drawn, and none has been remade since. Those runs hold the schematic
-mixers and the 18.2 um tank cap, so the plots show that circuit and not the
-one in the tables above. They were made from the runs of `make plot-runs` (the
-trim run with -j 2 in place of -j 3), then `python3 -m bodlyn.plots --runs
-build/plots --model-run build/plots/model/spec/model/tt`, after `make p1db`
-had rerun doc/records/p1db.txt. The runs printed the same figures at tt as the
-CI run of e7bcc14 (S11 -32.40 dB, NF 1.523 dB, gain 30.07 dB, fused code 12).
+Every plot in this section was made with every leaf drawn and extracted, on
+the tree of commit 5aecf77 with the plot titles of the commit after it, by
+`make plots` (its trim run with -j 3). Its runs printed the same figures at tt
+as the CI run of baeab62 (S11 -33.47 dB, NF 1.525 dB, gain 29.66 dB, fused
+code 12). The layout pictures are those of `make layout-plot`.
 
 ![S11 and noise figure](plots/match_noise.png)
 
-S11 and LNA noise figure against frequency at tt, schematic with the core
-extracted. The runs are `signoff sim signoff/bodlyn.toml match noise --corner
+S11 and LNA noise figure against frequency at tt, every leaf extracted. The runs are `signoff sim signoff/bodlyn.toml match noise --corner
 tt --out build/plots/match_noise`, and each bench's own deck from that run is
 then rerun in ngspice with its spot frequency swept from 1.40 to 1.75 GHz. The
 script fails when a swept curve misses the run's printed figure at 1575.42 MHz
@@ -316,21 +312,21 @@ than for tt alone. The noise figure is 1.5 to 1.7 dB over the span.
 ![Trim over mismatch](plots/trim_mismatch.png)
 
 LNA current before trim (code 13) and after trim (fused code) for 30
-fixed-seed mismatch samples at tt and 27 C, schematic with the core extracted,
+fixed-seed mismatch samples at tt and 27 C, every leaf extracted,
 against 3.0 mA and its 5 % band. The bars show the trimmed current from 1.08
 to 1.32 V. The run is `signoff sim signoff/bodlyn.toml trim --corner tt
 --samples 30 -j 3 --out build/plots/trim`.
 
 ![Trim curve](plots/trim_curve.png)
 
-LNA current against trim code at tt, 1.2 V and 27 C, schematic with the core
-extracted, on the kit header and cells of the same trim run at tt, beside the
+LNA current against trim code at tt, 1.2 V and 27 C, every leaf extracted,
+on the kit header and cells of the same trim run at tt, beside the
 linear rule that the picker applies from code 13.
 
 ![IF outputs](plots/if_waveforms.png)
 
 Differential I and Q outputs over one IF period at the end of the top
-transient at tt, -65 dBm, schematic with the core extracted. The outputs are
+transient at tt, -65 dBm, every leaf extracted. The outputs are
 30 mV peak for 0.94 mV peak at the pins, and Q leads I by 90 degrees. The run is
 `signoff sim signoff/bodlyn.toml top --corner tt --out build/plots/top`.
 
@@ -338,9 +334,9 @@ transient at tt, -65 dBm, schematic with the core extracted. The outputs are
 
 Conversion gain against the available RF input level at tt. The line is the
 model, drawn to 6 dB of compression, with its parameters from the run
-`signoff sim signoff/bodlyn.toml model --corner tt -j 1 --out build/model_tt`
-(the same bench that `make plots` runs into build/plots/model). The points
-are the transistors, schematic with the core extracted, from the top bench
+`signoff sim signoff/bodlyn.toml model --corner tt --out build/plots/model`
+of `make plots`. The points are the transistors, every leaf extracted, from
+the top bench
 swept by `make p1db` (doc/records/p1db.txt).
 
 ## Budgets against the simulation
