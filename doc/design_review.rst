@@ -188,8 +188,10 @@ the core.
        and tail, and the .nodeset lines reach the bias core's labelled vn, vp,
        g and x. With each block drawn, every bench that holds it ran once at tt
        with signoff sim on its extraction and logged no warning of a missing
-       node or device; the CI run with all five leaves extracted ran every
-       bench at the four corners.
+       node or device. With all five leaves extracted, the CI run of baeab62
+       ran every bench that a row uses at the four corners, and make
+       noise-estimate and make pin-caps ran mixer_noise and pins there; none
+       of their logs warns of a missing node or device.
    * - 19
      - The start-up fault stops biting once the bias core is drawn, because
        its patch edits the schematic only.

@@ -571,3 +571,11 @@ of baeab62 (every leaf extracted).
 - **Transient cost.** Side by side at tt the top transient took 165 s with
   every leaf extracted and 150 s with the three new leaves on their
   schematics. Merging keeps the new leaves at 81, 23 and 28 instances.
+- **Singular matrices settled by gmin stepping.** The operating points of
+  some runs meet a singular matrix on an unlabelled net of the extracted loop
+  or mixer (a_1400_5250 of the loop in the pins bench at ff_hot, and in the
+  CI run of baeab62 the cmfb, match, noise and top benches at ff_hot and a few
+  iq and cmfb samples). Before the drawing, the same warnings named the loop's
+  schematic nets (sense_15, sense_n3) and the mixer's. ngspice's gmin stepping
+  completes in every run, and each bench prints its figures. The nets were not
+  traced further.
