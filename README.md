@@ -184,14 +184,18 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 
 Records are rerun when the circuit they measure changes. With every leaf
 drawn, noise_cascade.txt, pin_caps.txt, level_check.txt, dead_core.txt and
-p1db.txt were rerun on this tree, and mixer_drawn.txt gives the moves of the
-drawing before that. The others are older. match_centre.txt, crossings.txt,
+p1db.txt were rerun on this tree, leaves_drawn.txt gives what the drawing
+moved, and mixer_drawn.txt the moves of the drawing before it. The section on
+CI runs in sim_cost.txt holds a clean-clone CI run of 5aecf77 held to two
+cores: 2355 s, every configuration SIGNOFF PASS, well inside the 120 minute
+landing limit. The others are older. match_centre.txt, crossings.txt,
 merged_core.txt and p1db_attempts.txt are from the tree before the mixer was
 drawn, with the schematic mixers and the 18.2 um tank (the attempt patches
-hold that tank in their context). sim_cost.txt and model_decks.txt are from
-before the PCSNIM cap and the vcas resistor were changed. Those last two run
-old decks that probe the mixer's switches and capacitors by schematic names,
-which the drawn mixer no longer has, and were not rerun.
+hold that tank in their context). The rest of sim_cost.txt and
+model_decks.txt are from before the PCSNIM cap and the vcas resistor were
+changed. Those two run old decks that probe the mixer's switches and
+capacitors by schematic names, which the drawn mixer no longer has, and were
+not rerun.
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst and
 the design notes doc/design_notes.md.
