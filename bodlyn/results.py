@@ -54,6 +54,11 @@ def held(bench, root=ROOT):
     return found
 
 
+def listing(words):
+    """Words joined as a list in a sentence: a, b and c."""
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def netlist_kind(cells, drawn):
     """What a bench holding these leaves simulates: the schematic, every leaf extracted, or some of them."""
     extracted = [NAMES[name] for name in LEAVES if name in cells and name in drawn]
@@ -61,8 +66,7 @@ def netlist_kind(cells, drawn):
         return "schematic"
     if set(cells) <= set(drawn):
         return "extracted"
-    words = extracted[0] if len(extracted) == 1 else ", ".join(extracted[:-1]) + " and " + extracted[-1]
-    return f"schematic, {words} extracted"
+    return f"schematic, {listing(extracted)} extracted"
 
 
 def netlists(config, root=ROOT):
@@ -146,13 +150,12 @@ def drawn_words(drawn):
     names = [NAMES[name] for name in LEAVES if name in drawn]
     if not names:
         raise ValueError("no leaf is drawn")
-    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    listed = listing(names)
     if set(drawn) >= set(LEAVES):
         return [f"Every leaf is drawn ({listed}), and every bench simulates their extractions with merged",
                 "fingers. Only the wiring between blocks keeps its estimated loads in ip/bodlyn.spice, since",
                 "the macro is not assembled."]
-    rest = [NAMES[name] for name in LEAVES if name not in drawn]
-    others = rest[0] if len(rest) == 1 else ", ".join(rest[:-1]) + " and " + rest[-1]
+    others = listing([NAMES[name] for name in LEAVES if name not in drawn])
     return [f"The {listed} are drawn, and every bench that holds them simulates their extractions ({listed}",
             f"extracted in the Netlist column). The {others} are simulated from their SPICE netlists with",
             "estimated wire loads, as is the wiring between blocks."]
