@@ -37,13 +37,19 @@ def top_figures(run, corner):
         "iq_gain_db": abs(found["gain_i_db"] - found["gain_q_db"])}
 
 
+def values_table(run, columns=("row", "where", "value")):
+    """The path and lines of a run's spec/values.csv, refused unless it holds the columns."""
+    path = Path(run) / "spec" / "values.csv"
+    with path.open() as table:
+        lines = list(csv.DictReader(table))
+    if not lines or not set(columns) <= set(lines[0]):
+        raise ValueError(f"{path} is not a table of {', '.join(columns)}")
+    return path, lines
+
+
 def row_values(run, row):
     """{where: value} of one row in the run's spec/values.csv."""
-    path = run / "spec" / "values.csv"
-    with path.open() as table:
-        rows = list(csv.DictReader(table))
-    if not rows or "row" not in rows[0] or "value" not in rows[0]:
-        raise ValueError(f"{path} is not a table of row, where, value")
+    path, rows = values_table(run)
     found = {line["where"]: float(line["value"]) for line in rows if line["row"] == row}
     if not found:
         raise KeyError(f"{path} holds no row {row}")
@@ -76,11 +82,7 @@ def run_figures(run, record, corners=CORNERS):
 
 def rows_by_place(run):
     """{(row, where): (value, unit)} of a run's spec/values.csv, each row's samples folded into the greatest."""
-    path = Path(run) / "spec" / "values.csv"
-    with path.open() as table:
-        lines = list(csv.DictReader(table))
-    if not lines or not {"row", "where", "value", "unit"} <= set(lines[0]):
-        raise ValueError(f"{path} is not a table of row, where, value and unit")
+    _, lines = values_table(run, ("row", "where", "value", "unit"))
     found = {}
     for line in lines:
         where = re.sub(r"\s*sample \d+$", " worst sample", line["where"])

@@ -4,7 +4,7 @@ import argparse
 import math
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Drawing,
-                  centroid, kit_cells, snap, ring_cells, origins)
+                  centroid, kit_cells, snap, ring_cells, origins, GAP)
 
 # Units along the K row: A is xm1, B the four units of xm2, D a dummy.
 K_ROW = "DBBABBD"
@@ -53,7 +53,6 @@ DEVICES = {
 RS_LENGTH = 26.0
 RV_LENGTH = 169.0
 
-GAP = 0.34
 LOOSE_GAP = 1.5
 TRACK = 0.3
 STEP = 0.6

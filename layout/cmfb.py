@@ -42,7 +42,6 @@ DEVICES = {
     "ntap": ("ntap1", {"w": "1u", "l": "2u"}),
 }
 
-GAP = 0.34
 TRACK = 0.3
 STEP = 0.6
 STUB = 0.2

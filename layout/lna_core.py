@@ -4,7 +4,7 @@ import argparse
 import math
 
 from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3,
-                  VIA4, Drawing, centroid, check_order, kit_cells, snap)
+                  VIA4, Drawing, centroid, check_order, kit_cells, snap, GAP)
 
 # Input pair order along the row, A for M1 (p side) and B for M2 (n side).
 # ABBA BAAB puts both sides on one centroid with equal second moments, and the
@@ -30,7 +30,6 @@ STRIP = 0.15
 FINGER = 0.405
 UNIT_WIDTH = 8.46
 DUMMY_WIDTH = 1.32
-GAP = 0.34
 UNIT_STEP = UNIT_WIDTH + GAP
 
 # Track centres: M3 sources and gates under the row, M2 drains above it. Each

@@ -3,7 +3,7 @@
 import argparse
 
 from draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TOPMETAL1, VIA1, VIA2,
-                  VIA3, Drawing, centroid, check_order, kit_cells, snap, ring_cells, origins, outline)
+                  VIA3, Drawing, centroid, check_order, kit_cells, snap, ring_cells, origins, outline, GAP)
 
 # Unit orders along each row. A and B are the p and n sides; in the switch
 # row A to D are xs1 to xs4, so lo_p drives A and D and lo_n drives B and C.
@@ -58,7 +58,6 @@ LOAD_LENGTH = 16.85
 LOAD_PITCH = 3.0
 CC_SIDE = 26.5
 
-GAP = 0.34
 TRACK = 0.3
 TAIL_TRACK = 0.2
 RISER = 0.2

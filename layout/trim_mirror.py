@@ -3,7 +3,7 @@
 import argparse
 
 from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, VIA1, VIA2, VIA3, Drawing, check_grid,
-                  kit_cells, snap, ring_cells)
+                  kit_cells, snap, ring_cells, GAP, RING)
 
 # Mirror array, one letter a column of switch, mirror unit and cascode, tiers
 # bottom up. R is the reference, F the fixed 33 units, 0 to 4 the bits and a
@@ -42,7 +42,6 @@ OUTLINES = {
     "cascode": ((0.15, 2.53), (1.34,), 2.68, 1.0),
     "output": ((0.15, 4.53, 8.91), (2.34, 6.72), 9.06, 5.0),
 }
-GAP = 0.34
 PITCH = OUTLINES["mirror"][2] + GAP
 
 # The switch and the cascode of a column sit so that the switch drain lies
@@ -70,7 +69,6 @@ RISER = 0.3
 RISER_STEP = 0.6
 LABELLED = ["iin", "ib", "t4", "t3", "t2", "t1", "t0", "vdd", "sum", "b", "c"]
 
-RING = 0.6
 RING_MARGIN = 1.0
 
 # PMOS rows: sum and ib tracks under each row, an n-well tie over it
