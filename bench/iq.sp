@@ -3,6 +3,8 @@ Bodlyn I/Q gain balance at 4.092 MHz with the switches held
 .include ../ip/mixer.spice
 .include ../ip/cmfb.spice
 .include ../ip/bias_core.spice
+.include drive.spice
+.include drive_probes.spice
 
 * supply each block on its own
 vmix_i vdd_mix_i 0 {vdd}
@@ -53,6 +55,7 @@ cif_qn if_qn 0 2p
 
 .control
 op
+.include band_control.spice
 
 * read block currents at the operating point
 let i_mix_i_ma = -1e3 * i(vmix_i)

@@ -1,8 +1,10 @@
-Bodlyn input match at 1575.42 MHz through the off-chip network
+Bodlyn input match at the band through the off-chip network
 
 .include ../ip/bodlyn.spice
 .include network.spice
 .include trim_pins.spice
+.include drive.spice
+.include drive_probes.spice
 
 * supplies
 vlna vdd_lna 0 {vsup}
@@ -38,6 +40,7 @@ xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 
 .control
 .include trim_control.spice
+.include band_control.spice
 
 let i_lna_ma = -1e3 * i(vlna)
 let i_mix_ma = -1e3 * i(vmix)
@@ -53,7 +56,7 @@ else
   else
     let m1_vds_v = v(xdut.xlna.d_p) - v(xdut.xlna.s_p)
     print m1_vds_v
-    ac lin 1 1575.42e6 1575.42e6
+    ac lin 1 $frf $frf
     let zin = v(rf_in) / ((v(src) - v(rf_in)) / 50)
     let s11_db = db((zin - 50) / (zin + 50))
     print s11_db

@@ -5,9 +5,10 @@ set numdgt=12
 let prf_dbm = v(drive_prf_dbm)
 let vsrc_peak = v(drive_vsrc_peak)
 let frf = v(drive_frf)
+let flo = v(drive_flo)
 let tlo = v(drive_tlo)
 let tedge = v(drive_tedge)
-print prf_dbm vsrc_peak frf tlo tedge
+print prf_dbm vsrc_peak frf flo tlo tedge
 
 * read the block currents
 let i_lna_ma = -1e3 * i(vlna)

@@ -1,8 +1,8 @@
 * Off-chip input network
 
 .subckt network in rf_p rf_n
-.param w0=9.89866e9 q=30
-.param l_balun=10.10n c_balun=1.010p c_block=100p l_gate=28n
+.param w0={w_band} q=30
+.param l_balun={net_l_balun} c_balun={net_c_balun} c_block=100p l_gate={net_l_gate}
 
 * lattice balun, 50 ohm to 200 ohm differential
 l_bal_p in bal_p_1 {l_balun}

@@ -1,8 +1,10 @@
-Bodlyn LNA noise figure at 1575.42 MHz, tank as output with both mixers as load
+Bodlyn LNA noise figure at the band, tank as output with both mixers as load
 
 .include ../ip/bodlyn.spice
 .include network.spice
 .include trim_pins.spice
+.include drive.spice
+.include drive_probes.spice
 
 * KLU gives wrong noise, so keep the sparse solver
 .option sparse
@@ -43,6 +45,7 @@ xdut rf_p rf_n lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn t4 t3 t2 t1 t0
 
 .control
 .include trim_control.spice
+.include band_control.spice
 
 let i_lna_ma = -1e3 * i(vlna)
 let i_mix_ma = -1e3 * i(vmix)
@@ -56,12 +59,12 @@ else
   if i_lna_ma < 1.52 | i_mix_ma < 1.15 | i_bias_ma < 0.12
     echo "operating point below half the typical currents: no figure"
   else
-    noise v(xdut.lna_p, xdut.lna_n) vrf lin 1 1575.42e6 1575.42e6
+    noise v(xdut.lna_p, xdut.lna_n) vrf lin 1 $frf $frf
     let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
     print nf_db
 
     * read the gains that refer the mixer's noise to the source
-    ac lin 1 1575.42e6 1575.42e6
+    ac lin 1 $frf $frf
     let lna_gain_db = db((v(xdut.lna_p) - v(xdut.lna_n)) / (v(rf_p) - v(rf_n)))
     let source_gain_db = db((v(rf_p) - v(rf_n)) / v(src))
     print lna_gain_db source_gain_db

@@ -1,8 +1,10 @@
-Bodlyn mixer pin capacitances: each LO pin held on and off at 1571.328 MHz, the IF pair at 4.092 MHz
+Bodlyn mixer pin capacitances: each LO pin held on and off at the LO, the IF pair at 4.092 MHz
 
 .include ../ip/mixer.spice
 .include ../ip/cmfb.spice
 .include ../ip/bias_core.spice
+.include drive.spice
+.include drive_probes.spice
 
 * supplies
 vmix vdd_mix 0 {vdd}
@@ -38,6 +40,7 @@ iif if_n if_p dc 0 ac 0
 
 .control
 op
+.include band_control.spice
 let i_mix_ma = -1e3 * i(vmix)
 print i_mix_ma
 let hold = v(lo_high)
@@ -48,12 +51,12 @@ end
 
 * LO pins, lo_p held on, lo_n held off
 alter @ilo_p[acmag] = 1
-ac lin 1 1571.328meg 1571.328meg
+ac lin 1 $flo $flo
 let lo_p_on_ff = real(1e15 * imag(1 / v(lo_p)) / (2 * pi * frequency))
 print lo_p_on_ff
 alter @ilo_p[acmag] = 0
 alter @ilo_n[acmag] = 1
-ac lin 1 1571.328meg 1571.328meg
+ac lin 1 $flo $flo
 let lo_n_off_ff = real(1e15 * imag(1 / v(lo_n)) / (2 * pi * frequency))
 print lo_n_off_ff
 alter @ilo_n[acmag] = 0
@@ -71,12 +74,12 @@ alter @vlo_high[dc] = 0
 alter @vlo_low[dc] = hold
 op
 alter @ilo_p[acmag] = 1
-ac lin 1 1571.328meg 1571.328meg
+ac lin 1 $flo $flo
 let lo_p_off_ff = real(1e15 * imag(1 / v(lo_p)) / (2 * pi * frequency))
 print lo_p_off_ff
 alter @ilo_p[acmag] = 0
 alter @ilo_n[acmag] = 1
-ac lin 1 1571.328meg 1571.328meg
+ac lin 1 $flo $flo
 let lo_n_on_ff = real(1e15 * imag(1 / v(lo_n)) / (2 * pi * frequency))
 print lo_n_on_ff
 .endc

@@ -1,9 +1,10 @@
-Bodlyn top transient: RF at 1575.42 MHz, LO running, I and Q at 4.092 MHz
+Bodlyn top transient: RF at the band, LO running, I and Q at 4.092 MHz
 
 .include ../ip/bodlyn.spice
 .include network.spice
 .include trim_pins.spice
 .include drive.spice
+.include drive_probes.spice
 
 * supplies
 vlna vdd_lna 0 {vsup}
@@ -60,6 +61,7 @@ xtwin_q3 if_qp lo_qn xdut.xmix_q.tail_n switch_twin
 
 .control
 .include trim_control.spice
+.include band_control.spice
 
 * read the threshold of each held switch through its twin
 let vth_i1 = @n.xtwin_i1.xswitch.nsg13_lv_nmos[vth]

@@ -433,7 +433,10 @@ def transistor_gain(folder):
     if low := typical.dead(currents):
         print(f"model bench: {', '.join(low)} under half of typical in the top run")
         return None
-    return top_post.measure(plot)["gain_i_db"]
+    printed = figures.figures(log)
+    if missing := [name for name in ("frf", "flo") if name not in printed]:
+        raise BenchError(f"the top run prints no {', '.join(missing)}")
+    return top_post.measure(plot, tone.band(printed["frf"], printed["flo"]))["gain_i_db"]
 
 
 def main():

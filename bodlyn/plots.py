@@ -244,7 +244,7 @@ def trim_mismatch(out):
 def code_current(folder, code, work):
     """The LNA current (mA) at one code, 1.2 V, on the header and cells that the trim run used."""
     deck = "\n".join(["* trim code sweep", f'.include "{(folder / "header.spice").resolve()}"',
-                      f'.include "{(folder / "cells.spice").resolve()}"', f'.include "{ROOT}/ip/inductors.spice"',
+                      f'.include "{(folder / "cells.spice").resolve()}"', f'.include "{ROOT}/bench/drive.spice"', f'.include "{ROOT}/ip/inductors.spice"',
                       f'.include "{ROOT}/ip/lna.spice"', trim_bench.circuit(code, trim_bench.TRIM_VDD)])
     log = kit.run(deck, work, f"code{code:02d}")
     printed = figures.figures(log)

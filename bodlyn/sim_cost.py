@@ -235,8 +235,8 @@ def side_results(stage, side):
 
 
 def one_period(plot, threshold, start):
-    """The post step's figures over one IF period from start."""
-    found = top_post.measure(plot, 1, start)
+    """The post step's figures over one IF period from start, of an L1 run."""
+    found = top_post.measure(plot, tone.N_L1, 1, start)
     _, found["power_mw"] = top_post.supply(plot, 1, start)
     found["sw_margin_v"] = threshold - found["sw_vgd_max_v"]
     return found

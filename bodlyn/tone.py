@@ -4,14 +4,34 @@ import math
 
 import numpy as np
 
+# RF periods in one IF period, by band; the LO holds one fewer
+N_L1 = 385
+N_L2 = 300
+BANDS = {N_L1: "L1", N_L2: "L2"}
+
 F_IF = 4.092e6
-F_RF = 385 * F_IF
-F_LO = 384 * F_IF
+F_RF = N_L1 * F_IF
+F_LO = (N_L1 - 1) * F_IF
 T_IF = 1 / F_IF
 
 
 class ToneError(ValueError):
     pass
+
+
+def band(frf, flo):
+    """RF periods in one IF period (385 at L1, 300 at L2), from the drive's RF and LO frequencies.
+
+    Any other RF, the image among them, raises ToneError, so that no figure is read against a wrong reference.
+    """
+    if not (isinstance(frf, (int, float)) and isinstance(flo, (int, float)) and math.isfinite(frf) and math.isfinite(flo)):
+        raise ToneError(f"the band needs the RF and LO frequencies as numbers, not {frf!r} and {flo!r}")
+    periods = round(frf / F_IF)
+    if periods not in BANDS or abs(frf / F_IF - periods) > 1e-6:
+        raise ToneError(f"the RF at {frf / 1e6:.6f} MHz is {frf / F_IF:.4f} f_IF, neither band (300 or 385 f_IF)")
+    if abs(flo / F_IF - (periods - 1)) > 1e-6:
+        raise ToneError(f"the LO at {flo / 1e6:.6f} MHz is not one IF under the RF at {frf / 1e6:.6f} MHz")
+    return periods
 
 
 def amplitude(time, signal, frequency, start, periods, points_per_period=64):

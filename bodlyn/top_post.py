@@ -12,7 +12,7 @@ from . import figures, raw, tone, typical
 PERIODS = 1
 SETTLE = 0.08e-6
 RF_POINTS = 32
-IF_POINTS = 385 * 16
+IF_POINTS_PER_RF = 16
 SWITCHES = ("vth_i1", "vth_i4", "vth_q2", "vth_q3")
 HEADROOM_V = 0.15
 SUPPLIES = {"i_lna_ma": "vlna", "i_mix_ma": "vmix", "i_bias_ma": "vbias"}
@@ -32,14 +32,30 @@ def window(time, periods, start=None):
     return start
 
 
-def measure(plot, periods=PERIODS, start=None):
-    """Gains and switch Vgd headroom over `periods` IF periods of the top transient, by default the last ones."""
+def band(log):
+    """RF periods in one IF period, from the frf and flo that the deck printed in its log."""
+    printed = figures.figures(Path(log).read_text(errors="replace"))
+    missing = [name for name in ("frf", "flo") if name not in printed]
+    if missing:
+        raise KeyError(f"{log} prints no {', '.join(missing)}")
+    return tone.band(printed["frf"], printed["flo"])
+
+
+def measure(plot, rf_periods, periods=PERIODS, start=None):
+    """Gains and switch Vgd headroom over `periods` IF periods of the top transient, by default the last ones.
+
+    rf_periods is the band's count of RF periods in one IF period (tone.band).
+    """
+    if rf_periods not in tone.BANDS:
+        raise tone.ToneError(f"{rf_periods!r} RF periods in an IF period is neither band")
     time = plot["time"].real
     start = window(time, periods, start)
-    rf, _ = tone.amplitude(time, differential(plot, "rf_p", "rf_n").real, tone.F_RF, start, periods * 385, RF_POINTS)
+    rf, _ = tone.amplitude(time, differential(plot, "rf_p", "rf_n").real, rf_periods * tone.F_IF, start,
+                           periods * rf_periods, RF_POINTS)
     found = {}
     for branch in ("i", "q"):
-        out, _ = tone.amplitude(time, differential(plot, f"if_{branch}p", f"if_{branch}n").real, tone.F_IF, start, periods, IF_POINTS)
+        out, _ = tone.amplitude(time, differential(plot, f"if_{branch}p", f"if_{branch}n").real, tone.F_IF, start, periods,
+                                rf_periods * IF_POINTS_PER_RF)
         found[f"gain_{branch}_db"] = tone.gain_db(out, rf)
     found["gain_min_db"] = min(found["gain_i_db"], found["gain_q_db"])
     found["rf_pin_mv"] = rf * 1e3
@@ -81,6 +97,12 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=PERIODS, help="IF periods at the end of the run that the DFT takes")
     args = parser.parse_args([] if argv is None else argv)
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "top.raw"
+    try:
+        rf_periods = band(path.parent / "run.log")
+    except tone.ToneError as error:
+        print(f"top post: {error}, so no figure is given")
+        return 0
+    print(f"top post: band {tone.BANDS[rf_periods]}, {rf_periods} RF periods in an IF period")
     plot = raw.last_plot(path, "transient")
     currents, power = supply(plot, args.periods)
     for name, value in currents.items():
@@ -89,7 +111,7 @@ def main(argv=None):
         print(f"top post: {', '.join(low)} under half of typical, so the core is taken as dead and no figure is given")
         return 0
     print(f"power_mw = {power:.5g}")
-    found = measure(plot, args.periods)
+    found = measure(plot, rf_periods, args.periods)
     found["sw_vth_v"] = switch_threshold(path.parent / "run.log")
     found["sw_margin_v"] = found["sw_vth_v"] - found["sw_vgd_max_v"]
     for name, value in found.items():

@@ -57,7 +57,7 @@ def header_and_netlist(corner=None):
 def simulate(code, vsup, folder, corner=None):
     name = f"code{code:02d}_{vsup:.2f}v".replace(".", "v", 1)
     deck = "\n".join(["* trim run", *header_and_netlist(corner),
-                      f'.include "{ROOT}/ip/inductors.spice"', f'.include "{ROOT}/ip/lna.spice"', circuit(code, vsup)])
+                      f'.include "{ROOT}/bench/drive.spice"', f'.include "{ROOT}/ip/inductors.spice"', f'.include "{ROOT}/ip/lna.spice"', circuit(code, vsup)])
     log = kit.run(deck, folder, name)
     found = figures.figures(log)
     try:

@@ -16,13 +16,11 @@ XLs1 s_p vss inductor l=2.4n
 XLs2 s_n vss inductor l=2.4n
 
 * tank
-* 8 nH with 0.48 pF across and about 0.31 pF a side of loads, the drawn mixers' gates
-* among them, resonates at 1575 MHz.
-* The rppd across sets 370 ohm a side (tank Q 4.6), so MIM at +-10 % costs under 1 dB.
-XLd1 vdd out_p inductor l=8n
-XLd2 vdd out_n inductor l=8n
-XCtank out_p out_n cap_cmim w=17.8u l=17.8u
-XRq out_p out_n vss rppd w=2u l=10.2u b=0
+* Its values are the band's, with the reasons beside them.
+XLd1 vdd out_p inductor l={tank_ld}
+XLd2 vdd out_n inductor l={tank_ld}
+XCtank out_p out_n cap_cmim w={tank_c_side} l={tank_c_side}
+XRq out_p out_n vss rppd w=2u l={tank_rq_len} b=0
 
 * supply decoupling
 XCdec vdd vss cap_cmim w=58u l=58u

@@ -15,6 +15,9 @@ def run_pins(tmp_path, mixer_ma):
     for line in INCLUDES:
         assert line in text
         text = text.replace(line, "")
+    for name in ("drive.spice", "drive_probes.spice", "band_control.spice"):
+        assert f".include {name}\n" in text
+        text = text.replace(f".include {name}\n", f".include {ROOT / 'bench' / name}\n")
     text = text.replace("\n", f"\n.include {STANDIN}\n.param vdd=1.2 mixer_ma={mixer_ma}\n", 1)
     (tmp_path / "pins.sp").write_text(text)
     print(f"running the pin deck on stand-ins drawing {mixer_ma} mA")
