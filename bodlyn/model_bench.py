@@ -113,7 +113,13 @@ def mismatch_header(text, seed):
 def iq_deck(header, netlist):
     """bench/iq.sp on the given header and cells, without its own copies of the cells."""
     title, *body = (ROOT / "bench" / "iq.sp").read_text().splitlines()
-    kept = [line for line in body if not (line.lower().startswith(".include") and "../ip/" in line)]
+    kept = []
+    for line in body:
+        words = line.split()
+        if not words or words[0].lower() != ".include":
+            kept.append(line)
+        elif "../ip/" not in words[1]:
+            kept.append(f'.include "{(ROOT / "bench" / words[1].strip(chr(34))).resolve()}"')
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *kept]) + "\n"
 
 

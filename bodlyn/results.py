@@ -17,6 +17,8 @@ UNDRAWN = ()
 NAMES = {"lna_core": "core", "mixer": "mixers", "cmfb": "loops", "bias_core": "bias core", "trim_mirror": "trim mirror"}
 HOLDS = {"bodlyn": LEAVES, "lna": ("lna_core",), "lna_core": ("lna_core",), "mixer": ("mixer",), "cmfb": ("cmfb",),
          "bias_core": ("bias_core",), "trim_mirror": ("trim_mirror",)}
+BANDS = (("bodlyn", "L1, 1575.42 MHz"), ("bodlyn_l2", "L2, 1227.60 MHz"))
+WORST = re.compile(r"(?P<value>\S+) (?P<unit>\S+) \((?P<limit>at (?:least|most) \S+)\) at (?P<where>[^;]+)(?:;|$)")
 TOP_COLUMNS = (("gain_i_db", "I gain (dB)"), ("gain_q_db", "Q gain (dB)"), ("power_mw", "power (mW)"),
                ("i_lna_ma", "LNA (mA)"), ("i_mix_ma", "mixers (mA)"), ("i_bias_ma", "bias (mA)"),
                ("trim_code", "fused code"), ("sw_margin_v", "switch margin (V)"))
@@ -107,6 +109,38 @@ def verdict(folder):
     return report
 
 
+def worst(item):
+    """(value, unit, limit, where) of a row that gave a figure; a row without one raises ValueError."""
+    match = WORST.match(item.get("text", ""))
+    if not match:
+        raise ValueError(f"row {item.get('name')!r} gave no figure: {item.get('text')!r}")
+    return float(match["value"]), match["unit"], match["limit"], match["where"].strip()
+
+
+def band_table(build, bands=BANDS):
+    """The second band's rows beside the same rows of the first, each its worst and where, from the run's reports."""
+    (first, first_name), (second, second_name) = bands
+    reports = {name: verdict(build / name) for name in (first, second)}
+    rows = {name: {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+            for name, report in reports.items()}
+    if not rows[second]:
+        raise ValueError(f"{build / second}/report.json holds no row")
+    lines = [f"| Row | Limit | {first_name} worst | where | {second_name} worst | where | Unit | {second_name.split(',')[0]} status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, item in rows[second].items():
+        value, unit, limit, where = worst(item)
+        if name in rows[first]:
+            old_value, old_unit, old_limit, old_where = worst(rows[first][name])
+            if (old_unit, old_limit) != (unit, limit):
+                raise ValueError(f"row {name!r} has {old_limit} {old_unit} in {first} and {limit} {unit} in {second}")
+            old = f"{old_value:.5g} | {old_where}"
+        else:
+            old = "- | -"
+        status = "met" if item["status"] == "pass" else item["status"]
+        lines.append(f"| {name} | {limit} | {old} | {value:.5g} | {where} | {unit} | {status} |")
+    return reports[second]["verdict"], lines
+
+
 def top_table(folder):
     logs = sorted((folder / "spec" / "top").glob("*/post.log"))
     if not logs:
@@ -168,6 +202,12 @@ def section(build, run_name, wall_seconds, root=ROOT, drawn=DRAWN, undrawn=UNDRA
     if undrawn:
         undrawn_lines = ["The blocks not drawn yet have configurations of their own, each with its row on the schematic until",
                          "the block is drawn:", "", *undrawn_table(build, undrawn), ""]
+    band_lines = []
+    if (root / "signoff" / f"{BANDS[1][0]}.toml").is_file():
+        band_verdict, table = band_table(build)
+        band_lines = [f"The L2 variant (signoff/{BANDS[1][0]}.toml) runs the same drawn leaves, currents and trim code with",
+                      f"the L2 band file, and ended in SIGNOFF {band_verdict}. Its rows beside the same rows at L1:", "",
+                      *table, ""]
     lines = [
         START,
         f"Run: `{run_name}`.",
@@ -178,6 +218,7 @@ def section(build, run_name, wall_seconds, root=ROOT, drawn=DRAWN, undrawn=UNDRA
         "",
         *marked((macro / "spec" / "table.md").read_text(), netlists(configuration("signoff/bodlyn.toml", root), root)),
         "",
+        *band_lines,
         "The drawn blocks on their own, each with DRC, LVS and its row on its extraction:",
         "",
         *drawn_tables(build, root, drawn),

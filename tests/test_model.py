@@ -271,6 +271,12 @@ def test_iq_deck_drops_its_own_cells(tmp_path):
     assert deck.splitlines()[0].startswith("Bodlyn I/Q")
     assert f'.include "{tmp_path / "cells.spice"}"' in deck
 
+    # the bench's own includes must be found from any run folder
+    includes = [line.split()[1].strip('"') for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert any(name.endswith("bench/drive.spice") for name in includes)
+    for name in includes[2:]:
+        assert Path(name).is_absolute() and Path(name).is_file(), name
+
 
 # bench parsing
 

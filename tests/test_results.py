@@ -132,3 +132,49 @@ def test_words_follow_the_drawn_leaves():
     assert "The loops, bias core and trim mirror are simulated from their SPICE netlists" in some
     with pytest.raises(ValueError, match="no leaf"):
         results.drawn_words(set())
+
+
+def band_reports(tmp_path, first, second):
+    for name, items in (("bodlyn", first), ("bodlyn_l2", second)):
+        (tmp_path / name).mkdir()
+        report = {"verdict": "PASS", "checks": {"spec": {"items": [
+            {"name": row, "status": status, "text": text} for row, status, text in items]}}}
+        (tmp_path / name / "report.json").write_text(json.dumps(report))
+
+
+def test_band_table_sets_each_l2_row_beside_its_l1_row(tmp_path):
+    band_reports(tmp_path,
+                 [("gain", "pass", "28.58 dB (at least 24) at ss_hot; 4 values from 28.58 to 29.66"),
+                  ("nf", "pass", "1.714 dB (at most 3.8) at ff_hot; 4 values from 1.26 to 1.714")],
+                 [("nf", "pass", "2.1 dB (at most 3.8) at ss_hot; 4 values from 1.5 to 2.1"),
+                  ("gain", "fail", "23.5 dB (at least 24) at ss_cold; 4 values from 23.5 to 27")])
+    verdict, lines = results.band_table(tmp_path)
+    assert verdict == "PASS"
+    assert lines[2] == "| nf | at most 3.8 | 1.714 | ff_hot | 2.1 | ss_hot | dB | met |"
+    assert lines[3] == "| gain | at least 24 | 28.58 | ss_hot | 23.5 | ss_cold | dB | fail |"
+
+
+def test_band_table_gives_a_dash_for_a_row_of_l2_alone(tmp_path):
+    band_reports(tmp_path, [], [("irr", "pass", "40.5 dB (at least 35) at tt sample 3; 30 values from 40.5 to 60")])
+    _, lines = results.band_table(tmp_path)
+    assert lines[2] == "| irr | at least 35 | - | - | 40.5 | tt sample 3 | dB | met |"
+
+
+@pytest.mark.parametrize("text", ["4 of 4 runs gave no value: at tt", "", "abc dB (at least 24) at tt"])
+def test_band_table_fails_on_a_row_without_a_figure(tmp_path, text):
+    band_reports(tmp_path, [], [("gain", "error", text)])
+    with pytest.raises(ValueError):
+        results.band_table(tmp_path)
+
+
+def test_band_table_fails_on_rows_with_different_limits(tmp_path):
+    band_reports(tmp_path, [("gain", "pass", "28 dB (at least 24) at tt")], [("gain", "pass", "28 dB (at least 20) at tt")])
+    with pytest.raises(ValueError):
+        results.band_table(tmp_path)
+
+
+def test_band_table_fails_without_the_l2_report(tmp_path):
+    (tmp_path / "bodlyn").mkdir()
+    (tmp_path / "bodlyn" / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {}}))
+    with pytest.raises((ValueError, FileNotFoundError)):
+        results.band_table(tmp_path)
