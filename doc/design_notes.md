@@ -248,6 +248,12 @@ cause and the fix. Figures are from schematic runs at the corner named.
   start-up fault applied, and ngspice still converged to the running core, so
   both benches printed figures. The recorded run holds the core's supply at 0 V
   in a copy instead (tests/cases/core_held_off.patch).
+- **The model bench lost the drive file.** Once the band moved into
+  bench/drive.spice, the model bench's copy of the iq deck in its run folder
+  stopped at `Could not find include file drive.spice`, and the model rows of
+  a clean-clone CI run of 2647d8c gave no value. The copy kept the deck's
+  relative includes. It now writes each of the bench's own includes as an
+  absolute path, and a test opens every include of the copy.
 - **A parameter hidden from the sign-off tool.** `--at prf_dbm=...` was refused
   because the tool did not find prf_dbm in `pow(10, prf_dbm/10)`; written
   without the space, `pow(10,prf_dbm/10)`, it is found.
