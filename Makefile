@@ -104,6 +104,11 @@ p1db-attempts:
 pin-caps: layout
 	$(PYTHON) -m bodlyn.records pin_caps
 
+# the macro's rows with one finger's junctions on each merged MOS, then with their sum
+.PHONY: merged-areas
+merged-areas: layout
+	$(PYTHON) -m bodlyn.records merged_areas
+
 .PHONY: crossings
 crossings:
 	$(PYTHON) -m bodlyn.crossings

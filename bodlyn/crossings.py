@@ -1,6 +1,7 @@
 """Crossings of each block's shortest bench."""
 
 import argparse
+import re
 import subprocess
 import sys
 import tomllib
@@ -11,7 +12,7 @@ from . import figures
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "bodlyn.toml"
 OUT = ROOT / "build" / "crossings"
-RECORD = ROOT / "doc" / "records" / "crossings.txt"
+RECORDS = ROOT / "doc" / "records"
 BENCHES = ("startup", "cmfb", "match", "noise", "iq", "trim")
 
 # name, process, vdd, temp, passives (None follows the kit's typical)
@@ -102,7 +103,27 @@ def refused(found):
     return False, f"refusal: code {code:g} is outside 0 to 31 and no figure was printed: pass"
 
 
-def write_config(config, path):
+def configuration_name(config, path):
+    """The configuration's name as signoff gives it: its name key, else its file's stem."""
+    return re.sub(r"\W+", "_", config.get("name") or Path(path).stem)
+
+
+def record_path(config_name, benches, records=None):
+    """crossings.txt for every bench of the macro's configuration; other configurations and subsets name theirs."""
+    records = RECORDS if records is None else records
+    stem = "crossings" if config_name == CONFIG.stem else f"crossings_{config_name}"
+    if tuple(benches) != BENCHES:
+        stem += "_" + "_".join(benches)
+    return records / f"{stem}.txt"
+
+
+def shown(path):
+    """A path as a command line gives it: from the project's root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def write_config(config, path, benches=BENCHES):
     """A configuration of the project's benches at the crossings, with the rows that judge them."""
     lines = ["# Crossings of the Bodlyn benches: a recorded run, not a sign-off", "", 'name = "crossings"']
     lines += [f"{key} = {value(config[key])}" for key in ("kind", "kit") if key in config]
@@ -124,7 +145,7 @@ def write_config(config, path):
 
     # Keep each row's limit and sweep, and drop its own corners and samples:
     # every crossing runs once, without mismatch.
-    for row in rows(config):
+    for row in rows(config, benches):
         kept = {key: entry for key, entry in row.items() if key not in ("corners", "samples", "reason")}
         lines += table("spec", kept, array=True)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -134,7 +155,12 @@ def write_config(config, path):
 
 def netlists(config):
     """Which netlists the crossings run on: the schematic, with each drawn cell named."""
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    library = config.get("library", {})
+    own = {cell["name"]: cell for cell in config.get("cell", [])}
+    names = list(dict.fromkeys([*library.get("cells", []), *own]))
+    drawn = [name for name in names if own.get(name, {}).get("layout", library.get("layout"))]
+    if drawn and drawn == names:
+        return f"every leaf extracted: {', '.join(drawn)}"
     return "schematic" + "".join(f", {name} extracted" for name in drawn)
 
 
@@ -177,16 +203,17 @@ def printed(folder):
     return figures.figures("\n".join(path.read_text(errors="replace") for path in logs if path.is_file()))
 
 
-def report(config, out, argv, code, refusal_out=None):
+def report(config, out, argv, code, refusal_out=None, benches=None, by="`make crossings`"):
     """(failures, lines) of the record from the run folders under out, and the refusing case's under refusal_out."""
-    lines = [f"Crossings of each block's shortest bench ({netlists(config)}), run by `make crossings`: {' '.join(argv)}",
+    benches = BENCHES if benches is None else benches
+    lines = [f"Crossings of each block's shortest bench ({netlists(config)}), run by {by}: {' '.join(argv)}",
              f"signoff sim exited {code}. Each row is judged against the specification's limit at every crossing,",
              "without the row's own corners and samples. A missing figure or run is a failure.", ""]
     failures = 0
     for corner in corners(config):
         lines.append(f"{corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, "
                      f"passives {corner.get('res', 'typical')}")
-        for bench in BENCHES:
+        for bench in benches:
             for folder in runs(out, bench, corner["name"]):
                 found = printed(folder)
                 shown = ", ".join(f"{name} {figure:.5g}" for name, figure in found.items()) or "nothing printed"
@@ -212,36 +239,49 @@ def report(config, out, argv, code, refusal_out=None):
     failures += failed
     lines += [f"    {text}", ""]
     lines.append(f"{'PASS' if not failures else 'FAIL'}: {failures} failure{'s' if failures != 1 else ''} "
-                 f"over {len(CROSSINGS)} crossings and {len(BENCHES)} benches")
+                 f"over {len(CROSSINGS)} crossings and {len(benches)} benches")
     return failures, lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", "-j", type=int, default=3)
-    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--jobs", "-j", type=int, default=2)
+    parser.add_argument("--out", type=Path, help="run folders (default: build/crossings, and a folder in it named like the record for "
+                        "another configuration or a subset)")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="the configuration whose benches are crossed")
+    parser.add_argument("--benches", nargs="+", default=list(BENCHES), help="a subset of its benches")
     args = parser.parse_args(argv)
-    args.out = args.out.resolve()
+    config_path = (ROOT / args.config).resolve()
 
-    config = load()
-    path = write_config(config, args.out / "crossings.toml")
-    print(f"crossings: wrote {path.relative_to(ROOT)}", flush=True)
+    config = load(config_path)
+    config_name = configuration_name(config, config_path)
+    benches = tuple(args.benches)
+    known = [bench["name"] for bench in config.get("bench", [])]
+    if unknown := [bench for bench in benches if bench not in known]:
+        parser.error(f"{shown(config_path)} has no bench {', '.join(unknown)}")
+    record = record_path(config_name, benches)
+    out = (args.out or (OUT if record.stem == "crossings" else OUT / record.stem.removeprefix("crossings_"))).resolve()
+    by = "`make crossings`" if record.stem == "crossings" else "`python3 -m bodlyn.crossings " + " ".join(
+        ["--config", shown(config_path), "--benches", *benches]) + "`"
+
+    path = write_config(config, out / "crossings.toml", benches)
+    print(f"crossings: {config_name}, benches {' '.join(benches)}; wrote {shown(path)}", flush=True)
 
     names = ",".join(name for name, *_ in CROSSINGS)
-    command = ["signoff", "sim", str(path.relative_to(ROOT)), *BENCHES, "--corner", names, "--samples", "0",
-               "--out", str((args.out / "sim").relative_to(ROOT)), "-j", str(args.jobs)]
+    command = ["signoff", "sim", shown(path), *benches, "--corner", names, "--samples", "0",
+               "--out", shown(out / "sim"), "-j", str(args.jobs)]
     print("running:", " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT)
-    refusal = ["signoff", "sim", str(path.relative_to(ROOT)), REFUSAL_BENCH, "--corner", REFUSAL["name"],
-               "--samples", "0", "--out", str((args.out / "refusal").relative_to(ROOT)), "-j", "1"]
+    refusal = ["signoff", "sim", shown(path), REFUSAL_BENCH, "--corner", REFUSAL["name"],
+               "--samples", "0", "--out", shown(out / "refusal"), "-j", "1"]
     print("running:", " ".join(refusal), flush=True)
     subprocess.run(refusal, cwd=ROOT)
 
-    failures, lines = report(config, args.out / "sim", command + ["and"] + refusal, done.returncode, args.out / "refusal")
-    RECORD.parent.mkdir(parents=True, exist_ok=True)
-    RECORD.write_text("\n".join(lines) + "\n")
+    failures, lines = report(config, out / "sim", command + ["and"] + refusal, done.returncode, out / "refusal", benches, by)
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    print(f"recorded in {RECORD.relative_to(ROOT)}")
+    print(f"recorded in {shown(record)}")
     return 1 if failures or done.returncode else 0
 
 

@@ -630,10 +630,116 @@ def pin_caps(out):
     return passed, lines
 
 
+AREAS_BASE = "2647d8c"
+AREAS_ROWS = (("gain", "gain, I (dB)"), ("switch_headroom", "switch margin (V)"), ("s11", "S11 (dB)"), ("nf", "NF (dB)"))
+
+
+def load_extract():
+    """layout/extract.py as a module, for its netlist readers."""
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("extract", ROOT / "layout" / "extract.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def area_moves(before, after, rows=AREAS_ROWS, corners=NOISE_CORNERS):
+    """Markdown lines: each named row at each corner before and after, and its move; refused if a run lacks one."""
+    lines = ["| row | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for row, title in rows:
+        cells = []
+        for corner in corners:
+            if (row, corner) not in before or (row, corner) not in after:
+                raise KeyError(f"row {row} at {corner} is not in both runs")
+            old, new = before[row, corner][0], after[row, corner][0]
+            cells.append(f"{old:.4g} -> {new:.4g} ({new - old:+.3g})")
+        lines.append(f"| {title} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def bare_sources(text, cell, extract):
+    """(lines with as=0, MOS lines) of a cell's netlist, shorted dummies left out."""
+    devices = [(nets, parameters) for _, nets, _, parameters in extract.transistors(text, cell) if len(set(nets)) > 1]
+    bare = sum(extract.size(parameters, "as", cell) == 0 for _, parameters in devices)
+    return bare, len(devices)
+
+
+def merged_areas(out):
+    """top, match and noise at the four corners with each merged MOS keeping one finger's junctions, then with their sum."""
+    from . import moves
+
+    extract = load_extract()
+    shutil.rmtree(out, ignore_errors=True)
+    kept = out / "pex_kept"
+    kept.mkdir(parents=True)
+
+    # Extract the same GDS with the script that kept one finger's junctions
+    script = out / "extract_kept.py"
+    script.write_text(subprocess.run(["git", "show", f"{AREAS_BASE}:layout/extract.py"], cwd=ROOT, capture_output=True,
+                                     text=True, check=True).stdout)
+    text = (ROOT / "signoff" / "bodlyn.toml").read_text()
+    cells = re.findall(r'(?m)^extracted = "build/pex/(\w+)\.spice"$', text)
+    if len(cells) != 5:
+        raise RuntimeError(f"signoff/bodlyn.toml names {len(cells)} extracted netlists in build/pex, not 5")
+    for cell in cells:
+        code, log = run([sys.executable, str(script), f"build/gds/{cell}.gds", "--out", str(kept / f"{cell}.spice")])
+        if code:
+            raise RuntimeError(f"the extraction of {AREAS_BASE} failed on {cell}:\n{log}")
+    config = out / "kept.toml"
+    config.write_text(text.replace('extracted = "build/pex/', f'extracted = "{kept.relative_to(ROOT)}/'))
+
+    # Run both, one after the other
+    argvs, codes = {}, {}
+    for name, path in (("kept", config.relative_to(ROOT)), ("summed", "signoff/bodlyn.toml")):
+        argvs[name] = ["signoff", "sim", str(path), "top", "match", "noise", "--corner", ",".join(NOISE_CORNERS),
+                       "--out", str((out / name).relative_to(ROOT)), "-j", "2"]
+        codes[name], _ = run(argvs[name])
+
+    lines = ["Junctions of the merged MOS summed over their fingers: the macro's rows before and after, written by "
+             "python3 -m bodlyn.records merged_areas (`make merged-areas`), every leaf extracted:", "",
+             *(f"    {' '.join(argv)}" for argv in argvs.values()), "",
+             f"Before, each leaf is extracted from the same GDS by layout/extract.py of commit {AREAS_BASE}, which keeps",
+             "the junctions (ad, as, pd, ps) that Magic writes on the merged line. After, make layout gives each",
+             "merged line the sum over its fingers divided by its M. Only the junctions differ between the two",
+             "netlists. signoff sim exited " + ", ".join(f"{codes[name]} ({name})" for name in argvs) + ".", ""]
+
+    # Junctions net by net
+    bare = [bare_sources((kept / f"{cell}.spice").read_text(), cell, extract) for cell in cells]
+    lines += [f"Before, {sum(count for count, _ in bare)} of {sum(total for _, total in bare)} MOS lines (shorted "
+              "dummies left out) carry as=0, on which the kit's MOS ignores ad, pd and ps and estimates all four",
+              "from w. After, such a source gets 1e-6 um2, so the extracted junctions stand.", "",
+              "Drain and source area on each net that moved by more than 1 %, M times each line's, shorted dummies",
+              "left out:", "", "| leaf | net | before (um2) | after (um2) |", "|---|---|---|---|"]
+    for cell in cells:
+        before = extract.junction_totals((kept / f"{cell}.spice").read_text(), cell)
+        after = extract.junction_totals((ROOT / "build" / "pex" / f"{cell}.spice").read_text(), cell)
+        if before.keys() != after.keys():
+            raise RuntimeError(f"{cell}: the two extractions put junctions on different nets")
+        lines += [f"| {cell} | {net} | {before[net]:.3f} | {after[net]:.3f} |" for net in sorted(before)
+                  if abs(after[net] - before[net]) > 0.01 * max(before[net], after[net])]
+
+    # The four rows at each corner, then every row of the three benches
+    try:
+        before, after = moves.rows_by_place(out / "kept"), moves.rows_by_place(out / "summed")
+        focus = area_moves(before, after)
+        table, marked = moves.row_table(out / "kept", out / "summed")
+    except (OSError, KeyError, ValueError) as error:
+        return False, lines + ["", f"FAIL: {error}"]
+    lines += ["", "Gain, switch margin, S11 and NF at each corner, before -> after (move):", "", *focus, "",
+              "Every row of the top, match and noise benches at each corner:", "", *table, ""]
+    lines += ([f"- {row} at {where}: {move:+.4g} {unit}, over its line" for row, where, move, unit in marked]
+              or ["No row moved by more than 0.3 dB, 10 mV or 1 %."])
+    passed = not any(codes.values())
+    lines += ["", "PASS: every row in both runs, and signoff sim met every row in both" if passed else
+              "FAIL: signoff sim found a row unmet or could not run"]
+    return passed, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre", "model_decks",
-                                           "merged_core", "p1db_attempts", "pin_caps"))
+                                           "merged_core", "p1db_attempts", "pin_caps", "merged_areas"))
     parser.add_argument("--jobs", type=int, default=3, help="cores for merged_core's runs")
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
@@ -642,7 +748,7 @@ def main(argv=None):
     else:
         passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
                          "match_centre": match_centre, "model_decks": model_decks, "p1db_attempts": p1db_attempts,
-                         "pin_caps": pin_caps}[args.record](out)
+                         "pin_caps": pin_caps, "merged_areas": merged_areas}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

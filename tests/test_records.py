@@ -235,3 +235,38 @@ def test_skipped_rows_are_left_out():
     text = "row power, missed on the schematic: 10.5 mW (at most 9) at ff_hot\nrow nf, met on the schematic: 1.7 dB"
     assert set(records.row_verdicts(text, skipped=records.TT_ROWS)) == {"nf"}
     assert not records.row_verdicts(text)["power"][0]
+
+
+AREA_ROWS = (("gain", "gain"), ("nf", "NF"))
+
+
+def places(gain, nf):
+    return {("gain", "tt"): (gain, "dB"), ("gain", "ss_hot"): (gain - 2, "dB"),
+            ("nf", "tt"): (nf, "dB"), ("nf", "ss_hot"): (nf + 0.5, "dB")}
+
+
+@pytest.mark.parametrize("first, second, move", [((30.0, 1.5), (29.75, 1.62), "-0.25"), ((29.75, 1.62), (30.0, 1.5), "+0.25")])
+def test_area_moves_give_each_row_s_move_in_its_sign(first, second, move):
+    lines = records.area_moves(places(*first), places(*second), AREA_ROWS, ("tt", "ss_hot"))
+    print("\n".join(lines))
+    assert lines[0] == "| row | tt | ss_hot |"
+    assert lines[2].startswith(f"| gain | {first[0]:.4g} -> {second[0]:.4g} ({move}) |")
+    nf_move = second[1] - first[1]
+    assert f"({nf_move:+.3g})" in lines[3]
+
+
+def test_area_moves_refuse_a_row_missing_from_either_run():
+    short = places(30.0, 1.5)
+    del short["nf", "ss_hot"]
+    for before, after in ((short, places(30.0, 1.5)), (places(30.0, 1.5), short)):
+        with pytest.raises(KeyError, match="nf at ss_hot"):
+            records.area_moves(before, after, AREA_ROWS, ("tt", "ss_hot"))
+
+
+def test_bare_sources_count_lines_with_as_zero_but_no_shorted_dummy():
+    extract = records.load_extract()
+    text = (Path(__file__).parent / "cases" / "fingers_apart.spice").read_text()
+    assert records.bare_sources(text, "pair", extract) == (0, 6)
+    assert records.bare_sources(text.replace("as=0.9p", "as=0"), "pair", extract) == (1, 6)
+    with pytest.raises(ValueError, match="no readable as"):
+        records.bare_sources(text.replace("as=0.9p", "as=zero"), "pair", extract)
