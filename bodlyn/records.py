@@ -665,6 +665,24 @@ def bare_sources(text, cell, extract):
     return bare, len(devices)
 
 
+def unmet_rows(run):
+    """[(row, worst, where, status)] of each row that a signoff sim table gives as other than met; refused if garbled."""
+    path = Path(run) / "spec" / "table.md"
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    head = [cell.strip() for cell in lines[0].strip("|").split("|")] if lines else []
+    if not {"Row", "Worst", "Unit", "Where", "Status"} <= set(head) or len(lines) < 3:
+        raise ValueError(f"{path} is not a table of rows with their status")
+    found = []
+    for line in lines[2:]:
+        words = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = dict(zip(head, words))
+        if len(words) != len(head) or not cells["Status"]:
+            raise ValueError(f"{path}: garbled line {line!r}")
+        if cells["Status"] != "met":
+            found.append((cells["Row"], f"{cells['Worst']} {cells['Unit']}", cells["Where"], cells["Status"]))
+    return found
+
+
 def merged_areas(out):
     """top, match and noise at the four corners with each merged MOS keeping one finger's junctions, then with their sum."""
     from . import moves
@@ -730,9 +748,20 @@ def merged_areas(out):
               "Every row of the top, match and noise benches at each corner:", "", *table, ""]
     lines += ([f"- {row} at {where}: {move:+.4g} {unit}, over its line" for row, where, move, unit in marked]
               or ["No row moved by more than 0.3 dB, 10 mV or 1 %."])
-    passed = not any(codes.values())
-    lines += ["", "PASS: every row in both runs, and signoff sim met every row in both" if passed else
-              "FAIL: signoff sim found a row unmet or could not run"]
+
+    # Summing must leave every verdict of signoff sim where it was
+    try:
+        unmet = {name: unmet_rows(out / name) for name in argvs}
+    except (OSError, ValueError) as error:
+        return False, lines + ["", f"FAIL: {error}"]
+    lines += ["", "Rows that signoff sim gives as not met, with the worst place (it judges every row at each corner",
+              "named on its command line, a row held to typical as well):", ""]
+    lines += [f"- {name}: {row}, {worst} at {where}, {status}" for name in argvs for row, worst, where, status in unmet[name]]
+    lines += [f"- {name}: none" for name in argvs if not unmet[name]]
+    verdicts = {name: {(row, status) for row, _, _, status in unmet[name]} for name in argvs}
+    passed = verdicts["kept"] == verdicts["summed"]
+    lines += ["", "PASS: every row in both runs, and summing changed no verdict of signoff sim" if passed else
+              "FAIL: summing changed the verdict of a row"]
     return passed, lines
 
 

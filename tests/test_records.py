@@ -270,3 +270,30 @@ def test_bare_sources_count_lines_with_as_zero_but_no_shorted_dummy():
     assert records.bare_sources(text.replace("as=0.9p", "as=0"), "pair", extract) == (1, 6)
     with pytest.raises(ValueError, match="no readable as"):
         records.bare_sources(text.replace("as=0.9p", "as=zero"), "pair", extract)
+
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain (transistors, transient) | at least 24 | 28.519 | dB | ss_hot | 28.519 | 29.607 | met |
+| Total power at typical (transistors, transient) | at most 9 | 10.503 | mW | ff_hot | 4.3202 | 10.503 | missed |
+"""
+
+
+def test_unmet_rows_are_read_from_the_table(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text(TABLE)
+    assert records.unmet_rows(tmp_path) == [("Total power at typical (transistors, transient)", "10.503 mW", "ff_hot", "missed")]
+    (tmp_path / "spec" / "table.md").write_text(TABLE.replace("| missed |", "| met |"))
+    assert records.unmet_rows(tmp_path) == []
+
+
+@pytest.mark.parametrize("text", ["", "| Row | Limit |\n|---|---|\n| gain | 24 |\n", TABLE.replace("| ss_hot |", ""),
+                                  TABLE.replace("| ff_hot |", "| ff_hot | 1 |"),
+                                  TABLE.splitlines()[0] + "\n"])
+def test_a_missing_or_garbled_table_fails(tmp_path, text):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text(text)
+    with pytest.raises(ValueError):
+        records.unmet_rows(tmp_path)
+    with pytest.raises(OSError):
+        records.unmet_rows(tmp_path / "none")
