@@ -135,6 +135,18 @@ cause and the fix. Figures are from schematic runs at the corner named.
   against 21.3 um2 on tail_n, and the offset was -0.29 mV. Which finger it
   keeps also moved with the tail spacing. The symmetry listing compares the
   diffusion of each side, and the drawn tails and IFs now get equal areas.
+- **Merged devices carried one finger's junctions M times.** In the LNA core
+  the merged line of the n input device kept an end finger's drain, so s_n
+  carried 43.5 um2 of drain against 24.3 um2 on s_p, where the drawn fingers
+  hold 26.7 um2 on each. layout/extract.py now has Magic write the fingers
+  apart as well and gives each merged line the sum of its fingers' ad, as, pd
+  and ps divided by M. Each mixer tail went from 21.3 to 23.1 um2 and each IF
+  pin from 9.5 to 8.6 um2, both sides still equal. On the extracted macro
+  (`make merged-areas`, four corners) the gain fell by 0.05 to 0.06 dB, S11
+  moved by at most 0.20 dB and NF and the switch margin by under 0.001 dB and
+  0.2 mV. The kit's MOS drops ad, pd and ps and estimates its own when as is
+  zero, so a merged line whose fingers hold no source area gets 1e-6 um2. No
+  line of the five leaves needs it today.
 
 - **Conversion gain 0.40 dB lower at tt and 0.48 dB at ff_hot with the mixers
   drawn.** The CI runs of aae47bb (schematic mixers with estimated wire loads)
