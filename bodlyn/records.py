@@ -1,5 +1,5 @@
 """Recorded runs outside CI: the top bench's drive level and compression, the noise cascade, the dead-core benches,
-the model bench against its Python-built decks and the drawn mixer's pin capacitances."""
+the model bench against its Python-built decks, the drawn mixer's pin capacitances and the merged MOS junctions."""
 
 import argparse
 import math
