@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts pin-caps plot-runs plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts pin-caps irr-transient image-tone plot-runs plots clean
 
 all: gmid
 
@@ -108,6 +108,14 @@ pin-caps: layout
 .PHONY: merged-areas
 merged-areas: layout
 	$(PYTHON) -m bodlyn.records merged_areas
+
+# image rejection with the LO running, against the iq bench over the same samples
+irr-transient:
+	$(PYTHON) -m bodlyn.records irr_transient
+
+# top transient with the RF at the image
+image-tone:
+	$(PYTHON) -m bodlyn.records image_tone
 
 .PHONY: crossings
 crossings:

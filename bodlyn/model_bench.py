@@ -111,7 +111,7 @@ def mismatch_header(text, seed):
 
 
 def iq_deck(header, netlist):
-    """bench/iq.sp on the given header and cells, without its own copies of the cells."""
+    """bench/iq.sp on the given header and cells, without its own copies of the cells, its other includes made absolute."""
     title, *body = (ROOT / "bench" / "iq.sp").read_text().splitlines()
     kept = []
     for line in body:

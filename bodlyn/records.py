@@ -1,5 +1,6 @@
 """Recorded runs outside CI: the top bench's drive level and compression, the noise cascade, the dead-core benches,
-the model bench against its Python-built decks, the drawn mixer's pin capacitances and the merged MOS junctions."""
+the model bench against its Python-built decks, the drawn mixer's pin capacitances, the merged MOS junctions
+and the image rejection with the LO running and with the RF at the image."""
 
 import argparse
 import math
@@ -7,10 +8,11 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import figures, model, sim_cost
+from . import figures, image, model, raw, sim_cost, tone
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc" / "records"
@@ -762,13 +764,142 @@ def merged_areas(out):
     passed = verdicts["kept"] == verdicts["summed"]
     lines += ["", "PASS: every row in both runs, and summing changed no verdict of signoff sim" if passed else
               "FAIL: summing changed the verdict of a row"]
+
+IRR_TOLERANCE_DB = 1.0
+IRR_SAMPLES = 30
+IRR_JOBS = 2
+IRR_CURRENTS = ("i_mix_i_ma", "i_mix_q_ma", "i_cmfb_i_ma", "i_cmfb_q_ma", "i_bias_ma")
+IRR_CONFIG = """# I/Q pair with the LO running: the configuration of a recorded run, not a sign-off
+include = "signoff/bodlyn.toml"
+name = "irr_transient"
+
+[[bench]]
+name = "iq_transient"
+deck = "bench/iq_transient.sp"
+post = "python3 -m bodlyn.image"
+minutes = 30
+
+[[spec]]
+name = "irr_transient"
+figure = "iq_transient.irr_db"
+min = 35
+unit = "dB"
+samples = {samples}
+about = "Image rejection with the LO running over fixed-seed mismatch samples at typical (transistors)"
+"""
+
+
+def irr_transient(out):
+    """The iq bench and the LO-running I/Q pair over the same mismatch samples at tt: irr_db must agree within 1 dB."""
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    config = out / "irr_transient.toml"
+    config.write_text(IRR_CONFIG.format(samples=IRR_SAMPLES))
+    argv = ["signoff", "sim", str(config.relative_to(ROOT)), "iq", "iq_transient", "--corner", "tt",
+            "--samples", str(IRR_SAMPLES), "--out", str((out / "sim").relative_to(ROOT)), "-j", str(IRR_JOBS)]
+    started = time.monotonic()
+    code, text = run(argv)
+    wall = time.monotonic() - started
+    held = {log.parent.name: printed(log) for log in (out / "sim" / "spec" / "iq").glob("*/run.log")}
+    running = {log.parent.name: printed(log) | printed(log.parent / "post.log")
+               for log in (out / "sim" / "spec" / "iq_transient").glob("*/run.log")}
+    passed, lines = compare_irr(held, running)
+    seconds = [sim_cost.rusage((out / "sim" / "spec" / "iq_transient" / name / "run.log").read_text(errors="replace"))
+               .get("analysis_s") for name in running]
+    cost = (f"ngspice's total analysis time over the {len(seconds)} transients: {sum(seconds):.0f} core-seconds "
+            f"(one thread each, {IRR_JOBS} at once); the whole call took {wall:.0f} s of wall time."
+            if seconds and None not in seconds else "ngspice printed no analysis time for some transient.")
+    head = [f"Image rejection with the switches held (iq bench) against the LO running (bench/iq_transient.sp), "
+            f"{IRR_SAMPLES} fixed-seed mismatch samples at tt, every leaf extracted, run by `make irr-transient`:", "",
+            f"    {' '.join(argv)}", "",
+            f"{config.relative_to(ROOT)} is written by the target: signoff/bodlyn.toml with the transient bench and a "
+            "row over the samples, so that signoff draws the same seeds for both benches. Both decks include "
+            "bench/iq_circuit.spice, so each seed draws the same devices in the same order; the block currents that "
+            "both print at their operating points are compared to show it. The transient's irr_db is |W| / |U| over "
+            "its last IF period (bodlyn/image.py).", "", cost, ""]
+    tail = [] if code == 0 else ["", f"signoff sim exited {code}:", "", text.strip()]
+    return passed, head + lines + tail
+
+
+def compare_irr(held, running, tolerance=IRR_TOLERANCE_DB):
+    """(passed, lines): per-sample table of both irr_db figures; every sample must give both, with the same currents."""
+    lines = ["| sample | held irr_db | running irr_db | difference (dB) | currents agree |", "|---|---|---|---|---|"]
+    failures, worst = [], None
+    for name in sorted(set(held) | set(running)):
+        pair = [found.get(name, {}).get("irr_db") for found in (held, running)]
+        currents = [[found.get(name, {}).get(current) for current in IRR_CURRENTS] for found in (held, running)]
+        same = None not in currents[0] + currents[1] and all(
+            math.isclose(a, b, rel_tol=1e-4) for a, b in zip(*currents))
+        if None in pair:
+            failures.append(f"{name}: no irr_db from the {'held' if pair[0] is None else 'running'} bench")
+            lines.append(f"| {name} | {cell_value(pair[0])} | {cell_value(pair[1])} | no figure | {'yes' if same else 'no'} |")
+            continue
+        difference = abs(pair[1] - pair[0])
+        if worst is None or difference > worst[0]:
+            worst = (difference, name)
+        if not same:
+            failures.append(f"{name}: the two benches' block currents differ, so the draws are not the same")
+        if difference > tolerance:
+            failures.append(f"{name}: {difference:.2f} dB apart")
+        lines.append(f"| {name} | {pair[0]:.2f} | {pair[1]:.2f} | {difference:.2f} | {'yes' if same else 'no'} |")
+    count = len([name for name in held if name in running])
+    if count < IRR_SAMPLES:
+        failures.append(f"{count} samples with both figures, not {IRR_SAMPLES}")
+    lines.append("")
+    if worst is not None:
+        lowest = {title: min(found[name]["irr_db"] for name in found if "irr_db" in found[name])
+                  for title, found in (("held", held), ("running", running)) if any("irr_db" in item for item in found.values())}
+        lines.append(f"Worst difference {worst[0]:.2f} dB ({worst[1]}); lowest irr_db " +
+                     ", ".join(f"{title} {value:.2f} dB" for title, value in lowest.items()) + ".")
+        lines.append("")
+    lines += [f"FAIL: {failure}" for failure in failures] or [f"PASS: every sample within {tolerance} dB"]
+    return not failures, lines
+
+
+def cell_value(value):
+    return "no figure" if value is None else f"{value:.2f}"
+
+
+IMAGE_RF = "1567.236e6"
+IMAGE_LIMIT_DB = -35
+
+
+def image_tone(out):
+    """Top at tt with the RF at the image: no gain figure, and irr_db of the IF pair at most -35 dB."""
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "top", "--corner", "tt", "--at", f"frf={IMAGE_RF}",
+            "--out", str(out.relative_to(ROOT))]
+    code, text = run(argv)
+    runs = sorted((out / "spec" / "top").glob("*/top.raw"))
+    if len(runs) != 1:
+        return False, [f"FAIL: {len(runs)} top raw files under {out.relative_to(ROOT)}; signoff sim exited {code}", "", text.strip()]
+    folder = runs[0].parent
+    frf, flo = image.printed_band(folder / "run.log")
+    image.image_band(frf, flo)
+    posted = printed(folder / "post.log")
+    plot = raw.last_plot(runs[0], "transient")
+    found = image.measure(plot, round(frf / tone.F_IF), image.last_periods(plot))
+    gains = sorted(name for name in posted if name.startswith("gain"))
+    lines = [f"Top transient at tt with the RF at the image (383 f_IF), every leaf extracted, run by `make image-tone`:", "",
+             f"    {' '.join(argv)}", "",
+             f"The deck printed frf = {frf:.7g} Hz and flo = {flo:.7g} Hz. bodlyn/image.py reads "
+             f"{folder.relative_to(ROOT)}/top.raw over its last IF period.", "",
+             "| figure | value |", "|---|---|",
+             f"| I - jQ at +f_IF, W (mV) | {found['wanted_mv']:.4g} |",
+             f"| I + jQ at +f_IF, U (mV) | {found['image_mv']:.4g} |",
+             f"| irr_db = 20 log10 (W / U) | {found['irr_db']:.2f} |", "",
+             "The top post step printed " + ("no gain figure." if not gains else f"{', '.join(gains)}."), ""]
+    passed = found["irr_db"] <= IMAGE_LIMIT_DB and not gains
+    lines.append(f"PASS: irr_db at most {IMAGE_LIMIT_DB} dB and no gain figure" if passed else
+                 f"FAIL: irr_db {found['irr_db']:.2f} dB against at most {IMAGE_LIMIT_DB} dB"
+                 + (f", and the post step printed {', '.join(gains)}" if gains else ""))
     return passed, lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre", "model_decks",
-                                           "merged_core", "p1db_attempts", "pin_caps", "merged_areas"))
+                                           "merged_core", "p1db_attempts", "pin_caps", "merged_areas",
+                                           "irr_transient", "image_tone"))
     parser.add_argument("--jobs", type=int, default=3, help="cores for merged_core's runs")
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
@@ -777,7 +908,8 @@ def main(argv=None):
     else:
         passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
                          "match_centre": match_centre, "model_decks": model_decks, "p1db_attempts": p1db_attempts,
-                         "pin_caps": pin_caps, "merged_areas": merged_areas}[args.record](out)
+                         "pin_caps": pin_caps, "merged_areas": merged_areas, "irr_transient": irr_transient,
+                         "image_tone": image_tone}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

@@ -14,6 +14,9 @@ F_RF = N_L1 * F_IF
 F_LO = (N_L1 - 1) * F_IF
 T_IF = 1 / F_IF
 
+# DFT points in one IF period, for each RF period in it
+IF_POINTS_PER_RF = 16
+
 
 class ToneError(ValueError):
     pass

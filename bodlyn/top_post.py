@@ -7,12 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import figures, raw, tone, typical
+from . import figures, image, raw, tone, typical
 
 PERIODS = 1
 SETTLE = 0.08e-6
 RF_POINTS = 32
-IF_POINTS_PER_RF = 16
 SWITCHES = ("vth_i1", "vth_i4", "vth_q2", "vth_q3")
 HEADROOM_V = 0.15
 SUPPLIES = {"i_lna_ma": "vlna", "i_mix_ma": "vmix", "i_bias_ma": "vbias"}
@@ -55,9 +54,10 @@ def measure(plot, rf_periods, periods=PERIODS, start=None):
     found = {}
     for branch in ("i", "q"):
         out, _ = tone.amplitude(time, differential(plot, f"if_{branch}p", f"if_{branch}n").real, tone.F_IF, start, periods,
-                                rf_periods * IF_POINTS_PER_RF)
+                                rf_periods * tone.IF_POINTS_PER_RF)
         found[f"gain_{branch}_db"] = tone.gain_db(out, rf)
     found["gain_min_db"] = min(found["gain_i_db"], found["gain_q_db"])
+    found["irr_db"] = image.measure(plot, rf_periods, start, periods)["irr_db"]
     found["rf_pin_mv"] = rf * 1e3
     inside = (time >= start) & (time <= start + periods * tone.T_IF * (1 + 1e-9))
     worst = max(

@@ -270,6 +270,10 @@ def test_iq_deck_drops_its_own_cells(tmp_path):
     assert "../ip/" not in deck
     assert deck.splitlines()[0].startswith("Bodlyn I/Q")
     assert f'.include "{tmp_path / "cells.spice"}"' in deck
+    included = [line.split()[1].strip('"') for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert len(included) >= 5
+    for path in included[2:]:
+        assert Path(path).is_absolute() and Path(path).is_file(), path
 
     # the bench's own includes must be found from any run folder
     includes = [line.split()[1].strip('"') for line in deck.splitlines() if line.lower().startswith(".include")]
