@@ -46,6 +46,18 @@ def measure(plot, rf_periods, start, periods=1):
     return {"irr_db": irr_db(wanted, image), "wanted_mv": abs(wanted) * 1e3, "image_mv": abs(image) * 1e3}
 
 
+def q_error(plot, rf_periods, start, periods=1):
+    """(gain error dB, phase error deg) of Q against jI, the wanted sequence's Q, over `periods` IF periods from start."""
+    time = plot["time"].real
+    points = rf_periods * tone.IF_POINTS_PER_RF
+    i_phasor = phasor(time, (plot["v(if_ip)"] - plot["v(if_in)"]).real, start, periods, points)
+    q_phasor = phasor(time, (plot["v(if_qp)"] - plot["v(if_qn)"]).real, start, periods, points)
+    if not (abs(i_phasor) > 0 and abs(q_phasor) > 0):
+        raise tone.ToneError("no tone in I or Q to compare")
+    ratio = q_phasor / (1j * i_phasor)
+    return 20 * math.log10(abs(ratio)), math.degrees(cmath.phase(ratio))
+
+
 def last_periods(plot, periods=1):
     """Start of the last `periods` IF periods of a plot."""
     time = plot["time"].real

@@ -768,7 +768,10 @@ def merged_areas(out):
 IRR_TOLERANCE_DB = 1.0
 IRR_SAMPLES = 30
 IRR_JOBS = 2
-IRR_CURRENTS = ("i_mix_i_ma", "i_mix_q_ma", "i_cmfb_i_ma", "i_cmfb_q_ma", "i_bias_ma")
+# The running deck's LO starts with Q's switches the other way round, so only the I side and the
+# core are held alike at both operating points.
+IRR_CURRENTS = ("i_mix_i_ma", "i_cmfb_i_ma", "i_bias_ma")
+IRR_CURRENT_TOLERANCE = 1e-5
 IRR_CONFIG = """# I/Q pair with the LO running: the configuration of a recorded run, not a sign-off
 include = "signoff/bodlyn.toml"
 name = "irr_transient"
@@ -799,10 +802,25 @@ def irr_transient(out):
             "--samples", str(IRR_SAMPLES), "--out", str((out / "sim").relative_to(ROOT)), "-j", str(IRR_JOBS)]
     started = time.monotonic()
     code, text = run(argv)
-    wall = time.monotonic() - started
+    return irr_lines(out, config, argv, code, text, time.monotonic() - started)
+
+
+def irr_lines(out, config, argv, code, text, wall):
+    """(passed, lines) of the record, from the run folders of make irr-transient."""
     held = {log.parent.name: printed(log) for log in (out / "sim" / "spec" / "iq").glob("*/run.log")}
     running = {log.parent.name: printed(log) | printed(log.parent / "post.log")
                for log in (out / "sim" / "spec" / "iq_transient").glob("*/run.log")}
+    for name, found in held.items():
+        if {"chan_i_db", "chan_q_db", "chan_i_deg", "chan_q_deg"} <= found.keys():
+            found["q_gain_db"] = found["chan_q_db"] - found["chan_i_db"]
+            found["q_phase_deg"] = (found["chan_q_deg"] - found["chan_i_deg"] + 180) % 360 - 180
+    for name, found in running.items():
+        try:
+            plot = raw.last_plot(out / "sim" / "spec" / "iq_transient" / name / image.RAW, "transient")
+            band = tone.band(found["frf"], found["flo"])
+            found["q_gain_db"], found["q_phase_deg"] = image.q_error(plot, band, image.last_periods(plot))
+        except (KeyError, ValueError) as error:
+            print(f"irr transient {name}: no gain and phase error: {error}", flush=True)
     passed, lines = compare_irr(held, running)
     seconds = [sim_cost.rusage((out / "sim" / "spec" / "iq_transient" / name / "run.log").read_text(errors="replace"))
                .get("analysis_s") for name in running]
@@ -814,25 +832,31 @@ def irr_transient(out):
             f"    {' '.join(argv)}", "",
             f"{config.relative_to(ROOT)} is written by the target: signoff/bodlyn.toml with the transient bench and a "
             "row over the samples, so that signoff draws the same seeds for both benches. Both decks include "
-            "bench/iq_circuit.spice, so each seed draws the same devices in the same order; the block currents that "
-            "both print at their operating points are compared to show it. The transient's irr_db is |W| / |U| over "
-            "its last IF period (bodlyn/image.py).", "", cost, ""]
+            "bench/iq_circuit.spice, so each seed draws the same devices in the same order. To show it, the I mixer's, "
+            "the I loop's and the core's currents at the two operating points are compared (within 1e-5); the Q "
+            "side is left out, because the running LO starts with Q's switches the other way round. The transient's "
+            "irr_db is |W| / |U| over its last IF period (bodlyn/image.py). The Q error is Q's gain and phase against "
+            "jI: from chan_q over chan_i for the held bench, and from the last IF period's phasors for the "
+            "running one.", "", cost, ""]
     tail = [] if code == 0 else ["", f"signoff sim exited {code}:", "", text.strip()]
     return passed, head + lines + tail
 
 
 def compare_irr(held, running, tolerance=IRR_TOLERANCE_DB):
     """(passed, lines): per-sample table of both irr_db figures; every sample must give both, with the same currents."""
-    lines = ["| sample | held irr_db | running irr_db | difference (dB) | currents agree |", "|---|---|---|---|---|"]
+    lines = ["| sample | held irr_db | running irr_db | difference (dB) | held Q error (dB, deg) | running Q error (dB, deg) "
+             "| currents agree |", "|---|---|---|---|---|---|---|"]
     failures, worst = [], None
-    for name in sorted(set(held) | set(running)):
+    for name in sorted(set(held) | set(running), key=lambda name: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]):
         pair = [found.get(name, {}).get("irr_db") for found in (held, running)]
         currents = [[found.get(name, {}).get(current) for current in IRR_CURRENTS] for found in (held, running)]
         same = None not in currents[0] + currents[1] and all(
-            math.isclose(a, b, rel_tol=1e-4) for a, b in zip(*currents))
+            math.isclose(a, b, rel_tol=IRR_CURRENT_TOLERANCE) for a, b in zip(*currents))
+        errors = [error_cell(found.get(name, {})) for found in (held, running)]
         if None in pair:
             failures.append(f"{name}: no irr_db from the {'held' if pair[0] is None else 'running'} bench")
-            lines.append(f"| {name} | {cell_value(pair[0])} | {cell_value(pair[1])} | no figure | {'yes' if same else 'no'} |")
+            lines.append(f"| {name} | {cell_value(pair[0])} | {cell_value(pair[1])} | no figure | {errors[0]} | {errors[1]} "
+                         f"| {'yes' if same else 'no'} |")
             continue
         difference = abs(pair[1] - pair[0])
         if worst is None or difference > worst[0]:
@@ -841,7 +865,8 @@ def compare_irr(held, running, tolerance=IRR_TOLERANCE_DB):
             failures.append(f"{name}: the two benches' block currents differ, so the draws are not the same")
         if difference > tolerance:
             failures.append(f"{name}: {difference:.2f} dB apart")
-        lines.append(f"| {name} | {pair[0]:.2f} | {pair[1]:.2f} | {difference:.2f} | {'yes' if same else 'no'} |")
+        lines.append(f"| {name} | {pair[0]:.2f} | {pair[1]:.2f} | {difference:.2f} | {errors[0]} | {errors[1]} "
+                     f"| {'yes' if same else 'no'} |")
     count = len([name for name in held if name in running])
     if count < IRR_SAMPLES:
         failures.append(f"{count} samples with both figures, not {IRR_SAMPLES}")
@@ -854,6 +879,13 @@ def compare_irr(held, running, tolerance=IRR_TOLERANCE_DB):
         lines.append("")
     lines += [f"FAIL: {failure}" for failure in failures] or [f"PASS: every sample within {tolerance} dB"]
     return not failures, lines
+
+
+def error_cell(found):
+    """Q's gain and phase error against jI, as a table cell."""
+    if "q_gain_db" not in found or "q_phase_deg" not in found:
+        return "no figure"
+    return f"{found['q_gain_db']:+.4f}, {found['q_phase_deg']:+.3f}"
 
 
 def cell_value(value):
@@ -879,7 +911,7 @@ def image_tone(out):
     plot = raw.last_plot(runs[0], "transient")
     found = image.measure(plot, round(frf / tone.F_IF), image.last_periods(plot))
     gains = sorted(name for name in posted if name.startswith("gain"))
-    lines = [f"Top transient at tt with the RF at the image (383 f_IF), every leaf extracted, run by `make image-tone`:", "",
+    lines = ["Top transient at tt with the RF at the image (383 f_IF), every leaf extracted, run by `make image-tone`:", "",
              f"    {' '.join(argv)}", "",
              f"The deck printed frf = {frf:.7g} Hz and flo = {flo:.7g} Hz. bodlyn/image.py reads "
              f"{folder.relative_to(ROOT)}/top.raw over its last IF period.", "",

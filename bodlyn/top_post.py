@@ -1,4 +1,4 @@
-"""Conversion gain of the top transient: DFT over whole IF periods after the loops have settled."""
+"""Conversion gain and image rejection of the top transient: DFT over whole IF periods after the loops have settled."""
 
 import argparse
 import os

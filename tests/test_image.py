@@ -199,3 +199,12 @@ def test_top_post_at_the_image_prints_no_irr(tmp_path, monkeypatch, capsys):
     assert top_post.main() == 0
     printed = capsys.readouterr().out
     assert "irr_db" not in printed and "gain" not in printed
+
+
+@pytest.mark.parametrize("gain_ratio, phase_deg", [(1.02, 0.7), (1 / 1.02, -0.7)])
+def test_q_error_sign_and_scale(tmp_path, gain_ratio, phase_deg):
+    transient_raw(tmp_path / image.RAW, gain_ratio, 90 + phase_deg)
+    plot = raw.last_plot(tmp_path / image.RAW, "transient")
+    gain_db, phase = image.q_error(plot, tone.N_L1, image.last_periods(plot))
+    assert gain_db == pytest.approx(20 * math.log10(gain_ratio), abs=1e-3)
+    assert phase == pytest.approx(phase_deg, abs=0.01)

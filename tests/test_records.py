@@ -297,3 +297,68 @@ def test_a_missing_or_garbled_table_fails(tmp_path, text):
         records.unmet_rows(tmp_path)
     with pytest.raises(OSError):
         records.unmet_rows(tmp_path / "none")
+
+
+CURRENTS = {"i_mix_i_ma": 1.22, "i_mix_q_ma": 1.23, "i_cmfb_i_ma": 0.0335, "i_cmfb_q_ma": 0.0336, "i_bias_ma": 0.111}
+
+
+def irr_runs(held, running, count=30):
+    """Per-sample figures of the two benches, sample n reading the n-th value of each list (the last repeated)."""
+    def runs(values):
+        return {f"tt_sample_{index + 1}": dict(CURRENTS, irr_db=values[min(index, len(values) - 1)]) for index in range(count)}
+    return runs(held), runs(running)
+
+
+def test_irr_samples_that_agree_pass():
+    passed, lines = records.compare_irr(*irr_runs([41.0, 52.3, 35.2], [41.4, 51.5, 35.9]))
+    assert passed, lines
+    assert lines[-1].startswith("PASS")
+    assert any("Worst difference 0.80 dB (tt_sample_2)" in line for line in lines)
+    assert lines[2].startswith("| tt_sample_1 |") and lines[3].startswith("| tt_sample_2 |")
+
+
+@pytest.mark.parametrize("held, running", [([41.0, 52.3], [41.0, 53.4]), ([41.0, 53.4], [41.0, 52.3]),
+                                           ([41.0, 52.3], [39.9, 52.3])])
+def test_irr_sample_over_the_tolerance_fails_in_either_order(held, running):
+    passed, lines = records.compare_irr(*irr_runs(held, running))
+    assert not passed
+    assert any(line.startswith("FAIL") and "1.10 dB apart" in line for line in lines)
+
+
+def test_irr_sample_missing_a_figure_fails():
+    held, running = irr_runs([41.0], [41.2])
+    del running["tt_sample_7"]["irr_db"]
+    passed, lines = records.compare_irr(held, running)
+    assert not passed
+    assert any("tt_sample_7: no irr_db from the running bench" in line for line in lines)
+
+
+def test_irr_samples_with_other_draws_fail():
+    held, running = irr_runs([41.0], [41.2])
+    running["tt_sample_3"]["i_mix_i_ma"] = 1.2201
+    passed, lines = records.compare_irr(held, running)
+    assert not passed
+    assert any("tt_sample_3" in line and "currents differ" in line for line in lines)
+
+
+def test_irr_too_few_samples_fail():
+    passed, lines = records.compare_irr(*irr_runs([41.0], [41.2], count=29))
+    assert not passed
+    assert any("29 samples with both figures, not 30" in line for line in lines)
+
+
+def test_irr_q_side_held_the_other_way_passes():
+    held, running = irr_runs([41.0], [41.2])
+    running["tt_sample_3"]["i_mix_q_ma"] = 1.25
+    running["tt_sample_3"]["i_cmfb_q_ma"] = 0.034
+    passed, lines = records.compare_irr(held, running)
+    assert passed, lines
+
+
+def test_irr_table_gives_both_errors():
+    held, running = irr_runs([41.0], [41.2])
+    held["tt_sample_1"] |= {"q_gain_db": 0.0701, "q_phase_deg": 0.317}
+    running["tt_sample_1"] |= {"q_gain_db": 0.048, "q_phase_deg": -0.255}
+    _, lines = records.compare_irr(held, running)
+    assert lines[2] == "| tt_sample_1 | 41.00 | 41.20 | 0.20 | +0.0701, +0.317 | +0.0480, -0.255 | yes |"
+    assert lines[3].endswith("| no figure | no figure | yes |")
