@@ -9,7 +9,9 @@ which short benches were run in a copy of the project at the crossings and
 over 30 mismatch seeds. Rows 17 to 24 came from a review held once every
 row was met with the LNA core extracted, in which the match, noise and cmfb
 benches were run in a copy on signoff's own, a merged and a mended netlist of
-the core.
+the core. Rows 25 to 29 came from a review of the plan for the work beyond
+the specification (the image rejection at the I/Q pins, the L2 band and the
+complex IF filter), held once every leaf was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -240,3 +242,57 @@ the core.
        sized where the worst S11 over the corners and the crossings is least.
      - doc/records/crossings.txt and doc/records/match_centre.txt, both on the
        drawn core.
+   * - 25
+     - The plan took the wanted tone at +f_IF of I + jQ, where it lies at
+       -f_IF: the LO runs Q a quarter period after I and sits below the RF,
+       so I + jQ turns the other way, and every image row would read the
+       image as the signal.
+     - serious
+     - The wanted sequence is I - jQ at +f_IF, stated once in
+       bodlyn/image.py; irr_db is 20 log10(|W| / |U|), W and U the one-period
+       DFTs at +f_IF of I - jQ and I + jQ.
+     - tests/test_image.py: I = cos, Q = -sin reads at least 100 dB, Q
+       negated at most -100 dB, a set gain and phase error gives the textbook
+       ratio. doc/records/image_tone.txt (make image-tone): the top transient
+       with the RF at the image (383 f_IF) reads -71.80 dB at tt.
+   * - 26
+     - A DC-coupled resistive input to the complex IF filter either draws
+       the mixers' load current away or breaks the noise line.
+     - serious
+     - The filter's IF inputs are to be gates only, through a differential
+       transconductor a channel.
+     - None yet: the filter is not built. Row if-filter of signoff/pending
+       holds it open.
+   * - 27
+     - The filter budget took the image figure at the band's centre and left
+       no line for tuning and drift.
+     - serious
+     - The budget is to be taken from the image band's near edge at the worst
+       corner after tuning, with five code bits and lines for rounding, rppd
+       drift and finite gain-bandwidth.
+     - None yet: the filter is not built. Row if-filter of signoff/pending
+       holds it open.
+   * - 28
+     - 30 samples of a mixer transient do not fit the CI budget.
+     - serious
+     - The row over 30 samples, irr_mismatch, takes each channel's complex
+       gain from the iq bench's AC phasors (RF input at the band to its IF
+       load, switches held), which CI already runs on the same seeds. The
+       LO-running transient of the same 30 samples is a make target that must
+       agree within 1 dB.
+     - Rows irr_mismatch of signoff/bodlyn.toml and signoff/bodlyn_l2.toml in
+       CI; doc/records/irr_transient.txt (make irr-transient); the table of
+       core-seconds by bench before and after L2 in doc/records/sim_cost.txt.
+   * - 29
+     - The band reached the drive's parameters but not the measurements:
+       the top post step took its reference at 385 f_IF, the match and noise
+       decks ran at a literal 1575.42 MHz, and the inductors' Q was set at L1.
+     - serious
+     - The drive file is the one source of the band: every deck prints frf
+       and flo and runs its .ac and .noise at them, the inductor model and
+       the network take their w0 from it, and the top post step and the
+       model read the band from the log and print no figure unless frf is
+       300 or 385 f_IF.
+     - tests/test_tone.py reads a synthetic 300 f_IF record and refuses an
+       off-band one; tests/faults/l2_tank_l1.patch (the L1 tank left in the
+       L2 band file) fails function_tt of signoff/bodlyn_l2.toml.
