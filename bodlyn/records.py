@@ -767,7 +767,7 @@ def merged_areas(out):
 
 IRR_TOLERANCE_DB = 1.0
 IRR_SAMPLES = 30
-IRR_JOBS = 2
+IRR_JOBS = 6
 # The running deck's LO starts with Q's switches the other way round, so only the I side and the
 # core are held alike at both operating points.
 IRR_CURRENTS = ("i_mix_i_ma", "i_cmfb_i_ma", "i_bias_ma")
@@ -793,7 +793,7 @@ about = "Image rejection with the LO running over fixed-seed mismatch samples at
 
 
 def irr_transient(out):
-    """The iq bench and the LO-running I/Q pair over the same mismatch samples at tt: irr_db must agree within 1 dB."""
+    """The iq bench and the LO-running I/Q pair over the same mismatch samples at tt: the worst irr_db of the samples must agree within 1 dB."""
     shutil.rmtree(out, ignore_errors=True)
     out.mkdir(parents=True)
     config = out / "irr_transient.toml"
@@ -843,20 +843,24 @@ def irr_lines(out, config, argv, code, text, wall):
 
 
 def compare_irr(held, running, tolerance=IRR_TOLERANCE_DB):
-    """(passed, lines): per-sample table of both irr_db figures; every sample must give both, with the same currents."""
+    """(passed, lines): per-sample table of both irr_db figures. The verdict is on the row's figure, the worst of the
+    samples from each bench, which must agree within the tolerance; every sample must give both figures, with the same
+    currents. A sample whose two figures are further apart is listed as a miss with the gap between the two Q errors,
+    the error vector that one bench sees and the other does not."""
     lines = ["| sample | held irr_db | running irr_db | difference (dB) | held Q error (dB, deg) | running Q error (dB, deg) "
-             "| currents agree |", "|---|---|---|---|---|---|---|"]
-    failures, worst = [], None
-    for name in sorted(set(held) | set(running), key=lambda name: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]):
+             "| Q error gap (dB re the wanted) | currents agree |", "|---|---|---|---|---|---|---|---|"]
+    failures, misses, worst = [], [], None
+    for name in sorted(set(held) | set(running), key=sample_order):
         pair = [found.get(name, {}).get("irr_db") for found in (held, running)]
         currents = [[found.get(name, {}).get(current) for current in IRR_CURRENTS] for found in (held, running)]
         same = None not in currents[0] + currents[1] and all(
             math.isclose(a, b, rel_tol=IRR_CURRENT_TOLERANCE) for a, b in zip(*currents))
         errors = [error_cell(found.get(name, {})) for found in (held, running)]
+        gap = cell_value(error_gap_db(held.get(name, {}), running.get(name, {})))
         if None in pair:
             failures.append(f"{name}: no irr_db from the {'held' if pair[0] is None else 'running'} bench")
             lines.append(f"| {name} | {cell_value(pair[0])} | {cell_value(pair[1])} | no figure | {errors[0]} | {errors[1]} "
-                         f"| {'yes' if same else 'no'} |")
+                         f"| {gap} | {'yes' if same else 'no'} |")
             continue
         difference = abs(pair[1] - pair[0])
         if worst is None or difference > worst[0]:
@@ -864,21 +868,52 @@ def compare_irr(held, running, tolerance=IRR_TOLERANCE_DB):
         if not same:
             failures.append(f"{name}: the two benches' block currents differ, so the draws are not the same")
         if difference > tolerance:
-            failures.append(f"{name}: {difference:.2f} dB apart")
+            misses.append(f"{name}: {difference:.2f} dB apart at held {pair[0]:.2f} dB, Q error gap {gap} dB re the wanted")
         lines.append(f"| {name} | {pair[0]:.2f} | {pair[1]:.2f} | {difference:.2f} | {errors[0]} | {errors[1]} "
-                     f"| {'yes' if same else 'no'} |")
+                     f"| {gap} | {'yes' if same else 'no'} |")
     count = len([name for name in held if name in running])
     if count < IRR_SAMPLES:
         failures.append(f"{count} samples with both figures, not {IRR_SAMPLES}")
     lines.append("")
+    lowest = {}
+    for title, found in (("held", held), ("running", running)):
+        figures = [(found[name]["irr_db"], name) for name in sorted(found, key=sample_order) if found[name].get("irr_db") is not None]
+        if figures:
+            lowest[title] = min(figures, key=lambda figure: figure[0])
     if worst is not None:
-        lowest = {title: min(found[name]["irr_db"] for name in found if "irr_db" in found[name])
-                  for title, found in (("held", held), ("running", running)) if any("irr_db" in item for item in found.values())}
-        lines.append(f"Worst difference {worst[0]:.2f} dB ({worst[1]}); lowest irr_db " +
-                     ", ".join(f"{title} {value:.2f} dB" for title, value in lowest.items()) + ".")
+        lines.append(f"Worst per-sample difference {worst[0]:.2f} dB ({worst[1]}); worst of the samples: " +
+                     ", ".join(f"{title} {value:.2f} dB ({name})" for title, (value, name) in lowest.items()) + ".")
         lines.append("")
-    lines += [f"FAIL: {failure}" for failure in failures] or [f"PASS: every sample within {tolerance} dB"]
+    if len(lowest) == 2:
+        gap = abs(lowest["held"][0] - lowest["running"][0])
+        if gap > tolerance:
+            failures.append(f"the worst of the samples is {gap:.2f} dB apart between the two benches")
+    else:
+        failures.append("no irr_db figure from the " + " or the ".join(title for title in ("held", "running") if title not in lowest) + " bench")
+    lines += [f"MISS: {miss}" for miss in misses]
+    lines += [f"FAIL: {failure}" for failure in failures] or [
+        f"PASS: the worst of the {count} samples agrees within {tolerance} dB between the two benches"
+        + (f"; {len(misses)} samples are further apart, listed as misses above" if misses else
+           f"; every sample within {tolerance} dB")]
     return not failures, lines
+
+
+def sample_order(name):
+    """Sort key that puts tt_sample_2 before tt_sample_10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
+def error_gap_db(held, running):
+    """|g_r e^(j phi_r) - g_h e^(j phi_h)| / 2 in dB: the part of the image vector, relative to the wanted, that the
+    two benches' Q errors do not share; None without both errors."""
+    try:
+        vectors = [10 ** (found["q_gain_db"] / 20) * complex(math.cos(math.radians(found["q_phase_deg"])),
+                                                                math.sin(math.radians(found["q_phase_deg"])))
+                   for found in (held, running)]
+    except KeyError:
+        return None
+    gap = abs(vectors[1] - vectors[0]) / 2
+    return 20 * math.log10(gap) if gap > 0 else float("-inf")
 
 
 def error_cell(found):

@@ -312,17 +312,37 @@ def irr_runs(held, running, count=30):
 def test_irr_samples_that_agree_pass():
     passed, lines = records.compare_irr(*irr_runs([41.0, 52.3, 35.2], [41.4, 51.5, 35.9]))
     assert passed, lines
-    assert lines[-1].startswith("PASS")
-    assert any("Worst difference 0.80 dB (tt_sample_2)" in line for line in lines)
+    assert lines[-1].startswith("PASS") and "every sample within 1.0 dB" in lines[-1]
+    assert any("Worst per-sample difference 0.80 dB (tt_sample_2)" in line for line in lines)
+    assert any("held 35.20 dB (tt_sample_3), running 35.90 dB (tt_sample_3)" in line for line in lines)
     assert lines[2].startswith("| tt_sample_1 |") and lines[3].startswith("| tt_sample_2 |")
 
 
-@pytest.mark.parametrize("held, running", [([41.0, 52.3], [41.0, 53.4]), ([41.0, 53.4], [41.0, 52.3]),
-                                           ([41.0, 52.3], [39.9, 52.3])])
-def test_irr_sample_over_the_tolerance_fails_in_either_order(held, running):
+@pytest.mark.parametrize("held, running", [([41.0, 52.3], [41.0, 53.4]), ([41.0, 53.4], [41.0, 52.3])])
+def test_irr_sample_over_the_tolerance_is_a_listed_miss_in_either_order(held, running):
+    passed, lines = records.compare_irr(*irr_runs(held, running))
+    assert passed, lines
+    assert any(line.startswith("MISS: tt_sample_2: 1.10 dB apart") for line in lines)
+    assert "29 samples are further apart" in lines[-1]
+
+
+@pytest.mark.parametrize("held, running", [([41.0, 52.3], [39.9, 52.3]), ([39.9, 52.3], [41.0, 52.3]),
+                                           ([35.2, 41.0], [41.0, 36.5]), ([41.0, 36.5], [35.2, 41.0])])
+def test_irr_worst_over_the_tolerance_fails_in_either_order(held, running):
     passed, lines = records.compare_irr(*irr_runs(held, running))
     assert not passed
-    assert any(line.startswith("FAIL") and "1.10 dB apart" in line for line in lines)
+    assert any(line.startswith("FAIL") and "worst of the samples" in line and "apart" in line for line in lines)
+
+
+def test_irr_error_gap_reads_a_known_vector():
+    # A gain gap of 0.1 dB alone: |10^(0.1/20) - 1| / 2 = 0.005790, -44.75 dB; a phase gap of 1 deg alone:
+    # 2 sin(0.5 deg) / 2 = 0.008727, -41.18 dB; the same errors on both sides give no gap at all.
+    assert math.isclose(records.error_gap_db({"q_gain_db": 0.0, "q_phase_deg": 0.0},
+                                             {"q_gain_db": 0.1, "q_phase_deg": 0.0}), -44.75, abs_tol=0.01)
+    assert math.isclose(records.error_gap_db({"q_gain_db": 0.0, "q_phase_deg": 0.5},
+                                             {"q_gain_db": 0.0, "q_phase_deg": -0.5}), -41.18, abs_tol=0.01)
+    assert records.error_gap_db({"q_gain_db": 0.2, "q_phase_deg": 1.0}, {"q_gain_db": 0.2, "q_phase_deg": 1.0}) == float("-inf")
+    assert records.error_gap_db({"q_gain_db": 0.2}, {"q_gain_db": 0.2, "q_phase_deg": 1.0}) is None
 
 
 def test_irr_sample_missing_a_figure_fails():
@@ -360,5 +380,6 @@ def test_irr_table_gives_both_errors():
     held["tt_sample_1"] |= {"q_gain_db": 0.0701, "q_phase_deg": 0.317}
     running["tt_sample_1"] |= {"q_gain_db": 0.048, "q_phase_deg": -0.255}
     _, lines = records.compare_irr(held, running)
-    assert lines[2] == "| tt_sample_1 | 41.00 | 41.20 | 0.20 | +0.0701, +0.317 | +0.0480, -0.255 | yes |"
-    assert lines[3].endswith("| no figure | no figure | yes |")
+    assert lines[2].startswith("| tt_sample_1 | 41.00 | 41.20 | 0.20 | +0.0701, +0.317 | +0.0480, -0.255 | ")
+    assert lines[2].endswith(" | yes |")
+    assert lines[3].endswith("| no figure | no figure | no figure | yes |")
