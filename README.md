@@ -180,6 +180,13 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make pin-caps` | each LO pin's input capacitance, held on and held off, and the IF pair's, on the drawn mixer extracted at the four corners | doc/records/pin_caps.txt |
 | `make noise-estimate` | the LNA's .noise and the mixer's noise estimate (switches held, scaled by pi/2) at each corner, cascaded into the front end's NF | doc/records/noise_cascade.txt |
 | `make p1db-attempts` | the product and each P1dB design attempt (doc/records/p1db_attempt_N.patch) in a copy: the model and the rows at the four corners, 30 mismatch samples at tt, the noise cascade and the transistors' P1dB at tt | doc/records/p1db_attempts.txt |
+| `make merged-areas` | top, match and noise at the four corners with each merged MOS keeping one finger's drain and source junctions, then with their sum over its fingers, as make layout now extracts | doc/records/merged_areas.txt |
+| `make image-tone` | the top transient at tt with the RF at the image (1567.236 MHz, 383 f_IF); irr_db must read the sequences the other way round | doc/records/image_tone.txt |
+| `make irr-transient` | the I/Q pair with the LO running over the 30 fixed-seed samples of the iq bench at tt; the worst irr_db of the 30 must agree with the iq bench's within 1 dB, each sample further apart listed | doc/records/irr_transient.txt |
+| `make l2-core` | the L2 rows on the L1 drawn core at the four corners | doc/records/l2_core.txt |
+| `make model-l2` | the model bench at L2 at the four corners, against the transistors | doc/records/model_l2.txt |
+| `make crossings-l2` | the L2 match and noise benches at the twelve crossings, every leaf extracted | doc/records/crossings_bodlyn_l2_match_noise.txt |
+| `make plot-bands` | S11 and LNA NF of both bands at tt over 1150 to 1650 MHz | doc/plots/bands.png |
 | `make plots` | the datasheet's plots from runs at tt with every leaf extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
 
 Records are rerun when the circuit they measure changes. With every leaf
@@ -215,11 +222,11 @@ the design notes doc/design_notes.md.
 
 | folder | contents |
 |---|---|
-| ip/ | one block a file: lna_core, lna, inductors, mixer, cmfb, bias_core, trim_mirror and the top bodlyn |
+| ip/ | one block a file: lna_core, lna, inductors, mixer, cmfb, bias_core, trim_mirror and the top bodlyn; the band-setting values of each band (band_l1.spice, band_l2.spice) and the band selection (band.spice) |
 | layout/ | a drawing script for each leaf on the shared primitives of draw.py, the extraction with merged fingers (extract.py), the symmetry listing and the picture script; the GDS and the netlists go to build/ |
 | bench/ | ngspice testbenches, the off-chip input network, the shared drive (drive.spice), the in-deck trim (trim_pins.spice, trim_control.spice) and the model's block decks |
-| bodlyn/ | Python: gm/ID sweep, raw reader, tone measurement, trim procedure, the chain's model (model.py) and its bench (model_bench.py), recorded runs, plots |
-| signoff/ | the configurations (the macro and each of the five drawn leaves), the locked limits and the open list |
+| bodlyn/ | Python: gm/ID sweep, raw reader, tone measurement, image rejection (image.py), trim procedure, the chain's model (model.py) and its bench (model_bench.py), recorded runs, CI cost, plots |
+| signoff/ | the configurations (the macro at L1, the macro at L2 and each of the five drawn leaves), the locked limits and the open list |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
 | doc/ | datasheet, design review, design notes and recorded runs |
 
