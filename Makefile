@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top model trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts pin-caps plot-runs plots clean
+.PHONY: all gmid layout layout-plot test signoff ci top model model-l2 trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts pin-caps l2-core plot-runs plots plot-bands clean
 
 all: gmid
 
@@ -66,6 +66,10 @@ top:
 model:
 	$(SIGNOFF) sim signoff/bodlyn.toml model --corner $(CORNER)
 
+# the model against the top transient at L2, recorded
+model-l2:
+	$(PYTHON) -m bodlyn.records model_l2
+
 trim:
 	$(SIGNOFF) sim signoff/bodlyn.toml trim --corner $(CORNER)
 
@@ -104,6 +108,9 @@ p1db-attempts:
 pin-caps: layout
 	$(PYTHON) -m bodlyn.records pin_caps
 
+l2-core:
+	$(PYTHON) -m bodlyn.records l2_core
+
 .PHONY: crossings
 crossings:
 	$(PYTHON) -m bodlyn.crossings
@@ -113,9 +120,16 @@ PLOT_RUNS := build/plots
 
 plot-runs: layout
 	$(SIGNOFF) sim signoff/bodlyn.toml match noise --corner tt --out $(PLOT_RUNS)/match_noise
+	$(SIGNOFF) sim signoff/bodlyn_l2.toml match noise --corner tt --out $(PLOT_RUNS)/match_noise_l2
 	$(SIGNOFF) sim signoff/bodlyn.toml trim --corner tt --samples 30 -j 3 --out $(PLOT_RUNS)/trim
 	$(SIGNOFF) sim signoff/bodlyn.toml top --corner tt --out $(PLOT_RUNS)/top
 	$(SIGNOFF) sim signoff/bodlyn.toml model --corner tt --out $(PLOT_RUNS)/model
 
 plots: plot-runs layout-plot
 	$(PYTHON) -m bodlyn.plots --runs $(PLOT_RUNS) --model-run $(PLOT_RUNS)/model/spec/model/tt
+
+# S11 and NF of both bands alone, from their own match and noise runs at tt
+plot-bands: layout
+	$(SIGNOFF) sim signoff/bodlyn.toml match noise --corner tt --out $(PLOT_RUNS)/match_noise
+	$(SIGNOFF) sim signoff/bodlyn_l2.toml match noise --corner tt --out $(PLOT_RUNS)/match_noise_l2
+	$(PYTHON) -m bodlyn.plots --runs $(PLOT_RUNS) --only bands

@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "plots"
 RUNS = ROOT / "build" / "plots"
 CONFIG = "signoff/bodlyn.toml"
-SPOT = "lin 1 1575.42e6 1575.42e6"
+SPOT = "lin 1 $frf $frf"
 SWEEP = "lin 141 1.40e9 1.75e9"
+BANDS_SWEEP = "lin 101 1.15e9 1.65e9"
 SPOT_TOLERANCE_DB = 0.3
 TARGET_MA = trim_bench.TARGET_LNA_A * 1e3
 BAND = 0.05
@@ -83,12 +84,27 @@ def printed_figure(log, name):
     return found[name]
 
 
-def check_spot(frequency, values, spot_value, name):
-    """The swept curve must pass through the figure that the run printed at 1575.42 MHz."""
-    swept = float(np.interp(tone.F_RF, frequency, values))
+def check_spot(frequency, values, spot_value, name, spot_frequency):
+    """The swept curve must pass through the figure that the run printed at its band's RF."""
+    if not frequency[0] <= spot_frequency <= frequency[-1]:
+        raise PlotError(f"{name} swept from {frequency[0] / 1e6:.2f} to {frequency[-1] / 1e6:.2f} MHz misses the run's "
+                        f"RF at {spot_frequency / 1e6:.2f} MHz")
+    swept = float(np.interp(spot_frequency, frequency, values))
+    at = f"{spot_frequency / 1e6:.2f} MHz"
     if abs(swept - spot_value) > SPOT_TOLERANCE_DB:
-        raise PlotError(f"{name} swept reads {swept:.3f} dB at 1575.42 MHz, the run printed {spot_value:.3f} dB")
-    print(f"plots: {name} {swept:.3f} dB swept at 1575.42 MHz against {spot_value:.3f} dB printed", flush=True)
+        raise PlotError(f"{name} swept reads {swept:.3f} dB at {at}, the run printed {spot_value:.3f} dB")
+    print(f"plots: {name} {swept:.3f} dB swept at {at} against {spot_value:.3f} dB printed", flush=True)
+
+
+def run_band(folder):
+    """(RF frequency, band name) of a run, from the frf and flo that its deck printed."""
+    log = folder / "run.log"
+    frf, flo = printed_figure(log, "frf"), printed_figure(log, "flo")
+    try:
+        periods = tone.band(frf, flo)
+    except tone.ToneError as error:
+        raise PlotError(f"{log}: {error}") from None
+    return frf, tone.BANDS[periods]
 
 
 def trim_samples(spec_folder, vdd="1.2"):
@@ -170,26 +186,28 @@ def save(plt, figure, name):
     print(f"plots: wrote {OUT / name}, {(OUT / name).stat().st_size // 1024} kB", flush=True)
 
 
-def sweep(folder, name, replacements, work):
+def sweep(folder, name, replacements, work, span=SWEEP):
     """Rerun a bench's own deck with its spot frequency swept; return the figure against frequency."""
     table = Path(work).resolve() / f"{name}.txt"
     table.unlink(missing_ok=True)
     text = swept_deck((folder / "run.sp").read_text(), (folder / "cells.spice").resolve(),
-                      ((SPOT, SWEEP), (f"print {name}", f"wrdata {table} {name}"), *replacements))
+                      ((SPOT, span), (f"print {name}", f"wrdata {table} {name}"), *replacements))
     print(f"plots: sweeping {name} from {folder}", flush=True)
     kit.run(text, work, name)
     frequency, values = read_table(table)
-    check_spot(frequency, values, printed_figure(folder / "run.log", name), name)
+    check_spot(frequency, values, printed_figure(folder / "run.log", name), name, run_band(folder)[0])
     return frequency, values
+
+
+# A swept .noise leaves its integrated plot current, and the spectrum is the plot before it.
+NOISE_SPECTRUM = (("let nf_db", "setplot previous\n    let nf_db"),)
 
 
 def match_and_noise(out):
     s11_run, nf_run = run_folder(out, "match"), run_folder(out, "noise")
     work = Path(out) / "swept"
     frequency, s11 = sweep(s11_run, "s11_db", (), work)
-
-    # A swept .noise leaves its integrated plot current, and the spectrum is the plot before it.
-    frequency_nf, nf = sweep(nf_run, "nf_db", (("let nf_db", "setplot previous\n    let nf_db"),), work)
+    frequency_nf, nf = sweep(nf_run, "nf_db", NOISE_SPECTRUM, work)
 
     # draw S11 above the noise figure
     plt = pyplot()
@@ -203,10 +221,46 @@ def match_and_noise(out):
     lower.set_ylabel("LNA NF (dB)")
     lower.set_xlabel("frequency (GHz)")
     for axis in (upper, lower):
-        axis.axvline(tone.F_RF / 1e9, color="grey", linestyle=":")
+        axis.axvline(run_band(s11_run)[0] / 1e9, color="grey", linestyle=":")
         axis.grid(alpha=0.3)
     upper.set_title("S11 and LNA NF at tt, runs match and noise (every leaf extracted)", fontsize=9)
     save(plt, figure, "match_noise.png")
+
+
+def bands(outs):
+    """S11 and NF of each band's match and noise runs at tt over one span that holds both bands."""
+    curves = {}
+    for out in outs:
+        s11_run, nf_run = run_folder(out, "match"), run_folder(out, "noise")
+        frf, name = run_band(s11_run)
+        if run_band(nf_run) != (frf, name):
+            raise PlotError(f"{out}: the match and noise runs are at different bands")
+        if name in curves:
+            raise PlotError(f"{out}: a second set of {name} runs")
+        work = Path(out) / "swept_bands"
+        curves[name] = (frf, sweep(s11_run, "s11_db", (), work, BANDS_SWEEP), sweep(nf_run, "nf_db", NOISE_SPECTRUM, work, BANDS_SWEEP))
+    if set(curves) != set(tone.BANDS.values()):
+        raise PlotError(f"the runs hold the bands {', '.join(sorted(curves)) or 'none'}, not L1 and L2")
+
+    # draw S11 above the noise figure, one colour a band
+    plt = pyplot()
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE)
+    for (name, (frf, (frequency, s11), (frequency_nf, nf))), color in zip(sorted(curves.items()), ("C0", "C3")):
+        upper.plot(frequency / 1e9, s11, color=color, label=f"{name} network and tank")
+        lower.plot(frequency_nf / 1e9, nf, color=color)
+        for axis in (upper, lower):
+            axis.axvline(frf / 1e9, color=color, linestyle=":", linewidth=0.8)
+    upper.axhline(-10, color="grey", linestyle="--", linewidth=0.8)
+    lower.axhline(3.8, color="grey", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("S11 (dB)")
+    upper.legend(fontsize=7, loc="lower right")
+    lower.set_ylim(0, 6)
+    lower.set_ylabel("LNA NF (dB)")
+    lower.set_xlabel("frequency (GHz)")
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    upper.set_title("S11 and LNA NF at tt, runs match and noise of bodlyn and bodlyn_l2 (every leaf extracted)", fontsize=8)
+    save(plt, figure, "bands.png")
 
 
 def trim_mismatch(out):
@@ -328,12 +382,12 @@ def gain_against_level(record, model_run):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Make the datasheet's plots from runs of signoff sim.")
     parser.add_argument("--runs", default=str(RUNS), help="folder holding the match_noise, trim and top runs")
-    parser.add_argument("--only", nargs="+", choices=("match_noise", "trim", "top", "gain_level"))
+    parser.add_argument("--only", nargs="+", choices=("match_noise", "trim", "top", "gain_level", "bands"))
     parser.add_argument("--p1db-record", default=str(ROOT / "doc" / "records" / "p1db.txt"))
     parser.add_argument("--model-run", help="a model run folder holding parameters.json, for the gain_level plot")
     args = parser.parse_args(argv)
     runs = Path(args.runs)
-    wanted = args.only or ("match_noise", "trim", "top", "gain_level")
+    wanted = args.only or ("match_noise", "trim", "top", "gain_level", "bands")
 
     try:
         if "match_noise" in wanted:
@@ -343,6 +397,8 @@ def main(argv=None):
             trim_curve(runs / "trim")
         if "top" in wanted:
             if_waveforms(runs / "top")
+        if "bands" in wanted:
+            bands((runs / "match_noise", runs / "match_noise_l2"))
         if "gain_level" in wanted:
             if not args.model_run:
                 parser.error("the gain_level plot needs --model-run")

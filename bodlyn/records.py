@@ -630,10 +630,125 @@ def pin_caps(out):
     return passed, lines
 
 
+L2_CONFIG = "signoff/bodlyn_l2.toml"
+L2_BENCHES = ("match", "noise", "top")
+L2_FIGURES = (("match", "s11_db"), ("noise", "nf_db"), ("match", "m1_vds_v"), ("top", "gain_i_db"), ("top", "gain_q_db"),
+              ("top", "power_mw"), ("top", "sw_margin_v"), ("noise", "lna_gain_db"), ("match", "trim_code"))
+L2_ROWS = ("function_tt", "function", "gain", "power", "switch_headroom", "nf", "s11", "lna_headroom")
+MODEL_AGREEMENT_DB = 1.0
+
+
+def band_of(log):
+    """The band name that a run log's printed frf and flo give; ValueError when it gives none."""
+    from . import tone
+
+    found = printed(log)
+    if not {"frf", "flo"} <= found.keys():
+        raise ValueError(f"{log} prints no frf and flo")
+    return tone.BANDS[tone.band(found["frf"], found["flo"])]
+
+
+def l2_core(out):
+    """The L2 rows on the L1 drawn core at the four corners, and whether every one holds."""
+    shutil.rmtree(out, ignore_errors=True)
+    others = [corner for corner in NOISE_CORNERS if corner != "tt"]
+    calls = (["signoff", "sim", L2_CONFIG, *L2_BENCHES, "--corner", "tt", "--out", str((out / "tt").relative_to(ROOT)), "-j", "2"],
+             ["signoff", "sim", L2_CONFIG, *L2_BENCHES, "--corner", ",".join(others), "--out", str((out / "other").relative_to(ROOT)),
+              "-j", "2"])
+    outputs = [run(argv) for argv in calls]
+    lines = [f"L2 rows of {L2_CONFIG} on the L1 drawn core, LNA core and every other leaf extracted, run by `make l2-core`:", "",
+             *(f"    {' '.join(argv)}" for argv in calls), "",
+             "The core (ip/lna_core.spice, layout/lna_core.py) is the one drawn for L1, with its PCSNIM caps, and only the",
+             "band file ip/band_l2.spice sets the off-chip network and the tank. signoff sim judges every row at each corner",
+             f"it runs, so the rows held at tt alone ({', '.join(TT_ROWS)}) are read from the first call only.", "",
+             "| corner | " + " | ".join(figure for _, figure in L2_FIGURES) + " | band |", "|---|" + "---|" * (len(L2_FIGURES) + 1)]
+    failures = []
+    for corner in NOISE_CORNERS:
+        folder = out / ("tt" if corner == "tt" else "other") / "spec"
+        logs = {bench: printed(folder / bench / corner / "run.log") | printed(folder / bench / corner / "post.log") for bench in L2_BENCHES}
+        cells = []
+        for bench, figure in L2_FIGURES:
+            value = logs[bench].get(figure)
+            if value is None:
+                failures.append(f"{corner}: {bench} printed no {figure}")
+            cells.append("no figure" if value is None else f"{value:.0f}" if figure == "trim_code" else f"{value:.4f}")
+        bands = set()
+        for bench in L2_BENCHES:
+            try:
+                bands.add(band_of(folder / bench / corner / "run.log"))
+            except (KeyError, ValueError) as error:
+                failures.append(f"{corner}: {bench}: {error}")
+        if bands != {"L2"}:
+            failures.append(f"{corner}: the runs are at {', '.join(sorted(bands)) or 'no band'}, not L2 alone")
+        lines.append(f"| {corner} | {' | '.join(cells)} | {', '.join(sorted(bands)) or 'none'} |")
+    verdicts = row_verdicts(outputs[1][1], skipped=TT_ROWS)
+    for name, verdict in row_verdicts(outputs[0][1]).items():
+        if name not in verdicts or (verdicts[name][0] and not verdict[0]):
+            verdicts[name] = verdict
+    lines += ["", "Rows, as signoff sim judged them:", ""]
+    lines += [f"    {verdicts[name][1]}" for name in L2_ROWS if name in verdicts]
+    failures += [f"row {name} not printed" for name in L2_ROWS if name not in verdicts]
+    missed = [name for name in L2_ROWS if name in verdicts and not verdicts[name][0]]
+    lines.append("")
+    if failures:
+        lines += [f"FAIL: {failure}" for failure in failures]
+        lines += [f"signoff sim exited {code}" for code, _ in outputs]
+        return False, lines
+    if missed:
+        lines.append(f"The L1 drawn core misses {', '.join(missed)} at L2, so an L2 core with its own PCSNIM caps is needed.")
+        return False, lines
+    lines.append("PASS: every L2 row holds at the four corners on the L1 drawn core, so no L2 core is drawn.")
+    return True, lines
+
+
+def model_l2(out):
+    """The model bench at L2 at the four corners: the model's conversion gain against the top transient's."""
+    shutil.rmtree(out, ignore_errors=True)
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "model", "--corner", ",".join(MODEL_CORNERS), "--at", "band=2",
+            "--out", str(out.relative_to(ROOT)), "-j", str(MODEL_JOBS)]
+    code, text = run(argv)
+    lines = [f"Model against transistors at L2 (every leaf extracted), run by `make model-l2`: {' '.join(argv)}", "",
+             "The model bench of signoff/bodlyn.toml runs with band 2 set in every deck it builds, so its block runs, its",
+             "parameters and its top transient are all at 1227.60 MHz. The band of each run is read from the frf and flo",
+             f"that its block runs print. Agreement is judged at the L1 row's limit of {MODEL_AGREEMENT_DB} dB.", "",
+             "| corner | model gain (dB) | transistor gain (dB) | difference (dB) | LNA, pins to tank (dB) | divider I (dB) "
+             "| mixer I (dB) | model P1dB (dBm) | band |", "|---|---|---|---|---|---|---|---|---|"]
+    names = ("gain_db", "gain_transistor_db", "gain_error_db", "lna_gain_db", "divider_i_db", "mixer_i_gain_db", "p1db_dbm")
+    failures, worst = [], None
+    for corner in MODEL_CORNERS:
+        folders = sorted((out / "spec" / "model").glob(f"{corner}*"))
+        if len(folders) != 1:
+            failures.append(f"{corner}: {len(folders)} run folders, not one")
+            lines.append(f"| {corner} |" + " no figure |" * (len(names) + 1))
+            continue
+        found = printed(folders[0] / "command.log")
+        try:
+            bands = {band_of(folders[0] / f"{block}.log") for block in ("lna", "mixer", "switching", "load", "top")}
+        except (KeyError, ValueError) as error:
+            bands = set()
+            failures.append(f"{corner}: {error}")
+        if bands != {"L2"}:
+            failures.append(f"{corner}: the runs are at {', '.join(sorted(bands)) or 'no band'}, not L2 alone")
+        if missing := [name for name in names if name not in found]:
+            failures.append(f"{corner}: no {', '.join(missing)}")
+        elif worst is None or found["gain_error_db"] > worst[0]:
+            worst = (found["gain_error_db"], corner)
+        lines.append(f"| {corner} | " + " | ".join(f"{found[name]:.3f}" if name in found else "no figure" for name in names)
+                     + f" | {', '.join(sorted(bands)) or 'none'} |")
+    lines.append("")
+    if failures:
+        lines += [f"FAIL: {failure}" for failure in failures] + [f"signoff sim exited {code}", "", text.strip()]
+        return False, lines
+    passed = worst[0] <= MODEL_AGREEMENT_DB
+    lines.append(f"{'PASS' if passed else 'FAIL'}: the model and the transistors differ by at most {worst[0]:.3f} dB ({worst[1]}), "
+                 f"against {MODEL_AGREEMENT_DB} dB")
+    return passed, lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre", "model_decks",
-                                           "merged_core", "p1db_attempts", "pin_caps"))
+                                           "merged_core", "p1db_attempts", "pin_caps", "l2_core", "model_l2"))
     parser.add_argument("--jobs", type=int, default=3, help="cores for merged_core's runs")
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
@@ -642,7 +757,7 @@ def main(argv=None):
     else:
         passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
                          "match_centre": match_centre, "model_decks": model_decks, "p1db_attempts": p1db_attempts,
-                         "pin_caps": pin_caps}[args.record](out)
+                         "pin_caps": pin_caps, "l2_core": l2_core, "model_l2": model_l2}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

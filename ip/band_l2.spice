@@ -4,9 +4,12 @@
 .param l2_n_rf=300
 
 * tank
-.param l2_ld=8n
+* The L1 MIM stays, and Ld grows by the square of the band ratio to 13.2 nH.
+* The rppd across sets 470 ohm a side, about the L1 tank's Q of 4.6 at 101 ohm of reactance.
+.param l2_ld=13.2n
 .param l2_ctank_side=17.8u
-.param l2_rq_len=10.2u
+.param l2_rq_len=13.1u
 
 * off-chip network, one fixed set for every corner
+* lattice balun 50 to 200 ohm at the band, Lg with Ls resonating Cgs + Cex
 .param l2_l_balun=12.96n l2_c_balun=1.296p l2_l_gate=47.7n

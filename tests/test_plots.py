@@ -42,10 +42,33 @@ def test_missing_table_fails(tmp_path):
 
 def test_spot_check_catches_a_curve_off_the_printed_figure():
     frequency = np.array([1.5e9, 1.6e9])
-    plots.check_spot(frequency, np.array([-20.0, -22.0]), -20 - 2 * 0.7542, "s11_db")
+    plots.check_spot(frequency, np.array([-20.0, -22.0]), -20 - 2 * 0.7542, "s11_db", 1575.42e6)
     for printed in (-20.0, -23.0):
         with pytest.raises(plots.PlotError):
-            plots.check_spot(frequency, np.array([-20.0, -22.0]), printed, "s11_db")
+            plots.check_spot(frequency, np.array([-20.0, -22.0]), printed, "s11_db", 1575.42e6)
+
+
+def test_spot_check_reads_the_curve_at_the_band_it_is_given():
+    frequency = np.array([1.2e9, 1.3e9])
+    plots.check_spot(frequency, np.array([-20.0, -10.0]), -17.24, "s11_db", 1227.6e6)
+    with pytest.raises(plots.PlotError):
+        plots.check_spot(frequency, np.array([-20.0, -10.0]), -17.24, "s11_db", 1257.6e6)
+    with pytest.raises(plots.PlotError, match="misses"):
+        plots.check_spot(frequency, np.array([-20.0, -10.0]), -17.24, "s11_db", 1575.42e6)
+
+
+@pytest.mark.parametrize("frf, flo, band", [(1575.42e6, 1571.328e6, "L1"), (1227.6e6, 1223.508e6, "L2")])
+def test_run_band_from_the_printed_frequencies(tmp_path, frf, flo, band):
+    (tmp_path / "run.log").write_text(f"frf = {frf:.12e}\nflo = {flo:.12e}\ns11_db = -20\n")
+    assert plots.run_band(tmp_path) == (pytest.approx(frf), band)
+
+
+@pytest.mark.parametrize("text", ["s11_db = -20\n", "frf = 1.2276e9\n", "frf = 1.567236e9\nflo = 1.571328e9\n",
+                                  "frf = 1.2276e9\nflo = 1.571328e9\n"])
+def test_run_band_refuses_a_log_without_a_band(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.run_band(tmp_path)
 
 
 def test_trim_samples_in_sample_order(tmp_path):
@@ -111,7 +134,7 @@ def test_model_parameters_from_folder_and_garbled_file(tmp_path):
 
 
 def test_swept_deck_refuses_a_deck_that_lost_its_spot_line():
-    deck = "title\n.include cells.spice\nac lin 1 1575.42e6 1575.42e6\nprint s11_db\n"
+    deck = "title\n.include cells.spice\nac lin 1 $frf $frf\nprint s11_db\n"
     swept = plots.swept_deck(deck, "/runs/cells.spice", ((plots.SPOT, plots.SWEEP), ("print s11_db", "wrdata t s11_db")))
     assert ".include /runs/cells.spice" in swept and plots.SWEEP in swept and "wrdata t s11_db" in swept
     with pytest.raises(plots.PlotError):

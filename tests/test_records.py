@@ -235,3 +235,24 @@ def test_skipped_rows_are_left_out():
     text = "row power, missed on the schematic: 10.5 mW (at most 9) at ff_hot\nrow nf, met on the schematic: 1.7 dB"
     assert set(records.row_verdicts(text, skipped=records.TT_ROWS)) == {"nf"}
     assert not records.row_verdicts(text)["power"][0]
+
+
+@pytest.mark.parametrize("frf, flo, band", [(1575.42e6, 1571.328e6, "L1"), (1227.6e6, 1223.508e6, "L2")])
+def test_band_of_a_run_log(tmp_path, frf, flo, band):
+    log = tmp_path / "run.log"
+    log.write_text(f"frf = {frf:.12e}\nflo = {flo:.12e}\nnf_db = 1.5\n")
+    assert records.band_of(log) == band
+
+
+@pytest.mark.parametrize("text", ["nf_db = 1.5\n", "flo = 1.223508e9\n", "frf = 1.219416e9\nflo = 1.223508e9\n",
+                                  "frf = 1.2276e9\nflo = 1.571328e9\n"])
+def test_band_of_a_log_without_a_band_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        records.band_of(log)
+
+
+def test_band_of_a_missing_log_fails(tmp_path):
+    with pytest.raises(ValueError):
+        records.band_of(tmp_path / "run.log")
