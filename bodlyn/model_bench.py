@@ -111,10 +111,20 @@ def mismatch_header(text, seed):
 
 
 def iq_deck(header, netlist):
-    """bench/iq.sp on the given header and cells, without its own copies of the cells."""
+    """bench/iq.sp on the given header and cells, without its own copies of the cells, its other includes made absolute."""
     title, *body = (ROOT / "bench" / "iq.sp").read_text().splitlines()
-    kept = [line for line in body if not (line.lower().startswith(".include") and "../ip/" in line)]
-    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *kept]) + "\n"
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            included = words[1].strip('"')
+            if "../ip/" not in included:
+                lines.append(f'.include "{(ROOT / "bench" / included).resolve()}"')
+            continue
+        if line.strip().lower() == ".control":
+            lines += override_lines()
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def iq_spread(folder):

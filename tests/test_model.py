@@ -272,6 +272,18 @@ def test_iq_deck_drops_its_own_cells(tmp_path):
     assert f'.include "{tmp_path / "cells.spice"}"' in deck
 
 
+def test_iq_deck_includes_the_drive_by_its_full_path_and_takes_the_band(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_BAND", "2")
+    lines = [line.strip() for line in model_bench.iq_deck(tmp_path / "header.spice", tmp_path / "cells.spice").splitlines()]
+    included = [line.split()[1].strip('"') for line in lines if line.lower().startswith(".include")]
+    print(f"iq deck includes {len(included)} files")
+    assert all(Path(name).is_absolute() and Path(name).is_file() for name in included[2:])
+    assert {Path(name).name for name in included} >= {"drive.spice", "drive_probes.spice", "band_control.spice"}
+    assert lines.index(".param band=2") < lines.index(".control")
+    drive = next(index for index, line in enumerate(lines) if line.endswith('drive.spice"'))
+    assert drive < lines.index(".param band=2")
+
+
 # bench parsing
 
 LOG = """trim_ok = 1
