@@ -5,11 +5,13 @@
 
 * tank
 * The L1 MIM stays, and Ld grows by the square of the band ratio to 13.2 nH.
-* The rppd across sets 470 ohm a side, about the L1 tank's Q of 4.6 at 101 ohm of reactance.
+* The rppd across, with the inductors' loss, sets 470 ohm a side: tank Q 4.6 at 102 ohm, as at L1.
 .param l2_ld=13.2n
 .param l2_ctank_side=17.8u
 .param l2_rq_len=13.1u
 
 * off-chip network, one fixed set for every corner
 * lattice balun 50 to 200 ohm at the band, Lg with Ls resonating Cgs + Cex
-.param l2_l_balun=12.96n l2_c_balun=1.296p l2_l_gate=47.7n
+* The L1 loop scaled to the band gives Lg = 47.7 nH, which put the match at 1180 MHz. At 44 nH
+* the worst S11 of the four corners is least.
+.param l2_l_balun=12.96n l2_c_balun=1.296p l2_l_gate=44n
