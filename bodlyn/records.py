@@ -681,14 +681,14 @@ def l2_core(out):
         if bands != {"L2"}:
             failures.append(f"{corner}: the runs are at {', '.join(sorted(bands)) or 'no band'}, not L2 alone")
         lines.append(f"| {corner} | {' | '.join(cells)} | {', '.join(sorted(bands)) or 'none'} |")
-    verdicts = row_verdicts(outputs[1][1], skipped=TT_ROWS)
-    for name, verdict in row_verdicts(outputs[0][1]).items():
-        if name not in verdicts or (verdicts[name][0] and not verdict[0]):
-            verdicts[name] = verdict
-    lines += ["", "Rows, as signoff sim judged them:", ""]
-    lines += [f"    {verdicts[name][1]}" for name in L2_ROWS if name in verdicts]
-    failures += [f"row {name} not printed" for name in L2_ROWS if name not in verdicts]
-    missed = [name for name in L2_ROWS if name in verdicts and not verdicts[name][0]]
+    judged = (("at tt", row_verdicts(outputs[0][1]), L2_ROWS),
+              (f"at {', '.join(others)}", row_verdicts(outputs[1][1], skipped=TT_ROWS), [name for name in L2_ROWS if name not in TT_ROWS]))
+    missed = []
+    for where, verdicts, rows in judged:
+        lines += ["", f"Rows {where}, as signoff sim judged them:", ""]
+        lines += [f"    {verdicts[name][1]}" for name in rows if name in verdicts]
+        failures += [f"row {name} not printed {where}" for name in rows if name not in verdicts]
+        missed += [f"{name} {where}" for name in rows if name in verdicts and not verdicts[name][0]]
     lines.append("")
     if failures:
         lines += [f"FAIL: {failure}" for failure in failures]

@@ -579,3 +579,18 @@ of baeab62 (every leaf extracted).
   schematic nets (sense_15, sense_n3) and the mixer's. ngspice's gmin stepping
   completes in every run, and each bench prints its figures. The nets were not
   traced further.
+
+## L2 band
+
+Only ip/band_l2.spice differs from L1: the tank inductors, the tank's de-Q
+rppd and the off-chip network. The figures are from `signoff sim
+signoff/bodlyn_l2.toml` on the drawn leaves, extracted.
+
+- **Match 4 % low with Lg scaled from L1.** Scaling the L1 loop (Lg + Ls) by
+  the square of the band ratio gives Lg = 47.7 nH. With it, S11 at
+  1227.60 MHz was -19.6 dB at tt and its minimum sat at 1180 MHz (the match
+  bench's deck swept from 1.0 to 1.6 GHz). The scaling takes the core's input
+  as a plain series loop, which it is not (see "Input Q from the reactance
+  slope"), and the cause was not traced further. The match bench's decks were
+  rerun at the four corners with Lg from 43.5 to 45.5 nH. At 44 nH the worst
+  S11 is least, -22.1 dB at ss_hot with -22.3 dB at ff_hot.
