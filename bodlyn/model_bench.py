@@ -20,6 +20,8 @@ SETTLE = 4e-9
 RF_PERIODS = 12
 SWITCHING_SETTLE = 4e-9
 LO_PERIODS = 8
+# The block runs have fixed lengths, so L2's longer periods fit fewer of them after the settle.
+LEAST_PERIODS = 6
 LOAD_SETTLE = 48e-9
 CLIP_SETTLE = 30e-9
 BRANCHES = ("i", "q")
@@ -184,14 +186,21 @@ def dividers(log):
     return {branch: model.coupling_divider(ac[f"gate_{branch}"], ac["tank"]) for branch in BRANCHES}
 
 
+def whole_periods(end, frequency, settle, most):
+    """Whole periods of `frequency` between `settle` and `end`, at most `most`; BenchError for fewer than LEAST_PERIODS."""
+    count = min(most, math.floor((end - settle) * frequency * (1 + 1e-9)))
+    if count < LEAST_PERIODS:
+        raise BenchError(f"a run ending at {end:.3g} s holds {max(count, 0)} whole periods of {frequency / 1e6:.6g} MHz after "
+                         f"{settle:.3g} s, fewer than {LEAST_PERIODS}")
+    return count
+
+
 def tone_amplitude(plot, positive, negative, frf, current=False):
     time = plot["time"].real
     kind = "i" if current else "v"
     signal = (plot[f"{kind}({positive})"] - plot[f"{kind}({negative})"]).real
-    start = time[-1] - RF_PERIODS / frf
-    if start < SETTLE:
-        raise BenchError(f"the level run ends at {time[-1]:.3g} s, too short for {RF_PERIODS} RF periods")
-    amplitude, _ = tone.amplitude(time, signal, frf, start, RF_PERIODS, 64)
+    periods = whole_periods(time[-1], frf, SETTLE, RF_PERIODS)
+    amplitude, _ = tone.amplitude(time, signal, frf, time[-1] - periods / frf, periods, 64)
     return amplitude
 
 
@@ -245,15 +254,14 @@ def commuted(folder, branch, tlo):
     for index in range(len(RF_PHASES)):
         plot = raw.last_plot(folder / f"switching_{index}.raw", "transient")
         time = plot["time"].real
-        start = time[-1] - LO_PERIODS * tlo
-        if start < SWITCHING_SETTLE:
-            raise BenchError(f"the switching run ends at {time[-1]:.3g} s, too short to settle and hold {LO_PERIODS} LO periods")
+        periods = whole_periods(time[-1], 1 / tlo, SWITCHING_SETTLE, LO_PERIODS)
+        start = time[-1] - periods * tlo
         difference = (plot[f"i(vs{branch}p)"] - plot[f"i(vs{branch}n)"]).real
-        grid = np.linspace(start, time[-1], LO_PERIODS * 64, endpoint=False)
+        grid = np.linspace(start, time[-1], periods * 64, endpoint=False)
         currents.append(np.interp(grid, time, difference).mean())
         mixer = f"xdut.xmix_{branch}"
         gate = (plot[f"v({mixer}.gate_p)"] - plot[f"v({mixer}.gate_n)"]).real
-        gates.append(tone.amplitude(time, gate, 1 / tlo, start, LO_PERIODS, 64)[0])
+        gates.append(tone.amplitude(time, gate, 1 / tlo, start, periods, 64)[0])
     in_phase = currents[0] - currents[2]
     quadrature = currents[1] - currents[3]
     return math.hypot(in_phase, quadrature) / 2 / np.mean(gates)
@@ -263,10 +271,11 @@ def switched_ratios(folder, tlo):
     """Pins to tank and tank to each gate at the LO frequency in the first switching run, as checks on the AC."""
     plot = raw.last_plot(folder / "switching_0.raw", "transient")
     time = plot["time"].real
-    start = time[-1] - LO_PERIODS * tlo
+    periods = whole_periods(time[-1], 1 / tlo, SWITCHING_SETTLE, LO_PERIODS)
+    start = time[-1] - periods * tlo
 
     def amplitude(positive, negative):
-        return tone.amplitude(time, (plot[f"v({positive})"] - plot[f"v({negative})"]).real, 1 / tlo, start, LO_PERIODS, 64)[0]
+        return tone.amplitude(time, (plot[f"v({positive})"] - plot[f"v({negative})"]).real, 1 / tlo, start, periods, 64)[0]
 
     tank = amplitude("xdut.lna_p", "xdut.lna_n")
     ratios = {"lna": tank / amplitude("rf_p", "rf_n")}

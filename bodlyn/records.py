@@ -660,7 +660,8 @@ def l2_core(out):
              *(f"    {' '.join(argv)}" for argv in calls), "",
              "The core (ip/lna_core.spice, layout/lna_core.py) is the one drawn for L1, with its PCSNIM caps, and only the",
              "band file ip/band_l2.spice sets the off-chip network and the tank. signoff sim judges every row at each corner",
-             f"it runs, so the rows held at tt alone ({', '.join(TT_ROWS)}) are read from the first call only.", "",
+             f"it runs, so the rows held at tt alone ({', '.join(TT_ROWS)}) are read from the first call only. Each other",
+             "row's line is the second call's, or the first call's where the row is missed at tt.", "",
              "| corner | " + " | ".join(figure for _, figure in L2_FIGURES) + " | band |", "|---|" + "---|" * (len(L2_FIGURES) + 1)]
     failures = []
     for corner in NOISE_CORNERS:
@@ -681,14 +682,14 @@ def l2_core(out):
         if bands != {"L2"}:
             failures.append(f"{corner}: the runs are at {', '.join(sorted(bands)) or 'no band'}, not L2 alone")
         lines.append(f"| {corner} | {' | '.join(cells)} | {', '.join(sorted(bands)) or 'none'} |")
-    judged = (("at tt", row_verdicts(outputs[0][1]), L2_ROWS),
-              (f"at {', '.join(others)}", row_verdicts(outputs[1][1], skipped=TT_ROWS), [name for name in L2_ROWS if name not in TT_ROWS]))
-    missed = []
-    for where, verdicts, rows in judged:
-        lines += ["", f"Rows {where}, as signoff sim judged them:", ""]
-        lines += [f"    {verdicts[name][1]}" for name in rows if name in verdicts]
-        failures += [f"row {name} not printed {where}" for name in rows if name not in verdicts]
-        missed += [f"{name} {where}" for name in rows if name in verdicts and not verdicts[name][0]]
+    verdicts = row_verdicts(outputs[1][1], skipped=TT_ROWS)
+    for name, verdict in row_verdicts(outputs[0][1]).items():
+        if name not in verdicts or (verdicts[name][0] and not verdict[0]):
+            verdicts[name] = verdict
+    lines += ["", "Rows, as signoff sim judged them:", ""]
+    lines += [f"    {verdicts[name][1]}" for name in L2_ROWS if name in verdicts]
+    failures += [f"row {name} not printed" for name in L2_ROWS if name not in verdicts]
+    missed = [name for name in L2_ROWS if name in verdicts and not verdicts[name][0]]
     lines.append("")
     if failures:
         lines += [f"FAIL: {failure}" for failure in failures]

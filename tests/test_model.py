@@ -633,3 +633,29 @@ def test_overrides_come_after_the_deck_parameters(tmp_path, monkeypatch, name):
     included = [index for index, line in enumerate(lines) if line.endswith(('trim_pins.spice"', 'drive.spice"'))]
     parameters = [index for index, line in enumerate(lines) if line.startswith(".param") and index != override]
     assert len(included) == 2 and max(included + parameters) < override < control
+
+
+@pytest.mark.parametrize("frequency, most, count", [(1575.42e6, 12, 12), (1227.6e6, 12, 9), (1571.328e6, 8, 8), (1223.508e6, 8, 9)])
+def test_whole_periods_of_each_band_after_the_settle(frequency, most, count):
+    end = 12e-9 if most == 12 else 11.4e-9
+    found = model_bench.whole_periods(end, frequency, 4e-9, most)
+    print(f"{frequency / 1e6} MHz: {found} periods")
+    assert found == min(count, most)
+
+
+def test_whole_periods_refuses_a_run_too_short():
+    assert model_bench.whole_periods(10e-9, 1 / (1 / 1223.508e6), 4e-9, 8) == 7
+    with pytest.raises(model_bench.BenchError):
+        model_bench.whole_periods(8e-9, 1223.508e6, 4e-9, 8)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.whole_periods(3e-9, 1223.508e6, 4e-9, 8)
+
+
+def test_tone_amplitude_at_l2_over_the_periods_that_fit():
+    frequency = 1227.6e6
+    time = np.linspace(0, 12e-9, 12001)
+    wave = 0.3 * np.sin(2 * math.pi * frequency * time) + 0.1 * np.sin(2 * math.pi * 3 * frequency * time)
+    plot = {"time": time, "v(a)": wave, "v(b)": -wave}
+    assert model_bench.tone_amplitude(plot, "a", "b", frequency) == pytest.approx(0.6, rel=1e-3)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.tone_amplitude({"time": time[:7001], "v(a)": wave[:7001], "v(b)": -wave[:7001]}, "a", "b", frequency)
