@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all gmid layout layout-plot test signoff ci top model model-l2 trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts pin-caps l2-core plot-runs plots plot-bands clean
+.PHONY: all gmid layout layout-plot test signoff ci top model model-l2 trim level-check dead-core p1db noise-estimate match-centre model-decks merged-check sim-cost p1db-attempts pin-caps l2-core irr-transient image-tone plot-runs plots plot-bands clean
 
 all: gmid
 
@@ -110,6 +110,19 @@ pin-caps: layout
 
 l2-core:
 	$(PYTHON) -m bodlyn.records l2_core
+
+# the macro's rows with one finger's junctions on each merged MOS, then with their sum
+.PHONY: merged-areas
+merged-areas: layout
+	$(PYTHON) -m bodlyn.records merged_areas
+
+# image rejection with the LO running, against the iq bench over the same samples
+irr-transient:
+	$(PYTHON) -m bodlyn.records irr_transient
+
+# top transient with the RF at the image
+image-tone:
+	$(PYTHON) -m bodlyn.records image_tone
 
 .PHONY: crossings
 crossings:

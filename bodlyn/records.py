@@ -1,5 +1,6 @@
 """Recorded runs outside CI: the top bench's drive level and compression, the noise cascade, the dead-core benches,
-the model bench against its Python-built decks and the drawn mixer's pin capacitances."""
+the model bench against its Python-built decks, the drawn mixer's pin capacitances, the merged MOS junctions
+and the image rejection with the LO running and with the RF at the image."""
 
 import argparse
 import math
@@ -7,10 +8,11 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import figures, model, sim_cost
+from . import figures, image, model, raw, sim_cost, tone
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc" / "records"
@@ -743,13 +745,308 @@ def model_l2(out):
     passed = worst[0] <= MODEL_AGREEMENT_DB
     lines.append(f"{'PASS' if passed else 'FAIL'}: the model and the transistors differ by at most {worst[0]:.3f} dB ({worst[1]}), "
                  f"against {MODEL_AGREEMENT_DB} dB")
+
+
+AREAS_BASE = "2647d8c"
+AREAS_ROWS = (("gain", "gain, I (dB)"), ("switch_headroom", "switch margin (V)"), ("s11", "S11 (dB)"), ("nf", "NF (dB)"))
+
+
+def load_extract():
+    """layout/extract.py as a module, for its netlist readers."""
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("extract", ROOT / "layout" / "extract.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def area_moves(before, after, rows=AREAS_ROWS, corners=NOISE_CORNERS):
+    """Markdown lines: each named row at each corner before and after, and its move; refused if a run lacks one."""
+    lines = ["| row | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for row, title in rows:
+        cells = []
+        for corner in corners:
+            if (row, corner) not in before or (row, corner) not in after:
+                raise KeyError(f"row {row} at {corner} is not in both runs")
+            old, new = before[row, corner][0], after[row, corner][0]
+            cells.append(f"{old:.4g} -> {new:.4g} ({new - old:+.3g})")
+        lines.append(f"| {title} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def bare_sources(text, cell, extract):
+    """(lines with as=0, MOS lines) of a cell's netlist, shorted dummies left out."""
+    devices = [(nets, parameters) for _, nets, _, parameters in extract.transistors(text, cell) if len(set(nets)) > 1]
+    bare = sum(extract.size(parameters, "as", cell) == 0 for _, parameters in devices)
+    return bare, len(devices)
+
+
+def unmet_rows(run):
+    """[(row, worst, where, status)] of each row that a signoff sim table gives as other than met; refused if garbled."""
+    path = Path(run) / "spec" / "table.md"
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    head = [cell.strip() for cell in lines[0].strip("|").split("|")] if lines else []
+    if not {"Row", "Worst", "Unit", "Where", "Status"} <= set(head) or len(lines) < 3:
+        raise ValueError(f"{path} is not a table of rows with their status")
+    found = []
+    for line in lines[2:]:
+        words = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = dict(zip(head, words))
+        if len(words) != len(head) or not cells["Status"]:
+            raise ValueError(f"{path}: garbled line {line!r}")
+        if cells["Status"] != "met":
+            found.append((cells["Row"], f"{cells['Worst']} {cells['Unit']}", cells["Where"], cells["Status"]))
+    return found
+
+
+def merged_areas(out):
+    """top, match and noise at the four corners with each merged MOS keeping one finger's junctions, then with their sum."""
+    from . import moves
+
+    extract = load_extract()
+    shutil.rmtree(out, ignore_errors=True)
+    kept = out / "pex_kept"
+    kept.mkdir(parents=True)
+
+    # Extract the same GDS with the script that kept one finger's junctions
+    script = out / "extract_kept.py"
+    script.write_text(subprocess.run(["git", "show", f"{AREAS_BASE}:layout/extract.py"], cwd=ROOT, capture_output=True,
+                                     text=True, check=True).stdout)
+    text = (ROOT / "signoff" / "bodlyn.toml").read_text()
+    cells = re.findall(r'(?m)^extracted = "build/pex/(\w+)\.spice"$', text)
+    if len(cells) != 5:
+        raise RuntimeError(f"signoff/bodlyn.toml names {len(cells)} extracted netlists in build/pex, not 5")
+    for cell in cells:
+        code, log = run([sys.executable, str(script), f"build/gds/{cell}.gds", "--out", str(kept / f"{cell}.spice")])
+        if code:
+            raise RuntimeError(f"the extraction of {AREAS_BASE} failed on {cell}:\n{log}")
+    config = out / "kept.toml"
+    config.write_text(text.replace('extracted = "build/pex/', f'extracted = "{kept.relative_to(ROOT)}/'))
+
+    # Run both, one after the other
+    argvs, codes = {}, {}
+    for name, path in (("kept", config.relative_to(ROOT)), ("summed", "signoff/bodlyn.toml")):
+        argvs[name] = ["signoff", "sim", str(path), "top", "match", "noise", "--corner", ",".join(NOISE_CORNERS),
+                       "--out", str((out / name).relative_to(ROOT)), "-j", "2"]
+        codes[name], _ = run(argvs[name])
+
+    lines = ["Junctions of the merged MOS summed over their fingers: the macro's rows before and after, written by "
+             "python3 -m bodlyn.records merged_areas (`make merged-areas`), every leaf extracted:", "",
+             *(f"    {' '.join(argv)}" for argv in argvs.values()), "",
+             f"Before, each leaf is extracted from the same GDS by layout/extract.py of commit {AREAS_BASE}, which keeps",
+             "the junctions (ad, as, pd, ps) that Magic writes on the merged line. After, make layout gives each",
+             "merged line the sum over its fingers divided by its M. Only the junctions differ between the two",
+             "netlists. signoff sim exited " + ", ".join(f"{codes[name]} ({name})" for name in argvs) + ".", ""]
+
+    # Junctions net by net
+    bare = [bare_sources((kept / f"{cell}.spice").read_text(), cell, extract) for cell in cells]
+    lines += [f"Before, {sum(count for count, _ in bare)} of {sum(total for _, total in bare)} MOS lines (shorted "
+              "dummies left out) carry as=0, on which the kit's MOS ignores ad, pd and ps and estimates all four",
+              "from w. After, such a source gets 1e-6 um2, so the extracted junctions stand.", "",
+              "Drain and source area on each net that moved by more than 1 %, M times each line's, shorted dummies",
+              "left out:", "", "| leaf | net | before (um2) | after (um2) |", "|---|---|---|---|"]
+    for cell in cells:
+        before = extract.junction_totals((kept / f"{cell}.spice").read_text(), cell)
+        after = extract.junction_totals((ROOT / "build" / "pex" / f"{cell}.spice").read_text(), cell)
+        if before.keys() != after.keys():
+            raise RuntimeError(f"{cell}: the two extractions put junctions on different nets")
+        lines += [f"| {cell} | {net} | {before[net]:.3f} | {after[net]:.3f} |" for net in sorted(before)
+                  if abs(after[net] - before[net]) > 0.01 * max(before[net], after[net])]
+
+    # The four rows at each corner, then every row of the three benches
+    try:
+        before, after = moves.rows_by_place(out / "kept"), moves.rows_by_place(out / "summed")
+        focus = area_moves(before, after)
+        table, marked = moves.row_table(out / "kept", out / "summed")
+    except (OSError, KeyError, ValueError) as error:
+        return False, lines + ["", f"FAIL: {error}"]
+    lines += ["", "Gain, switch margin, S11 and NF at each corner, before -> after (move):", "", *focus, "",
+              "Every row of the top, match and noise benches at each corner:", "", *table, ""]
+    lines += ([f"- {row} at {where}: {move:+.4g} {unit}, over its line" for row, where, move, unit in marked]
+              or ["No row moved by more than 0.3 dB, 10 mV or 1 %."])
+
+    # Summing must leave every verdict of signoff sim where it was
+    try:
+        unmet = {name: unmet_rows(out / name) for name in argvs}
+    except (OSError, ValueError) as error:
+        return False, lines + ["", f"FAIL: {error}"]
+    lines += ["", "Rows that signoff sim gives as not met, with the worst place (it judges every row at each corner",
+              "named on its command line, a row held to typical as well):", ""]
+    lines += [f"- {name}: {row}, {worst} at {where}, {status}" for name in argvs for row, worst, where, status in unmet[name]]
+    lines += [f"- {name}: none" for name in argvs if not unmet[name]]
+    verdicts = {name: {(row, status) for row, _, _, status in unmet[name]} for name in argvs}
+    passed = verdicts["kept"] == verdicts["summed"]
+    lines += ["", "PASS: every row in both runs, and summing changed no verdict of signoff sim" if passed else
+              "FAIL: summing changed the verdict of a row"]
+
+IRR_TOLERANCE_DB = 1.0
+IRR_SAMPLES = 30
+IRR_JOBS = 2
+# The running deck's LO starts with Q's switches the other way round, so only the I side and the
+# core are held alike at both operating points.
+IRR_CURRENTS = ("i_mix_i_ma", "i_cmfb_i_ma", "i_bias_ma")
+IRR_CURRENT_TOLERANCE = 1e-5
+IRR_CONFIG = """# I/Q pair with the LO running: the configuration of a recorded run, not a sign-off
+include = "signoff/bodlyn.toml"
+name = "irr_transient"
+
+[[bench]]
+name = "iq_transient"
+deck = "bench/iq_transient.sp"
+post = "python3 -m bodlyn.image"
+minutes = 30
+
+[[spec]]
+name = "irr_transient"
+figure = "iq_transient.irr_db"
+min = 35
+unit = "dB"
+samples = {samples}
+about = "Image rejection with the LO running over fixed-seed mismatch samples at typical (transistors)"
+"""
+
+
+def irr_transient(out):
+    """The iq bench and the LO-running I/Q pair over the same mismatch samples at tt: irr_db must agree within 1 dB."""
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    config = out / "irr_transient.toml"
+    config.write_text(IRR_CONFIG.format(samples=IRR_SAMPLES))
+    argv = ["signoff", "sim", str(config.relative_to(ROOT)), "iq", "iq_transient", "--corner", "tt",
+            "--samples", str(IRR_SAMPLES), "--out", str((out / "sim").relative_to(ROOT)), "-j", str(IRR_JOBS)]
+    started = time.monotonic()
+    code, text = run(argv)
+    return irr_lines(out, config, argv, code, text, time.monotonic() - started)
+
+
+def irr_lines(out, config, argv, code, text, wall):
+    """(passed, lines) of the record, from the run folders of make irr-transient."""
+    held = {log.parent.name: printed(log) for log in (out / "sim" / "spec" / "iq").glob("*/run.log")}
+    running = {log.parent.name: printed(log) | printed(log.parent / "post.log")
+               for log in (out / "sim" / "spec" / "iq_transient").glob("*/run.log")}
+    for name, found in held.items():
+        if {"chan_i_db", "chan_q_db", "chan_i_deg", "chan_q_deg"} <= found.keys():
+            found["q_gain_db"] = found["chan_q_db"] - found["chan_i_db"]
+            found["q_phase_deg"] = (found["chan_q_deg"] - found["chan_i_deg"] + 180) % 360 - 180
+    for name, found in running.items():
+        try:
+            plot = raw.last_plot(out / "sim" / "spec" / "iq_transient" / name / image.RAW, "transient")
+            band = tone.band(found["frf"], found["flo"])
+            found["q_gain_db"], found["q_phase_deg"] = image.q_error(plot, band, image.last_periods(plot))
+        except (KeyError, ValueError) as error:
+            print(f"irr transient {name}: no gain and phase error: {error}", flush=True)
+    passed, lines = compare_irr(held, running)
+    seconds = [sim_cost.rusage((out / "sim" / "spec" / "iq_transient" / name / "run.log").read_text(errors="replace"))
+               .get("analysis_s") for name in running]
+    cost = (f"ngspice's total analysis time over the {len(seconds)} transients: {sum(seconds):.0f} core-seconds "
+            f"(one thread each, {IRR_JOBS} at once); the whole call took {wall:.0f} s of wall time."
+            if seconds and None not in seconds else "ngspice printed no analysis time for some transient.")
+    head = [f"Image rejection with the switches held (iq bench) against the LO running (bench/iq_transient.sp), "
+            f"{IRR_SAMPLES} fixed-seed mismatch samples at tt, every leaf extracted, run by `make irr-transient`:", "",
+            f"    {' '.join(argv)}", "",
+            f"{config.relative_to(ROOT)} is written by the target: signoff/bodlyn.toml with the transient bench and a "
+            "row over the samples, so that signoff draws the same seeds for both benches. Both decks include "
+            "bench/iq_circuit.spice, so each seed draws the same devices in the same order. To show it, the I mixer's, "
+            "the I loop's and the core's currents at the two operating points are compared (within 1e-5); the Q "
+            "side is left out, because the running LO starts with Q's switches the other way round. The transient's "
+            "irr_db is |W| / |U| over its last IF period (bodlyn/image.py). The Q error is Q's gain and phase against "
+            "jI: from chan_q over chan_i for the held bench, and from the last IF period's phasors for the "
+            "running one.", "", cost, ""]
+    tail = [] if code == 0 else ["", f"signoff sim exited {code}:", "", text.strip()]
+    return passed, head + lines + tail
+
+
+def compare_irr(held, running, tolerance=IRR_TOLERANCE_DB):
+    """(passed, lines): per-sample table of both irr_db figures; every sample must give both, with the same currents."""
+    lines = ["| sample | held irr_db | running irr_db | difference (dB) | held Q error (dB, deg) | running Q error (dB, deg) "
+             "| currents agree |", "|---|---|---|---|---|---|---|"]
+    failures, worst = [], None
+    for name in sorted(set(held) | set(running), key=lambda name: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]):
+        pair = [found.get(name, {}).get("irr_db") for found in (held, running)]
+        currents = [[found.get(name, {}).get(current) for current in IRR_CURRENTS] for found in (held, running)]
+        same = None not in currents[0] + currents[1] and all(
+            math.isclose(a, b, rel_tol=IRR_CURRENT_TOLERANCE) for a, b in zip(*currents))
+        errors = [error_cell(found.get(name, {})) for found in (held, running)]
+        if None in pair:
+            failures.append(f"{name}: no irr_db from the {'held' if pair[0] is None else 'running'} bench")
+            lines.append(f"| {name} | {cell_value(pair[0])} | {cell_value(pair[1])} | no figure | {errors[0]} | {errors[1]} "
+                         f"| {'yes' if same else 'no'} |")
+            continue
+        difference = abs(pair[1] - pair[0])
+        if worst is None or difference > worst[0]:
+            worst = (difference, name)
+        if not same:
+            failures.append(f"{name}: the two benches' block currents differ, so the draws are not the same")
+        if difference > tolerance:
+            failures.append(f"{name}: {difference:.2f} dB apart")
+        lines.append(f"| {name} | {pair[0]:.2f} | {pair[1]:.2f} | {difference:.2f} | {errors[0]} | {errors[1]} "
+                     f"| {'yes' if same else 'no'} |")
+    count = len([name for name in held if name in running])
+    if count < IRR_SAMPLES:
+        failures.append(f"{count} samples with both figures, not {IRR_SAMPLES}")
+    lines.append("")
+    if worst is not None:
+        lowest = {title: min(found[name]["irr_db"] for name in found if "irr_db" in found[name])
+                  for title, found in (("held", held), ("running", running)) if any("irr_db" in item for item in found.values())}
+        lines.append(f"Worst difference {worst[0]:.2f} dB ({worst[1]}); lowest irr_db " +
+                     ", ".join(f"{title} {value:.2f} dB" for title, value in lowest.items()) + ".")
+        lines.append("")
+    lines += [f"FAIL: {failure}" for failure in failures] or [f"PASS: every sample within {tolerance} dB"]
+    return not failures, lines
+
+
+def error_cell(found):
+    """Q's gain and phase error against jI, as a table cell."""
+    if "q_gain_db" not in found or "q_phase_deg" not in found:
+        return "no figure"
+    return f"{found['q_gain_db']:+.4f}, {found['q_phase_deg']:+.3f}"
+
+
+def cell_value(value):
+    return "no figure" if value is None else f"{value:.2f}"
+
+
+IMAGE_RF = "1567.236e6"
+IMAGE_LIMIT_DB = -35
+
+
+def image_tone(out):
+    """Top at tt with the RF at the image: no gain figure, and irr_db of the IF pair at most -35 dB."""
+    argv = ["signoff", "sim", "signoff/bodlyn.toml", "top", "--corner", "tt", "--at", f"frf={IMAGE_RF}",
+            "--out", str(out.relative_to(ROOT))]
+    code, text = run(argv)
+    runs = sorted((out / "spec" / "top").glob("*/top.raw"))
+    if len(runs) != 1:
+        return False, [f"FAIL: {len(runs)} top raw files under {out.relative_to(ROOT)}; signoff sim exited {code}", "", text.strip()]
+    folder = runs[0].parent
+    frf, flo = image.printed_band(folder / "run.log")
+    image.image_band(frf, flo)
+    posted = printed(folder / "post.log")
+    plot = raw.last_plot(runs[0], "transient")
+    found = image.measure(plot, round(frf / tone.F_IF), image.last_periods(plot))
+    gains = sorted(name for name in posted if name.startswith("gain"))
+    lines = ["Top transient at tt with the RF at the image (383 f_IF), every leaf extracted, run by `make image-tone`:", "",
+             f"    {' '.join(argv)}", "",
+             f"The deck printed frf = {frf:.7g} Hz and flo = {flo:.7g} Hz. bodlyn/image.py reads "
+             f"{folder.relative_to(ROOT)}/top.raw over its last IF period.", "",
+             "| figure | value |", "|---|---|",
+             f"| I - jQ at +f_IF, W (mV) | {found['wanted_mv']:.4g} |",
+             f"| I + jQ at +f_IF, U (mV) | {found['image_mv']:.4g} |",
+             f"| irr_db = 20 log10 (W / U) | {found['irr_db']:.2f} |", "",
+             "The top post step printed " + ("no gain figure." if not gains else f"{', '.join(gains)}."), ""]
+    passed = found["irr_db"] <= IMAGE_LIMIT_DB and not gains
+    lines.append(f"PASS: irr_db at most {IMAGE_LIMIT_DB} dB and no gain figure" if passed else
+                 f"FAIL: irr_db {found['irr_db']:.2f} dB against at most {IMAGE_LIMIT_DB} dB"
+                 + (f", and the post step printed {', '.join(gains)}" if gains else ""))
     return passed, lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=("level_check", "dead_core", "p1db", "noise_cascade", "match_centre", "model_decks",
-                                           "merged_core", "p1db_attempts", "pin_caps", "l2_core", "model_l2"))
+                                           "merged_core", "p1db_attempts", "pin_caps", "l2_core", "model_l2", "merged_areas",
+                                           "irr_transient", "image_tone"))
     parser.add_argument("--jobs", type=int, default=3, help="cores for merged_core's runs")
     args = parser.parse_args(argv)
     out = ROOT / "build" / args.record
@@ -758,7 +1055,8 @@ def main(argv=None):
     else:
         passed, lines = {"level_check": level_check, "dead_core": dead_core, "p1db": p1db, "noise_cascade": noise_cascade,
                          "match_centre": match_centre, "model_decks": model_decks, "p1db_attempts": p1db_attempts,
-                         "pin_caps": pin_caps, "l2_core": l2_core, "model_l2": model_l2}[args.record](out)
+                         "pin_caps": pin_caps, "l2_core": l2_core, "model_l2": model_l2, "merged_areas": merged_areas,
+                         "irr_transient": irr_transient, "image_tone": image_tone}[args.record](out)
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{args.record}.txt"
     path.write_text("\n".join(lines) + "\n")

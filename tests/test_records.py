@@ -256,3 +256,130 @@ def test_band_of_a_log_without_a_band_fails(tmp_path, text):
 def test_band_of_a_missing_log_fails(tmp_path):
     with pytest.raises(ValueError):
         records.band_of(tmp_path / "run.log")
+
+
+AREA_ROWS = (("gain", "gain"), ("nf", "NF"))
+
+
+def places(gain, nf):
+    return {("gain", "tt"): (gain, "dB"), ("gain", "ss_hot"): (gain - 2, "dB"),
+            ("nf", "tt"): (nf, "dB"), ("nf", "ss_hot"): (nf + 0.5, "dB")}
+
+
+@pytest.mark.parametrize("first, second, move", [((30.0, 1.5), (29.75, 1.62), "-0.25"), ((29.75, 1.62), (30.0, 1.5), "+0.25")])
+def test_area_moves_give_each_row_s_move_in_its_sign(first, second, move):
+    lines = records.area_moves(places(*first), places(*second), AREA_ROWS, ("tt", "ss_hot"))
+    print("\n".join(lines))
+    assert lines[0] == "| row | tt | ss_hot |"
+    assert lines[2].startswith(f"| gain | {first[0]:.4g} -> {second[0]:.4g} ({move}) |")
+    nf_move = second[1] - first[1]
+    assert f"({nf_move:+.3g})" in lines[3]
+
+
+def test_area_moves_refuse_a_row_missing_from_either_run():
+    short = places(30.0, 1.5)
+    del short["nf", "ss_hot"]
+    for before, after in ((short, places(30.0, 1.5)), (places(30.0, 1.5), short)):
+        with pytest.raises(KeyError, match="nf at ss_hot"):
+            records.area_moves(before, after, AREA_ROWS, ("tt", "ss_hot"))
+
+
+def test_bare_sources_count_lines_with_as_zero_but_no_shorted_dummy():
+    extract = records.load_extract()
+    text = (Path(__file__).parent / "cases" / "fingers_apart.spice").read_text()
+    assert records.bare_sources(text, "pair", extract) == (0, 6)
+    assert records.bare_sources(text.replace("as=0.9p", "as=0"), "pair", extract) == (1, 6)
+    with pytest.raises(ValueError, match="no readable as"):
+        records.bare_sources(text.replace("as=0.9p", "as=zero"), "pair", extract)
+
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain (transistors, transient) | at least 24 | 28.519 | dB | ss_hot | 28.519 | 29.607 | met |
+| Total power at typical (transistors, transient) | at most 9 | 10.503 | mW | ff_hot | 4.3202 | 10.503 | missed |
+"""
+
+
+def test_unmet_rows_are_read_from_the_table(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text(TABLE)
+    assert records.unmet_rows(tmp_path) == [("Total power at typical (transistors, transient)", "10.503 mW", "ff_hot", "missed")]
+    (tmp_path / "spec" / "table.md").write_text(TABLE.replace("| missed |", "| met |"))
+    assert records.unmet_rows(tmp_path) == []
+
+
+@pytest.mark.parametrize("text", ["", "| Row | Limit |\n|---|---|\n| gain | 24 |\n", TABLE.replace("| ss_hot |", ""),
+                                  TABLE.replace("| ff_hot |", "| ff_hot | 1 |"),
+                                  TABLE.splitlines()[0] + "\n"])
+def test_a_missing_or_garbled_table_fails(tmp_path, text):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text(text)
+    with pytest.raises(ValueError):
+        records.unmet_rows(tmp_path)
+    with pytest.raises(OSError):
+        records.unmet_rows(tmp_path / "none")
+
+
+CURRENTS = {"i_mix_i_ma": 1.22, "i_mix_q_ma": 1.23, "i_cmfb_i_ma": 0.0335, "i_cmfb_q_ma": 0.0336, "i_bias_ma": 0.111}
+
+
+def irr_runs(held, running, count=30):
+    """Per-sample figures of the two benches, sample n reading the n-th value of each list (the last repeated)."""
+    def runs(values):
+        return {f"tt_sample_{index + 1}": dict(CURRENTS, irr_db=values[min(index, len(values) - 1)]) for index in range(count)}
+    return runs(held), runs(running)
+
+
+def test_irr_samples_that_agree_pass():
+    passed, lines = records.compare_irr(*irr_runs([41.0, 52.3, 35.2], [41.4, 51.5, 35.9]))
+    assert passed, lines
+    assert lines[-1].startswith("PASS")
+    assert any("Worst difference 0.80 dB (tt_sample_2)" in line for line in lines)
+    assert lines[2].startswith("| tt_sample_1 |") and lines[3].startswith("| tt_sample_2 |")
+
+
+@pytest.mark.parametrize("held, running", [([41.0, 52.3], [41.0, 53.4]), ([41.0, 53.4], [41.0, 52.3]),
+                                           ([41.0, 52.3], [39.9, 52.3])])
+def test_irr_sample_over_the_tolerance_fails_in_either_order(held, running):
+    passed, lines = records.compare_irr(*irr_runs(held, running))
+    assert not passed
+    assert any(line.startswith("FAIL") and "1.10 dB apart" in line for line in lines)
+
+
+def test_irr_sample_missing_a_figure_fails():
+    held, running = irr_runs([41.0], [41.2])
+    del running["tt_sample_7"]["irr_db"]
+    passed, lines = records.compare_irr(held, running)
+    assert not passed
+    assert any("tt_sample_7: no irr_db from the running bench" in line for line in lines)
+
+
+def test_irr_samples_with_other_draws_fail():
+    held, running = irr_runs([41.0], [41.2])
+    running["tt_sample_3"]["i_mix_i_ma"] = 1.2201
+    passed, lines = records.compare_irr(held, running)
+    assert not passed
+    assert any("tt_sample_3" in line and "currents differ" in line for line in lines)
+
+
+def test_irr_too_few_samples_fail():
+    passed, lines = records.compare_irr(*irr_runs([41.0], [41.2], count=29))
+    assert not passed
+    assert any("29 samples with both figures, not 30" in line for line in lines)
+
+
+def test_irr_q_side_held_the_other_way_passes():
+    held, running = irr_runs([41.0], [41.2])
+    running["tt_sample_3"]["i_mix_q_ma"] = 1.25
+    running["tt_sample_3"]["i_cmfb_q_ma"] = 0.034
+    passed, lines = records.compare_irr(held, running)
+    assert passed, lines
+
+
+def test_irr_table_gives_both_errors():
+    held, running = irr_runs([41.0], [41.2])
+    held["tt_sample_1"] |= {"q_gain_db": 0.0701, "q_phase_deg": 0.317}
+    running["tt_sample_1"] |= {"q_gain_db": 0.048, "q_phase_deg": -0.255}
+    _, lines = records.compare_irr(held, running)
+    assert lines[2] == "| tt_sample_1 | 41.00 | 41.20 | 0.20 | +0.0701, +0.317 | +0.0480, -0.255 | yes |"
+    assert lines[3].endswith("| no figure | no figure | yes |")
