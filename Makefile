@@ -124,9 +124,13 @@ irr-transient:
 image-tone:
 	$(PYTHON) -m bodlyn.records image_tone
 
-.PHONY: crossings
+.PHONY: crossings crossings-l2
 crossings:
 	$(PYTHON) -m bodlyn.crossings
+
+# the L2 band's match and noise benches at the same crossings
+crossings-l2:
+	$(PYTHON) -m bodlyn.crossings --config signoff/bodlyn_l2.toml --benches match noise
 
 # datasheet plots from runs at tt, with the core extracted; the runs go to build/plots
 PLOT_RUNS := build/plots

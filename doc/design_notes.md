@@ -612,3 +612,17 @@ signoff/bodlyn_l2.toml` on the drawn leaves, extracted.
   slope"), and the cause was not traced further. The match bench's decks were
   rerun at the four corners with Lg from 43.5 to 45.5 nH. At 44 nH the worst
   S11 is least, -22.1 dB at ss_hot with -22.3 dB at ff_hot.
+- **No operating point at the sf crossing, 1.2 V and -40 C.** The first L2
+  crossings record (`make crossings-l2`) failed there: after the in-deck trim
+  at 27 C, the match and noise decks' operating point at -40 C met a singular
+  matrix on an internal node of one of the extracted loop's rppd units, and
+  dynamic gmin stepping, true gmin stepping and source stepping all failed, so
+  neither bench printed a figure. The L1 crossings converge there with the
+  same leaves; only the band's tank and network values differ. In a copy of
+  the deck, gminsteps=100 ended on a point with the LNA at 0.71 mA and 70 mV
+  across the 48 kohm gate feed, which the bench refused as below half the
+  typical current; that point was not traced further. srcsteps=100 failed as
+  before. rshunt=1e12 (1 pS from every node to ground) converged to 2.29 mA,
+  as at the neighbouring sf 1.08 V crossing, and is now in
+  signoff/bodlyn_l2.toml's options. At tt it left the match and noise figures
+  as printed and moved the top's gain by 0.0006 dB; the crossings then pass.
