@@ -21,7 +21,7 @@ BANDS = (("bodlyn", "L1, 1575.42 MHz"), ("bodlyn_l2", "L2, 1227.60 MHz"))
 WORST = re.compile(r"(?P<value>\S+) (?P<unit>\S+) \((?P<limit>at (?:least|most) \S+)\) at (?P<where>[^;]+)(?:;|$)")
 TOP_COLUMNS = (("gain_i_db", "I gain (dB)"), ("gain_q_db", "Q gain (dB)"), ("power_mw", "power (mW)"),
                ("i_lna_ma", "LNA (mA)"), ("i_mix_ma", "mixers (mA)"), ("i_bias_ma", "bias (mA)"),
-               ("trim_code", "fused code"), ("sw_margin_v", "switch margin (V)"))
+               ("trim_code", "fused code"), ("sw_margin_v", "switch margin (V)"), ("irr_db", "image rejection (dB)"))
 
 
 def configuration(path, root=ROOT):

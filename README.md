@@ -11,6 +11,14 @@ bias in production. It runs from 1.08 to 1.32 V over -40 to 85 C. Every block
 is hand-written SPICE on the kit's sg13_lv MOS, rppd, rsil and cap_cmim
 devices, sized from gm/ID tables swept on the kit.
 
+The I/Q pair tells the wanted band from its image, which lands on the same
+4.092 MHz: the wanted signal is I - jQ at +4.092 MHz, and the image rejection
+at the pins is a row of its own at the four corners and over 30 mismatch
+samples. An L2 variant receives 1227.60 MHz with a 1223.508 MHz LO on the same
+drawn leaves, currents, trim code and IF; only the band file ip/band_l2.spice
+differs from L1 (tank inductors 13.2 nH with a 13.1 um de-Q rppd, off-chip Lg
+44 nH, balun 12.96 nH and 1.296 pF), and signoff/bodlyn_l2.toml signs it off.
+
 ```
  rf_p/rf_n --> lna_core -- lna (cascode, Ls, Ld, tank) --+-- Cc --> mixer I --> if_ip/if_in
  (off-chip Lg,    ^ ib  ^ vcas                            |              ^ vbp -- cmfb I

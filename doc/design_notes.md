@@ -598,6 +598,36 @@ of baeab62 (every leaf extracted).
   completes in every run, and each bench prints its figures. The nets were not
   traced further.
 
+## Image rejection
+
+The figures are from `make irr-transient` (doc/records/irr_transient.txt), the
+iq bench with the switches held beside bench/iq_transient.sp with the LO
+running, over the same 30 fixed-seed samples at tt, every leaf extracted.
+
+- **The Q side's currents differ between the two benches.** The record first
+  compared every block current of the two benches to show that a seed draws
+  the same part in both, and the Q mixer's and Q loop's currents differed by
+  more than 1e-5. The cause is the LO: at the running deck's
+  operating point the Q pair's LO sits in the other phase from the held
+  bench's, so other switches conduct and the loop settles at another point.
+  The record now compares the I mixer's, the I loop's and the core's
+  currents, which see the same bias in both benches.
+- **Single samples over 1 dB apart.** 18 of the 30 samples gave held and
+  running irr_db more than 1 dB apart, by up to 10.09 dB at a held 59.91 dB.
+  The two benches' Q gain errors differ by about 0.01 to 0.03 dB and their
+  phase errors by about 0.01 to 0.1 deg from sample to sample, a gap vector
+  54.7 to 83.9 dB under the wanted signal (the record's Q error gap column),
+  which moves an irr of 55 to 70 dB by several dB and one near the 35 dB line
+  by about 0.1 dB. The held
+  bench sees the mismatch through the switches' on-resistance and the loads;
+  the running one also sees each switch's threshold move its switching
+  instants, which a held switch cannot show. That mechanism is the likely
+  cause but was not separated by a run. The row's figure, the worst of the
+  30, agrees: 35.14 dB held and 35.15 dB running, both at sample 20. The
+  record's verdict is on that figure, within 1 dB, and every sample further
+  apart is printed as a miss with its gap; the per-sample gaps also stand in
+  signoff/pending. The held row keeps 0.14 dB over its 35 dB line at L1.
+
 ## L2 band
 
 Only ip/band_l2.spice differs from L1: the tank inductors, the tank's de-Q
