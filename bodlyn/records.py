@@ -710,6 +710,11 @@ def model_l2(out):
     argv = ["signoff", "sim", "signoff/bodlyn.toml", "model", "--corner", ",".join(MODEL_CORNERS), "--at", "band=2",
             "--out", str(out.relative_to(ROOT)), "-j", str(MODEL_JOBS)]
     code, text = run(argv)
+    return model_l2_lines(out, argv, code, text)
+
+
+def model_l2_lines(out, argv, code, text):
+    """(passed, lines) of the record, from the model bench's run folders at L2."""
     lines = [f"Model against transistors at L2 (every leaf extracted), run by `make model-l2`: {' '.join(argv)}", "",
              "The model bench of signoff/bodlyn.toml runs with band 2 set in every deck it builds, so its block runs, its",
              "parameters and its top transient are all at 1227.60 MHz. The band of each run is read from the frf and flo",
@@ -745,6 +750,7 @@ def model_l2(out):
     passed = worst[0] <= MODEL_AGREEMENT_DB
     lines.append(f"{'PASS' if passed else 'FAIL'}: the model and the transistors differ by at most {worst[0]:.3f} dB ({worst[1]}), "
                  f"against {MODEL_AGREEMENT_DB} dB")
+    return passed, lines
 
 
 AREAS_BASE = "2647d8c"

@@ -253,6 +253,38 @@ def test_band_of_a_log_without_a_band_fails(tmp_path, text):
         records.band_of(log)
 
 
+def model_runs(root, errors, frf=1227.6e6, flo=1223.508e6):
+    """Model bench folders at the four corners, each corner's gain error as given, every block log at one band."""
+    for corner, error in errors.items():
+        folder = root / "spec" / "model" / f"{corner}_band_2.0"
+        folder.mkdir(parents=True)
+        for block in ("lna", "mixer", "switching", "load", "top"):
+            (folder / f"{block}.log").write_text(f"frf = {frf:.12e}\nflo = {flo:.12e}\n")
+        (folder / "command.log").write_text(
+            f"gain_db = 32.1\ngain_transistor_db = 32.6\ngain_error_db = {error}\nlna_gain_db = 16.7\n"
+            "divider_i_db = -0.6\nmixer_i_gain_db = 16.0\np1db_dbm = -43.0\n")
+
+
+def test_model_l2_record_passes_within_a_db_and_fails_past_it_in_either_order(tmp_path):
+    model_runs(tmp_path / "near", {"tt": 0.5, "ss_cold": 0.9, "ss_hot": 0.2, "ff_hot": 0.3})
+    passed, lines = records.model_l2_lines(tmp_path / "near", ["signoff"], 0, "")
+    assert passed and lines[-1].startswith("PASS") and "0.900 dB (ss_cold)" in lines[-1]
+    for name, errors in (("far", {"tt": 1.2, "ss_cold": 0.5, "ss_hot": 0.2, "ff_hot": 0.3}),
+                         ("far_last", {"tt": 0.3, "ss_cold": 0.5, "ss_hot": 0.2, "ff_hot": 2.4})):
+        model_runs(tmp_path / name, errors)
+        passed, lines = records.model_l2_lines(tmp_path / name, ["signoff"], 0, "")
+        assert not passed and lines[-1].startswith("FAIL")
+
+
+def test_model_l2_record_refuses_an_l1_run_or_a_missing_corner(tmp_path):
+    model_runs(tmp_path / "l1", {corner: 0.1 for corner in records.MODEL_CORNERS}, frf=1575.42e6, flo=1571.328e6)
+    passed, lines = records.model_l2_lines(tmp_path / "l1", ["signoff"], 0, "")
+    assert not passed and any("not L2 alone" in line for line in lines)
+    model_runs(tmp_path / "three", {"tt": 0.1, "ss_cold": 0.1, "ss_hot": 0.1})
+    passed, lines = records.model_l2_lines(tmp_path / "three", ["signoff"], 1, "crash")
+    assert not passed and any("ff_hot: 0 run folders" in line for line in lines)
+
+
 def test_band_of_a_missing_log_fails(tmp_path):
     with pytest.raises(ValueError):
         records.band_of(tmp_path / "run.log")

@@ -656,3 +656,11 @@ signoff/bodlyn_l2.toml` on the drawn leaves, extracted.
   as at the neighbouring sf 1.08 V crossing, and is now in
   signoff/bodlyn_l2.toml's options. At tt it left the match and noise figures
   as printed and moved the top's gain by 0.0006 dB; the crossings then pass.
+- **make model-l2 ended in a crash after its run.** The record function
+  built its table and verdict and then returned nothing, so the target
+  stopped with a TypeError and wrote no record; no test read the function.
+  The table is now built by model_l2_lines, with tests on synthetic run
+  folders (within 1 dB, past it at either end of the corner list, an L1 run,
+  a missing corner), and doc/records/model_l2.txt was written by it from the
+  folders of that same run: the model and the transistors differ by at most
+  0.171 dB at L2 (ff_hot).
