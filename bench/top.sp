@@ -6,6 +6,11 @@ Bodlyn top transient: RF at the band, LO running, I and Q at 4.092 MHz
 .include drive.spice
 .include drive_probes.spice
 
+* 1 pS from every node to ground. Without it the transient at ff_hot stopped with its time step
+* at 2e-23 s, at 148 ns on an extracted loop's rppd joint or at 252 ns on rf_in, as the order of the
+* extracted couplings moved the point; 1 pA at 1.2 V a node loads nothing that the bench measures.
+.option rshunt=1e12
+
 * supplies
 vlna vdd_lna 0 {vsup}
 vmix vdd_mix 0 {vsup}

@@ -215,8 +215,12 @@ def fold(capacitors, ground, least=FOLD_FF):
 
     A coupling capacitor adds a matrix entry that a grounded one does not, and the hundreds
     of tiny ones cost about a third of a top transient's time. Each net keeps its total.
+    Magic writes the same couplings in another order, and with either end first, from one
+    run to the next, and the matrix order that follows moved a top transient's time step
+    from converging to failing; so each pair is written once, its two nets in sorted order,
+    with its parallel couplings summed, and the pairs in sorted order.
     """
-    grounded, kept = {}, []
+    grounded, coupled = {}, {}
     for words in capacitors:
         first, second, value = words[1], words[2], femtofarads(words[3])
         if value == 0:
@@ -228,7 +232,9 @@ def fold(capacitors, ground, least=FOLD_FF):
             for net in (first, second):
                 grounded[net] = grounded.get(net, 0.0) + value
         else:
-            kept.append(f"{words[0]} {first} {second} {value:.6g}f")
+            pair = tuple(sorted((first, second)))
+            coupled[pair] = coupled.get(pair, 0.0) + value
+    kept = [f"C{index} {first} {second} {value:.6g}f" for index, ((first, second), value) in enumerate(sorted(coupled.items()))]
     kept += [f"Cg{index} {net} {ground} {value:.6g}f" for index, (net, value) in enumerate(sorted(grounded.items()))]
     return kept
 

@@ -43,7 +43,7 @@ def test_netlist_keeps_ports_and_capacitors():
     lines = netlist.splitlines()
     assert lines[1] == ".subckt lna_core ib vcas d_p g_p s_p vss"
     assert lines[-1] == ".ends lna_core"
-    assert "C1 a_254_n1400# a_1_n5# 0.1f" in lines
+    assert "C0 a_1_n5# a_254_n1400# 0.1f" in lines
     assert sum(line.startswith("C") for line in lines) == 5
 
 
@@ -61,7 +61,7 @@ def test_tiny_couplings_fold_to_ground_and_each_net_keeps_its_total():
     capacitors = [line.split() for line in MAGIC.splitlines() if line.startswith("C")]
     folded = extract.fold(capacitors, "vss")
     print("\n".join(folded))
-    assert "C1 a_254_n1400# a_1_n5# 0.1f" in folded
+    assert "C0 a_1_n5# a_254_n1400# 0.1f" in folded
     assert "Cg3 s_p vss 0.03084f" in folded and "Cg1 a_254_n1400# vss 0.03084f" in folded
     assert not [line for line in folded if "s_p a_254_n1400#" in line]
     before, after = totals(" ".join(words) for words in capacitors), totals(folded)
@@ -71,8 +71,17 @@ def test_tiny_couplings_fold_to_ground_and_each_net_keeps_its_total():
 
 
 def test_a_coupling_at_the_fold_line_stays_and_zero_values_go():
-    folded = extract.fold([["C0", "a", "b", "0.05f"], ["C1", "a", "vss", "0"], ["C2", "b", "a", "1.5p"]], "vss")
-    assert folded == ["C0 a b 0.05f", "C2 b a 1500f"]
+    folded = extract.fold([["C0", "a", "b", "0.05f"], ["C1", "a", "vss", "0"], ["C2", "c", "a", "1.5p"]], "vss")
+    assert folded == ["C0 a b 0.05f", "C1 a c 1500f"]
+
+
+def test_couplings_come_out_alike_in_any_order_and_either_end_first():
+    capacitors = [["C0", "b", "a", "2f"], ["C1", "c", "a", "1f"], ["C2", "a", "b", "0.5f"], ["C3", "c", "vss", "3f"]]
+    folded = extract.fold(capacitors, "vss")
+    assert folded == ["C0 a b 2.5f", "C1 a c 1f", "Cg0 c vss 3f"]
+    for order in (capacitors[::-1], [capacitors[2], capacitors[0], capacitors[3], capacitors[1]]):
+        swapped = [[words[0], words[2], words[1], words[3]] for words in order]
+        assert extract.fold(order, "vss") == folded and extract.fold(swapped, "vss") == folded
 
 
 @pytest.mark.parametrize("value, femtofarads", [("0.03084f", 0.03084), ("1.2p", 1200), ("5a", 0.005), ("2e-15", 2), ("0", 0)])

@@ -597,6 +597,24 @@ of baeab62 (every leaf extracted).
   schematic nets (sense_15, sense_n3) and the mixer's. ngspice's gmin stepping
   completes in every run, and each bench prints its figures. The nets were not
   traced further.
+- **Top transient at ff_hot stopped, in one run and not the next.** A
+  clean-clone CI run of 811d899 ended in SIGNOFF FAIL: the top transient at
+  ff_hot (and the model bench's, which runs the same deck) stopped at 252 ns
+  with its time step at 2e-23 s on rf_in, where earlier runs of the same
+  sources had converged. Magic writes the same couplings in another order,
+  and with either end first, from one extraction to the next (five of five
+  leaves differed between two `make layout` runs, with the same devices and
+  the same set of couplings), and ngspice's matrix order follows the
+  netlist's. With the couplings written in sorted order the extraction is the
+  same every time, but that order also stopped at ff_hot, at 148 ns on a
+  joint between two rppd units of the I loop's sense string; raising itl4 to
+  100 left both stops where they were. 1 pS from every node to ground
+  (`.option rshunt=1e12` in bench/top.sp, as the iq bench and the model's
+  operating point already had) ran both orders through, in 157 and 161 s of
+  ngspice time; at ff_hot the gain moved from 29.501 to 29.500 dB and the
+  switch margin stayed at 0.1765 V (`signoff sim signoff/bodlyn.toml top
+  --corner ff_hot`, before and after). layout/extract.py now writes each
+  coupling pair once, its nets and the pairs in sorted order.
 
 ## Image rejection
 
