@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,9 @@ LOAD_SETTLE = 48e-9
 CLIP_SETTLE = 30e-9
 BRANCHES = ("i", "q")
 IQ_SEEDS = tuple(range(1, 31))
+# The top transient, the load run (the longest block run) and the other runs go side by side, one
+# ngspice thread each: run one after another they made the bench the longest chain of the CI run.
+RUNS_AT_ONCE = 4
 MISMATCH_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
 
@@ -129,18 +133,20 @@ def iq_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def iq_spread(folder):
-    """G_I - G_Q of the iq bench's block run over fixed mismatch seeds at this corner."""
+def iq_difference(folder, corner, netlist, seed):
+    """G_I - G_Q of the iq bench's block run at one fixed mismatch seed."""
+    header = folder / f"iq_header_{seed:02d}.spice"
+    header.write_text(mismatch_header(corner, seed))
+    log = kit.run(iq_deck(header, netlist), folder, f"iq_{seed:02d}")
+    found = printed(log, ["gain_i_db", "gain_q_db"])
+    return found["gain_i_db"] - found["gain_q_db"]
+
+
+def iq_spread(folder, pool):
+    """Futures of G_I - G_Q of the iq bench's block run over fixed mismatch seeds at this corner, in seed order."""
     corner = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    differences = []
-    for seed in IQ_SEEDS:
-        header = folder / f"iq_header_{seed:02d}.spice"
-        header.write_text(mismatch_header(corner, seed))
-        log = kit.run(iq_deck(header, netlist), folder, f"iq_{seed:02d}")
-        found = printed(log, ["gain_i_db", "gain_q_db"])
-        differences.append(found["gain_i_db"] - found["gain_q_db"])
-    return differences
+    return [pool.submit(iq_difference, folder, corner, netlist, seed) for seed in IQ_SEEDS]
 
 
 # reading the runs
@@ -230,18 +236,25 @@ def alive(log, name):
 
 # the model's parameters
 
-def parameters(folder):
-    """Block runs at this corner and sample, turned into the model's parameters; None for a dead part."""
+def block_run(folder, name):
+    print(f"model bench: {name} block run", flush=True)
+    return kit.run(bench_deck(folder, f"model_{name}.sp"), folder, name)
+
+
+def parameters(folder, pool):
+    """Block runs at this corner and sample, side by side on pool, turned into the model's parameters; None for a dead part."""
     (folder / "macro.spice").write_text(macro() + "\n")
+    # the longest first, so that it starts at once
+    runs = {name: pool.submit(block_run, folder, name) for name in sorted(BLOCK_RUNS, key=lambda name: name != "load")}
+    print(f"model bench: iq block run over {len(IQ_SEEDS)} mismatch seeds", flush=True)
+    spread = iq_spread(folder, pool)
     logs = {}
     for name in BLOCK_RUNS:
-        print(f"model bench: {name} block run", flush=True)
-        logs[name] = kit.run(bench_deck(folder, f"model_{name}.sp"), folder, name)
+        logs[name] = runs[name].result()
         if not alive(logs[name], name):
             return None
     found = collect(folder, logs)
-    print(f"model bench: iq block run over {len(IQ_SEEDS)} mismatch seeds", flush=True)
-    found["iq_differences_db"] = iq_spread(folder)
+    found["iq_differences_db"] = [difference.result() for difference in spread]
     return found
 
 
@@ -458,34 +471,47 @@ def transistor_gain(folder):
     return top_post.measure(plot, tone.band(printed["frf"], printed["flo"]))["gain_i_db"]
 
 
+def measure(folder, pool):
+    """The bench's figures, its runs side by side on pool; None for a dead part or a refused trim."""
+    top = pool.submit(transistor_gain, folder)
+    found = parameters(folder, pool)
+    if found is None:
+        return None
+    lines = report(found)
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    if "p1db_if_dbm" not in lines:
+        print("model bench: the model's IF stays under its clipping level at every input level", flush=True)
+    gain = model.gain_at_level_db(found, found["drive"]["prf_dbm"])
+    p1db = model.p1db_dbm(found)
+    (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
+    transistor = top.result()
+    if transistor is None:
+        return None
+    return {"gain_db": gain, "gain_transistor_db": transistor, "gain_error_db": abs(gain - transistor), "p1db_dbm": p1db}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        found = parameters(folder)
-        if found is None:
+    # one .spiceinit for the runs that go side by side, written before any of them starts
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        kit.spiceinit(folder)
+        os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        try:
+            lines = measure(folder, pool)
+        except (kit.SimulationError, raw.RawError, tone.ToneError, model.ModelError, BenchError, KeyError) as error:
+            # the runs not yet started are dropped; the pool waits for those running
+            pool.shutdown(wait=False, cancel_futures=True)
+            print(f"model bench: {error}", file=sys.stderr)
+            return 1
+        if lines is None:
+            pool.shutdown(wait=False, cancel_futures=True)
             print("model bench: no figure")
             return 0
-        lines = report(found)
-        for name, value in lines.items():
-            print(f"{name} = {value:.6g}", flush=True)
-        if "p1db_if_dbm" not in lines:
-            print("model bench: the model's IF stays under its clipping level at every input level", flush=True)
-        gain = model.gain_at_level_db(found, found["drive"]["prf_dbm"])
-        p1db = model.p1db_dbm(found)
-        (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
-
-        transistor = transistor_gain(folder)
-        if transistor is None:
-            print("model bench: no figure")
-            return 0
-    except (kit.SimulationError, raw.RawError, tone.ToneError, model.ModelError, BenchError, KeyError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        return 1
-    print(f"gain_db = {gain:.6g}")
-    print(f"gain_transistor_db = {transistor:.6g}")
-    print(f"gain_error_db = {abs(gain - transistor):.6g}")
-    print(f"p1db_dbm = {p1db:.6g}")
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
