@@ -71,8 +71,10 @@ def ci_costs(signoff_folder):
 def section(before, after, before_name, after_name):
     """The record's table: each configuration and bench, its runs and core-seconds before and after."""
     lines = [SECTION, "",
-             f"Each figure is the sum of the wall times of a bench's runs, each run one ngspice thread, so a sum is the "
-             f"core-seconds that the bench held. Before: {before_name}. After: {after_name}. Written by "
+             "Each figure is the sum of the wall times of a bench's runs, each run one ngspice thread. Where more runs "
+             "go at once than the machine has cores, a run's wall time also counts the time it waited for a core, so a "
+             "sum is the most core-seconds that the bench can have used, and it grows with the number of runs beside it. "
+             f"Before: {before_name}. After: {after_name}. Written by "
              "`python3 -m bodlyn.ci_cost` from the build/signoff folders that the two runs left.", "",
              "| configuration | bench or fault | runs before | core-s before | runs after | core-s after | longest run after (s) |",
              "|---|---|---|---|---|---|---|"]

@@ -81,21 +81,27 @@ def corner_includes(folder):
     return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{folder / "macro.spice"}"']
 
 
-def bench_deck(folder, name):
-    """A deck of bench/ on the corner's header and cells, its own includes made absolute, the sign-off tool's parameters last."""
+def deck_lines(body, own_include):
+    """Lines of a bench/ deck, each .include made absolute or replaced by own_include(name) where that gives a list,
+    the sign-off tool's parameters ahead of .control."""
     lines = []
-    for line in (ROOT / "bench" / name).read_text().splitlines():
+    for line in body:
         words = line.split()
         if words and words[0].lower() == ".include":
             included = words[1].strip('"')
-            if Path(included).name == "bodlyn.spice":
-                lines += corner_includes(folder)
-            else:
-                lines.append(f'.include "{(ROOT / "bench" / included).resolve()}"')
+            own = own_include(included)
+            lines += own if own is not None else [f'.include "{(ROOT / "bench" / included).resolve()}"']
             continue
         if line.strip().lower() == ".control":
             lines += override_lines()
         lines.append(line)
+    return lines
+
+
+def bench_deck(folder, name):
+    """A deck of bench/ on the corner's header and cells, its own includes made absolute, the sign-off tool's parameters last."""
+    body = (ROOT / "bench" / name).read_text().splitlines()
+    lines = deck_lines(body, lambda included: corner_includes(folder) if Path(included).name == "bodlyn.spice" else None)
     return "\n".join(lines) + "\n"
 
 
@@ -120,16 +126,7 @@ def iq_deck(header, netlist):
     """bench/iq.sp on the given header and cells, without its own copies of the cells, its other includes made absolute."""
     title, *body = (ROOT / "bench" / "iq.sp").read_text().splitlines()
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
-    for line in body:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            included = words[1].strip('"')
-            if "../ip/" not in included:
-                lines.append(f'.include "{(ROOT / "bench" / included).resolve()}"')
-            continue
-        if line.strip().lower() == ".control":
-            lines += override_lines()
-        lines.append(line)
+    lines += deck_lines(body, lambda included: [] if "../ip/" in included else None)
     return "\n".join(lines) + "\n"
 
 

@@ -31,7 +31,7 @@ differs from L1 (tank inductors 13.2 nH with a 13.1 um de-Q rppd, off-chip Lg
 ## Results
 
 <!-- results: written by python3 -m bodlyn.results -->
-Run: `bash .ci/run on a clean clone of commit baeab62 with CI=true and no HOME (make ci: gm/ID tables, layout and extraction, unit tests, then signoff run on every configuration in signoff/ side by side)`.
+Run: `bash .ci/run on a clean clone of commit f0293d8 with CI=true and no HOME (make ci: gm/ID tables, layout and extraction, unit tests, then signoff run on every configuration in signoff/ side by side)`.
 
 The macro's sign-off (signoff/bodlyn.toml) ended in SIGNOFF PASS.
 Every leaf is drawn (core, mixers, loops, bias core and trim mirror), and every bench simulates their extractions with merged
@@ -41,25 +41,43 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 29.66 | dB | tt | 29.66 | 29.66 | met | extracted |
-| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.575 | dB | ss_hot | 28.575 | 29.66 | met | extracted |
-| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.583 | dB | ss_hot | 28.583 | 29.662 | met | extracted |
-| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.714 | dB | ff_hot | 1.2645 | 1.714 | met | extracted |
-| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -24.362 | dB | ss_hot | -33.466 | -24.362 | met | extracted |
-| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.19668 | dB | tt sample 20 | 0.0050992 | 0.19668 | met | extracted |
+| Receive function at typical: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 29.605 | dB | tt | 29.605 | 29.605 | met | extracted |
+| Receive function at every corner: lesser of I and Q conversion gain (transistors, transient) | at least 24 | 28.511 | dB | ss_hot | 28.511 | 29.605 | met | extracted |
+| Conversion gain, differential LNA input to differential I output (transistors, transient) | at least 24 | 28.519 | dB | ss_hot | 28.519 | 29.607 | met | extracted |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K (transistors) | at most 3.8 | 1.7135 | dB | ff_hot | 1.264 | 1.7135 | met | extracted |
+| S11 at 1575.42 MHz referred to 50 ohm through the one fixed network (transistors) | at most -10 | -24.448 | dB | ss_hot | -33.67 | -24.448 | met | extracted |
+| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at most 0.5 | 0.19668 | dB | tt sample 20 | 0.0050982 | 0.19668 | met | extracted |
 | LNA bias current after trim at 27 C, distance from target, each process and supply corner (transistors) | at most 5 | 2.944 | % | tt temp=27 vdd=1.08 | 0.3309 | 2.944 | met | extracted |
 | LNA bias current before trim at 27 C, distance from target: reported, not a limit (transistors) | no limit | 0.9217 | % | tt temp=27 vdd=1.08 | 0.9217 | 18.54 | measured (stretch) | extracted |
 | Bias core running after the end of a 10 us supply ramp (transistors) | at most 2 | 0 | us | tt | 0 | 0 | met | extracted |
 | Total power with the LO running, at typical (transistors, transient) | at most 9 | 6.8655 | mW | tt | 6.8655 | 6.8655 | met | extracted |
-| Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 57.487 | deg | ff_hot | 57.487 | 65.027 | met | extracted |
-| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.18016 | dB | ff_hot | 0.021394 | 0.18016 | met | model, against extracted |
-| Input 1 dB compression point (model) | at least -25 | -41.381 | dBm | tt | -41.381 | -40.76 | missed (stretch) | model, against extracted |
+| Phase margin of each mixer's common-mode loop (transistors, AC loop gain) | at least 45 | 57.484 | deg | ff_hot | 57.484 | 65.023 | met | extracted |
+| Model against transistors on conversion gain, absolute difference at each corner (model) | at most 1 | 0.17919 | dB | ff_hot | 0.021688 | 0.17919 | met | model, against extracted |
+| Input 1 dB compression point (model) | at least -25 | -41.359 | dBm | tt | -41.359 | -39.895 | missed (stretch) | model, against extracted |
 | LNA current with the fused code at 1.08 and 1.32 V against 1.2 V, 27 C, each process corner (transistors) | at most 2.5 | 2.387 | % | ff_hot temp=27 | 1.984 | 2.387 | met | extracted |
 | LNA bias current after trim at 27 C, distance from target, over 30 fixed-seed mismatch samples at typical (transistors) | at most 5 | 3.089 | % | tt temp=27 vdd=1.08 sample 21 | 0.176 | 3.089 | met | extracted |
 | Vds of the LNA input device M1 at the fused code, operating point of the match bench (transistors) | at least 0.3 | 0.32455 | V | ss_cold | 0.32455 | 0.59889 | met | extracted |
-| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17641 | V | ff_hot | 0.17641 | 0.33403 | met | extracted |
+| Switch Vth - Vgd of a held switch over the IF swing, top transient (transistors) | at least 0.15 | 0.17651 | V | ff_hot | 0.17651 | 0.33412 | met | extracted |
 | IF common mode's distance from 0.805 vdd over 30 fixed-seed mismatch samples at typical (transistors) | at most 24 | 7.1752 | mV | tt sample 20 | 0.31152 | 7.1752 | met | extracted |
-| IF common mode 380 to 480 ns after a common-mode kick, distance from its operating point (transistors) | at most 0.5 | 0.027825 | mV | ss_cold | 0.016515 | 0.027825 | met | extracted |
+| IF common mode 380 to 480 ns after a common-mode kick, distance from its operating point (transistors) | at most 0.5 | 0.027825 | mV | ss_cold | 0.0165 | 0.027825 | met | extracted |
+| Image rejection at the I/Q pins: wanted sequence I - jQ over I + jQ at +f_IF, top transient (transistors) | at least 35 | 66.123 | dB | ss_hot | 66.123 | 75.792 | met | extracted |
+| Image rejection from the I/Q gain and phase error over 30 fixed-seed mismatch samples at typical, AC with the switches held (transistors) | at least 35 | 35.14 | dB | tt sample 20 | 35.14 | 59.911 | met | extracted |
+
+The L2 variant (signoff/bodlyn_l2.toml) runs the same drawn leaves, currents and trim code with
+the L2 band file, and ended in SIGNOFF PASS. Its rows beside the same rows at L1:
+
+| Row | Limit | L1, 1575.42 MHz worst | where | L2, 1227.60 MHz worst | where | Unit | L2 status |
+|---|---|---|---|---|---|---|---|
+| function_tt | at least 24 | 29.605 | tt | 32.565 | tt | dB | met |
+| function | at least 24 | 28.511 | ss_hot | 31.535 | ss_hot | dB | met |
+| gain | at least 24 | 28.519 | ss_hot | 31.54 | ss_hot | dB | met |
+| power | at most 9 | 6.8655 | tt | 6.9049 | tt | mW | met |
+| switch_headroom | at least 0.15 | 0.17651 | ff_hot | 0.16727 | ff_hot | V | met |
+| nf | at most 3.8 | 1.7135 | ff_hot | 1.688 | ff_hot | dB | met |
+| s11 | at most -10 | -24.448 | ss_hot | -22.163 | ss_hot | dB | met |
+| lna_headroom | at least 0.3 | 0.32455 | ss_cold | 0.32447 | ss_cold | V | met |
+| irr | at least 35 | 66.123 | ss_hot | 70.43 | ss_hot | dB | met |
+| irr_mismatch | at least 35 | 35.14 | tt sample 20 | 35.992 | tt sample 20 | dB | met |
 
 The drawn blocks on their own, each with DRC, LVS and its row on its extraction:
 
@@ -67,20 +85,20 @@ signoff/lna_core.toml, SIGNOFF PASS (1790 um2, 164 fF of wiring capacitance):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K, drawn core extracted (transistors) | at most 3.8 | 1.714 | dB | ff_hot | 1.2645 | 1.714 | met | extracted |
+| LNA noise figure at 1575.42 MHz from .noise, 50 ohm source at 290 K, drawn core extracted (transistors) | at most 3.8 | 1.7135 | dB | ff_hot | 1.264 | 1.7135 | met | extracted |
 
 signoff/mixer.toml, SIGNOFF PASS (5172 um2, 287 fF of wiring capacitance):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held, drawn mixer extracted (transistors) | at most 0.5 | 0.19668 | dB | tt sample 20 | 0.0050992 | 0.19668 | met | extracted |
+| I/Q gain imbalance over 30 fixed-seed mismatch samples at typical, AC with the switches held, drawn mixer extracted (transistors) | at most 0.5 | 0.19668 | dB | tt sample 20 | 0.0050982 | 0.19668 | met | extracted |
 
 signoff/cmfb.toml, SIGNOFF PASS (10943 um2, 366 fF of wiring capacitance):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin of the mixer's common-mode loop (transistors, AC loop gain), drawn loop extracted | at least 45 | 57.487 | deg | ff_hot | 57.487 | 65.027 | met | extracted |
-| IF common mode 380 to 480 ns after a common-mode kick, distance from its operating point, drawn loop extracted (transistors) | at most 0.5 | 0.027825 | mV | ss_cold | 0.016515 | 0.027825 | met | extracted |
+| Phase margin of the mixer's common-mode loop (transistors, AC loop gain), drawn loop extracted | at least 45 | 57.484 | deg | ff_hot | 57.484 | 65.023 | met | extracted |
+| IF common mode 380 to 480 ns after a common-mode kick, distance from its operating point, drawn loop extracted (transistors) | at most 0.5 | 0.027825 | mV | ss_cold | 0.0165 | 0.027825 | met | extracted |
 
 signoff/bias_core.toml, SIGNOFF PASS (8015 um2, 384 fF of wiring capacitance):
 
@@ -97,15 +115,85 @@ signoff/trim_mirror.toml, SIGNOFF PASS (18069 um2, 2129 fF of wiring capacitance
 The top bench at each corner, from the same run, after the in-deck trim (switch margin is Vth - Vgd
 of a held switch):
 
-| corner | I gain (dB) | Q gain (dB) | power (mW) | LNA (mA) | mixers (mA) | bias (mA) | fused code | switch margin (V) |
-|---|---|---|---|---|---|---|---|---|
-| ff_hot | 29.55 | 29.55 | 10.5 | 3.98 | 3.645 | 0.3311 | 6 | 0.1764 |
-| ss_cold | 28.74 | 28.74 | 4.32 | 2.221 | 1.602 | 0.1771 | 19 | 0.334 |
-| ss_hot | 28.58 | 28.57 | 6.963 | 3.631 | 2.528 | 0.2882 | 19 | 0.301 |
-| tt | 29.66 | 29.66 | 6.865 | 2.972 | 2.502 | 0.2477 | 12 | 0.2595 |
+| corner | I gain (dB) | Q gain (dB) | power (mW) | LNA (mA) | mixers (mA) | bias (mA) | fused code | switch margin (V) | image rejection (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 29.5 | 29.5 | 10.5 | 3.98 | 3.645 | 0.3311 | 6 | 0.1765 | 75.79 |
+| ss_cold | 28.68 | 28.68 | 4.32 | 2.221 | 1.602 | 0.1771 | 19 | 0.3341 | 70.61 |
+| ss_hot | 28.52 | 28.51 | 6.963 | 3.631 | 2.528 | 0.2882 | 19 | 0.3011 | 66.12 |
+| tt | 29.61 | 29.61 | 6.865 | 2.972 | 2.502 | 0.2477 | 12 | 0.2596 | 74.19 |
 
-That CI run took 794 s of wall time on 8 cores.
+That CI run took 1004 s of wall time on 8 cores.
 <!-- end of results -->
+
+## Image rejection and the L2 variant
+
+The wanted signal at the pins is I - jQ at +4.092 MHz, because the LO sits
+below the RF and Q's LO runs a quarter period after I's; the image band
+(1567.236 MHz, 383 f_IF) is I + jQ. bodlyn/image.py gives irr_db, the ratio
+of the two sequences' DFTs at +4.092 MHz over one IF period. In the CI run
+of the results above, the rows irr (top transient) and irr_mismatch (30
+fixed-seed mismatch samples at tt, the iq bench's complex gains with the
+switches held) read:
+
+| row | limit | L1 worst | where | L2 worst | where |
+|---|---|---|---|---|---|
+| irr, top transient at the four corners | at least 35 dB | 66.12 dB | ss_hot | 70.43 dB | ss_hot |
+| irr_mismatch, worst of 30 samples | at least 35 dB | 35.14 dB | tt sample 20 | 35.99 dB | tt sample 20 |
+
+Sample 20 has Q 0.27 dB and 0.88 deg off, which leaves 0.14 dB of margin at
+L1. `make image-tone` (doc/records/image_tone.txt) drives the RF at the image
+at tt: irr_db reads -71.80 dB, the sequences the other way round, and no gain
+is printed. `make irr-transient` (doc/records/irr_transient.txt) runs the same
+30 samples with the LO running: the worst of the 30 agrees, 35.14 dB held and
+35.15 dB running, while 18 samples lie further apart than 1 dB and stay
+listed in signoff/pending.
+
+The L2 variant changes only the band file; the L1 drawn core meets every L2
+row (doc/records/l2_core.txt), so no L2 core is drawn:
+
+| part | L1 | L2 |
+|---|---|---|
+| tank inductor Ld, each side, Q 10 at the band | 8 nH | 13.2 nH |
+| tank MIM across the pair | 17.8 um square | 17.8 um square |
+| de-Q rppd across the tank, length | 10.2 um | 13.1 um |
+| off-chip gate inductor Lg, Q 30 | 28 nH | 44 nH |
+| off-chip lattice balun, L and C | 10.10 nH, 1.010 pF | 12.96 nH, 1.296 pF |
+| source inductor Ls | 2.4 nH | 2.4 nH |
+
+![S11 and NF of both bands](doc/plots/bands.png)
+
+S11 and LNA noise figure of both bands at tt, every leaf extracted, each band
+with its own network and tank, drawn by `make plots` on commit f0293d8
+(`make plot-bands` draws it alone); its match and noise runs printed the CI
+run's figures at tt (S11 -33.67 and -28.29 dB, NF 1.524 and 1.466 dB). The model agrees
+with the transistors at L2 within 0.171 dB (ff_hot, doc/records/model_l2.txt,
+`make model-l2`), and the L2 match and noise benches pass at the twelve
+crossings (doc/records/crossings_bodlyn_l2_match_noise.txt).
+
+Two repairs came with them. layout/extract.py now gives each merged MOS the
+drain and source junctions summed over the fingers it stands for, not one
+finger's (doc/records/merged_areas.txt, `make merged-areas`): the gain fell
+0.05 to 0.06 dB at every corner, S11 moved by 0.09 to 0.20 dB, and the switch
+margin and NF by under 0.1 mV and 0.001 dB. The extraction also writes its
+couplings in sorted order, the same every run. With them, the ff_hot top
+transient stopped on a too-small time step in one coupling order or another,
+which a 1 pS shunt from every node to ground (`.option rshunt=1e12` in
+bench/top.sp) cured, moving the ff_hot gain by 0.001 dB (doc/design_notes.md).
+
+With L2 the CI run holds two macro configurations side by side. A clean-clone
+run of 90f7a31 took 1209 s in all (make ci 1136 s), over the 20 minutes: the
+model bench ran its block runs and its top transient one after another, 786 s
+at one corner. It now runs them side by side, four ngspice threads at once,
+and the clean-clone run of f0293d8 above took 1004 s (make ci 952 s), against
+990 s (make ci 914 s) for the tree before L2 with the same extraction and top
+bench. doc/records/sim_cost.txt gives each bench's summed run time in both
+runs. Side by side at tt, the top transient took 164 s of ngspice time with
+the 1 pS shunts and 166 s without (`signoff sim signoff/bodlyn.toml top
+--corner tt` on f0293d8 and on a copy without the shunt line, both at once,
+beside make plots). The shunts moved the gain from 29.6063 to 29.6052 dB and
+the image rejection at tt from 77.2 to 74.2 dB: without mismatch the image is
+a residue over 70 dB under the wanted signal either way, against a limit of
+35 dB.
 
 ## What drawing the loop, the bias core and the trim mirror moved
 
@@ -197,20 +285,27 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make plot-bands` | S11 and LNA NF of both bands at tt over 1150 to 1650 MHz | doc/plots/bands.png |
 | `make plots` | the datasheet's plots from runs at tt with every leaf extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
 
-Records are rerun when the circuit they measure changes. With every leaf
-drawn, noise_cascade.txt, pin_caps.txt, level_check.txt, dead_core.txt and
-p1db.txt were rerun on this tree, leaves_drawn.txt gives what the drawing
-moved, and mixer_drawn.txt the moves of the drawing before it. The section on
-CI runs in sim_cost.txt holds a clean-clone CI run of 5aecf77 held to two
-cores: 2355 s, every configuration SIGNOFF PASS, well inside the 120 minute
-landing limit. The others are older. match_centre.txt, crossings.txt,
-merged_core.txt and p1db_attempts.txt are from the tree before the mixer was
-drawn, with the schematic mixers and the 18.2 um tank (the attempt patches
-hold that tank in their context). The rest of sim_cost.txt and
-model_decks.txt are from before the PCSNIM cap and the vcas resistor were
-changed. Those two run old decks that probe the mixer's switches and
-capacitors by schematic names, which the drawn mixer no longer has, and were
-not rerun.
+Records are rerun when the circuit they measure changes, and each names the
+run that made it. Made with every leaf drawn and the junctions of merged
+fingers summed: crossings.txt, merged_areas.txt, image_tone.txt,
+irr_transient.txt, model_l2.txt and crossings_bodlyn_l2_match_noise.txt.
+Made with every leaf drawn before the junctions were summed (each figure
+0.06 dB or less off, merged_areas.txt gives the moves): noise_cascade.txt,
+pin_caps.txt, level_check.txt, dead_core.txt, p1db.txt and l2_core.txt;
+leaves_drawn.txt gives what drawing the last three leaves moved, and
+mixer_drawn.txt the moves of the drawing before it. None of these was rerun
+after the top bench's 1 pS shunts, which moved the ff_hot gain by 0.001 dB;
+the CI run gives the current figures. sim_cost.txt holds the core-seconds of
+each bench in a clean-clone CI run before L2 and one after, and a
+clean-clone CI run of 5aecf77 held to two cores: 2355 s, every configuration
+SIGNOFF PASS, well inside the 120 minute landing limit. The others are older.
+match_centre.txt, merged_core.txt and p1db_attempts.txt are from the tree
+before the mixer was drawn, with the schematic mixers and the 18.2 um tank
+(the attempt patches hold that tank in their context). The rest of
+sim_cost.txt and model_decks.txt are from before the PCSNIM cap and the vcas
+resistor were changed. Those two run old decks that probe the mixer's
+switches and capacitors by schematic names, which the drawn mixer no longer
+has, and were not rerun.
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst and
 the design notes doc/design_notes.md.

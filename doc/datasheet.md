@@ -7,6 +7,12 @@ cascode LNA drives two double-balanced Gilbert mixers, each with PMOS bleeding
 and its own common-mode loop. A constant-gm bias core sets every current, and a
 5-bit trim mirror lets you set the LNA bias once in production.
 
+The wanted signal at the I/Q pins is I - jQ at +4.092 MHz; the image band,
+which lands on the same IF, is I + jQ, and the section on image rejection
+gives how far apart the pins hold them. An L2 variant receives 1227.60 MHz
+with a 1223.508 MHz LO on the same drawn leaves, currents, trim code and IF,
+with its own off-chip network and tank inductors (section L2 variant).
+
 Every figure on this page is from ngspice on the kit's models, and each says
 which netlist it was simulated on:
 
@@ -45,8 +51,10 @@ each LO pin and 20 fF on each IF pin, which these figures leave out.
 |---|---|---|---|---|
 | supply, vdd_lna, vdd_mix and vdd_bias at one level | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 85 | C |
-| RF frequency | | 1575.42 | | MHz |
-| LO frequency | | 1571.328 | | MHz |
+| RF frequency, L1 (385 f_IF) | | 1575.42 | | MHz |
+| LO frequency, L1 (384 f_IF) | | 1571.328 | | MHz |
+| RF frequency, L2 variant (300 f_IF) | | 1227.60 | | MHz |
+| LO frequency, L2 variant (299 f_IF) | | 1223.508 | | MHz |
 | IF frequency | | 4.092 | | MHz |
 | IF load, each output to vss | | 2 | | pF |
 | trim code | 0 | 13 | 31 | |
@@ -123,7 +131,7 @@ code 12, a slow one about code 19 and a fast one about code 6.
 
 ## Performance
 
-The figures in this section are from the CI run of commit baeab62 (`bash
+The figures in this section are from the clean-clone CI run of commit f0293d8 (`bash
 .ci/run`, which runs `signoff run` on every configuration in signoff/),
 except where a row names a make target, whose record is in doc/records, or
 names an earlier run. A row's bench is the one that signoff runs for it, and
@@ -138,8 +146,8 @@ tt, 1.2 V, 27 C.
 | figure | value | netlist | bench |
 |---|---|---|---|
 | fused trim code | 12 | extracted | top, match, noise |
-| conversion gain, pins to I and to Q, differential | 29.66 dB | extracted | top |
-| S11 at 1575.42 MHz | -33.5 dB | extracted | match |
+| conversion gain, pins to I and to Q, differential | 29.61 dB | extracted | top |
+| S11 at 1575.42 MHz | -33.7 dB | extracted | match |
 | LNA noise figure, 50 ohm source at 290 K, tank as output | 1.52 dB | extracted | noise |
 | M1 Vds at the fused code | 0.458 V | extracted | match |
 | switch Vth - Vgd of a held switch over the IF swing | 0.260 V | extracted | top |
@@ -155,11 +163,13 @@ tt, 1.2 V, 27 C.
 | bias core running after a 10 us supply ramp | at the ramp's end | extracted | startup |
 | mixer noise at the tank, input-referred, estimate (see below) | 7.34 nV/rtHz | extracted | mixer_noise (make noise-estimate) |
 | noise figure of the front end, one channel, LNA with the mixer estimate | 2.49 dB | model | noise, mixer_noise (make noise-estimate) |
-| conversion gain, model | 29.64 dB | model | model |
-| conversion gain, model against transistors | 0.021 dB apart | model | model |
+| conversion gain, model | 29.59 dB | model | model |
+| conversion gain, model against transistors | 0.022 dB apart | model | model |
 | I/Q gain imbalance, model, mean plus 3 sigma of 30 mismatch samples | 0.24 dB | model | model |
 | input 1 dB compression point, model | -41.4 dBm | model | model |
 | input 1 dB compression point, transistors | -43.15 dBm | extracted | top (make p1db) |
+| image rejection at the I/Q pins, I - jQ over I + jQ at +4.092 MHz | 74.2 dB | extracted | top |
+| image rejection, worst of 30 mismatch samples, switches held | 35.1 dB | extracted | iq |
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the mixer noise is an estimate. It comes from .noise on one
@@ -171,8 +181,10 @@ that estimate for one channel, at the 290 K convention of the noise bench.
 doc/records/noise_cascade.txt holds the run at each corner, made with every
 leaf extracted.
 
-The transistor P1dB is from `make p1db` on the current circuit
-(doc/records/p1db.txt), whose top bench gives 29.66 dB at -65 dBm at tt.
+The transistor P1dB is from `make p1db` (doc/records/p1db.txt), run with every
+leaf drawn before the merged devices' junctions were summed over their
+fingers; its top bench gave 29.66 dB at -65 dBm at tt, 0.05 dB over the CI
+run's 29.61 dB.
 
 ### At the worst corner
 
@@ -181,8 +193,8 @@ mismatch samples at tt where the row says so.
 
 | figure | limit | worst | where | netlist | bench |
 |---|---|---|---|---|---|
-| conversion gain, pins to I, differential | at least 24 dB | 28.58 dB | ss_hot | extracted | top |
-| lesser of I and Q conversion gain | at least 24 dB | 28.58 dB | ss_hot | extracted | top |
+| conversion gain, pins to I, differential | at least 24 dB | 28.52 dB | ss_hot | extracted | top |
+| lesser of I and Q conversion gain | at least 24 dB | 28.51 dB | ss_hot | extracted | top |
 | LNA noise figure at 1575.42 MHz | at most 3.8 dB | 1.71 dB | ff_hot | extracted | noise |
 | LNA noise figure, drawn core on its own | at most 3.8 dB | 1.71 dB | ff_hot | extracted | noise (lna_core.toml) |
 | S11 at 1575.42 MHz | at most -10 dB | -24.4 dB | ss_hot | extracted | match |
@@ -195,30 +207,32 @@ mismatch samples at tt where the row says so.
 | total power, at typical | at most 9 mW | 6.87 mW | tt | extracted | top |
 | common-mode loop phase margin | at least 45 deg | 57.5 deg | ff_hot | extracted | cmfb |
 | M1 Vds at the fused code | at least 0.3 V | 0.325 V | ss_cold | extracted | match |
-| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.176 V | ff_hot | extracted | top |
+| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.177 V | ff_hot | extracted | top |
 | IF common-mode error, 30 mismatch samples | at most 24 mV | 7.2 mV | tt, sample 20 | extracted | cmfb |
 | IF common mode after a common-mode kick | at most 0.5 mV | 0.028 mV | ss_cold | extracted | cmfb |
-| model against transistors on conversion gain | at most 1 dB | 0.180 dB | ff_hot | model | model |
-| input 1 dB compression point (stretch, unmet) | at least -25 dBm | -41.38 dBm | tt | model | model |
+| model against transistors on conversion gain | at most 1 dB | 0.179 dB | ff_hot | model | model |
+| input 1 dB compression point (stretch, unmet) | at least -25 dBm | -41.36 dBm | tt | model | model |
 | noise figure of the front end with the mixer estimate (no limit) | | 3.04 dB | ss_hot | model | make noise-estimate |
+| image rejection at the I/Q pins (the project's own row) | at least 35 dB | 66.1 dB | ss_hot | extracted | top |
+| image rejection, 30 mismatch samples (the project's own row) | at least 35 dB | 35.14 dB | tt, sample 20 | extracted | iq |
 
 The top bench at each corner, after the in-deck trim:
 
 | corner | I gain (dB) | Q gain (dB) | power (mW) | vdd_lna (mA) | vdd_mix (mA) | vdd_bias (mA) | fused code | switch margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 29.66 | 29.66 | 6.87 | 2.972 | 2.502 | 0.248 | 12 | 0.260 |
-| ss_cold | 28.74 | 28.74 | 4.32 | 2.221 | 1.602 | 0.177 | 19 | 0.334 |
-| ss_hot | 28.58 | 28.57 | 6.96 | 3.631 | 2.528 | 0.288 | 19 | 0.301 |
-| ff_hot | 29.55 | 29.55 | 10.50 | 3.980 | 3.645 | 0.331 | 6 | 0.176 |
+| tt | 29.61 | 29.61 | 6.87 | 2.972 | 2.502 | 0.248 | 12 | 0.260 |
+| ss_cold | 28.68 | 28.68 | 4.32 | 2.221 | 1.602 | 0.177 | 19 | 0.334 |
+| ss_hot | 28.52 | 28.51 | 6.96 | 3.631 | 2.528 | 0.288 | 19 | 0.301 |
+| ff_hot | 29.50 | 29.50 | 10.50 | 3.980 | 3.645 | 0.331 | 6 | 0.177 |
 
 The model beside the transistors at each corner, from the same run:
 
 | corner | model gain (dB) | transistor gain (dB) | apart (dB) | model P1dB (dBm) | model I/Q imbalance, mean + 3 sigma (dB) |
 |---|---|---|---|---|---|
-| tt | 29.64 | 29.66 | 0.021 | -41.38 | 0.24 |
-| ss_cold | 28.85 | 28.74 | 0.104 | -40.76 | 0.35 |
-| ss_hot | 28.62 | 28.58 | 0.035 | -40.98 | 0.18 |
-| ff_hot | 29.37 | 29.55 | 0.180 | -40.87 | 0.17 |
+| tt | 29.59 | 29.61 | 0.022 | -41.36 | 0.24 |
+| ss_cold | 28.79 | 28.68 | 0.104 | -39.90 | 0.35 |
+| ss_hot | 28.55 | 28.52 | 0.033 | -40.95 | 0.18 |
+| ff_hot | 29.32 | 29.50 | 0.179 | -40.85 | 0.17 |
 
 The power limit applies at typical. At ff_hot the supply is 1.32 V and the
 constant-gm currents rise with temperature, which is why that corner draws
@@ -227,7 +241,7 @@ constant-gm currents rise with temperature, which is why that corner draws
 ### Compression
 
 The input 1 dB compression point is -41.4 dBm at tt on the model (CI run of
-commit baeab62). On the transistors it is -43.15 dBm at tt, from the top
+commit f0293d8). On the transistors it is -43.15 dBm at tt, from the top
 bench swept by `make p1db` (doc/records/p1db.txt). The specification's stretch row asks for -25 dBm,
 which this design does not reach, and the row stays in signoff/pending as
 unmet. Three design attempts (a degenerated transconductor, gain moved from
@@ -248,15 +262,117 @@ static curve falls 1 dB under the line. The model's P1dB is the lesser of its
 cubic point and the input level at which its own IF reaches that level. At
 every corner the model's IF stays under the clipping level at every input
 level, so the cubic point sets the model's P1dB everywhere (model, CI run of
-commit baeab62). In the CI run of commit e7bcc14 the model's IF peaked at
+commit f0293d8). In the CI run of commit e7bcc14 the model's IF peaked at
 0.45 to 0.55 V differential before the cubic term folded it.
 
 | corner | IF clipping level, I (mV peak differential) | cubic point (dBm) | IF limit (dBm) | model P1dB (dBm) |
 |---|---|---|---|---|
-| tt | 923 | -41.38 | not reached | -41.38 |
-| ss_cold | 1165 | -40.76 | not reached | -40.76 |
-| ss_hot | 997 | -40.98 | not reached | -40.98 |
-| ff_hot | 659 | -40.87 | not reached | -40.87 |
+| tt | 921 | -41.36 | not reached | -41.36 |
+| ss_cold | 1162 | -39.90 | not reached | -39.90 |
+| ss_hot | 994 | -40.95 | not reached | -40.95 |
+| ff_hot | 657 | -40.85 | not reached | -40.85 |
+
+## Image rejection
+
+Bodlyn converts to a low IF, so the image band around 1567.236 MHz
+(383 f_IF, 4.092 MHz under the LO) lands on the same 4.092 MHz as the wanted
+signal, and only the I/Q pair tells them apart. The LO sits below the RF and
+Q's LO runs a quarter period after I's, so the Q output leads the I output
+by 90 degrees and the wanted signal is the sequence I - jQ at +4.092 MHz; the
+image is I + jQ. bodlyn/image.py states this once and gives
+irr_db = 20 log10(|W| / |U|), W and U the DFTs over one IF period at
++4.092 MHz of I - jQ and of I + jQ. Both rows below are the project's own, at
+the specification's way of judging: every corner, and 30 fixed-seed mismatch
+samples where matching decides.
+
+| figure | limit | L1 | L2 | where | netlist | bench |
+|---|---|---|---|---|---|---|
+| image rejection at the pins, top transient | at least 35 dB | 74.2 dB | 78.5 dB | tt | extracted | top |
+| | | 70.6 dB | 75.4 dB | ss_cold | extracted | top |
+| | | 66.1 dB | 70.4 dB | ss_hot | extracted | top |
+| | | 75.8 dB | 77.9 dB | ff_hot | extracted | top |
+| image rejection, worst of 30 mismatch samples at tt | at least 35 dB | 35.14 dB | 35.99 dB | sample 20 | extracted | iq |
+
+The figures are from the CI run of commit f0293d8. Without mismatch the
+figure is 66 dB or more at every corner; what sets that residue was not
+analysed. Over mismatch, the iq bench gives each
+channel's complex gain from the RF input at the band to its IF load with the
+switches held, and the image rejection follows from Q's gain and phase error
+against jI. The worst of 30 samples, sample 20, has Q 0.27 dB and 0.88 deg
+off, which gives 35.14 dB at L1, 0.14 dB over the limit.
+
+Two records back the rows (doc/records, every leaf extracted):
+
+- `make image-tone` (image_tone.txt): the top transient at tt with the RF at
+  the image, 1567.236 MHz. irr_db reads -71.80 dB, the two sequences the
+  other way round, and the top post step prints no gain figure, because the
+  tone is not at the band.
+- `make irr-transient` (irr_transient.txt): the same 30 samples with the LO
+  running, one transient each. The worst of the 30 agrees with the held
+  bench: 35.14 dB held and 35.15 dB running, both at sample 20. Of the 30
+  samples, 18 lie more than 1 dB apart between the two benches, up to
+  10.09 dB at a held 59.91 dB; among the samples under 45 dB the widest gap
+  is 1.14 dB. The likely cause is the running switches' threshold
+  mismatch, which moves their switching instants and which held switches
+  cannot show; no run has separated it. These misses stay listed in
+  signoff/pending.
+
+The image band is only as far down as these figures at the pins: a complex
+IF filter, which would reject it further before the converter, is not part of
+this macro.
+
+## L2 variant
+
+The L2 variant receives the GPS L2 carrier, 1227.60 MHz (300 f_IF), with a
+1223.508 MHz LO (299 f_IF), and gives the same 4.092 MHz IF. Every drawn leaf,
+every current, the trim code and the IF are those of L1. Only the band-setting
+parts change, and each band's values are in one file (ip/band_l1.spice,
+ip/band_l2.spice). The drive file bench/drive.spice is the one source of the
+band: every deck prints frf and flo and runs its AC and noise analyses at
+them, the inductor model and the network take their centre frequency from it,
+and the top post step and the model print no figure unless frf is 300 or 385
+f_IF. signoff/bodlyn_l2.toml signs the variant off.
+
+| part | L1 | L2 | where |
+|---|---|---|---|
+| tank inductor Ld, each side, Q 10 at the band | 8 nH | 13.2 nH | on chip |
+| tank MIM across the pair, square side | 17.8 um | 17.8 um | on chip |
+| de-Q rppd across the tank (length) | 10.2 um | 13.1 um | on chip |
+| off-chip gate inductor Lg, Q 30 | 28 nH | 44 nH | off chip |
+| lattice balun, 50 to 200 ohm, L and C | 10.10 nH, 1.010 pF | 12.96 nH, 1.296 pF | off chip |
+| source inductor Ls | 2.4 nH | 2.4 nH | on chip |
+
+The L2 tank keeps the L1 MIM and grows Ld by the square of the band ratio, and
+the longer rppd keeps the tank Q near 4.6. The L2 gate inductor is one fixed
+value for every corner: the L1 loop scaled to the band gives 47.7 nH, which
+put the match at 1180 MHz, and 44 nH gives the least worst S11 over the four
+corners. The L2 core is the L1 drawn core: doc/records/l2_core.txt
+(`make l2-core`) shows every L2 row met on it, so no L2 core is drawn.
+
+| figure | limit | L2 worst | where | L2 at tt | netlist | bench |
+|---|---|---|---|---|---|---|
+| lesser of I and Q conversion gain | at least 24 dB | 31.54 dB | ss_hot | 32.57 dB | extracted | top |
+| conversion gain, pins to I | at least 24 dB | 31.54 dB | ss_hot | 32.57 dB | extracted | top |
+| LNA noise figure at 1227.60 MHz | at most 3.8 dB | 1.69 dB | ff_hot | 1.47 dB | extracted | noise |
+| S11 at 1227.60 MHz | at most -10 dB | -22.2 dB | ss_hot | -28.3 dB | extracted | match |
+| total power, at typical | at most 9 mW | 6.90 mW | tt | 6.90 mW | extracted | top |
+| M1 Vds at the fused code | at least 0.3 V | 0.324 V | ss_cold | 0.458 V | extracted | match |
+| switch Vth - Vgd over the IF swing | at least 0.15 V | 0.167 V | ff_hot | 0.250 V | extracted | top |
+| image rejection at the pins | at least 35 dB | 70.4 dB | ss_hot | 78.5 dB | extracted | top |
+| image rejection, 30 mismatch samples | at least 35 dB | 35.99 dB | tt, sample 20 | | extracted | iq |
+| model against transistors on conversion gain | at most 1 dB | 0.171 dB | ff_hot | 0.037 dB | model | make model-l2 |
+
+The figures are from the CI run of commit f0293d8, except the model's agreement,
+which is from doc/records/model_l2.txt (`make model-l2`, every leaf
+extracted, run before the top bench's 1 pS shunts were added). The limits are
+those of the L1 rows. L2 has about 3 dB more gain than L1, 2.4 dB of it in the LNA,
+whose tank impedance at the same tank Q grows with omega Ld (102 ohm against
+79 ohm), and so about 4 dB less input compression on the model (-45.8 dBm at
+tt against -41.4 dBm). On the twelve crossings of
+process, supply, temperature and passives, the L2 match and noise benches
+keep S11 at -20.0 dB or under (ss_bcs) and NF at 1.70 dB or under
+(doc/records/crossings_bodlyn_l2_match_noise.txt, `make crossings-l2`, every
+leaf extracted).
 
 ## Python model
 
@@ -266,9 +382,10 @@ mixer's switched conversion gain ((2/pi) gm R_L with the loss of finite LO
 edges and the IF pole of R_L with 2 pF), the noise cascade, each stage's
 third-order compression and the I/Q error. The model bench (`make model`, or
 `signoff sim signoff/bodlyn.toml model --corner CORNER`) trims the part, takes
-every parameter from block runs at that corner, writes them to parameters.json
-in its run folder and then runs the top transient at the same drive for the
-transistor side. Its block runs are plain decks in bench/ on the drive of
+every parameter from block runs at that corner and writes them to
+parameters.json in its run folder. Beside the block runs it runs the top
+transient at the same drive for the transistor side, four ngspice runs at a
+time, one thread each. Its block runs are plain decks in bench/ on the drive of
 bench/drive.spice, which the top bench shares: the LNA alone (model_lna.sp),
 one mixer with the LO held (model_mixer.sp), the switching quad with the LO
 running (model_switching.sp), the IF load and its clipping with the LO running
@@ -282,20 +399,21 @@ the AC run of model_lna.sp. That run holds Cc, the gate's own and Miller
 capacitance, R_b and the wiring, so no device value is read.
 
 At tt the stages are an LNA gain of 14.29 dB from the pins to the tank, a
-divider of -0.64 dB onto the gate, and a mixer gain of 16.00 dB on I
-(2.84 mS effective transconductance into 3519 ohm a side, -0.15 dB of IF
-pole, +0.10 dB LO-edge term) and 16.01 dB on Q (model, CI run of commit
-baeab62).
+divider of -0.64 dB onto the gate, and a mixer gain of 15.95 dB on I
+(2.82 mS effective transconductance into 3514 ohm a side, -0.15 dB of IF
+pole, +0.10 dB LO-edge term) and 15.95 dB on Q (model, CI run of commit
+f0293d8).
 
 ## Plots
 
 Each plot is made by `make plots` (bodlyn/plots.py, with matplotlib, which
 .ci/run installs) from the runs named in its caption, which go to build/plots.
-Every plot in this section was made with every leaf drawn and extracted, on
-the tree of commit 5aecf77 with the plot titles of the commit after it, by
-`make plots` (its trim run with -j 3). Its runs printed the same figures at tt
-as the CI run of baeab62 (S11 -33.47 dB, NF 1.525 dB, gain 29.66 dB, fused
-code 12). The layout pictures are those of `make layout-plot`.
+Every plot in this section was made with every leaf drawn and extracted by
+`make plots` (its trim run with -j 3) on commit f0293d8, with the model
+bench's deck writing of the commit after it, which gives the same decks. Its
+runs printed the same figures at tt as the CI run of f0293d8 (S11 -33.67 dB,
+NF 1.524 dB, gain 29.61 dB, fused code 12; at L2 S11 -28.29 dB and NF
+1.466 dB). The layout pictures are those of `make layout-plot`.
 
 ![S11 and noise figure](plots/match_noise.png)
 
@@ -304,10 +422,24 @@ tt --out build/plots/match_noise`, and each bench's own deck from that run is
 then rerun in ngspice with its spot frequency swept from 1.40 to 1.75 GHz. The
 script fails when a swept curve misses the run's printed figure at 1575.42 MHz
 by more than 0.3 dB. The dashed lines are the limits. S11 stays under -12 dB
-over the whole span. Its minimum (about -36 dB) lies near 1.56 GHz, a little
+over the whole span. Its minimum (about -37 dB) lies near 1.56 GHz, a little
 below the carrier at tt, because the PCSNIM cap is sized for the least worst
 S11 over the corners and the crossings (doc/records/match_centre.txt) rather
 than for tt alone. The noise figure is 1.5 to 1.7 dB over the span.
+
+![S11 and NF of both bands](plots/bands.png)
+
+S11 and LNA noise figure at tt over 1150 to 1650 MHz for each band, every
+leaf extracted, each with its own band file (network and tank). The runs are
+`signoff sim signoff/bodlyn.toml match noise --corner tt --out
+build/plots/match_noise` and the same on signoff/bodlyn_l2.toml into
+build/plots/match_noise_l2, swept as above; the script fails when a swept
+curve misses its run's printed figure at its band by more than 0.3 dB (L2's
+S11 -28.22 dB swept against -28.29 dB printed). The dotted lines mark
+1227.60 and 1575.42 MHz. In the swept runs, L1's S11 is under -10 dB from
+1.36 GHz to the span's upper end and L2's from the span's lower end to
+1.45 GHz, and the NF stays under 2.4 dB (L1) and 2.7 dB (L2) over the whole
+span.
 
 ![Trim over mismatch](plots/trim_mismatch.png)
 
@@ -341,15 +473,15 @@ swept by `make p1db` (doc/records/p1db.txt).
 
 ## Budgets against the simulation
 
-The last column is the worst corner of the CI run of commit baeab62, or the
+The last column is the worst corner of the CI run of commit f0293d8, or the
 bench or record named.
 
 | figure | line | budget | simulated |
 |---|---|---|---|
-| conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.58 dB ss_hot, 29.66 dB tt |
+| conversion gain | total, pins to I | 28 dB worst, 32 dB tt | 28.52 dB ss_hot, 29.61 dB tt |
 | LNA NF | cascade | 2.7 dB at ss_hot | 1.70 dB ss_hot, 1.71 dB ff_hot |
 | front-end NF | LNA with the mixer estimate | | 3.04 dB ss_hot, 2.49 dB tt (make noise-estimate) |
-| S11 | | -20 dB tt, -12 dB worst | -33.5 dB tt, -24.4 dB ss_hot; -24.6 dB worst of the twelve crossings (make crossings, before the mixer was drawn) |
+| S11 | | -20 dB tt, -12 dB worst | -33.7 dB tt, -24.4 dB ss_hot; -24.7 dB worst of the twelve crossings (ss_bcs, make crossings, every leaf drawn) |
 | I/Q imbalance | | sigma 0.15 dB | sigma 0.077 dB, worst of 30 0.20 dB |
 | trim | half step at nominal | 1.1 % (1.3 % at +20 % untrimmed) | step 1/46 |
 | | fused code held from 1.08 to 1.32 V | 2.5 % | 2.39 % ff_hot |
@@ -358,7 +490,7 @@ bench or record named.
 | power at tt | LNA 3.0, mixers 2.4, loops 0.15, bias and trim 0.2 mA | 6.9 mW | 6.87 mW |
 | common-mode loop | unity gain 3 to 10 MHz | 60 deg tt | 58.9 deg tt, 57.5 deg ff_hot |
 | headroom, ss_cold 1.08 V | M1 Vds at the fused code 19 | 0.3 V | 0.325 V |
-| switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.176 V ff_hot |
+| switch headroom | Vth - Vgd of a held switch over the IF swing | 0.15 V | 0.177 V ff_hot |
 | | common-mode error, worst of 30 at tt | within the 26 mV that ff_hot leaves | 7.2 mV |
 | P1dB (model, stretch) | IF swing at compression over the gain | about -45 dBm tt | -41.4 dBm model tt |
 
@@ -451,7 +583,7 @@ units, the 120 PMOS fingers and the dummies into 28 instances.
 | bias core | 111 uA from vdd_bias | beta multiplier K = 4, R_s 6.8 kohm, 10 uA a branch; vcas 1.03 V |
 | trim mirror | ib 92 uA at code 13 | units of 1 uA at L 4 um, PMOS 1:2 |
 
-The currents are from the CI run of commit baeab62 at tt, every leaf
+The currents are from the CI run of commit f0293d8 at tt, every leaf
 extracted: the LNA from the top bench, and the mixer, its loop and the bias
 core from the cmfb bench. vcas (1.03 V) is the top bench's operating point.
 No bench of that run prints the bleed current or the trim mirror's ib, so
