@@ -122,7 +122,7 @@ of a held switch):
 | ss_hot | 28.52 | 28.51 | 6.963 | 3.631 | 2.528 | 0.2882 | 19 | 0.3011 | 66.12 |
 | tt | 29.61 | 29.61 | 6.865 | 2.972 | 2.502 | 0.2477 | 12 | 0.2596 | 74.19 |
 
-That CI run took 1004 s of wall time on 8 cores.
+That CI run took 954 s of wall time on 8 cores.
 <!-- end of results -->
 
 ## Image rejection and the L2 variant
@@ -181,13 +181,17 @@ which a 1 pS shunt from every node to ground (`.option rshunt=1e12` in
 bench/top.sp) cured, moving the ff_hot gain by 0.001 dB (doc/design_notes.md).
 
 With L2 the CI run holds two macro configurations side by side. A clean-clone
-run of 90f7a31 took 1209 s in all (make ci 1136 s), over the 20 minutes: the
-model bench ran its block runs and its top transient one after another, 786 s
-at one corner. It now runs them side by side, four ngspice threads at once,
-and the clean-clone run of f0293d8 above took 1004 s (make ci 952 s), against
-990 s (make ci 914 s) for the tree before L2 with the same extraction and top
-bench. doc/records/sim_cost.txt gives each bench's summed run time in both
-runs. Side by side at tt, the top transient took 164 s of ngspice time with
+run of 90f7a31 took 1138 s in all (make ci 1136 s), 62 s inside the 20
+minutes: the model bench ran its block runs and its top transient one after
+another, 786 s at one corner, the longest chain of the run. It now runs them
+side by side, four ngspice threads at once. The clean-clone run of f0293d8
+above took 954 s in all (make ci 952 s), against 923 s (make ci 914 s) for
+the tree before L2 with the same extraction and top bench. A clean-clone run
+of 65f683c, which changes documents and only the way the model bench writes
+its decks (the same decks), took 1050 s and printed the same figures, so
+two runs of the same circuits differed by about 100 s.
+doc/records/sim_cost.txt gives each bench's summed run time in the runs before
+and after L2. Side by side at tt, the top transient took 164 s of ngspice time with
 the 1 pS shunts and 166 s without (`signoff sim signoff/bodlyn.toml top
 --corner tt` on f0293d8 and on a copy without the shunt line, both at once,
 beside make plots). The shunts moved the gain from 29.6063 to 29.6052 dB and
@@ -283,7 +287,7 @@ python3 -m pip install "numpy>=1.26" "gdstk>=0.9" "klayout>=0.30" "matplotlib>=3
 | `make model-l2` | the model bench at L2 at the four corners, against the transistors | doc/records/model_l2.txt |
 | `make crossings-l2` | the L2 match and noise benches at the twelve crossings, every leaf extracted | doc/records/crossings_bodlyn_l2_match_noise.txt |
 | `make plot-bands` | S11 and LNA NF of both bands at tt over 1150 to 1650 MHz | doc/plots/bands.png |
-| `make plots` | the datasheet's plots from runs at tt with every leaf extracted (match, noise, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
+| `make plots` | the datasheet's plots from runs at tt with every leaf extracted (match and noise at both bands, trim over 30 mismatch samples, top, model), the p1db record and the layout | doc/plots/ |
 
 Records are rerun when the circuit they measure changes, and each names the
 run that made it. Made with every leaf drawn and the junctions of merged

@@ -615,18 +615,20 @@ of baeab62 (every leaf extracted).
   switch margin stayed at 0.1765 V (`signoff sim signoff/bodlyn.toml top
   --corner ff_hot`, before and after). layout/extract.py now writes each
   coupling pair once, its nets and the pairs in sorted order.
-- **CI over its 20 minutes with L2.** A clean-clone CI run of 90f7a31, with
-  the L2 configuration beside the L1 one, was green but took 1209 s in all
-  (1136 s of make ci and 73 s of package installs), against 914 s of make
-  ci for the tree before L2 with the same extraction and top bench (811d899
-  with the changes of 90f7a31). The longest chain was the model bench at
+- **CI close to its 20 minutes with L2.** A clean-clone CI run of 90f7a31,
+  with the L2 configuration beside the L1 one, was green but took 1138 s in
+  all (make ci 1136 s), 62 s inside the limit, against 914 s of make ci for
+  the tree before L2 with the same extraction and top bench (811d899 with
+  the changes of 90f7a31). The longest chain was the model bench at
   one corner, 786 s: it ran its four block runs, the 30 iq seeds and then
   the top transient one after another, and at tt alone the load run took
   300 s and the top transient 170 s. None of them reads another's result, so
   the bench now runs them side by side, four ngspice threads at once, the
   top transient and the load run first. Idle at tt the bench took 306 s
   (`signoff sim signoff/bodlyn.toml model --corner tt`) and printed the same
-  figures as the CI run (gain error 0.0216879 dB, P1dB -41.3592 dBm).
+  figures as the CI run (gain error 0.0216879 dB, P1dB -41.3592 dBm). The
+  clean-clone CI run of f0293d8 then took 954 s in all, and one of 65f683c,
+  with the same circuits and decks, 1050 s.
 
 ## Image rejection
 
