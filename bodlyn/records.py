@@ -3,6 +3,7 @@ the model bench against its Python-built decks, the drawn mixer's pin capacitanc
 and the image rejection with the LO running and with the RF at the image."""
 
 import argparse
+import cmath
 import math
 import re
 import shutil
@@ -1028,9 +1029,7 @@ def error_gap_db(held, running):
     """|g_r e^(j phi_r) - g_h e^(j phi_h)| / 2 in dB: the part of the image vector, relative to the wanted, that the
     two benches' Q errors do not share; None without both errors."""
     try:
-        vectors = [10 ** (found["q_gain_db"] / 20) * complex(math.cos(math.radians(found["q_phase_deg"])),
-                                                                math.sin(math.radians(found["q_phase_deg"])))
-                   for found in (held, running)]
+        vectors = [cmath.rect(10 ** (found["q_gain_db"] / 20), math.radians(found["q_phase_deg"])) for found in (held, running)]
     except KeyError:
         return None
     gap = abs(vectors[1] - vectors[0]) / 2
